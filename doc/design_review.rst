@@ -1,0 +1,108 @@
+Design review
+=============
+
+The FERN plan was reviewed before any code was written, against the
+specification and the plan alone. Each finding is a concrete case worked
+through the plan until it fails. DR1 to DR12 come from that round, and DR13
+and DR14 from probes run while the plan was written. Their figures are
+estimates from small numpy, filament and ngspice models, not FERN output, and
+the covering test or run must measure them again. R2-1 and R2-2 come from a
+second reading of the plan in which nothing was simulated, so their figures
+are counted from the plan. The FERN architecture carries every DR fix. The
+R2 fixes amend its sections Cases and ports (m4_long had no AC check) and
+Static timing (a path that missed was left out and listed).
+
+A finding is serious when it lets a wrong model pass or stops a check from
+running, and minor when it only blurs a figure. The last column names a test
+or run only where it exists. Otherwise it names the row of the sign-off
+pending list (key ``todo:``) that stands for the part until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The image term of Eq. 3 alone diverges like the integral of dk/k at k = 0, so any cut-off adds the same log to both sides and the relative error tends to zero. coth_depth survived at 1e4 S/m from 5 GHz, where coth and tanh of the depth argument differ by 0.3 %, and image_added never reached the compared term.
+     - serious
+     - FERN's per-unit-length L(h_eff) of long filaments is compared with the total kernel, integrated from sigma_si and h_si without the image module, on a locked grid where every point must hold 5 %. The range study is printed for information only.
+     - todo:image_l, todo:range_report, todo:fault_image_added, todo:fault_coth_depth, todo:fault_sigma_1000
+   * - DR2
+     - m4_sig3 and m4_sig8 had no return line and m5_bus_pair no signal line. On m5_pg_sig the 2 um loop to vss cancels the image (0.35 % with and without images at 20 GHz and 1e4 S/m), so images_dropped could not fail.
+     - serious
+     - Every line has a ground port returning through node 0, and a line beside a bus also has a loop port. images_dropped targets the m4_sig3 ground port at 1e4 S/m (about 23 % at 10 GHz) and vcvs_sign the m5_bus_pair vdd ground port (FERN architecture, Cases and ports).
+     - todo:window_z_CASE rows, todo:fault_images_dropped, todo:fault_vcvs_sign
+   * - DR3
+     - On m5_bus_pair at 1e4 S/m, substrate loss couples collinear 50 um segments up to two apart (0.284, 0.172 and 0.051 ohm at 20 GHz), while the K window keeps one neighbour. The windowed R has a smallest eigenvalue of -0.015 ohm at 14 GHz (tt) and -0.048 ohm (ff), so no netlist is written.
+     - serious
+     - R is kept for every pair within Re(2 h_eff) plus one segment along the line, across all lines, as a stated departure from the paper (FERN architecture, Reluctance window).
+     - todo:mutual_r_reach
+   * - DR4
+     - At 10 S/m the image lies about 610 um down, so reluctance is long-ranged along the line. With WEF = 0.5 and k = 2 the 20 GHz ground-port error was 9 % on m4_sig3, 21 % on m4_sig8 and 12 % on m5_pg_sig, and a far-end delay was 8.5 % short.
+     - serious
+     - The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line. A k and WEF sweep on m4_sig8 reports error against element count.
+     - todo:window, todo:window_sweep, todo:window_z_CASE rows
+   * - DR5
+     - clkbuf_8 at tt with 122.5 ps input slew gives 131.6 ps in the kit's Liberty and 107.5 ps in ngspice on the kit's netlist (-18 %), so in_clk fails whatever FERN writes. Doubling the SPEF resistance moves that path by 0.4 %.
+     - serious
+     - Two figures are gated against the ngspice RC limit at 10 % each. The net figure isolates the wire, and the whole path is simulated on the kit's extracted cell netlists with each cell arc's error beside it. m4_long adds a net of tens of ps whose Elmore delay is compared once with a hand calculation.
+     - todo:sta_harness, todo:sta_nets, todo:sta_paths, todo:elmore_m4_long
+   * - DR6
+     - m4_sig3 as a ten-section ladder driven by a 20 ps ramp through 50 ohm moves its far-end delay by 1.66 ps and slew by 1.87 ps when L doubles, both under the 2 ps floor.
+     - serious
+     - A 50 ps ramp through 200 ohm into a 5 fF far end gives far-end delays of 40 ps or more, and a factor-2 inductance patch must fail window_tran.
+     - todo:tran_deck, todo:window_tran_CASE rows, todo:fault_double_l
+   * - DR7
+     - 216 AC runs (9 points, 12 driven lines, 2 models) at up to 7.9 s each, 26 s transients (m4_sig8 at 1 ps) and the cell paths came to 63 to 90 min on one core and 32 to 45 min on two, against a plan of 25 min.
+     - serious
+     - Five AC frequencies, ports looped inside one run per netlist, a spec row per case so that a fault re-runs one case, a fixed corner sample, and a budget counted in runs (FERN architecture, Budgets).
+     - CI wall time of each landing (pytest and writer_z so far), todo:ci_budget and the rows of the benches still to come
+   * - DR8
+     - The paper's 2,000 segments span metal 7 to 5, which sky130 cannot reproduce with one-layer bundles. A k = 2 group holds 15 segments, 2,000 groups take 41 to 354 s per frequency for about 58,000 elements, and a full reference would need 5 to 58 GB.
+     - serious
+     - The study uses one-layer bundles, reports group size, distinct groups, time per frequency and element count beside the paper's, and claims no accuracy without a full model of that size.
+     - todo:scale_study
+   * - DR9
+     - With DM = 001 and OE_N high the pad driver stays off, so PAD never crosses a threshold in out_pad. Without ENABLE_VDDIO high, IN is X in the input paths.
+     - serious
+     - A pin table per mode (out_pad: DM = 110, OE_N low, INP_DIS high) with ENABLE_VDDIO high in every mode (FERN architecture, Cell-level paths).
+     - todo:path_out_pad, todo:path_in_clk, todo:path_in_inv, todo:path_in_dff
+   * - DR10
+     - Edge filaments of delta_c/2 doubling to 5.3 um in a 20 um bus leave R 5.1 % high at 5 GHz and L 4.1 % high at 1 GHz in the m5_bus_pair odd mode. Both models share the mesh, so no gate sees it.
+     - minor
+     - No filament is wider than 2 delta_c, and a mesh-halving run on m5_bus_pair prints the change of R and L in the report.
+     - Width cap: fern/mesh.py with tests/test_mesh.py. Halving run: todo:mesh_halving
+   * - DR11
+     - A SPEF with vdd and vss nets makes OpenSTA print Warning 1650 (net vss not found).
+     - minor
+     - The SPEF holds signal nets only, coupling to a bus is written as ground capacitance, and the harness declares the supplies.
+     - todo:spef, todo:opensta_read, todo:sta_harness
+   * - DR12
+     - m4_sig3 has an Elmore delay of about 0.8 ps, so 10 % is 0.08 ps, below OpenSTA's default 0.01 ns reporting and ngspice's default step noise.
+     - minor
+     - The STA template prints six digits, transient decks use a 0.1 ps maximum step and reltol 1e-4, and m4_long gives a net whose delay is well resolved.
+     - m4_long: written with the committed cases (tests/test_geometry.py). Template: todo:sta_harness. Step and reltol: todo:tran_deck
+   * - DR13
+     - From dI/dt = K V, branch i needs the gain -K_ij/K_ii on the whole inductive voltage of branch j. The caption of Fig. 3(b) in the paper prints K_ij/K_jj, which agrees only when K_ii = K_jj, and m5_pg_sig (2 um signal between 10 um buses) has very unequal self terms.
+     - serious
+     - The writer uses the derived gain, and the derivation is kept with the method description. A test on m5_pg_sig shows the windowed netlist matching the L-matrix netlist and the printed form missing.
+     - todo:reluctance_writer
+   * - DR14
+     - ngspice on the whole gpiov2 stops with 'could not find a valid modelname' at the input path's esd_nfet_g5v0d10v5 (w = 5.4 um), below the model's smallest bin of 17.495 um.
+     - serious
+     - The bench substitutes a documented equivalent and the report states it. With a legal width the whole-cell input transient ran in about 20 s.
+     - todo:path_in_clk, todo:path_in_inv, todo:path_in_dff, todo:path_out_pad
+   * - R2-1
+     - If a change doubled every \*RES value in the SPEF, each net and path that then missed 10 % would be left out and listed, and sta_nets and sta_paths would judge only the rest, so neither gate could fail.
+     - serious
+     - Exclusions are a fixed committed list with measured errors. Every other net and path is judged, and an unlisted miss or an empty judged set fails.
+     - todo:sta_nets, todo:sta_paths
+   * - R2-2
+     - m4_long has 40 segments and a reach of about 610 um at 10 S/m, so the window drops about 47 % of its axial pairs, more than on any checked case, and no row compares it windowed against full.
+     - serious
+     - window_z_m4_long and window_tran_m4_long are added. Its 2 mm passes a quarter wavelength at 20 GHz, so if the shorted port proves too sensitive near resonance, the far end is terminated by a resistor in both models.
+     - todo:window_z_m4_long, todo:window_tran_m4_long

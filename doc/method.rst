@@ -1,0 +1,73 @@
+Method
+======
+
+Stack
+-----
+
+Layer heights and thicknesses come from the ``height`` statements of the kit's Magic
+technology file, with z = 0 at the silicon surface. Sheet resistance, width bias, tc1, tc2 and
+the reference temperature of ``sky130_fd_pr__res_generic_m4`` and ``_m5`` come from the kit's
+combined ngspice models at the corner's resistor setting (nominal, high or low). The width bias
+is -2 dw of the model card. A segment's DC resistance is the sheet resistance times its length
+over the drawn width plus the width bias, scaled by 1 + tc1 dT + tc2 dT^2 from the card's
+reference temperature of 30 C.
+
+Note that ngspice-45 ignores ``tref`` on these cards and uses its nominal 27 C, so the kit's
+resistor as simulated lies about 1 % above FERN's value. FERN follows the model card. The
+difference stands in the pending list as ``miss:r_dc_ngspice_tref``.
+
+Mesh
+----
+
+Each line is cut into segments of at most 50 um, and at least five per line. The cross-section
+is cut in width and thickness from the conductor skin depth at the highest frequency of the run,
+delta_c = sqrt(rho / (pi f mu0)) with rho the sheet resistance times the Magic thickness. Edge
+filaments are at most delta_c/2, each filament is at most twice its outer neighbour and at most
+2 delta_c wide, and a sliver left in the middle is folded into its neighbours. The filaments of
+a segment share its DC resistance in proportion to their area.
+
+Free-space inductance
+---------------------
+
+The mutual partial inductance of two parallel filaments with any axial offset uses the
+antiderivative F(u) = u asinh(u/rho) - sqrt(u^2 + rho^2) at the four end offsets, with the
+collinear limit taken in closed form. The self term of a filament is the Hoer-Love closed form
+for a rectangular bar. That sum loses about (l/w)^4 to cancellation, so above a length of 50
+times the larger cross-section side the bar uses the long-bar series of the filament formula
+averaged over the cross-section (geometric mean distance, mean distance and the second and
+fourth moments of the rectangle). The two forms agree to 1e-8 at the switch.
+
+Complex image
+-------------
+
+For frequency f the substrate skin depth is delta_si = 1/sqrt(pi f mu0 sigma_si) and the complex
+image depth is d = (1 - j) delta_si tanh((1 + j) h_si / delta_si). The image of a filament at
+height z lies at depth z + d below the surface, so the vertical distance between a filament at
+z_a and the image of one at z_b is z_a + z_b + d, and the filament formula is evaluated with the
+complex distance on principal branches. The complex partial inductance is L(h_eff) = L_fs -
+L_image. The filament impedance is Z_f = R_DC + j 2 pi f L(h_eff), so R(f) = R_DC - 2 pi f Im
+L(h_eff) and L(f) = Re L(h_eff) at filament level.
+
+Full model
+----------
+
+The filaments of a segment are in parallel, so the segment impedance is Z_c = (A^T Z_f^-1 A)^-1
+with A the incidence of filaments on segments. R(f) = Re Z_c and L(f) = Im Z_c / (2 pi f) are
+symmetrised and must be positive definite; otherwise the case fails with its smallest
+eigenvalue and no netlist is written. This dense model, with every image, is the reference for
+the windowed model.
+
+Full-model netlist
+------------------
+
+Each segment is one branch from node ``<net>_<k>`` to ``<net>_<k+1>``: its self resistance, an H
+chain for mutual resistance (one CCVS per other branch, controlled by that branch's zero-volt
+sense source), the sense source, and its self inductance. Mutual inductance is written as K
+coupling coefficients. One netlist is written per frequency.
+
+For the AC port check every port of a case gets its own instance of the subcircuit in one deck.
+The instances share only node 0, so one ngspice AC run gives every port impedance. The port
+network follows the FERN architecture, Cases and ports: the driven line's far end is shorted to
+its return, quiet signal lines have 50 ohm to ground at the near end and are open at the far
+end, and quiet buses are grounded at both ends. The same termination table drives a numpy nodal
+solve of the same network, which is the reference of the writer_z row.

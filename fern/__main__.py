@@ -1,0 +1,5 @@
+import sys
+
+from fern.cli import main
+
+sys.exit(main())

@@ -1,0 +1,47 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Segment:
+    index: int
+    line: int
+    net: str
+    position: int
+    layer: str
+    x0: float
+    x1: float
+    y: float
+    width: float
+    z_bottom: float
+    thickness: float
+
+    @property
+    def length(self) -> float:
+        return self.x1 - self.x0
+
+
+@dataclass
+class SegmentModel:
+    case: str
+    freq: float
+    segments: tuple[Segment, ...]
+    resistance: np.ndarray
+    inductance: np.ndarray
+    info: dict = field(default_factory=dict)
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        seen = []
+        for segment in self.segments:
+            if segment.net not in seen:
+                seen.append(segment.net)
+        return tuple(seen)
+
+    def line_segments(self, net: str) -> list[Segment]:
+        chosen = [s for s in self.segments if s.net == net]
+        return sorted(chosen, key=lambda s: s.position)
+
+    def impedance(self) -> np.ndarray:
+        return self.resistance + 2j * np.pi * self.freq * self.inductance

@@ -1,0 +1,129 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from fern.model import SegmentModel
+
+SYMMETRY = 1e-9
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+
+
+def _number(value: float) -> str:
+    return f"{value:.12g}"
+
+
+def _label(model: SegmentModel, index: int) -> str:
+    segment = model.segments[index]
+    return f"{index} ({segment.net} position {segment.position})"
+
+
+def check_matrices(model: SegmentModel) -> None:
+    count = len(model.segments)
+    if sorted(segment.index for segment in model.segments) != list(range(count)):
+        raise ValueError(f"case {model.case}: segment indices are not 0 to {count - 1}")
+
+    for name, matrix in (("resistance", model.resistance), ("inductance", model.inductance)):
+        matrix = np.asarray(matrix)
+        where = f"case {model.case} at {_number(model.freq)} Hz: {name} matrix"
+        if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1]:
+            raise ValueError(f"{where} has shape {matrix.shape}, it must be square")
+        if matrix.shape[0] != count:
+            raise ValueError(f"{where} is {matrix.shape[0]} square for {count} segments")
+        if not np.isrealobj(matrix) or not np.all(np.isfinite(matrix)):
+            raise ValueError(f"{where} holds complex, NaN or infinite values")
+
+        diagonal = np.diag(matrix)
+        bad = np.flatnonzero(diagonal <= 0)
+        if bad.size:
+            i = bad[0]
+            raise ValueError(f"{where} has self term {_number(diagonal[i])} at segment "
+                             f"{_label(model, i)}, it must be positive")
+
+        scale = np.sqrt(np.outer(diagonal, diagonal))
+        asymmetry = np.abs(matrix - matrix.T) / scale
+        i, j = np.unravel_index(np.argmax(asymmetry), asymmetry.shape)
+        if asymmetry[i, j] > SYMMETRY:
+            raise ValueError(f"{where} is not symmetric between segments {_label(model, i)} and "
+                             f"{_label(model, j)} ({_number(matrix[i, j])} against {_number(matrix[j, i])})")
+
+    coupling = _coupling(model.inductance)
+    np.fill_diagonal(coupling, 0.0)
+    i, j = np.unravel_index(np.argmax(np.abs(coupling)), coupling.shape)
+    if abs(coupling[i, j]) >= 1:
+        i, j = min(i, j), max(i, j)
+        raise ValueError(f"case {model.case} at {_number(model.freq)} Hz: coupling coefficient "
+                         f"{_number(coupling[i, j])} between segments {_label(model, i)} and "
+                         f"{_label(model, j)} is not below 1 in magnitude")
+
+
+def _coupling(inductance: np.ndarray) -> np.ndarray:
+    diagonal = np.diag(inductance)
+    return np.asarray(inductance, dtype=float) / np.sqrt(np.outer(diagonal, diagonal))
+
+
+def line_nodes(model: SegmentModel) -> dict[str, list[str]]:
+    nodes = {}
+    for net in model.nets:
+        if not NAME.match(net):
+            raise ValueError(f"case {model.case}: net name {net!r} is not a SPICE node name")
+        count = len(model.line_segments(net))
+        nodes[net] = [f"{net}_{k}" for k in range(count + 1)]
+    return nodes
+
+
+def pins(model: SegmentModel) -> list[str]:
+    return [name for nodes in line_nodes(model).values() for name in (nodes[0], nodes[-1])]
+
+
+def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str, int]:
+    check_matrices(model)
+    subckt = subckt or f"{model.case}_full"
+    if not NAME.match(subckt):
+        raise ValueError(f"subcircuit name {subckt!r} is not a SPICE name")
+    resistance = np.asarray(model.resistance, dtype=float)
+    inductance = np.asarray(model.inductance, dtype=float)
+    coupling = _coupling(inductance)
+    nodes = line_nodes(model)
+    count = len(model.segments)
+
+    # branch nodes end in r, v or h<j>, line nodes in a number, so only case can clash
+    inner = [f"s{i}_" for i in range(count)]
+    outer = {name.lower() for names in nodes.values() for name in names}
+    if len(outer) != sum(len(names) for names in nodes.values()):
+        raise ValueError(f"case {model.case}: net names differ only in case")
+
+    counts = dict.fromkeys("RLKEHV", 0)
+    text = [f"* FERN full model of case {model.case} at {_number(model.freq)} Hz, "
+            "self R and L per segment, K for mutual inductance, H chains for mutual resistance",
+            f".subckt {subckt} " + " ".join(pins(model))]
+
+    for net in model.nets:
+        text.append(f"* line {net}")
+        for k, segment in enumerate(model.line_segments(net)):
+            i = segment.index
+            node = f"{inner[i]}r"
+            text.append(f"R{i} {nodes[net][k]} {node} {_number(resistance[i, i])}")
+            for j in np.flatnonzero(resistance[i]):
+                if j == i:
+                    continue
+                following = f"{inner[i]}h{j}"
+                text.append(f"H{i}_{j} {node} {following} V{j} {_number(resistance[i, j])}")
+                counts["H"] += 1
+                node = following
+            text.append(f"V{i} {node} {inner[i]}v 0")
+            text.append(f"L{i} {inner[i]}v {nodes[net][k + 1]} {_number(inductance[i, i])}")
+            counts["R"] += 1
+            counts["V"] += 1
+            counts["L"] += 1
+
+    text.append("* mutual inductance")
+    for i in range(count):
+        for j in range(i + 1, count):
+            if coupling[i, j] != 0:
+                text.append(f"K{i}_{j} L{i} L{j} {_number(coupling[i, j])}")
+                counts["K"] += 1
+
+    text.append(f".ends {subckt}")
+    Path(path).write_text("\n".join(text) + "\n")
+    return counts

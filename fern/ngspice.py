@@ -1,0 +1,101 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+# ngspice keeps going after many faults (a dropped element line, an aborted
+# analysis, a singular inductance system) and still exits with 0, so its
+# output is searched for these words.
+FAILURE = re.compile(r"error|abort|interrupted|ignored|not positive definite", re.IGNORECASE)
+
+# the option listing prints this heading, which is not a fault
+BENIGN = re.compile(r"truncation error", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+class _Values(dict):
+    def __init__(self, values, template):
+        super().__init__(values)
+        self.template = template
+
+    def __missing__(self, key):
+        raise KeyError(f"deck template {self.template} needs placeholder {{{key}}}, which was not given")
+
+
+def fill(template_path, **values) -> str:
+    template = Path(template_path)
+    text = template.read_text()
+    return text.format_map(_Values(values, template))
+
+
+def run(deck_text: str, run_dir, name: str = "run", timeout: int = 600) -> Path:
+    """Run the deck in batch mode and return <name>.raw, which the deck must write."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / f"{name}.sp"
+    log = run_dir / f"{name}.log"
+    raw = run_dir / f"{name}.raw"
+    deck.write_text(deck_text)
+    raw.unlink(missing_ok=True)
+
+    # HOME points at the run folder so that no user .spiceinit is read
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(run_dir.resolve()))
+    program = shutil.which("ngspice", path=environment.get("PATH", ""))
+    if program is None:
+        raise NgspiceError(f"ngspice is not on PATH, run folder {run_dir}")
+
+    try:
+        result = subprocess.run([program, "-b", deck.name], cwd=run_dir, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, errors="replace", timeout=timeout)
+    except subprocess.TimeoutExpired as timeout_error:
+        output = timeout_error.stdout or ""
+        if isinstance(output, bytes):
+            output = output.decode(errors="replace")
+        log.write_text(output)
+        raise NgspiceError(f"ngspice timed out after {timeout} s, run folder {run_dir}") from None
+    log.write_text(result.stdout)
+
+    faults = [line.strip() for line in result.stdout.splitlines()
+              if FAILURE.search(line) and not BENIGN.search(line)]
+    if result.returncode != 0:
+        said = f": {faults[0]}" if faults else ""
+        raise NgspiceError(f"ngspice exited with {result.returncode}, run folder {run_dir}, "
+                           f"see {log.name}{said}")
+    if faults:
+        raise NgspiceError(f"ngspice reported '{faults[0]}', run folder {run_dir}, see {log.name}")
+    if not raw.is_file():
+        raise NgspiceError(f"ngspice wrote no {raw.name}, run folder {run_dir}, see {log.name}")
+    return raw
+
+
+def read_raw(path) -> RawRead:
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"raw file {path} does not exist")
+    try:
+        return RawRead(str(path), verbose=False)
+    except Exception as error:
+        raise NgspiceError(f"raw file {path} cannot be read: {error}") from error
+
+
+def _trace(raw: RawRead, name: str) -> np.ndarray:
+    names = {trace.lower() for trace in raw.get_trace_names()}
+    if name.lower() not in names:
+        raise NgspiceError(f"raw file {raw.get_raw_property('Filename')} has no trace {name}")
+    return np.asarray(raw.get_trace(name).get_wave())
+
+
+def frequency(raw: RawRead) -> np.ndarray:
+    return np.real(_trace(raw, "frequency"))
+
+
+def ac_voltage(raw: RawRead, node: str) -> np.ndarray:
+    return _trace(raw, f"v({node})").astype(complex)

@@ -1,0 +1,74 @@
+import time
+
+import numpy as np
+
+from fern.image import combine, effective_distance, image_depth, image_matrix
+from fern.inductance import free_space_matrix
+from fern.mesh import Mesh, build_mesh
+from fern.model import SegmentModel
+
+
+class PassivityError(Exception):
+    pass
+
+
+def free_space(mesh: Mesh) -> np.ndarray:
+    return free_space_matrix(mesh.x0, mesh.x1, mesh.y, mesh.z, mesh.width, mesh.thickness)
+
+
+def reduce_to_segments(mesh: Mesh, l_free: np.ndarray, freq: float, sigma_si: float, h_si: float) -> np.ndarray:
+    """Segment impedance Z_c = (A^T Z_f^-1 A)^-1 of the filament system."""
+    omega = 2 * np.pi * freq
+    depth = image_depth(freq, sigma_si, h_si)
+    l_complex = combine(l_free, image_matrix(mesh.x0, mesh.x1, mesh.y, mesh.z, depth))
+    z_filament = 1j * omega * l_complex
+    z_filament[np.diag_indices(mesh.size)] += mesh.r_dc
+    incidence = mesh.incidence()
+    admittance = incidence.T @ np.linalg.solve(z_filament, incidence)
+    return np.linalg.inv(admittance)
+
+
+def symmetric(matrix: np.ndarray) -> np.ndarray:
+    return (matrix + matrix.T) / 2
+
+
+def check_positive(matrix: np.ndarray, what: str, case: str, freq: float) -> float:
+    smallest = float(np.linalg.eigvalsh(matrix).min())
+    if not smallest > 0:
+        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz is not positive definite "
+                             f"(smallest eigenvalue {smallest:.4g})")
+    return smallest
+
+
+def full_model(case, stack, freqs, f_max: float | None = None, refine: float = 1.0) -> list[SegmentModel]:
+    """Dense segment-level R(f) and L(f) of a case with every image."""
+    freqs = [float(f) for f in freqs]
+    f_max = max(freqs) if f_max is None else f_max
+    started = time.perf_counter()
+    mesh = build_mesh(case, stack, f_max, refine=refine)
+    l_free = free_space(mesh)
+    mesh_seconds = time.perf_counter() - started
+
+    models = []
+    for freq in freqs:
+        started = time.perf_counter()
+        z_segment = reduce_to_segments(mesh, l_free, freq, case.sigma_si, case.h_si)
+        resistance = symmetric(z_segment.real)
+        inductance = symmetric(z_segment.imag / (2 * np.pi * freq))
+        check_positive(resistance, "R", case.name, freq)
+        check_positive(inductance, "L", case.name, freq)
+        heights = {layer: stack.layers[layer].z_bottom + stack.layers[layer].thickness / 2
+                   for layer in {line.layer for line in case.lines}}
+        info = {
+            "filaments": mesh.size,
+            "segments": len(mesh.segments),
+            "skin_depth": dict(mesh.delta),
+            "image_depth": complex(image_depth(freq, case.sigma_si, case.h_si)),
+            "h_eff": {layer: complex(effective_distance(z, freq, case.sigma_si, case.h_si))
+                      for layer, z in heights.items()},
+            "mesh_seconds": mesh_seconds,
+            "seconds": time.perf_counter() - started,
+        }
+        models.append(SegmentModel(case=case.name, freq=freq, segments=mesh.segments,
+                                   resistance=resistance, inductance=inductance, info=info))
+    return models

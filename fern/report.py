@@ -1,0 +1,62 @@
+import os
+import subprocess
+
+
+def commit_of(root=".") -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return head + (" with local changes" if dirty else "")
+
+
+def table(header, rows) -> list[str]:
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def stack_section(stack) -> list[str]:
+    lines = [f"## Stack ({stack.kit}, corner {stack.corner}, {stack.temp:g} C, resistor setting {stack.res_setting})", ""]
+    rows = [(source.what, source.value, f"$PDK_ROOT/{source.path}", source.line) for source in stack.sources]
+    return lines + table(("value", "used", "file", "line"), rows) + [""]
+
+
+def substrate_section(cases, overrides) -> list[str]:
+    rows = []
+    for case in cases:
+        origin = overrides.get(case.name) or case.source
+        rows.append((case.name, f"{case.sigma_si:g}", f"{case.h_si * 1e6:g}", origin))
+    lines = ["## Substrate", ""]
+    return lines + table(("case", "sigma_si (S/m)", "h_si (um)", "source"), rows) + [""]
+
+
+def model_section(results) -> list[str]:
+    rows = []
+    for result in results:
+        for model, counts in zip(result["models"], result["counts"]):
+            info = model.info
+            elements = sum(counts[kind] for kind in ("R", "L", "K", "E", "H"))
+            h_eff = ", ".join(f"{layer} {value.real * 1e6:.1f}{value.imag * 1e6:+.1f}j um"
+                              for layer, value in info["h_eff"].items())
+            rows.append((model.case, f"{model.freq / 1e9:g}", info["segments"], info["filaments"], elements,
+                         h_eff, f"{info['seconds']:.2f}"))
+    lines = ["## Full models", "",
+             "One netlist per case and frequency. Elements are the R, L, K, E and H lines of the "
+             "written netlist. Seconds are the filament solve of one frequency on one core; "
+             "the mesh and free-space matrix of a case are built once.", ""]
+    return lines + table(("case", "GHz", "segments", "filaments", "elements", "h_eff", "seconds"), rows) + [""]
+
+
+def write_run_report(path, stack, cases, results, overrides, command) -> None:
+    lines = ["# FERN run", "",
+             f"Made by `{command}` at commit {commit_of()}.", ""]
+    lines += stack_section(stack)
+    lines += substrate_section(cases, overrides)
+    lines += model_section(results)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))

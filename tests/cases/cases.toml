@@ -1,0 +1,87 @@
+# sizes in um, sigma_si in S/m, lines stacked upward from y = 0, port return "0" is the back-side plane
+
+[m4_sig3]
+layer = "met4"
+widths = [1.0, 1.0, 1.0]
+gaps = [1.0, 1.0]
+nets = ["sig0", "sig1", "sig2"]
+kinds = ["signal", "signal", "signal"]
+length = 500
+sigma_si = 1e4
+h_si = 300
+source = "The PDK gives neither substrate conductivity nor thickness, so 1e4 S/m is a chosen input for heavily doped substrate on a 300 um die thinned onto a back-side ground plane."
+ports = [
+    { name = "sig0_gnd", line = "sig0", ret = "0" },
+    { name = "sig1_gnd", line = "sig1", ret = "0" },
+    { name = "sig2_gnd", line = "sig2", ret = "0" },
+]
+
+[m5_pg_sig]
+layer = "met5"
+widths = [10.0, 2.0, 10.0]
+gaps = [2.0, 2.0]
+nets = ["vss", "sig0", "vdd"]
+kinds = ["power", "signal", "power"]
+length = 1000
+sigma_si = 10
+h_si = 300
+source = "The PDK gives neither substrate conductivity nor thickness, so 10 S/m is a chosen input for lightly doped bulk on a 300 um die thinned onto a back-side ground plane."
+ports = [
+    { name = "sig0_gnd", line = "sig0", ret = "0" },
+    { name = "vss_gnd", line = "vss", ret = "0" },
+    { name = "vdd_gnd", line = "vdd", ret = "0" },
+    { name = "sig0_vss", line = "sig0", ret = "vss" },
+    { name = "sig0_vdd", line = "sig0", ret = "vdd" },
+]
+
+[m5_bus_pair]
+layer = "met5"
+widths = [20.0, 20.0]
+gaps = [2.0]
+nets = ["vdd", "vss"]
+kinds = ["power", "power"]
+length = 1000
+sigma_si = 1e4
+h_si = 300
+source = "The PDK gives neither substrate conductivity nor thickness, so 1e4 S/m is a chosen input for heavily doped substrate on a 300 um die thinned onto a back-side ground plane."
+ports = [
+    { name = "vdd_gnd", line = "vdd", ret = "0" },
+    { name = "vss_gnd", line = "vss", ret = "0" },
+    { name = "vdd_vss", line = "vdd", ret = "vss" },
+    { name = "vss_vdd", line = "vss", ret = "vdd" },
+]
+
+[m4_sig8]
+layer = "met4"
+widths = [0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8]
+gaps = [0.8, 0.8, 0.8, 0.8, 0.8, 0.8, 0.8]
+nets = ["sig0", "sig1", "sig2", "sig3", "sig4", "sig5", "sig6", "sig7"]
+kinds = ["signal", "signal", "signal", "signal", "signal", "signal", "signal", "signal"]
+length = 800
+sigma_si = 10
+h_si = 300
+source = "The PDK gives neither substrate conductivity nor thickness, so 10 S/m is a chosen input for lightly doped bulk on a 300 um die thinned onto a back-side ground plane."
+ports = [
+    { name = "sig0_gnd", line = "sig0", ret = "0" },
+    { name = "sig1_gnd", line = "sig1", ret = "0" },
+    { name = "sig2_gnd", line = "sig2", ret = "0" },
+    { name = "sig3_gnd", line = "sig3", ret = "0" },
+    { name = "sig4_gnd", line = "sig4", ret = "0" },
+    { name = "sig5_gnd", line = "sig5", ret = "0" },
+    { name = "sig6_gnd", line = "sig6", ret = "0" },
+    { name = "sig7_gnd", line = "sig7", ret = "0" },
+]
+
+[m4_long]
+layer = "met4"
+widths = [0.3]
+gaps = []
+nets = ["sig0"]
+kinds = ["signal"]
+length = 2000
+sigma_si = 10
+h_si = 300
+source = "The PDK gives neither substrate conductivity nor thickness, so 10 S/m is a chosen input for lightly doped bulk on a 300 um die thinned onto a back-side ground plane."
+ports = [
+    { name = "sig0_gnd", line = "sig0", ret = "0" },
+]

@@ -1,0 +1,43 @@
+import numpy as np
+import pytest
+
+from fern.mesh import MAX_SEGMENT, partition, segment_bounds, skin_depth
+
+UM = 1e-6
+
+
+@pytest.mark.parametrize("size", [0.3, 0.8, 0.845, 1.0, 1.26, 2.0, 10.0, 20.0])
+@pytest.mark.parametrize("delta", [0.66, 0.70])
+def test_partition_rules(size, delta):
+    pieces = partition(size * UM, delta * UM)
+    assert pieces.sum() == pytest.approx(size * UM, rel=1e-12)
+    assert pieces[0] <= delta * UM / 2 + 1e-15
+    assert pieces[-1] <= delta * UM / 2 + 1e-15
+    assert pieces.max() <= 2 * delta * UM + 1e-15
+    half = pieces[: (len(pieces) + 1) // 2]
+    assert np.all(half[1:] <= 2 * half[:-1] + 1e-15)
+    assert np.allclose(pieces, pieces[::-1])
+
+
+def test_partition_of_a_wide_bus():
+    pieces = partition(20 * UM, 0.66 * UM)
+    assert len(pieces) == 18
+    assert pieces[:3] == pytest.approx([0.33 * UM, 0.66 * UM, 1.32 * UM])
+
+
+@pytest.mark.parametrize("size, delta", [(0.0, 0.7), (-1.0, 0.7), (1.0, 0.0)])
+def test_partition_rejects_bad_sizes(size, delta):
+    with pytest.raises(ValueError):
+        partition(size * UM, delta * UM)
+
+
+def test_segments_at_most_50_um_and_at_least_five():
+    assert len(segment_bounds(0, 2000 * UM)) - 1 == 40
+    assert len(segment_bounds(0, 100 * UM)) - 1 == 5
+    assert len(segment_bounds(0, 501 * UM)) - 1 == 11
+    assert np.diff(segment_bounds(0, 501 * UM)).max() <= MAX_SEGMENT
+
+
+def test_copper_like_skin_depth_by_hand():
+    # 1.7e-8 ohm m at 1 GHz: sqrt(rho / (pi f mu0)) = 2.075 um
+    assert skin_depth(1.7e-8, 1e9) == pytest.approx(2.0751e-6, rel=1e-4)

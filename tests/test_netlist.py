@@ -1,0 +1,145 @@
+import re
+
+import numpy as np
+import pytest
+
+from fern.model import Segment, SegmentModel
+from fern.netlist import write_full
+
+SEGMENT_LENGTH = 50e-6
+
+
+def synthetic_model(nets=("sig0", "sig1"), count=4, freq=1e9, seed=1, case="pair"):
+    rng = np.random.default_rng(seed)
+    segments = []
+    for line, net in enumerate(nets):
+        for position in range(count):
+            segments.append(Segment(len(segments), line, net, position, "met4",
+                                    position * SEGMENT_LENGTH, (position + 1) * SEGMENT_LENGTH,
+                                    line * 2e-6, 1e-6, 5e-6, 0.845e-6))
+
+    # exponential kernels over jittered positions stay positive definite
+    where = np.array([(s.position + rng.uniform(-0.1, 0.1), s.line + rng.uniform(-0.1, 0.1))
+                      for s in segments])
+    distance = np.linalg.norm(where[:, None, :] - where[None, :, :], axis=-1)
+    size = len(segments)
+    ones = np.ones((size, size))
+    inductance_shape = 0.3 * ones + 0.7 * np.exp(-distance / 1.5)
+    resistance_shape = 0.1 * ones + 0.2 * np.exp(-distance) + 0.7 * np.eye(size)
+
+    inductance_scale = np.sqrt(30e-12 * rng.uniform(0.8, 1.2, size))
+    resistance_scale = np.sqrt(rng.uniform(0.8, 1.2, size))
+    inductance = inductance_shape * np.outer(inductance_scale, inductance_scale)
+    resistance = resistance_shape * np.outer(resistance_scale, resistance_scale)
+    return SegmentModel(case, freq, tuple(segments), resistance, inductance)
+
+
+def elements(path):
+    return [line.split() for line in path.read_text().splitlines()
+            if line and line[0] not in "*."]
+
+
+def test_counts_and_values(tmp_path):
+    model = synthetic_model()
+    size = len(model.segments)
+    path = tmp_path / "pair_full.sp"
+    counts = write_full(model, path)
+    assert counts == {"R": size, "L": size, "K": size * (size - 1) // 2, "E": 0,
+                      "H": size * (size - 1), "V": size}
+
+    written = elements(path)
+    for kind, count in counts.items():
+        assert sum(1 for line in written if line[0][0].upper() == kind) == count
+
+    for name, first, second, value in (line for line in written if line[0][0] == "K"):
+        i, j = int(first[1:]), int(second[1:])
+        assert name == f"K{i}_{j}" and i < j
+        expected = model.inductance[i, j] / np.sqrt(model.inductance[i, i] * model.inductance[j, j])
+        assert float(value) == pytest.approx(expected, rel=1e-11)
+        assert 0.3 <= float(value) < 1
+
+    for line in written:
+        if line[0][0] == "H":
+            i, j = (int(part) for part in line[0][1:].split("_"))
+            assert line[3] == f"V{j}"
+            assert float(line[4]) == pytest.approx(model.resistance[i, j], rel=1e-11)
+        if line[0][0] in "RL":
+            i = int(line[0][1:])
+            matrix = model.resistance if line[0][0] == "R" else model.inductance
+            assert float(line[3]) == pytest.approx(matrix[i, i], rel=1e-11)
+
+
+def test_header_pins_and_chain(tmp_path):
+    model = synthetic_model()
+    path = tmp_path / "model.sp"
+    write_full(model, path, subckt="pair_one")
+    text = path.read_text().splitlines()
+    assert text[0].startswith("* FERN full model of case pair at 1000000000 Hz")
+    assert text[1] == ".subckt pair_one sig0_0 sig0_4 sig1_0 sig1_4"
+    assert text[-1] == ".ends pair_one"
+
+    # branch of segment 5 runs from sig1_1 through R, H chain, V, L to sig1_2
+    branch = [line for line in elements(path) if re.match(r"[RHVL]5(_|$)", line[0])]
+    assert branch[0][:2] == ["R5", "sig1_1"]
+    assert branch[-1][0] == "L5" and branch[-1][2] == "sig1_2"
+    for previous, following in zip(branch, branch[1:]):
+        assert previous[2] == following[1]
+    assert [line[0] for line in branch[1:-2]] == [f"H5_{j}" for j in range(8) if j != 5]
+
+
+def test_zero_mutual_resistance_writes_no_h(tmp_path):
+    model = synthetic_model()
+    model.resistance[0, 1] = model.resistance[1, 0] = 0.0
+    counts = write_full(model, tmp_path / "model.sp")
+    assert counts["H"] == 8 * 7 - 2
+
+
+def test_symmetry_limit(tmp_path):
+    model = synthetic_model()
+    scale = np.sqrt(model.resistance[2, 2] * model.resistance[6, 6])
+    model.resistance[2, 6] += 0.5e-9 * scale
+    write_full(model, tmp_path / "inside.sp")
+    model.resistance[2, 6] += 1.5e-9 * scale
+    with pytest.raises(ValueError, match=r"resistance matrix is not symmetric between segments 2 .* and 6"):
+        write_full(model, tmp_path / "past.sp")
+
+
+def test_coupling_limit(tmp_path):
+    model = synthetic_model()
+    bound = np.sqrt(model.inductance[1, 1] * model.inductance[6, 6])
+    model.inductance[1, 6] = model.inductance[6, 1] = bound * (1 - 1e-9)
+    write_full(model, tmp_path / "inside.sp")
+    model.inductance[1, 6] = model.inductance[6, 1] = bound
+    with pytest.raises(ValueError, match=r"coupling coefficient .* segments 1 \(sig0 position 1\) "
+                                         r"and 6 \(sig1 position 2\)"):
+        write_full(model, tmp_path / "past.sp")
+    model.inductance[1, 6] = model.inductance[6, 1] = -1.01 * bound
+    with pytest.raises(ValueError, match="coupling coefficient -1.01"):
+        write_full(model, tmp_path / "negative.sp")
+
+
+def test_self_terms(tmp_path):
+    model = synthetic_model()
+    model.resistance[3, 3] = 0.0
+    with pytest.raises(ValueError, match=r"resistance matrix has self term 0 at segment 3"):
+        write_full(model, tmp_path / "model.sp")
+    model = synthetic_model()
+    model.inductance[4, 4] = -1e-12
+    with pytest.raises(ValueError, match=r"inductance matrix has self term -1e-12 at segment 4"):
+        write_full(model, tmp_path / "model.sp")
+
+
+def test_garbled_matrices(tmp_path):
+    model = synthetic_model()
+    model.inductance = model.inductance[:, :-1]
+    with pytest.raises(ValueError, match="must be square"):
+        write_full(model, tmp_path / "model.sp")
+    model = synthetic_model()
+    model.resistance = model.resistance[:-1, :-1]
+    with pytest.raises(ValueError, match="7 square for 8 segments"):
+        write_full(model, tmp_path / "model.sp")
+    model = synthetic_model()
+    model.resistance[0, 5] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        write_full(model, tmp_path / "model.sp")
+    assert not (tmp_path / "model.sp").exists()

@@ -1,0 +1,226 @@
+import math
+import time
+from dataclasses import dataclass
+
+import numpy as np
+import pytest
+
+from fern import ngspice
+from fern.model import Segment, SegmentModel
+from fern.network import (compare, end_nodes, port_deck, solve_ports, spice_ports,
+                          terminations, worst)
+from test_netlist import synthetic_model
+
+
+@dataclass(frozen=True)
+class Line:
+    net: str
+    kind: str
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    line: str
+    ret: str
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    lines: tuple
+    ports: tuple
+
+
+def single_segments(case, resistance, inductance, freq=1e9):
+    segments = tuple(Segment(i, i, line.net, 0, "met4", 0.0, 50e-6, i * 2e-6, 1e-6, 5e-6, 0.845e-6)
+                     for i, line in enumerate(case.lines))
+    return SegmentModel(case.name, freq, segments, np.array(resistance, dtype=float),
+                        np.array(inductance, dtype=float))
+
+
+def three_lines(freq):
+    case = Case("trio", (Line("sig0", "signal"), Line("vss", "power"), Line("sig1", "signal")),
+                (Port("sig0_gnd", "sig0", "0"), Port("sig1_gnd", "sig1", "0"),
+                 Port("vss_gnd", "vss", "0"), Port("sig0_vss", "sig0", "vss"),
+                 Port("sig1_vss", "sig1", "vss")))
+    # segments in another line order than the case, so pins follow the model
+    model = synthetic_model(("vss", "sig0", "sig1"), freq=freq, seed=7, case="trio")
+    return case, model
+
+
+def test_terminations_table():
+    case, _ = three_lines(1e9)
+    ground = terminations(case, case.ports[0])
+    assert ground.ends == {"sig0": ("port", "ground"), "vss": ("ground", "ground"),
+                           "sig1": (("res", 50.0), "open")}
+    loop = terminations(case, case.ports[3])
+    assert loop.ends == {"sig0": ("port", ("node", ("vss", "far"))),
+                         "vss": ("ground", ("node", ("sig0", "far"))),
+                         "sig1": (("res", 50.0), "open")}
+    nodes = end_nodes(loop)
+    assert nodes[("sig0", "near")] == "port_sig0_vss"
+    assert nodes[("sig0", "far")] == nodes[("vss", "far")] not in ("0", "port_sig0_vss")
+    assert nodes[("vss", "near")] == "0"
+    assert len({nodes[("sig1", "near")], nodes[("sig1", "far")], nodes[("sig0", "far")]}) == 3
+
+
+def test_terminations_reject_bad_ports():
+    case, _ = three_lines(1e9)
+    for port, message in ((Port("p", "nope", "0"), "drives 'nope'"),
+                          (Port("p", "sig0", "sig0"), "neither node 0 nor another line"),
+                          (Port("p", "sig0", "sig1"), "returns through signal line sig1")):
+        with pytest.raises(ValueError, match=message):
+            terminations(case, port)
+    odd = Case("odd", (Line("a", "signal"), Line("b", "shield")), (Port("p", "a", "0"),))
+    with pytest.raises(ValueError, match="kind 'shield'"):
+        terminations(odd, odd.ports[0])
+
+
+def test_single_segment_ground_port():
+    case = Case("one", (Line("sig0", "signal"),), (Port("sig0_gnd", "sig0", "0"),))
+    model = single_segments(case, [[1.3]], [[31e-12]], freq=2e9)
+    expected = 1.3 + 2j * math.pi * 2e9 * 31e-12
+    assert abs(solve_ports(model, case)["sig0_gnd"] - expected) <= 1e-12 * abs(expected)
+
+
+def test_two_coupled_segments():
+    case = Case("two", (Line("sig0", "signal"), Line("sig1", "signal"), Line("vss", "power")),
+                (Port("sig0_gnd", "sig0", "0"), Port("sig0_vss", "sig0", "vss")))
+    resistance = [[1.1, 0.2, 0.15], [0.2, 0.9, 0.1], [0.15, 0.1, 0.8]]
+    inductance = [[30e-12, 14e-12, 18e-12], [14e-12, 28e-12, 9e-12], [18e-12, 9e-12, 33e-12]]
+    model = single_segments(case, resistance, inductance, freq=5e9)
+    z = model.impedance()
+    solved = solve_ports(model, case)
+
+    # quiet signal line carries no current, the grounded bus does
+    expected = z[0, 0] - z[0, 2] ** 2 / z[2, 2]
+    assert abs(solved["sig0_gnd"] - expected) <= 1e-12 * abs(expected)
+    loop = z[0, 0] + z[2, 2] - 2 * z[0, 2]
+    assert abs(solved["sig0_vss"] - loop) <= 1e-12 * abs(loop)
+
+    quiet = Case("quiet", case.lines[:2], case.ports[:1])
+    model = single_segments(quiet, [row[:2] for row in resistance[:2]],
+                            [row[:2] for row in inductance[:2]], freq=5e9)
+    assert abs(solve_ports(model, quiet)["sig0_gnd"] - z[0, 0]) <= 1e-12 * abs(z[0, 0])
+
+
+@pytest.mark.parametrize("freq", [1e9, 20e9])
+def test_spice_against_numpy(tmp_path, freq):
+    case, model = three_lines(freq)
+    start = time.perf_counter()
+    spiced = spice_ports(model, case, tmp_path)
+    elapsed = time.perf_counter() - start
+    solved = solve_ports(model, case)
+    rows = compare(spiced, solved)
+    port, difference = worst(rows)
+    print(f"\n{freq:.0e} Hz: spice against numpy worst {difference:.3e} at {port}, "
+          f"ngspice run {elapsed:.3f} s")
+    for name, value in rows:
+        print(f"  {name:10s} Z = {solved[name]:.6g} ohm, difference {value:.3e}")
+    assert {name for name, _ in rows} == {p.name for p in case.ports}
+    assert difference < 1e-6
+
+    # ports are told apart, so a swapped port would show
+    values = list(solved.values())
+    assert min(abs(a - b) for i, a in enumerate(values) for b in values[i + 1:]) > 1e-3
+
+
+def test_port_deck_shares_only_ground(tmp_path):
+    case, model = three_lines(1e9)
+    deck = port_deck(case, "trio_full.sp", "trio_full", 1e9, "ports.raw", nets=model.nets)
+    assert deck.splitlines()[0].startswith("FERN")
+    assert 'write ports.raw' in deck and "ac lin 1 1000000000 1000000000" in deck
+    instance = next(line for line in deck.splitlines() if line.startswith("Xsig0_vss "))
+    pins = instance.split()[1:-1]
+    # pins in model order vss, sig0, sig1
+    assert pins[0] == "0" and pins[1] == pins[3] and pins[2] == "port_sig0_vss"
+    with pytest.raises(ValueError, match="differ from case lines"):
+        port_deck(case, "trio_full.sp", "trio_full", 1e9, "ports.raw", nets=("vss", "sig0"))
+    clash = Case("clash", case.lines, (Port("a", "sig0", "0"), Port("a_sig1", "sig1", "0")))
+    deck = port_deck(clash, "m.sp", "m", 1e9, "r.raw")
+    assert "Ia_sig1" in deck
+
+
+def test_worst_both_orders():
+    assert worst([("a", 0.01), ("b", 0.02)]) == ("b", 0.02)
+    assert worst([("b", 0.02), ("a", 0.01)]) == ("b", 0.02)
+
+
+def test_worst_rejects_bad_rows():
+    with pytest.raises(ValueError, match="no ports"):
+        worst([])
+    with pytest.raises(ValueError, match="port b has difference nan"):
+        worst([("a", 0.01), ("b", float("nan"))])
+
+
+def test_compare():
+    rows = compare({"a": 1.1 + 0j, "b": 2j}, {"a": 1 + 0j, "b": 2j})
+    assert rows[0] == ("a", pytest.approx(0.1)) and rows[1] == ("b", 0.0)
+    with pytest.raises(ValueError, match="port sets differ"):
+        compare({"a": 1 + 0j}, {"a": 1 + 0j, "b": 1 + 0j})
+    with pytest.raises(ValueError, match="no relative difference"):
+        compare({"a": 1 + 0j}, {"a": 0j})
+    with pytest.raises(ValueError, match="no relative difference"):
+        compare({"a": complex("nan")}, {"a": 1 + 0j})
+
+
+GOOD = """ngspice check
+R1 a 0 2
+I1 0 a DC 0 AC 1
+.control
+set num_threads=1
+ac lin 1 1e9 1e9
+write check.raw
+quit
+.endc
+.end
+"""
+
+
+def test_run_reads_voltage(tmp_path):
+    raw = ngspice.read_raw(ngspice.run(GOOD, tmp_path / "run", "check"))
+    assert ngspice.frequency(raw) == pytest.approx([1e9])
+    assert ngspice.ac_voltage(raw, "a") == pytest.approx([2.0])
+    with pytest.raises(ngspice.NgspiceError, match=r"no trace v\(b\)"):
+        ngspice.ac_voltage(raw, "b")
+
+
+def test_run_fails_on_dropped_line(tmp_path):
+    deck = GOOD.replace("R1 a 0 2", "R1 a 0\nR2 a 0 2")
+    with pytest.raises(ngspice.NgspiceError, match=r"not a valid resistor .* run folder .*bad"):
+        ngspice.run(deck, tmp_path / "bad", "check")
+
+
+def test_run_fails_on_unknown_subcircuit(tmp_path):
+    deck = GOOD.replace("R1 a 0 2", "R1 a 0 2\nX1 a 0 missing")
+    with pytest.raises(ngspice.NgspiceError, match="exited with 1"):
+        ngspice.run(deck, tmp_path / "bad", "check")
+
+
+def test_run_fails_without_raw(tmp_path):
+    deck = GOOD.replace("write check.raw\n", "")
+    with pytest.raises(ngspice.NgspiceError, match="wrote no check.raw"):
+        ngspice.run(deck, tmp_path / "bad", "check")
+
+
+def test_run_times_out(tmp_path):
+    deck = GOOD.replace("ac lin 1 1e9 1e9", "tran 1f 10u").replace("R1 a 0 2", "R1 a 0 2\nC1 a 0 1p")
+    with pytest.raises(ngspice.NgspiceError, match="timed out after 1 s"):
+        ngspice.run(deck, tmp_path / "slow", "check", timeout=1)
+
+
+def test_run_without_ngspice(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ngspice.NgspiceError, match="ngspice is not on PATH, run folder"):
+        ngspice.run(GOOD, tmp_path / "run", "check")
+
+
+def test_fill_names_missing_placeholder(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include {model}\nac lin 1 {freq} {freq}\n")
+    assert ngspice.fill(template, model="m.sp", freq="1e9").endswith("ac lin 1 1e9 1e9\n")
+    with pytest.raises(KeyError, match=r"deck.sp needs placeholder \{freq\}"):
+        ngspice.fill(template, model="m.sp")
