@@ -8,28 +8,20 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fern.cli import AC_FREQUENCIES, committed_case, single_thread_blas  # noqa: E402
+from fern.cli import AC_FREQUENCIES, committed_case, signoff_stack, single_thread_blas  # noqa: E402
+
+single_thread_blas()
 
 CASES = ("m4_sig3", "m5_pg_sig")
-
-
-def corner_stack():
-    from fern.tech import load_stack
-
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    res = os.environ.get("SIGNOFF_RES")
-    return load_stack(corner, temp=float(temp) if temp else None, res_setting=res or None)
 
 
 def compare_case(name, run_root):
     from fern.network import compare, solve_ports, spice_ports
     from fern.peec import full_model
 
-    single_thread_blas()
     case = committed_case(name)
     rows = []
-    for model in full_model(case, corner_stack(), AC_FREQUENCIES):
+    for model in full_model(case, signoff_stack(), AC_FREQUENCIES):
         run_dir = Path(run_root) / name / f"{model.freq / 1e9:g}ghz"
         started = time.perf_counter()
         spice = spice_ports(model, case, run_dir)

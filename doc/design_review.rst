@@ -30,7 +30,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - The image term of Eq. 3 alone diverges like the integral of dk/k at k = 0, so any cut-off adds the same log to both sides and the relative error tends to zero. coth_depth survived at 1e4 S/m from 5 GHz, where coth and tanh of the depth argument differ by 0.3 %, and image_added never reached the compared term.
      - serious
      - FERN's per-unit-length L(h_eff) of long filaments is compared with the total kernel, integrated from sigma_si and h_si without the image module, on a locked grid where every point must hold 5 %. The range study is printed for information only.
-     - todo:image_l, todo:range_report, todo:fault_image_added, todo:fault_coth_depth, todo:fault_sigma_1000
+     - spec row image_l (benches/image_l.py, fern/kernel.py with tests/test_kernel.py), faults image_added, coth_depth and sigma_1000, reports/image_range.md
    * - DR2
      - m4_sig3 and m4_sig8 had no return line and m5_bus_pair no signal line. On m5_pg_sig the 2 um loop to vss cancels the image (0.35 % with and without images at 20 GHz and 1e4 S/m), so images_dropped could not fail.
      - serious
@@ -75,7 +75,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - Edge filaments of delta_c/2 doubling to 5.3 um in a 20 um bus leave R 5.1 % high at 5 GHz and L 4.1 % high at 1 GHz in the m5_bus_pair odd mode. Both models share the mesh, so no gate sees it.
      - minor
      - No filament is wider than 2 delta_c, and a mesh-halving run on m5_bus_pair prints the change of R and L in the report.
-     - Width cap: fern/mesh.py with tests/test_mesh.py. Halving run: todo:mesh_halving
+     - Width cap: fern/mesh.py with tests/test_mesh.py. Halving run: reports/mesh_halving.md (``python -m fern.meshcheck``), largest change 0.44 %, so the rule stands
    * - DR11
      - A SPEF with vdd and vss nets makes OpenSTA print Warning 1650 (net vss not found).
      - minor

@@ -60,14 +60,52 @@ the windowed model.
 Full-model netlist
 ------------------
 
-Each segment is one branch from node ``<net>_<k>`` to ``<net>_<k+1>``: its self resistance, an H
-chain for mutual resistance (one CCVS per other branch, controlled by that branch's zero-volt
-sense source), the sense source, and its self inductance. Mutual inductance is written as K
-coupling coefficients. One netlist is written per frequency.
+Each segment is one branch from node ``<net>_<k>`` to ``<net>_<k+1>``: its self resistance, its
+chain of mutual resistance terms R_ij I_j (each controlled by the zero-volt sense source of branch
+j), the sense source, and its self inductance. Mutual inductance is written as K coupling
+coefficients. One netlist is written per frequency.
 
-For the AC port check every port of a case gets its own instance of the subcircuit in one deck.
-The instances share only node 0, so one ngspice AC run gives every port impedance. The port
+The chain of a branch is written as one H source with a POLY list of the sense sources, not as
+one H per pair. ngspice's set-up time grows with the square of the number of H elements and
+nodes, so the m4_sig8 model (16,256 pair terms) took 6 s as chains and 1 s as POLY sources for
+one port, with the same impedance to 1e-16. Element counts therefore count the controlled
+terms of an H or E source, not its lines.
+
+For the AC port check every port of a case is its own circuit file. One ngspice run loads them
+in turn in a ``foreach`` loop, runs the AC point and appends it to one raw file. Each circuit
+uses the KLU solver. The port
 network follows the FERN architecture, Cases and ports: the driven line's far end is shorted to
 its return, quiet signal lines have 50 ohm to ground at the near end and are open at the far
 end, and quiet buses are grounded at both ends. The same termination table drives a numpy nodal
 solve of the same network, which is the reference of the writer_z row.
+
+Own checks
+----------
+
+The closed forms are compared with scipy quadrature of the Neumann integral for filament pairs
+(aligned, offset, disjoint, collinear, from 0.3 to 600 um apart, 1 to 2000 um long) and with the
+cross-section average of the filament formula for every bar shape of the committed meshes
+(spec row neumann, 1 %).
+
+The image is compared with the exact per-unit-length kernel of Eq. 3, integrated numerically in
+``fern/kernel.py``, which does not import the image code. The kernel is split into the free-space
+term minus a perfect mirror at the surface, whose integral is a closed form, and the rest,
+2 exp(-k b) cos(k x) / (p + k), which decays without singularity. FERN's side is two parallel
+filaments 10 m long, so that the end effect is below 0.1 %, combined by the same function as the
+full model. A self pair uses the geometric mean distance of the conductor as its spacing. The
+error at a point is the larger of the real and imaginary differences over the magnitude of the
+exact value (spec row image_l, 5 % at every point of the locked grid). The wider study is
+``reports/image_range.md``.
+
+Note that the image approximation is much better for L than for R at 10 S/m. The image_l bench
+prints R' of FERN and of the kernel at every point, and FERN's is about 13 % below the kernel's
+at every 10 S/m point of the locked grid (1 to 3 % at 1e4 S/m). The resistance is a small part
+of abs(L') there, so the row does not see it.
+
+R(f) and L(f) per unit length are tabulated against frequency (nine points from 1 to 20 GHz,
+log spaced) and the bottom heights of met1 to met5 for a line of fixed cross-section and length.
+Interpolation is linear in log f and in height, and a query outside the grid is an error
+(spec row table_offgrid, 5 %).
+
+A mesh-halving run splits every filament of m5_bus_pair in two across its width and thickness
+(``python -m fern.meshcheck``, reports/mesh_halving.md).

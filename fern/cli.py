@@ -10,8 +10,19 @@ AC_FREQUENCIES = (1e9, 2e9, 5e9, 10e9, 20e9)
 
 
 def single_thread_blas():
+    # BLAS reads these when numpy loads, so call this before the first numpy import
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[name] = "1"
+
+
+def signoff_stack():
+    """Stack of the corner that signoff runs a bench at, tt outside signoff."""
+    from fern.tech import load_stack
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    res = os.environ.get("SIGNOFF_RES")
+    return load_stack(corner, temp=float(temp) if temp else None, res_setting=res or None)
 
 
 def committed_case(name, cases_file=CASES_FILE, sigma_si=None, h_si=None):
@@ -47,7 +58,6 @@ def command_run(args):
     from fern.report import write_run_report
     from fern.tech import load_stack
 
-    single_thread_blas()
     names = args.cases or list(load_cases(CASES_FILE))
     out_dir = Path(args.out) / args.corner
     stack = load_stack(args.corner)
@@ -73,6 +83,7 @@ def command_run(args):
 
 
 def main(argv=None):
+    single_thread_blas()
     parser = argparse.ArgumentParser(prog="fern", description="eddy-current reluctance netlister")
     commands = parser.add_subparsers(dest="command", required=True)
 

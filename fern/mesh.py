@@ -75,16 +75,15 @@ class Mesh:
         return matrix
 
 
-def build_mesh(case, stack, f_max: float, refine: float = 1.0) -> Mesh:
-    """Segments and filaments of every line of a case; refine < 1 shrinks
-    the skin depth used for sizing, to study the mesh."""
+def build_mesh(case, stack, f_max: float) -> Mesh:
+    """Segments and filaments of every line of a case."""
     segments = []
     columns = {name: [] for name in ("segment", "x0", "x1", "y", "z", "width", "thickness", "r_dc")}
     deltas = {}
 
     for line_index, line in enumerate(case.lines):
         layer = stack.layers[line.layer]
-        delta = skin_depth(stack.resistivity(line.layer), f_max) * refine
+        delta = skin_depth(stack.resistivity(line.layer), f_max)
         deltas[line.layer] = delta
         widths = partition(line.width, delta)
         thicknesses = partition(layer.thickness, delta)
@@ -117,3 +116,23 @@ def build_mesh(case, stack, f_max: float, refine: float = 1.0) -> Mesh:
     arrays = {name: np.concatenate(values) for name, values in columns.items()}
     arrays["segment"] = arrays["segment"].astype(int)
     return Mesh(segments=tuple(segments), delta=deltas, **arrays)
+
+
+def halve(mesh: Mesh) -> Mesh:
+    """Split every filament in two across its width and two across its thickness."""
+    pieces = []
+    for dy in (-0.25, 0.25):
+        for dz in (-0.25, 0.25):
+            pieces.append((dy, dz))
+    count = len(pieces)
+
+    def repeat(values):
+        return np.repeat(values, count)
+
+    offsets_y = np.tile([p[0] for p in pieces], mesh.size)
+    offsets_z = np.tile([p[1] for p in pieces], mesh.size)
+    return Mesh(segments=mesh.segments, segment=repeat(mesh.segment), x0=repeat(mesh.x0), x1=repeat(mesh.x1),
+                y=repeat(mesh.y) + offsets_y * repeat(mesh.width),
+                z=repeat(mesh.z) + offsets_z * repeat(mesh.thickness),
+                width=repeat(mesh.width) / 2, thickness=repeat(mesh.thickness) / 2,
+                r_dc=repeat(mesh.r_dc) * count, delta=dict(mesh.delta))

@@ -6,6 +6,7 @@ import numpy as np
 from fern.model import SegmentModel
 
 SYMMETRY = 1e-9
+COUNTED = ("R", "L", "K", "E", "H", "V", "E terms", "H terms")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
 
@@ -93,24 +94,27 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
     if len(outer) != sum(len(names) for names in nodes.values()):
         raise ValueError(f"case {model.case}: net names differ only in case")
 
-    counts = dict.fromkeys("RLKEHV", 0)
+    counts = dict.fromkeys(COUNTED, 0)
     text = [f"* FERN full model of case {model.case} at {_number(model.freq)} Hz, "
-            "self R and L per segment, K for mutual inductance, H chains for mutual resistance",
+            "self R and L per segment, K for mutual inductance, one H chain per segment for mutual resistance",
             f".subckt {subckt} " + " ".join(pins(model))]
 
     for net in model.nets:
         text.append(f"* line {net}")
         for k, segment in enumerate(model.line_segments(net)):
             i = segment.index
+            text.append(f"R{i} {nodes[net][k]} {inner[i]}r {_number(resistance[i, i])}")
             node = f"{inner[i]}r"
-            text.append(f"R{i} {nodes[net][k]} {node} {_number(resistance[i, i])}")
-            for j in np.flatnonzero(resistance[i]):
-                if j == i:
-                    continue
-                following = f"{inner[i]}h{j}"
-                text.append(f"H{i}_{j} {node} {following} V{j} {_number(resistance[i, j])}")
+
+            # the chain of CCVS terms R_ij I_j is one POLY source, sensed by V<j>
+            mutual = [j for j in np.flatnonzero(resistance[i]) if j != i]
+            if mutual:
+                controls = " ".join(f"V{j}" for j in mutual)
+                gains = " ".join(_number(resistance[i, j]) for j in mutual)
+                text.append(f"H{i} {node} {inner[i]}h POLY({len(mutual)}) {controls} 0 {gains}")
                 counts["H"] += 1
-                node = following
+                counts["H terms"] += len(mutual)
+                node = f"{inner[i]}h"
             text.append(f"V{i} {node} {inner[i]}v 0")
             text.append(f"L{i} {inner[i]}v {nodes[net][k + 1]} {_number(inductance[i, i])}")
             counts["R"] += 1
@@ -127,3 +131,82 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
     text.append(f".ends {subckt}")
     Path(path).write_text("\n".join(text) + "\n")
     return counts
+
+
+def reluctance_gains(reluctance: np.ndarray) -> np.ndarray:
+    """Gain of the E source in branch i controlled by the inductive voltage of
+    branch j: from dI/dt = K V, V_i = V_Lii - sum_j (K_ij / K_ii) V_j."""
+    gains = -np.asarray(reluctance, dtype=float) / np.diag(reluctance)[:, None]
+    np.fill_diagonal(gains, 0.0)
+    return gains
+
+
+def write_windowed(model, path, subckt: str | None = None, gains: np.ndarray | None = None) -> dict[str, int]:
+    """Windowed model as the branch equations of the reluctance form: R_ii with an
+    E chain for mutual resistance, then 1/K_ii with an E chain for mutual reluctance."""
+    subckt = subckt or f"{model.case}_window"
+    if not NAME.match(subckt):
+        raise ValueError(f"subcircuit name {subckt!r} is not a SPICE name")
+    resistance = np.asarray(model.resistance, dtype=float)
+    reluctance = np.asarray(model.reluctance, dtype=float)
+    count = len(model.segments)
+    for name, matrix in (("resistance", resistance), ("reluctance", reluctance)):
+        if matrix.shape != (count, count) or not np.all(np.isfinite(matrix)):
+            raise ValueError(f"case {model.case}: windowed {name} matrix is not {count} square and finite")
+        if np.any(np.diag(matrix) <= 0):
+            raise ValueError(f"case {model.case}: windowed {name} matrix has a self term that is not positive")
+    if gains is None:
+        gains = reluctance_gains(reluctance)
+    nodes = line_nodes(model)
+
+    def name_of(index, suffix):
+        return f"s{index}_{suffix}"
+
+    ends = {}
+    for net in model.nets:
+        for k, segment in enumerate(model.line_segments(net)):
+            ends[segment.index] = (nodes[net][k], nodes[net][k + 1])
+    mutual = [[j for j in np.flatnonzero(resistance[i]) if j != i] for i in range(count)]
+    after_r = [name_of(i, "r") for i in range(count)]
+    inductive = [name_of(i, "m") if mutual[i] else after_r[i] for i in range(count)]
+
+    counts = dict.fromkeys(COUNTED, 0)
+    text = [f"* FERN windowed model of case {model.case} at {_number(model.freq)} Hz, "
+            f"level {model.level}, WEF {model.wef:g}: R_ii and 1/K_ii per segment, "
+            "E chains for mutual resistance and mutual reluctance",
+            f".subckt {subckt} " + " ".join(pins(model))]
+    for net in model.nets:
+        text.append(f"* line {net}")
+        for segment in model.line_segments(net):
+            i = segment.index
+            start, end = ends[i]
+            text.append(f"R{i} {start} {after_r[i]} {_number(resistance[i, i])}")
+            counts["R"] += 1
+            node = after_r[i]
+
+            # mutual resistance, gain R_ij/R_jj on the voltage across R_jj
+            for number, j in enumerate(mutual[i]):
+                following = inductive[i] if number == len(mutual[i]) - 1 else name_of(i, f"r{j}")
+                gain = resistance[i, j] / resistance[j, j]
+                text.append(f"ER{i}_{j} {node} {following} {ends[j][0]} {after_r[j]} {_number(gain)}")
+                node = following
+            counts["E"] += len(mutual[i])
+            counts["E terms"] += len(mutual[i])
+
+            # mutual reluctance, gain -K_ij/K_ii on the inductive voltage of branch j
+            for j in np.flatnonzero(gains[i]):
+                following = name_of(i, f"k{j}")
+                text.append(f"EK{i}_{j} {node} {following} {inductive[j]} {ends[j][1]} {_number(gains[i, j])}")
+                counts["E"] += 1
+                counts["E terms"] += 1
+                node = following
+            text.append(f"L{i} {node} {end} {_number(1.0 / reluctance[i, i])}")
+            counts["L"] += 1
+    text.append(f".ends {subckt}")
+    Path(path).write_text("\n".join(text) + "\n")
+    return counts
+
+
+def element_count(counts: dict) -> int:
+    """R, L and K lines and the controlled terms of every E and H source."""
+    return counts["R"] + counts["L"] + counts["K"] + counts["E terms"] + counts["H terms"]

@@ -96,6 +96,8 @@ def end_nodes(network: PortNetwork) -> dict[tuple[str, str], str]:
                 raise ValueError(f"port {network.port}: end {net} {side} has connection "
                                  f"{connection!r}")
 
+    if find(ground) == find(driven):
+        raise ValueError(f"port {network.port}: the port node is shorted to ground")
     names = {}
     for net in network.ends:
         for side in SIDES:
@@ -106,8 +108,6 @@ def end_nodes(network: PortNetwork) -> dict[tuple[str, str], str]:
                 names[(net, side)] = port_node(network.port)
             else:
                 names[(net, side)] = f"{port_node(network.port)}_{root[0]}_{root[1]}"
-    if find(ground) == find(driven):
-        raise ValueError(f"port {network.port}: the port node is shorted to ground")
     return names
 
 
@@ -134,41 +134,45 @@ def _nets(case, nets) -> tuple[str, ...]:
     return nets
 
 
-def port_deck(case, model_path, subckt: str, freq: float, raw_name: str, nets=None) -> str:
-    """Deck that drives every port of the case in its own instance of the subcircuit.
+def circuit_name(port: str) -> str:
+    return f"port_{port}.cir"
+
+
+def port_circuits(case, model_path, subckt: str, nets=None) -> dict[str, str]:
+    """Circuit of every port, by file name, each with its own copy of the model.
 
     The subcircuit pins are the near and far end of each line in the order of
     nets, which defaults to the order of the case lines.
     """
     nets = _nets(case, nets)
-    if not (freq > 0 and math.isfinite(freq)):
-        raise ValueError(f"case {case.name}: frequency {freq} must be positive")
-
-    blocks = []
-    seen = {}
+    circuits = {}
     for port in case.ports:
         if not NAME.match(port.name):
             raise ValueError(f"case {case.name}: port name {port.name!r} is not a SPICE name")
         network = terminations(case, port)
         names = end_nodes(network)
         node = port_node(port.name)
-        for name in set(names.values()) - {"0"}:
-            other = seen.setdefault(name.lower(), port.name)
-            if other != port.name:
-                raise ValueError(f"case {case.name}: ports {other} and {port.name} share node {name}")
-
         pins = " ".join(f"{names[(net, 'near')]} {names[(net, 'far')]}" for net in nets)
         ret = "node 0" if port.ret == "0" else f"bus {port.ret}"
-        lines = [f"* port {port.name}, {port.line} driven, return through {ret}",
+
+        # klu runs the dense model about 1.5 times faster than the default sparse 1.3
+        lines = [f"FERN port {port.name} of {subckt}, {port.line} driven, return through {ret}",
+                 f'.include "{model_path}"',
+                 ".options klu",
                  f"I{port.name} 0 {node} DC 0 AC 1",
                  f"X{port.name} {pins} {subckt}"]
         for net, side, ohms in _resistors(network):
             lines.append(f"R{port.name}_{net}_{side} {names[(net, side)]} 0 {ohms:.12g}")
-        lines.append(f".save v({node})")
-        blocks.append("\n".join(lines))
+        lines += [f".save v({node})", ".end"]
+        circuits[circuit_name(port.name)] = "\n".join(lines) + "\n"
+    return circuits
 
-    return ngspice.fill(DECK, model=str(model_path), ports="\n\n".join(blocks),
-                        freq=f"{freq:.12g}", raw=raw_name)
+
+def port_deck(case, freq: float, raw_name: str) -> str:
+    if not (freq > 0 and math.isfinite(freq)):
+        raise ValueError(f"case {case.name}: frequency {freq} must be positive")
+    circuits = " ".join(circuit_name(port.name) for port in case.ports)
+    return ngspice.fill(DECK, circuits=circuits, freq=f"{freq:.12g}", raw=raw_name)
 
 
 def solve_ports(model: SegmentModel, case) -> dict[str, complex]:
@@ -218,23 +222,28 @@ def solve_ports(model: SegmentModel, case) -> dict[str, complex]:
     return results
 
 
-def spice_ports(model: SegmentModel, case, run_dir) -> dict[str, complex]:
+def spice_ports(model, case, run_dir, writer=write_full, form: str = "full") -> dict[str, complex]:
+    """Port impedances from one ngspice run on the netlist that writer(model, path, subckt) gives."""
     if model.case != case.name:
         raise ValueError(f"model of case {model.case} given with case {case.name}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    subckt = f"{model.case}_full"
+    subckt = f"{model.case}_{form}"
     model_file = run_dir / f"{subckt}.sp"
-    write_full(model, model_file, subckt)
+    writer(model, model_file, subckt)
+    for name, text in port_circuits(case, model_file.name, subckt, nets=model.nets).items():
+        (run_dir / name).write_text(text)
 
-    deck = port_deck(case, model_file.name, subckt, model.freq, "ports.raw", nets=model.nets)
-    raw = ngspice.read_raw(ngspice.run(deck, run_dir, "ports"))
-    axis = ngspice.frequency(raw)
-    if axis.size != 1 or not math.isclose(axis[0], model.freq, rel_tol=1e-9):
-        raise ngspice.NgspiceError(f"run folder {run_dir}: raw frequency axis {axis} is not "
-                                   f"the model frequency {model.freq:.12g} Hz")
-    return {port.name: complex(ngspice.ac_voltage(raw, port_node(port.name))[0])
-            for port in case.ports}
+    raw = ngspice.read_raw(ngspice.run(port_deck(case, model.freq, "ports.raw"), run_dir, "ports"))
+    results = {}
+    for port in case.ports:
+        node = port_node(port.name)
+        axis = ngspice.frequency(raw, node)
+        if axis.size != 1 or not math.isclose(axis[0], model.freq, rel_tol=1e-9):
+            raise ngspice.NgspiceError(f"run folder {run_dir}: frequency axis {axis} of port "
+                                       f"{port.name} is not the model frequency {model.freq:.12g} Hz")
+        results[port.name] = complex(ngspice.ac_voltage(raw, node)[0])
+    return results
 
 
 def compare(spice: dict, numpy: dict) -> list[tuple[str, float]]:

@@ -86,16 +86,32 @@ def read_raw(path) -> RawRead:
         raise NgspiceError(f"raw file {path} cannot be read: {error}") from error
 
 
-def _trace(raw: RawRead, name: str) -> np.ndarray:
-    names = {trace.lower() for trace in raw.get_trace_names()}
-    if name.lower() not in names:
-        raise NgspiceError(f"raw file {raw.get_raw_property('Filename')} has no trace {name}")
-    return np.asarray(raw.get_trace(name).get_wave())
+def _plot(raw: RawRead, trace: str):
+    holding = [plot for plot in raw.plots
+               if trace.lower() in (name.lower() for name in plot.get_trace_names())]
+    if len(holding) != 1:
+        found = "no plot" if not holding else f"{len(holding)} plots"
+        raise NgspiceError(f"raw file {raw.get_raw_property('Filename')} has {found} "
+                           f"with trace {trace}")
+    return holding[0]
 
 
-def frequency(raw: RawRead) -> np.ndarray:
-    return np.real(_trace(raw, "frequency"))
+def frequency(raw: RawRead, node: str | None = None) -> np.ndarray:
+    """Frequency axis of the plot that holds node, or of the only plot."""
+    if node is None:
+        if len(raw.plots) != 1:
+            raise NgspiceError(f"raw file {raw.get_raw_property('Filename')} has "
+                               f"{len(raw.plots)} plots, name the node")
+        plot = raw.plots[0]
+    else:
+        plot = _plot(raw, f"v({node})")
+    if "frequency" not in (name.lower() for name in plot.get_trace_names()):
+        raise NgspiceError(f"raw file {raw.get_raw_property('Filename')} has no frequency axis")
+    return np.real(np.asarray(plot.get_trace("frequency").get_wave()))
 
 
 def ac_voltage(raw: RawRead, node: str) -> np.ndarray:
-    return _trace(raw, f"v({node})").astype(complex)
+    name = f"v({node})"
+    plot = _plot(raw, name)
+    trace = next(trace for trace in plot.get_trace_names() if trace.lower() == name.lower())
+    return np.asarray(plot.get_trace(trace).get_wave(), dtype=complex)

@@ -40,12 +40,13 @@ def check_positive(matrix: np.ndarray, what: str, case: str, freq: float) -> flo
     return smallest
 
 
-def full_model(case, stack, freqs, f_max: float | None = None, refine: float = 1.0) -> list[SegmentModel]:
+def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None = None) -> list[SegmentModel]:
     """Dense segment-level R(f) and L(f) of a case with every image."""
     freqs = [float(f) for f in freqs]
     f_max = max(freqs) if f_max is None else f_max
     started = time.perf_counter()
-    mesh = build_mesh(case, stack, f_max, refine=refine)
+    if mesh is None:
+        mesh = build_mesh(case, stack, f_max)
     l_free = free_space(mesh)
     mesh_seconds = time.perf_counter() - started
 

@@ -1,6 +1,8 @@
 import os
 import subprocess
 
+from fern.netlist import element_count
+
 
 def commit_of(root=".") -> str:
     try:
@@ -39,14 +41,14 @@ def model_section(results) -> list[str]:
     for result in results:
         for model, counts in zip(result["models"], result["counts"]):
             info = model.info
-            elements = sum(counts[kind] for kind in ("R", "L", "K", "E", "H"))
+            elements = element_count(counts)
             h_eff = ", ".join(f"{layer} {value.real * 1e6:.1f}{value.imag * 1e6:+.1f}j um"
                               for layer, value in info["h_eff"].items())
             rows.append((model.case, f"{model.freq / 1e9:g}", info["segments"], info["filaments"], elements,
                          h_eff, f"{info['seconds']:.2f}"))
     lines = ["## Full models", "",
-             "One netlist per case and frequency. Elements are the R, L, K, E and H lines of the "
-             "written netlist. Seconds are the filament solve of one frequency on one core; "
+             "One netlist per case and frequency. Elements are the R, L and K lines of the "
+             "written netlist and the controlled terms of its E and H sources. Seconds are the filament solve of one frequency on one core; "
              "the mesh and free-space matrix of a case are built once.", ""]
     return lines + table(("case", "GHz", "segments", "filaments", "elements", "h_eff", "seconds"), rows) + [""]
 

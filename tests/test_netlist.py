@@ -45,11 +45,11 @@ def test_counts_and_values(tmp_path):
     path = tmp_path / "pair_full.sp"
     counts = write_full(model, path)
     assert counts == {"R": size, "L": size, "K": size * (size - 1) // 2, "E": 0,
-                      "H": size * (size - 1), "V": size}
+                      "H": size, "V": size, "E terms": 0, "H terms": size * (size - 1)}
 
     written = elements(path)
-    for kind, count in counts.items():
-        assert sum(1 for line in written if line[0][0].upper() == kind) == count
+    for kind in "RLKEHV":
+        assert sum(1 for line in written if line[0][0].upper() == kind) == counts[kind]
 
     for name, first, second, value in (line for line in written if line[0][0] == "K"):
         i, j = int(first[1:]), int(second[1:])
@@ -60,9 +60,13 @@ def test_counts_and_values(tmp_path):
 
     for line in written:
         if line[0][0] == "H":
-            i, j = (int(part) for part in line[0][1:].split("_"))
-            assert line[3] == f"V{j}"
-            assert float(line[4]) == pytest.approx(model.resistance[i, j], rel=1e-11)
+            i = int(line[0][1:])
+            others = [j for j in range(size) if j != i]
+            assert line[3] == f"POLY({size - 1})"
+            assert line[4:4 + size - 1] == [f"V{j}" for j in others]
+            assert float(line[4 + size - 1]) == 0.0
+            for j, value in zip(others, line[4 + size:]):
+                assert float(value) == pytest.approx(model.resistance[i, j], rel=1e-11)
         if line[0][0] in "RL":
             i = int(line[0][1:])
             matrix = model.resistance if line[0][0] == "R" else model.inductance
@@ -78,20 +82,20 @@ def test_header_pins_and_chain(tmp_path):
     assert text[1] == ".subckt pair_one sig0_0 sig0_4 sig1_0 sig1_4"
     assert text[-1] == ".ends pair_one"
 
-    # branch of segment 5 runs from sig1_1 through R, H chain, V, L to sig1_2
-    branch = [line for line in elements(path) if re.match(r"[RHVL]5(_|$)", line[0])]
+    # branch of segment 5 runs from sig1_1 through R, its H chain, V, L to sig1_2
+    branch = [line for line in elements(path) if re.match(r"[RHVL]5$", line[0])]
+    assert [line[0] for line in branch] == ["R5", "H5", "V5", "L5"]
     assert branch[0][:2] == ["R5", "sig1_1"]
-    assert branch[-1][0] == "L5" and branch[-1][2] == "sig1_2"
+    assert branch[-1][2] == "sig1_2"
     for previous, following in zip(branch, branch[1:]):
         assert previous[2] == following[1]
-    assert [line[0] for line in branch[1:-2]] == [f"H5_{j}" for j in range(8) if j != 5]
 
 
 def test_zero_mutual_resistance_writes_no_h(tmp_path):
     model = synthetic_model()
     model.resistance[0, 1] = model.resistance[1, 0] = 0.0
     counts = write_full(model, tmp_path / "model.sp")
-    assert counts["H"] == 8 * 7 - 2
+    assert counts["H terms"] == 8 * 7 - 2
 
 
 def test_symmetry_limit(tmp_path):

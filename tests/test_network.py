@@ -1,14 +1,16 @@
 import math
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fern import ngspice
+from fern import network, ngspice
 from fern.model import Segment, SegmentModel
-from fern.network import (compare, end_nodes, port_deck, solve_ports, spice_ports,
-                          terminations, worst)
+from fern.netlist import write_full
+from fern.network import (compare, end_nodes, port_circuits, port_deck, solve_ports,
+                          spice_ports, terminations, worst)
 from test_netlist import synthetic_model
 
 
@@ -126,20 +128,61 @@ def test_spice_against_numpy(tmp_path, freq):
     assert min(abs(a - b) for i, a in enumerate(values) for b in values[i + 1:]) > 1e-3
 
 
-def test_port_deck_shares_only_ground(tmp_path):
+def test_spice_ports_with_another_writer(tmp_path):
+    case, model = three_lines(5e9)
+    written = []
+
+    def writer(model, path, subckt):
+        written.append((Path(path).name, subckt))
+        return write_full(model, path, subckt)
+
+    spiced = spice_ports(model, case, tmp_path, writer=writer, form="other")
+    assert written == [("trio_other.sp", "trio_other")]
+    assert worst(compare(spiced, solve_ports(model, case)))[1] < 1e-6
+
+
+def test_port_circuits_and_deck():
     case, model = three_lines(1e9)
-    deck = port_deck(case, "trio_full.sp", "trio_full", 1e9, "ports.raw", nets=model.nets)
-    assert deck.splitlines()[0].startswith("FERN")
-    assert 'write ports.raw' in deck and "ac lin 1 1000000000 1000000000" in deck
-    instance = next(line for line in deck.splitlines() if line.startswith("Xsig0_vss "))
-    pins = instance.split()[1:-1]
+    circuits = port_circuits(case, "trio_full.sp", "trio_full", nets=model.nets)
+    assert list(circuits) == [f"port_{port.name}.cir" for port in case.ports]
+    loop = circuits["port_sig0_vss.cir"].splitlines()
+    assert loop[0].startswith("FERN port sig0_vss") and loop[-1] == ".end"
+    assert '.include "trio_full.sp"' in loop
+    assert "Isig0_vss 0 port_sig0_vss DC 0 AC 1" in loop
+    pins = next(line for line in loop if line.startswith("Xsig0_vss ")).split()[1:-1]
     # pins in model order vss, sig0, sig1
     assert pins[0] == "0" and pins[1] == pins[3] and pins[2] == "port_sig0_vss"
+    assert pins[1] not in ("0", pins[4], pins[5]) and pins[4] != pins[5]
+    assert f"Rsig0_vss_sig1_near {pins[4]} 0 50" in loop
+
+    deck = port_deck(case, 1e9, "ports.raw")
+    assert deck.splitlines()[0].startswith("FERN")
+    assert "foreach circuit " + " ".join(circuits) in deck
+    assert "write ports.raw" in deck and "ac lin 1 1000000000 1000000000" in deck
     with pytest.raises(ValueError, match="differ from case lines"):
-        port_deck(case, "trio_full.sp", "trio_full", 1e9, "ports.raw", nets=("vss", "sig0"))
-    clash = Case("clash", case.lines, (Port("a", "sig0", "0"), Port("a_sig1", "sig1", "0")))
-    deck = port_deck(clash, "m.sp", "m", 1e9, "r.raw")
-    assert "Ia_sig1" in deck
+        port_circuits(case, "trio_full.sp", "trio_full", nets=("vss", "sig0"))
+    with pytest.raises(ValueError, match="must be positive"):
+        port_deck(case, 0.0, "ports.raw")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".include", ".include nothere.sp\n*", "exited with 1, run folder .*include file nothere.sp"),
+    (" 0 50\n", " 0\n", "reported .*not a valid resistor instance line.*run folder"),
+])
+def test_spice_ports_fails_on_broken_circuit(tmp_path, monkeypatch, old, new, message):
+    case, model = three_lines(1e9)
+    original = port_circuits
+
+    def broken(*arguments, **keywords):
+        circuits = original(*arguments, **keywords)
+        name = "port_vss_gnd.cir"
+        assert old in circuits[name]
+        circuits[name] = circuits[name].replace(old, new)
+        return circuits
+
+    monkeypatch.setattr(network, "port_circuits", broken)
+    with pytest.raises(ngspice.NgspiceError, match=message):
+        spice_ports(model, case, tmp_path)
 
 
 def test_worst_both_orders():
@@ -182,8 +225,17 @@ def test_run_reads_voltage(tmp_path):
     raw = ngspice.read_raw(ngspice.run(GOOD, tmp_path / "run", "check"))
     assert ngspice.frequency(raw) == pytest.approx([1e9])
     assert ngspice.ac_voltage(raw, "a") == pytest.approx([2.0])
-    with pytest.raises(ngspice.NgspiceError, match=r"no trace v\(b\)"):
+    with pytest.raises(ngspice.NgspiceError, match=r"no plot with trace v\(b\)"):
         ngspice.ac_voltage(raw, "b")
+
+
+def test_two_plots_with_one_trace(tmp_path):
+    deck = GOOD.replace("write check.raw", "set appendwrite\nwrite check.raw\nwrite check.raw")
+    raw = ngspice.read_raw(ngspice.run(deck, tmp_path, "check"))
+    with pytest.raises(ngspice.NgspiceError, match=r"has 2 plots with trace v\(a\)"):
+        ngspice.ac_voltage(raw, "a")
+    with pytest.raises(ngspice.NgspiceError, match="has 2 plots, name the node"):
+        ngspice.frequency(raw)
 
 
 def test_run_fails_on_dropped_line(tmp_path):

@@ -40,6 +40,12 @@ PyPI; `requirements.txt` pins the versions used.
 | row | figure | bound |
 |---|---|---|
 | writer_z | ngspice AC impedance of the full-model netlist against a numpy solve of the same network, m4_sig3 and m5_pg_sig, every port, 1 to 20 GHz | 0.5 % |
+| neumann | closed-form filament and bar partial inductance against quadrature of the Neumann integral | 1 % |
+| image_l | L(h_eff) per unit length against the Eq. 3 kernel integrated from sigma_si and h_si, on the locked grid | 5 % at every point |
+| table_offgrid | R and L per unit length interpolated off grid in frequency and height against direct extraction | 5 % |
+
+The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
+image_l.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
