@@ -35,17 +35,17 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - m4_sig3 and m4_sig8 had no return line and m5_bus_pair no signal line. On m5_pg_sig the 2 um loop to vss cancels the image (0.35 % with and without images at 20 GHz and 1e4 S/m), so images_dropped could not fail.
      - serious
      - Every line has a ground port returning through node 0, and a line beside a bus also has a loop port. images_dropped targets the m4_sig3 ground port at 1e4 S/m (about 23 % at 10 GHz) and vcvs_sign the m5_bus_pair vdd ground port (FERN architecture, Cases and ports).
-     - todo:window_z_CASE rows, todo:fault_images_dropped, todo:fault_vcvs_sign
+     - Ports in tests/cases/cases.toml, terminations in fern/network.py (tests/test_network.py). Faults images_dropped (window_z_m4_sig3 28.1 % at 20 GHz) and vcvs_sign (window_z_m5_bus_pair 61.2 % at 20 GHz), from benches/window_z.py on patched copies
    * - DR3
      - On m5_bus_pair at 1e4 S/m, substrate loss couples collinear 50 um segments up to two apart (0.284, 0.172 and 0.051 ohm at 20 GHz), while the K window keeps one neighbour. The windowed R has a smallest eigenvalue of -0.015 ohm at 14 GHz (tt) and -0.048 ohm (ff), so no netlist is written.
      - serious
      - R is kept for every pair within Re(2 h_eff) plus one segment along the line, across all lines, as a stated departure from the paper (FERN architecture, Reluctance window).
-     - todo:mutual_r_reach
+     - fern/window.py; tests/test_window.py (m5_bus_pair at 1e4 S/m, ff, 10 GHz gives a positive definite R). The span is taken by the gap between segment ends: measured between centres it left R indefinite at 20 GHz (-0.010 ohm)
    * - DR4
      - At 10 S/m the image lies about 610 um down, so reluctance is long-ranged along the line. With WEF = 0.5 and k = 2 the 20 GHz ground-port error was 9 % on m4_sig3, 21 % on m4_sig8 and 12 % on m5_pg_sig, and a far-end delay was 8.5 % short.
      - serious
      - The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line. A k and WEF sweep on m4_sig8 reports error against element count.
-     - todo:window, todo:window_sweep, todo:window_z_CASE rows
+     - Rows window_z_CASE (benches/window_z.py): 0.54 % on m4_sig3, 0.055 % on m5_pg_sig, 0.63 % on m5_bus_pair, 0.56 % on m4_long. m4_sig8 still misses at 12.0 % (miss:window_z_m4_sig8), and reports/window_sweep.md gives its error against level, WEF and element count
    * - DR5
      - clkbuf_8 at tt with 122.5 ps input slew gives 131.6 ps in the kit's Liberty and 107.5 ps in ngspice on the kit's netlist (-18 %), so in_clk fails whatever FERN writes. Doubling the SPEF resistance moves that path by 0.4 %.
      - serious
@@ -90,7 +90,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - From dI/dt = K V, branch i needs the gain -K_ij/K_ii on the whole inductive voltage of branch j. The caption of Fig. 3(b) in the paper prints K_ij/K_jj, which agrees only when K_ii = K_jj, and m5_pg_sig (2 um signal between 10 um buses) has very unequal self terms.
      - serious
      - The writer uses the derived gain, and the derivation is kept with the method description. A test on m5_pg_sig shows the windowed netlist matching the L-matrix netlist and the printed form missing.
-     - todo:reluctance_writer
+     - fern/netlist.py write_windowed; tests/test_reluctance.py (derived gain within 1e-6 of the L-matrix netlist on m5_pg_sig at 5 GHz, printed gain 1.5 % off)
    * - DR14
      - ngspice on the whole gpiov2 stops with 'could not find a valid modelname' at the input path's esd_nfet_g5v0d10v5 (w = 5.4 um), below the model's smallest bin of 17.495 um.
      - serious
@@ -105,4 +105,4 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - m4_long has 40 segments and a reach of about 610 um at 10 S/m, so the window drops about 47 % of its axial pairs, more than on any checked case, and no row compares it windowed against full.
      - serious
      - window_z_m4_long and window_tran_m4_long are added. Its 2 mm passes a quarter wavelength at 20 GHz, so if the shorted port proves too sensitive near resonance, the far end is terminated by a resistor in both models.
-     - todo:window_z_m4_long, todo:window_tran_m4_long
+     - Row window_z_m4_long (0.56 % at 20 GHz with the far end shorted, so no resistor was needed); todo:window_tran_m4_long

@@ -109,3 +109,60 @@ Interpolation is linear in log f and in height, and a query outside the grid is 
 
 A mesh-halving run splits every filament of m5_bus_pair in two across its width and thickness
 (``python -m fern.meshcheck``, reports/mesh_halving.md).
+
+Reluctance window
+-----------------
+
+For each aggressor segment the window runs along the line from the aggressor's ends by the
+reach, max(WEF times the segment length, abs(2 h_eff)), and sideways without limit. At 10 S/m
+abs(2 h_eff) is about 610 um, so the window covers the whole of every committed line; at 1e4
+S/m it shrinks from about 230 um at 1 GHz to about 60 um at 20 GHz.
+
+Inside the window the aggressor stands for its whole extended length. A segment is directly
+shielded by another when a sideways line at some point of the window meets it first, and the
+collinear segments of a line are reached along the length. The shielding level is the
+breadth-first distance from the aggressor in this graph (networkx). The group of level k holds
+the segments of level k or less and their images. Its filaments are solved with those images
+only and reduced to its segments; the inverse of the group's L is K_g, and the aggressor's row
+of K_g is kept. A group whose members have the same relative geometry as one already solved,
+or the same members, is not solved again.
+
+Mutual resistance is not local like K, because substrate loss couples collinear segments over
+about abs(2 h_eff). R is therefore kept for every pair whose axial gap is within Re(2 h_eff)
+plus one segment, across all lines, from the filament solution of all segments in that span.
+This departs from the paper, which takes R from the same groups as K. With the paper's rule the
+windowed R of m5_bus_pair at 1e4 S/m is not positive definite from 10 GHz up, and so is a span
+measured between segment centres (smallest eigenvalue -0.010 ohm at 20 GHz, tt); with the gap
+measured between segment ends it is positive definite at every frequency and corner that was
+run.
+
+K and R are symmetrised as (M + M^T)/2 and must be positive definite; otherwise the case fails
+with its frequency, level, WEF and smallest eigenvalue and no netlist is written.
+
+Windowed netlist
+----------------
+
+Branch i is written as the paper's branch equations give it. Its voltage is
+V_i = R_ii I_i + sum_j (R_ij / R_jj)(R_jj I_j) + V_Li, so the resistive part is R_ii in series
+with one E per coupled branch j, of gain R_ij / R_jj, controlled by the voltage across R_jj.
+For the inductive part the branch relation is dI/dt = K V with V the inductive voltages. Row i
+reads dI_i/dt = K_ii V_i + sum_j K_ij V_j, so
+
+    V_i = (1 / K_ii) dI_i/dt - sum_j (K_ij / K_ii) V_j.
+
+The inductive part is therefore an inductor 1 / K_ii in series with one E per coupled branch j,
+of gain -K_ij / K_ii, controlled by the whole inductive voltage of branch j (its inductor and
+its E chain). The caption of Fig. 3(b) of the paper prints K_ij / K_jj with V_jj. The two agree
+only when K_ii = K_jj. On m5_pg_sig at 5 GHz the self terms of the signal line and the buses
+differ by 20 %, and with every K term kept the derived form matches the inductance-form netlist
+to better than 1e-6 while the printed form misses by 1.5 % (tests/test_reluctance.py).
+
+The E chains are written one E per term, and every port circuit uses ngspice's KLU solver: the
+windowed m4_sig8 model took 16 s for one port with the default solver and 1 s with KLU, while
+one POLY E per branch took 55 s with either.
+
+The check window_z compares the windowed netlist with the full one in ngspice AC at 1, 2, 5, 10
+and 20 GHz on every port of a case. It compares the R-L part only; no capacitance is attached.
+A case whose windowed model misses 5 % is listed in the pending list as
+``miss:window_z_<case>`` with its error, ``fern run`` writes no windowed model for it, and its
+row is printed without gating until it passes.

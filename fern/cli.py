@@ -37,34 +37,47 @@ def committed_case(name, cases_file=CASES_FILE, sigma_si=None, h_si=None):
     return case
 
 
-def extract_case(name, corner, out_dir, freqs, sigma_si=None, h_si=None):
-    from fern.netlist import write_full
-    from fern.peec import full_model
+def extract_case(name, corner, out_dir, freqs, sigma_si=None, h_si=None, wef=None, level=None,
+                 windowed=True):
+    from fern.mesh import build_mesh
+    from fern.netlist import write_full, write_windowed
+    from fern.peec import free_space, full_model
     from fern.tech import load_stack
+    from fern.window import DEFAULT_LEVEL, DEFAULT_WEF, window_model
 
     case = committed_case(name, sigma_si=sigma_si, h_si=h_si)
     stack = load_stack(corner)
-    models = full_model(case, stack, freqs)
-    counts = []
+    mesh = build_mesh(case, stack, max(freqs))
+    l_free = free_space(mesh)
+    models = full_model(case, stack, freqs, mesh=mesh)
+    folder = Path(out_dir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    counts, windows, window_counts = [], [], []
     for model in models:
-        path = Path(out_dir) / name / f"{name}_full_{model.freq / 1e9:g}ghz.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        counts.append(write_full(model, path))
-    return {"case": case, "models": models, "counts": counts}
+        counts.append(write_full(model, folder / f"{name}_full_{model.freq / 1e9:g}ghz.sp"))
+        if windowed:
+            window = window_model(case, stack, model.freq, wef=DEFAULT_WEF if wef is None else wef,
+                                  level=DEFAULT_LEVEL if level is None else level, mesh=mesh, l_free=l_free)
+            windows.append(window)
+            window_counts.append(write_windowed(window, folder / f"{name}_window_{model.freq / 1e9:g}ghz.sp"))
+    return {"case": case, "models": models, "counts": counts, "windows": windows,
+            "window_counts": window_counts}
 
 
 def command_run(args):
     from fern.geometry import load_cases
+    from fern.pending import window_misses
     from fern.report import write_run_report
     from fern.tech import load_stack
 
     names = args.cases or list(load_cases(CASES_FILE))
+    misses = window_misses()
     out_dir = Path(args.out) / args.corner
     stack = load_stack(args.corner)
     workers = max(1, min(args.jobs or os.cpu_count() or 1, len(names)))
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(extract_case, name, args.corner, out_dir, AC_FREQUENCIES,
-                               args.sigma_si, args.h_si) for name in names]
+        futures = [pool.submit(extract_case, name, args.corner, out_dir, AC_FREQUENCIES, args.sigma_si,
+                               args.h_si, args.wef, args.level, name not in misses) for name in names]
         results = [future.result() for future in futures]
 
     overrides = {}
@@ -73,7 +86,8 @@ def command_run(args):
             overrides[name] = "set on the command line"
     report = out_dir / "report.md"
     write_run_report(report, stack, [result["case"] for result in results], results, overrides,
-                     "fern " + " ".join(sys.argv[1:] if args.argv is None else args.argv))
+                     "fern " + " ".join(sys.argv[1:] if args.argv is None else args.argv),
+                     {name: reason for name, reason in misses.items() if name in names})
     for result in results:
         largest = max(result["models"], key=lambda model: model.info["seconds"])
         print(f"{result['case'].name}: {largest.info['filaments']} filaments, "
@@ -94,6 +108,8 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None)
     run.add_argument("--sigma-si", type=float, default=None, help="substrate conductivity, S/m")
     run.add_argument("--h-si", type=float, default=None, help="substrate thickness, m")
+    run.add_argument("--wef", type=float, default=None, help="window extension factor (default 0.5)")
+    run.add_argument("--level", type=int, default=None, help="conductor shielding level of the groups (default 2)")
 
     commands.add_parser("cases", help="write the GDS of every case in tests/cases/cases.toml")
 

@@ -200,6 +200,21 @@ def region_lines(rows, bound_pct=BOUND_PCT):
     return lines
 
 
+def sigma_table(rows, key, values, label, bound_pct) -> list[str]:
+    """Worst error per conductivity against one other axis of the study grid."""
+    from fern.report import table
+
+    body = []
+    for sigma in RANGE_SIGMAS:
+        cells = [f"{sigma:g}"]
+        for value in values:
+            error = worst(row for row in rows
+                          if row.point.sigma_si == sigma and getattr(row.point, key) == value).error
+            cells.append(percent(error) + ("*" if 100 * error > bound_pct else ""))
+        body.append(cells)
+    return table(["S/m"] + [label(value) for value in values], body) + [""]
+
+
 def range_lines(rows, bound_pct, seconds, workers):
     from fern.report import commit_of, table
 
@@ -227,27 +242,11 @@ def range_lines(rows, bound_pct, seconds, workers):
     lines += ["## Worst error by conductivity and frequency", "",
               f"Each cell is the largest error in percent over h_si, layer and pair. Cells above {bound_pct:g} % "
               "are marked with an asterisk.", ""]
-    header = ["S/m"] + [f"{freq / 1e9:g} GHz" for freq in RANGE_FREQUENCIES]
-    body = []
-    for sigma in RANGE_SIGMAS:
-        cells = [f"{sigma:g}"]
-        for freq in RANGE_FREQUENCIES:
-            value = worst(row for row in rows if row.point.sigma_si == sigma and row.point.freq == freq).error
-            cells.append(percent(value) + ("*" if 100 * value > bound_pct else ""))
-        body.append(cells)
-    lines += table(header, body) + [""]
+    lines += sigma_table(rows, "freq", RANGE_FREQUENCIES, lambda freq: f"{freq / 1e9:g} GHz", bound_pct)
 
     lines += ["## Worst error by conductivity and substrate thickness", "",
               "Each cell is the largest error in percent over frequency, layer and pair.", ""]
-    header = ["S/m"] + [f"{h / UM:g} um" for h in RANGE_THICKNESSES]
-    body = []
-    for sigma in RANGE_SIGMAS:
-        cells = [f"{sigma:g}"]
-        for h_si in RANGE_THICKNESSES:
-            value = worst(row for row in rows if row.point.sigma_si == sigma and row.point.h_si == h_si).error
-            cells.append(percent(value) + ("*" if 100 * value > bound_pct else ""))
-        body.append(cells)
-    lines += table(header, body) + [""]
+    lines += sigma_table(rows, "h_si", RANGE_THICKNESSES, lambda h_si: f"{h_si / UM:g} um", bound_pct)
 
     lines += ["## Points outside the bound", ""]
     if outside:

@@ -22,14 +22,8 @@ class Segment:
         return self.x1 - self.x0
 
 
-@dataclass
-class SegmentModel:
-    case: str
-    freq: float
+class SegmentSet:
     segments: tuple[Segment, ...]
-    resistance: np.ndarray
-    inductance: np.ndarray
-    info: dict = field(default_factory=dict)
 
     @property
     def nets(self) -> tuple[str, ...]:
@@ -42,6 +36,16 @@ class SegmentModel:
     def line_segments(self, net: str) -> list[Segment]:
         chosen = [s for s in self.segments if s.net == net]
         return sorted(chosen, key=lambda s: s.position)
+
+
+@dataclass
+class SegmentModel(SegmentSet):
+    case: str
+    freq: float
+    segments: tuple[Segment, ...]
+    resistance: np.ndarray
+    inductance: np.ndarray
+    info: dict = field(default_factory=dict)
 
     def impedance(self) -> np.ndarray:
         return self.resistance + 2j * np.pi * self.freq * self.inductance

@@ -29,6 +29,12 @@ def read_rows(path) -> list[tuple[str, str]]:
     return rows
 
 
+def window_misses(path="signoff/pending") -> dict[str, str]:
+    """Cases whose windowed model misses and is not written, with the reason."""
+    prefix = "miss:window_z_"
+    return {key[len(prefix):]: reason for key, reason in read_rows(path) if key.startswith(prefix)}
+
+
 def spec_rows(config) -> list[str]:
     config = Path(config)
     if not config.is_file():

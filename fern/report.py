@@ -53,12 +53,30 @@ def model_section(results) -> list[str]:
     return lines + table(("case", "GHz", "segments", "filaments", "elements", "h_eff", "seconds"), rows) + [""]
 
 
-def write_run_report(path, stack, cases, results, overrides, command) -> None:
+def window_section(results, misses) -> list[str]:
+    rows = []
+    for result in results:
+        for full_counts, window, counts in zip(result["counts"], result["windows"], result["window_counts"]):
+            full = element_count(full_counts)
+            rows.append((window.case, f"{window.freq / 1e9:g}", window.level, f"{window.wef:g}",
+                         max(window.info["group_sizes"]), window.info["solves"], full, element_count(counts),
+                         f"{element_count(counts) / full:.3f}", f"{window.info['seconds']:.2f}"))
+    lines = ["## Windowed models", "",
+             "Seconds cover the group and span solves of one frequency on one core.", ""]
+    lines += table(("case", "GHz", "level", "WEF", "largest group", "solves", "full elements",
+                    "windowed elements", "ratio", "seconds"), rows)
+    for name, reason in misses.items():
+        lines += ["", f"No windowed model is written for {name}: {reason}"]
+    return lines + [""]
+
+
+def write_run_report(path, stack, cases, results, overrides, command, misses=None) -> None:
     lines = ["# FERN run", "",
              f"Made by `{command}` at commit {commit_of()}.", ""]
     lines += stack_section(stack)
     lines += substrate_section(cases, overrides)
     lines += model_section(results)
+    lines += window_section(results, misses or {})
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines))

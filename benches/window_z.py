@@ -1,0 +1,42 @@
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+# benches run inside the tree that signoff copied, so fern comes from here
+sys.path.insert(0, str(Path.cwd()))
+
+from fern.cli import AC_FREQUENCIES, signoff_stack, single_thread_blas  # noqa: E402
+
+single_thread_blas()
+
+
+def one_frequency(name, freq, run_root):
+    from fern.windowcheck import compare_case
+
+    return compare_case(name, signoff_stack(), freqs=[freq], run_root=run_root)
+
+
+def main():
+    from fern.windowcheck import worst_row
+
+    if len(sys.argv) != 2:
+        sys.exit("usage: window_z.py CASE")
+    name = sys.argv[1]
+    run_root = Path(os.environ.get("SIGNOFF_DIR", "build/bench/window_z")) / "runs"
+    workers = max(1, min(2, os.cpu_count() or 1))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one_frequency, name, freq, run_root) for freq in AC_FREQUENCIES]
+        rows = [row for future in futures for row in future.result()]
+
+    for row in rows:
+        print(f"# {name} {row['freq'] / 1e9:g} GHz {row['port']}: |Z| full {abs(row['z_full']):.6g} ohm, "
+              f"difference {100 * row['error']:.4g} %, {row['solves']} group solves in "
+              f"{row['solve_seconds']:.1f} s, {row['seconds']:.1f} s in all")
+    where, error = worst_row(rows)
+    print(f"# worst at {where}")
+    print(f"z_error_pct = {100 * error:.6g}")
+
+
+if __name__ == "__main__":
+    main()

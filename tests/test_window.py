@@ -1,0 +1,84 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from fern.cli import committed_case
+from fern.geometry import Case, Line, Port
+from fern.image import image_depth
+from fern.model import Segment
+from fern.peec import PassivityError
+from fern.tech import load_stack
+from fern.window import (axial_gap, check_passive, group_of, reach, resistance_reach, shielding_levels,
+                         span_of, window_model)
+
+UM = 1e-6
+
+
+def segment(index, line, position, y, x0=None, length=50 * UM, z=4.0211 * UM, thickness=0.845 * UM):
+    x0 = position * length if x0 is None else x0
+    return Segment(index=index, line=line, net=f"sig{line}", position=position, layer="met4", x0=x0,
+                   x1=x0 + length, y=y, width=1 * UM, z_bottom=z, thickness=thickness)
+
+
+def bundle(lines=4, positions=10):
+    return [segment(line * positions + position, line, position, line * 2 * UM)
+            for line in range(lines) for position in range(positions)]
+
+
+def test_reach_takes_the_longer_of_wef_and_image():
+    aggressor = segment(0, 0, 0, 0.0)
+    depth = 600 * UM + 0j
+    centre = 4.0211 * UM + 0.4225 * UM
+    assert reach(aggressor, depth, 0.5) == pytest.approx(2 * centre + 600 * UM)
+    assert reach(aggressor, depth, 20.0) == pytest.approx(1000 * UM)
+    assert reach(aggressor, 10 * UM + 0j, 0.5) == pytest.approx(25 * UM)
+
+
+def test_levels_on_a_four_line_bundle():
+    segments = bundle()
+    aggressor = segments[4]
+    # reach 2 * 4.4 + 20 um = 28.9 um, so the window spans x 171 to 279 um: positions 3 to 5
+    levels = shielding_levels(segments, aggressor, 20 * UM + 0j, 0.5)
+    on_line = {segments[i].position for i, level in levels.items() if segments[i].line == 0}
+    assert on_line == {3, 4, 5}
+    assert levels[segments[3].index] == 1 and levels[segments[5].index] == 1
+    assert {levels[10 + p] for p in (3, 4, 5)} == {1}
+    assert {levels[20 + p] for p in (3, 4, 5)} == {2}
+    assert {levels[30 + p] for p in (3, 4, 5)} == {3}
+    assert 10 + 7 not in levels
+    assert group_of(segments, aggressor, 20 * UM + 0j, 0.5, 1) == [3, 4, 5, 13, 14, 15]
+
+
+def test_axial_gap_and_resistance_span():
+    segments = bundle(lines=2)
+    aggressor = segments[0]
+    assert axial_gap(aggressor, segments[2]) == pytest.approx(50 * UM)
+    assert axial_gap(segments[2], aggressor) == pytest.approx(50 * UM)
+    centre = 4.0211 * UM + 0.4225 * UM
+    # limit is Re(2 h_eff) plus one segment: a gap of 100 um is just past it, 50 um just inside
+    depth = (100 * UM - 2 * centre - 50 * UM) - 1e-9 + 0j
+    assert resistance_reach(aggressor, depth) == pytest.approx(100 * UM - 1e-9)
+    assert span_of(segments, aggressor, depth) == [0, 1, 2, 10, 11, 12]
+    assert span_of(segments, aggressor, depth + 2e-9) == [0, 1, 2, 3, 10, 11, 12, 13]
+
+
+def test_passivity_check_names_case_frequency_level_and_eigenvalue():
+    with pytest.raises(PassivityError, match=r"m9: windowed R at 1e\+10 Hz, level 2, WEF 0.5 .* -0.5"):
+        check_passive(np.array([[1.0, 0.0], [0.0, -0.5]]), "R", "m9", 1e10, 2, 0.5)
+    assert check_passive(np.array([[2.0, -1.0], [-1.0, 2.0]]), "R", "m9", 1e10, 2, 0.5) == pytest.approx(1.0)
+
+
+def test_heavily_doped_bus_pair_keeps_a_positive_resistance_at_ff():
+    case = committed_case("m5_bus_pair")
+    assert case.sigma_si == 1e4
+    model = window_model(case, load_stack("ff"), 10e9, f_max=20e9)
+    assert np.linalg.eigvalsh(model.resistance).min() > 0
+    assert np.linalg.eigvalsh(model.reluctance).min() > 0
+
+
+def test_groups_of_equal_geometry_are_solved_once():
+    case = committed_case("m4_sig3")
+    model = window_model(case, load_stack("tt"), 20e9)
+    assert model.info["solves"] < len(model.segments)
+    assert len(model.info["group_sizes"]) == len(model.segments)

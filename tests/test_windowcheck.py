@@ -1,0 +1,50 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from fern.geometry import load_cases
+from fern.pending import read_rows, window_misses
+from fern.windowcheck import worst_row
+
+
+def row(port, freq, error):
+    return {"port": port, "freq": freq, "error": error}
+
+
+def test_worst_row_in_both_orders():
+    first, second = row("sig0_gnd", 1e9, 0.02), row("sig1_gnd", 2e10, 0.051)
+    assert worst_row([first, second]) == ("sig1_gnd@20GHz", 0.051)
+    assert worst_row([second, first]) == ("sig1_gnd@20GHz", 0.051)
+
+
+def test_worst_row_rejects_empty_and_nan():
+    with pytest.raises(ValueError):
+        worst_row([])
+    with pytest.raises(ValueError):
+        worst_row([row("sig0_gnd", 1e9, float("nan"))])
+
+
+def test_window_misses_come_from_the_pending_list(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("todo:spef  not built\nmiss:window_z_m9  12 % at 20 GHz\n")
+    assert window_misses(pending) == {"m9": "12 % at 20 GHz"}
+    pending.write_text("miss:window_z_m9 one-space\n")
+    with pytest.raises(Exception):
+        window_misses(pending)
+
+
+def test_every_case_has_a_gating_window_row_or_a_listed_miss():
+    config = tomllib.loads(Path("signoff/fern.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    misses = window_misses()
+    keys = {key for key, _ in read_rows("signoff/pending")}
+    for name in load_cases():
+        spec = rows[f"window_z_{name}"]
+        assert spec["max"] == 5
+        if name in misses:
+            assert spec.get("stretch") is True
+            assert f"miss:window_z_{name}" in keys
+        else:
+            assert not spec.get("stretch", False), f"{name} gates nothing but is not listed as a miss"
+    assert set(misses) <= set(load_cases())

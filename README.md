@@ -21,7 +21,8 @@ The machine must provide Python 3.11, ngspice, `$PDK_ROOT` with the sky130A kit,
 Every Python package FERN imports (numpy, scipy, spicelib, networkx, pytest, klayout) is served by
 PyPI; `requirements.txt` pins the versions used.
 
-`fern run [CASE ...] [--corner tt|ss|ff] [--sigma-si S/m] [--h-si m]` extracts cases.
+`fern run [CASE ...] [--corner tt|ss|ff] [--sigma-si S/m] [--h-si m] [--wef X] [--level K]`
+extracts cases.
 `fern cases` writes the case GDS files in `tests/cases/` from `tests/cases/cases.toml`.
 
 ## Layout
@@ -43,9 +44,14 @@ PyPI; `requirements.txt` pins the versions used.
 | neumann | closed-form filament and bar partial inductance against quadrature of the Neumann integral | 1 % |
 | image_l | L(h_eff) per unit length against the Eq. 3 kernel integrated from sigma_si and h_si, on the locked grid | 5 % at every point |
 | table_offgrid | R and L per unit length interpolated off grid in frequency and height against direct extraction | 5 % |
+| window_z_CASE | windowed against full port impedance in ngspice AC, every port, 1 to 20 GHz, one row per case | 5 % |
 
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
-image_l.
+image_l, images_dropped must fail window_z_m4_sig3 and vcvs_sign window_z_m5_bus_pair.
+
+`fern run` writes, for every case and frequency, the full model and the windowed model (options
+`--wef`, default 0.5, and `--level`, default 2). A case listed as `miss:window_z_CASE` in
+`signoff/pending` gets no windowed model.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
