@@ -9,8 +9,9 @@ estimates from small numpy, filament and ngspice models, not FERN output, and
 the covering test or run must measure them again. R2-1 and R2-2 come from a
 second reading of the plan in which nothing was simulated, so their figures
 are counted from the plan. The FERN architecture carries every DR fix. The
-R2 fixes amend its sections Cases and ports (m4_long had no AC check) and
-Static timing (a path that missed was left out and listed).
+R2 fixes concern its sections Cases and ports (m4_long had no AC check) and
+Static timing (a path that missed was left out and listed), and they are
+carried in the project's sign-off configuration and pending list.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test

@@ -15,9 +15,11 @@ Interpolation is bilinear in log f and z. A query outside the grid raises an err
 | frequencies | 9 log-spaced points, 1 to 20 GHz (1, 1.454, 2.115, 3.075, 4.472, 6.503, 9.457, 13.75, 20 GHz) |
 | heights | 1.3761, 2.0061, 2.7861, 4.0211, 5.3711 um |
 
-The per-unit-length values depend on the line length, because the substrate image lies up to 600 um below the line and the line ends contribute. At 10 GHz a met4 1 um line at its own height over 10 S/m has L' of 1.18, 1.28 and 1.36 nH/mm at 250, 500 and 1000 um. A table therefore applies to lines of its own length, which it records with its other inputs.
+The per-unit-length values depend on the line length, because the substrate image lies up to 600 um below the line and the line ends contribute. A table therefore applies to lines of its own length, which it records with its other inputs.
 
 ## Off-grid check
+
+The figures below come from `python benches/table_offgrid.py` at commit 7651f80, run once per corner with SIGNOFF_CORNER, SIGNOFF_TEMP and SIGNOFF_RES set as signoff sets them.
 
 The reference is a direct extraction at each point. The points are the geometric middle of every frequency interval and the middle of every height interval, crossed with each other and with the grid points of the other axis (108 points per table, so 864 comparisons of R and L per corner). The spec row table_offgrid takes the worst relative error over the four tables, with a bound of 5 %.
 
