@@ -53,8 +53,10 @@ def element_counts(name, stack, freq, wef=None, level=None, folder="build/elemen
     case = committed_case(name)
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    full = full_model(case, stack, [freq])[0]
-    windowed = window_model(case, stack, freq, wef=wef, level=level)
+    # the mesh is sized for the highest frequency of a run, as in fern run
+    f_max = AC_FREQUENCIES[-1]
+    full = full_model(case, stack, [freq], f_max=f_max)[0]
+    windowed = window_model(case, stack, freq, wef=wef, level=level, f_max=f_max)
     full_counts = write_full(full, folder / f"full_{freq / 1e9:g}ghz.sp")
     window_counts = write_windowed(windowed, folder / f"window_{freq / 1e9:g}ghz.sp")
     return {"case": name, "freq": freq, "full": full_counts, "window": window_counts,

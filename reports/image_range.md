@@ -1,10 +1,10 @@
 # Range of the complex image
 
-Made by `python -m fern.imagecheck range --out reports/image_range.md` at commit a88012f with local changes.
+Made by `python -m fern.imagecheck range --out reports/image_range.md` at commit 3b3890d.
 
 FERN's per-unit-length L(h_eff) of two long parallel filaments (free-space closed form minus the complex image) is compared with the full Eq. 3 kernel, integrated numerically from sigma_si and h_si. The error at a point is the larger of the real and imaginary differences divided by the magnitude of the kernel value. This study is information only, and the image_l row judges the locked grid.
 
-The grid covers frequencies of 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50 GHz, sigma_si of 1, 10, 100, 1000, 10000, 100000 S/m, h_si of 100, 300, 500, 700 um, and the mid-heights of met1, met2, met3, met4, met5. Each layer has a self pair at the geometric mean distance of its cross-section (1 um wide, 2 um on met5, kit thickness) and a pair 20 um apart. 2160 points took 26 s on 8 processes.
+The grid covers frequencies of 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50 GHz, sigma_si of 1, 10, 100, 1000, 10000, 100000 S/m, h_si of 100, 300, 500, 700 um, and the mid-heights of met1, met2, met3, met4, met5. Each layer has a self pair at the geometric mean distance of its cross-section (1 um wide, 2 um on met5, kit thickness) and a pair 20 um apart. 2160 points took 29 s on 3 processes.
 
 ## Range
 
