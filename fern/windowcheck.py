@@ -106,8 +106,8 @@ def report_counts(out, jobs):
     lines = ["# Element count", "",
              f"Made by `python -m fern.windowcheck counts` at commit {commit_of()}, corner tt, window level 2 "
              "and WEF 0.5. An element is one R, L or K line of the written netlist or one controlled term of an "
-             "E or H source (each branch writes its chain of terms as one POLY source); the zero-volt sense "
-             "sources of the full model are not counted. Solves are the distinct group and span filament solves "
+             "E or H source (the full model writes the H chain of a branch as one POLY source, the windowed "
+             "model one E line per term); the zero-volt sense sources of the full model are not counted. Solves are the distinct group and span filament solves "
              "of one frequency, and their time is on one core.", ""]
     lines += table(("case", "GHz", "full", "full elements", "windowed", "windowed elements", "ratio",
                     "largest group", "solves", "solve s"), rows)
