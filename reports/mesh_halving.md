@@ -1,8 +1,8 @@
 # Mesh halving
 
-Made by `python -m fern.meshcheck --case m5_bus_pair` at commit a88012f with local changes, corner tt, substrate 10000 S/m and 300 um.
+Made by `python -m fern.meshcheck --case m5_bus_pair` at commit 353ea32, corner tt, substrate 10000 S/m and 300 um.
 
-Every filament of m5_bus_pair is split in two across its width and its thickness (2160 filaments become 8640). The table gives the series R and L of each line returning through node 0 and of the loop between neighbouring lines, with the change that halving causes. Largest change: 0.436 %. Both meshes took 336 s.
+Every filament of m5_bus_pair is split in two across its width and its thickness (2160 filaments become 8640). The table gives the series R and L of each line returning through node 0 and of the loop between neighbouring lines, with the change that halving causes. Largest change: 0.436 %. Both meshes took 306 s.
 
 | GHz | mode | R (ohm) | R change (%) | L (pH) | L change (%) |
 |---|---|---|---|---|---|
