@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from fern.figures import largest
 from fern.image import combine, image_depth, image_matrix
 from fern.inductance import filament_mutual, rectangle_log_gmd
 from fern.kernel import MU0, check_inputs, kernel_inductance
@@ -125,13 +126,7 @@ def run_grid(points, workers=1):
 
 
 def worst(rows):
-    rows = list(rows)
-    if not rows:
-        raise ValueError("no image check rows to judge")
-    for row in rows:
-        if not math.isfinite(row.error):
-            raise ValueError(f"error at {row.point.label()} is {row.error}")
-    return max(rows, key=lambda row: row.error)
+    return largest(rows, lambda row: row.error, lambda row: row.point.label())
 
 
 def holds(rows, bound_pct=BOUND_PCT):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from fern import ngspice
+from fern.figures import largest
 from fern.model import SegmentModel
 from fern.netlist import NAME, write_full
 
@@ -262,13 +263,5 @@ def compare(spice: dict, numpy: dict) -> list[tuple[str, float]]:
 
 
 def worst(rows) -> tuple[str, float]:
-    rows = list(rows)
-    if not rows:
-        raise ValueError("no ports to compare")
-    chosen = None
-    for port, value in rows:
-        if not math.isfinite(value):
-            raise ValueError(f"port {port} has difference {value}")
-        if chosen is None or value > chosen[1]:
-            chosen = (port, float(value))
-    return chosen
+    port, value = largest(rows, lambda row: row[1], lambda row: f"port {row[0]}")
+    return port, float(value)

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 from scipy import integrate
 
+from fern.figures import largest
 from fern.inductance import BAR_SERIES_RATIO, SCALE, bar_self, filament_mutual
 from fern.mesh import partition, skin_depth
 from fern.tech import load_stack
@@ -200,13 +201,7 @@ def run_check() -> list[Row]:
 
 
 def worst(rows) -> Row:
-    rows = list(rows)
-    if not rows:
-        raise ValueError("no rows to judge")
-    for row in rows:
-        if not math.isfinite(row.error):
-            raise ValueError(f"error of {row.kind} {row.description} is {row.error}")
-    return max(rows, key=lambda row: row.error)
+    return largest(rows, lambda row: row.error, lambda row: f"{row.kind} {row.description}")
 
 
 def holds(rows, bound_pct: float) -> bool:

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from fern.figures import largest
 from fern.geometry import Case, Line
 from fern.peec import full_model
 from fern.tech import METALS
@@ -171,13 +172,7 @@ def offgrid_errors(table: RLTable, points, stack) -> list[tuple[float, float, st
 
 
 def worst(rows):
-    rows = list(rows)
-    if not rows:
-        raise ValueError("no error rows, nothing was compared")
-    for row in rows:
-        if not math.isfinite(row[-1]):
-            raise ValueError(f"error is not finite at {row[0]:g} Hz, height {row[1]:g} m, {row[2]}")
-    return max(rows, key=lambda row: row[-1])
+    return largest(rows, lambda row: row[-1], lambda row: f"{row[0]:g} Hz, height {row[1]:g} m, {row[2]}")
 
 
 def holds(rows, bound_pct: float) -> bool:

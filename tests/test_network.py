@@ -191,9 +191,9 @@ def test_worst_both_orders():
 
 
 def test_worst_rejects_bad_rows():
-    with pytest.raises(ValueError, match="no ports"):
+    with pytest.raises(ValueError, match="no error rows"):
         worst([])
-    with pytest.raises(ValueError, match="port b has difference nan"):
+    with pytest.raises(ValueError, match="port b is not finite"):
         worst([("a", 0.01), ("b", float("nan"))])
 
 

@@ -39,7 +39,7 @@ def test_holds_just_either_side_of_bound():
 
 
 def test_worst_rejects_empty_and_nan():
-    with pytest.raises(ValueError, match="no rows"):
+    with pytest.raises(ValueError, match="no error rows"):
         worst([])
     with pytest.raises(ValueError, match="nan"):
         worst([row(0.001), row(math.nan)])
