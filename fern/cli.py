@@ -43,21 +43,20 @@ def extract_case(name, corner, out_dir, freqs, sigma_si=None, h_si=None, wef=Non
     from fern.netlist import write_full, write_windowed
     from fern.peec import free_space, full_model
     from fern.tech import load_stack
-    from fern.window import DEFAULT_LEVEL, DEFAULT_WEF, window_model
+    from fern.window import window_model
 
     case = committed_case(name, sigma_si=sigma_si, h_si=h_si)
     stack = load_stack(corner)
     mesh = build_mesh(case, stack, max(freqs))
     l_free = free_space(mesh)
-    models = full_model(case, stack, freqs, mesh=mesh)
+    models = full_model(case, stack, freqs, mesh=mesh, l_free=l_free)
     folder = Path(out_dir) / name
     folder.mkdir(parents=True, exist_ok=True)
     counts, windows, window_counts = [], [], []
     for model in models:
         counts.append(write_full(model, folder / f"{name}_full_{model.freq / 1e9:g}ghz.sp"))
         if windowed:
-            window = window_model(case, stack, model.freq, wef=DEFAULT_WEF if wef is None else wef,
-                                  level=DEFAULT_LEVEL if level is None else level, mesh=mesh, l_free=l_free)
+            window = window_model(case, stack, model.freq, wef=wef, level=level, mesh=mesh, l_free=l_free)
             windows.append(window)
             window_counts.append(write_windowed(window, folder / f"{name}_window_{model.freq / 1e9:g}ghz.sp"))
     return {"case": case, "models": models, "counts": counts, "windows": windows,

@@ -120,17 +120,13 @@ def build_mesh(case, stack, f_max: float) -> Mesh:
 
 def halve(mesh: Mesh) -> Mesh:
     """Split every filament in two across its width and two across its thickness."""
-    pieces = []
-    for dy in (-0.25, 0.25):
-        for dz in (-0.25, 0.25):
-            pieces.append((dy, dz))
-    count = len(pieces)
+    count = 4
 
     def repeat(values):
         return np.repeat(values, count)
 
-    offsets_y = np.tile([p[0] for p in pieces], mesh.size)
-    offsets_z = np.tile([p[1] for p in pieces], mesh.size)
+    offsets_y = np.tile([-0.25, -0.25, 0.25, 0.25], mesh.size)
+    offsets_z = np.tile([-0.25, 0.25, -0.25, 0.25], mesh.size)
     return Mesh(segments=mesh.segments, segment=repeat(mesh.segment), x0=repeat(mesh.x0), x1=repeat(mesh.x1),
                 y=repeat(mesh.y) + offsets_y * repeat(mesh.width),
                 z=repeat(mesh.z) + offsets_z * repeat(mesh.thickness),

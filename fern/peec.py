@@ -32,22 +32,24 @@ def symmetric(matrix: np.ndarray) -> np.ndarray:
     return (matrix + matrix.T) / 2
 
 
-def check_positive(matrix: np.ndarray, what: str, case: str, freq: float) -> float:
+def check_positive(matrix: np.ndarray, what: str, case: str, freq: float, detail: str = "") -> float:
     smallest = float(np.linalg.eigvalsh(matrix).min())
     if not smallest > 0:
-        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz is not positive definite "
+        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} is not positive definite "
                              f"(smallest eigenvalue {smallest:.4g})")
     return smallest
 
 
-def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None = None) -> list[SegmentModel]:
+def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None = None,
+               l_free: np.ndarray | None = None) -> list[SegmentModel]:
     """Dense segment-level R(f) and L(f) of a case with every image."""
     freqs = [float(f) for f in freqs]
     f_max = max(freqs) if f_max is None else f_max
     started = time.perf_counter()
     if mesh is None:
         mesh = build_mesh(case, stack, f_max)
-    l_free = free_space(mesh)
+    if l_free is None:
+        l_free = free_space(mesh)
     mesh_seconds = time.perf_counter() - started
 
     models = []

@@ -7,7 +7,7 @@ import numpy as np
 from fern.image import combine, image_depth, image_matrix
 from fern.mesh import Mesh, build_mesh
 from fern.model import Segment, SegmentSet
-from fern.peec import PassivityError, free_space, symmetric
+from fern.peec import check_positive, free_space, symmetric
 
 DEFAULT_WEF = 0.5
 DEFAULT_LEVEL = 2
@@ -129,30 +129,19 @@ class GroupSolver:
         l_group = combine(self.l_free[np.ix_(rows, rows)], self.l_image[np.ix_(rows, rows)])
         z_filament = 1j * self.omega * l_group
         z_filament[np.diag_indices(len(rows))] += self.mesh.r_dc[rows]
-        incidence = np.zeros((len(rows), len(members)))
-        start = 0
-        for column, member in enumerate(members):
-            count = len(self.filaments[member])
-            incidence[start:start + count, column] = 1.0
-            start += count
+        incidence = (self.mesh.segment[rows][:, None] == np.asarray(members)[None, :]).astype(float)
         admittance = incidence.T @ np.linalg.solve(z_filament, incidence)
         self.solves += 1
         self.seconds += time.perf_counter() - started
         return np.linalg.inv(admittance)
 
 
-def check_passive(matrix, name, case, freq, level, wef) -> float:
-    smallest = float(np.linalg.eigvalsh(matrix).min())
-    if not smallest > 0:
-        raise PassivityError(f"{case}: windowed {name} at {freq:.4g} Hz, level {level}, WEF {wef:g} "
-                             f"is not positive definite (smallest eigenvalue {smallest:.4g})")
-    return smallest
-
-
-def window_model(case, stack, freq: float, wef: float = DEFAULT_WEF, level: int = DEFAULT_LEVEL,
+def window_model(case, stack, freq: float, wef: float | None = None, level: int | None = None,
                  f_max: float | None = None, mesh: Mesh | None = None, l_free: np.ndarray | None = None) -> WindowModel:
     """Sparse reluctance K(f) and mutual resistance R(f) of a case."""
     started = time.perf_counter()
+    wef = DEFAULT_WEF if wef is None else wef
+    level = DEFAULT_LEVEL if level is None else level
     if mesh is None:
         mesh = build_mesh(case, stack, f_max or freq)
     if l_free is None:
@@ -184,7 +173,7 @@ def window_model(case, stack, freq: float, wef: float = DEFAULT_WEF, level: int 
     reluctance = symmetric(reluctance)
     resistance = symmetric(resistance)
     for name, matrix in (("K", reluctance), ("R", resistance)):
-        check_passive(matrix, name, case.name, freq, level, wef)
+        check_positive(matrix, f"windowed {name}", case.name, freq, f", level {level}, WEF {wef:g}")
 
     info = {
         "group_sizes": group_sizes,

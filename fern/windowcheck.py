@@ -13,19 +13,17 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
     from fern.netlist import write_windowed
     from fern.network import compare, spice_ports
     from fern.peec import free_space, full_model
-    from fern.window import DEFAULT_LEVEL, DEFAULT_WEF, window_model
+    from fern.window import window_model
 
-    wef = DEFAULT_WEF if wef is None else wef
-    level = DEFAULT_LEVEL if level is None else level
     case = committed_case(name)
     mesh = build_mesh(case, stack, max(freqs))
     l_free = free_space(mesh)
     rows = []
     for freq in freqs:
         started = time.perf_counter()
-        full = full_model(case, stack, [freq], mesh=mesh)[0]
+        full = full_model(case, stack, [freq], mesh=mesh, l_free=l_free)[0]
         windowed = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, l_free=l_free)
-        folder = Path(run_root) / name / f"k{level}_wef{wef:g}" / f"{freq / 1e9:g}ghz"
+        folder = Path(run_root) / name / f"k{windowed.level}_wef{windowed.wef:g}" / f"{freq / 1e9:g}ghz"
         z_full = spice_ports(full, case, folder / "full")
         z_window = spice_ports(windowed, case, folder / "window", writer=write_windowed, form="window")
         for port, error in compare(z_window, z_full):
@@ -46,10 +44,8 @@ def worst_row(rows):
 def element_counts(name, stack, freq, wef=None, level=None, folder="build/element_count"):
     from fern.netlist import write_full, write_windowed
     from fern.peec import full_model
-    from fern.window import DEFAULT_LEVEL, DEFAULT_WEF, window_model
+    from fern.window import window_model
 
-    wef = DEFAULT_WEF if wef is None else wef
-    level = DEFAULT_LEVEL if level is None else level
     case = committed_case(name)
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -62,12 +58,6 @@ def element_counts(name, stack, freq, wef=None, level=None, folder="build/elemen
     return {"case": name, "freq": freq, "full": full_counts, "window": window_counts,
             "solves": windowed.info["solves"], "solve_seconds": windowed.info["solve_seconds"],
             "group_sizes": windowed.info["group_sizes"]}
-
-
-def elements(counts) -> int:
-    from fern.netlist import element_count
-
-    return element_count(counts)
 
 
 def _counts_job(arguments):
@@ -89,6 +79,7 @@ def _sweep_job(arguments):
 
 def report_counts(out, jobs):
     from fern.geometry import load_cases
+    from fern.netlist import element_count
     from fern.report import commit_of, table
 
     names = list(load_cases())
@@ -99,9 +90,9 @@ def report_counts(out, jobs):
     for result in results:
         full, window = result["full"], result["window"]
         rows.append((result["case"], f"{result['freq'] / 1e9:g}",
-                     f"R {full['R']} L {full['L']} K {full['K']} H {full['H terms']}", elements(full),
-                     f"R {window['R']} L {window['L']} E {window['E terms']}", elements(window),
-                     f"{elements(window) / elements(full):.3f}",
+                     f"R {full['R']} L {full['L']} K {full['K']} H {full['H terms']}", element_count(full),
+                     f"R {window['R']} L {window['L']} E {window['E terms']}", element_count(window),
+                     f"{element_count(window) / element_count(full):.3f}",
                      f"{max(result['group_sizes'])}", result["solves"], f"{result['solve_seconds']:.1f}"))
     lines = ["# Element count", "",
              f"Made by `python -m fern.windowcheck counts` at commit {commit_of()}, corner tt, window level 2 "
@@ -115,14 +106,15 @@ def report_counts(out, jobs):
 
 
 def report_sweep(out, jobs):
+    from fern.netlist import element_count
     from fern.report import commit_of, table
 
     levels = (1, 2, 3, 4, 7)
     wefs = (0.5, 4.0, 16.0)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(_sweep_job, [(level, wef) for level in levels for wef in wefs]))
-    rows = [(level, f"{wef:g}", f"{100 * error:.3f}", where, elements(counts["window"]),
-             f"{elements(counts['window']) / elements(counts['full']):.3f}")
+    rows = [(level, f"{wef:g}", f"{100 * error:.3f}", where, element_count(counts["window"]),
+             f"{element_count(counts['window']) / element_count(counts['full']):.3f}")
             for level, wef, (where, error), counts in results]
     lines = ["# Window sweep on m4_sig8", "",
              f"Made by `python -m fern.windowcheck sweep` at commit {commit_of()}, corner tt. Error is the worst "

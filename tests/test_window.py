@@ -9,8 +9,9 @@ from fern.image import image_depth
 from fern.model import Segment
 from fern.peec import PassivityError
 from fern.tech import load_stack
-from fern.window import (axial_gap, check_passive, group_of, reach, resistance_reach, shielding_levels,
-                         span_of, window_model)
+from fern.peec import check_positive
+from fern.window import (axial_gap, group_of, reach, resistance_reach, shielding_levels, span_of,
+                         window_model)
 
 UM = 1e-6
 
@@ -65,8 +66,9 @@ def test_axial_gap_and_resistance_span():
 
 def test_passivity_check_names_case_frequency_level_and_eigenvalue():
     with pytest.raises(PassivityError, match=r"m9: windowed R at 1e\+10 Hz, level 2, WEF 0.5 .* -0.5"):
-        check_passive(np.array([[1.0, 0.0], [0.0, -0.5]]), "R", "m9", 1e10, 2, 0.5)
-    assert check_passive(np.array([[2.0, -1.0], [-1.0, 2.0]]), "R", "m9", 1e10, 2, 0.5) == pytest.approx(1.0)
+        check_positive(np.array([[1.0, 0.0], [0.0, -0.5]]), "windowed R", "m9", 1e10, ", level 2, WEF 0.5")
+    assert check_positive(np.array([[2.0, -1.0], [-1.0, 2.0]]), "windowed R", "m9", 1e10,
+                          ", level 2, WEF 0.5") == pytest.approx(1.0)
 
 
 def test_heavily_doped_bus_pair_keeps_a_positive_resistance_at_ff():
