@@ -11,7 +11,10 @@ second reading of the plan in which nothing was simulated, so their figures
 are counted from the plan. The FERN architecture carries every DR fix. The
 R2 fixes concern its sections Cases and ports (m4_long had no AC check) and
 Static timing (a path that missed was left out and listed), and they are
-carried in the project's sign-off configuration and pending list.
+carried in the project's sign-off configuration and pending list. R3-1 to
+R3-5 come from trying the command line at commit bdd0815 as a new user would,
+and from twelve single-line mutants of fern/ run against pytest and signoff.
+They change no part of the method.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -107,3 +110,28 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - serious
      - window_z_m4_long and window_tran_m4_long are added. Its 2 mm passes a quarter wavelength at 20 GHz, so if the shorted port proves too sensitive near resonance, the far end is terminated by a resistor in both models.
      - Row window_z_m4_long (0.56 % at 20 GHz with the far end shorted, so no resistor was needed); todo:window_tran_m4_long
+   * - R3-1
+     - ``fern run m4_sig3 --level 0`` wrote a windowed model 4.2 % off at 1 GHz and 12.7 % at 20 GHz with exit 0, ``--h-si 300`` was taken as metres while the case table gives um, and ``--sigma-si -5`` ended in a traceback from the eigenvalue solver.
+     - serious
+     - Every option is checked before anything is written, with one line naming the option, the value and the allowed range, and exit 2. Lengths are in um or carry um or mm.
+     - tests/test_cli.py (every limit and a value just past it, values just inside, h_si units, unknown cases, garbled table, unset kit, missing pending list)
+   * - R3-2
+     - ``fern run m4_sig3 nosuchcase --sigma-si 5`` rewrote ten m4_sig3 netlists at 5 S/m beside a report that still gave 1e4 S/m, and a run stopped by ^C after 20 s left twenty new netlists under the old report.
+     - serious
+     - A run writes into a folder of its own and moves the corner's link onto it only after every case is written. Cases not named are copied over, and each case folder has a report and a record of exactly its files.
+     - tests/test_cli.py (a run failing on its second case with one and two workers, ^C in-process and as a signal to the process group, a run of some cases, a folder from the earlier layout, a second run of the same corner)
+   * - R3-3
+     - Two frequencies of m4_sig3 included in one deck gave ``redefinition of .subckt m4_sig3_full, ignored``, so the second instance silently used the first frequency's model.
+     - serious
+     - Each subcircuit is named by case, model, corner and frequency, as its file is, and each netlist's header gives case, model, corner, frequency, sigma_si, h_si, WEF, level and commit. A model without them is refused.
+     - tests/test_cli.py (three netlists of two frequencies in one ngspice deck), tests/test_netlist.py (header fields, sixteen distinct names)
+   * - R3-4
+     - A width changed in the case table without ``fern cases`` was extracted from the stale GDS with no message.
+     - serious
+     - The GDS is compared with the table line by line (width and position within 0.5 nm), and a difference is an error that says to run ``fern cases``.
+     - tests/test_geometry.py (1 nm and 0.2 um changes), tests/test_cli.py
+   * - R3-5
+     - Of twelve mutants one survived (the mesh study's time with ``+ started`` reported about 2,800 s for 4 s), one was killed by signoff only (``size * count`` in the partition, because no test had a size between delta/2 and delta) and one made the partition loop run forever.
+     - minor
+     - Tests of the mesh study's time and of sizes between delta/2 and delta, and the partition loop bounded by a count of 200 filaments across, with an error past it.
+     - tests/test_mesh.py

@@ -1,12 +1,19 @@
 import argparse
+import math
 import os
+import signal
 import sys
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
 
 CASES_FILE = Path("tests/cases/cases.toml")
+PENDING_FILE = Path("signoff/pending")
 AC_FREQUENCIES = (1e9, 2e9, 5e9, 10e9, 20e9)
+LENGTH_UNITS = {"um": 1e-6, "mm": 1e-3}
+INTERRUPTED = 130
 
 
 def single_thread_blas():
@@ -37,89 +44,373 @@ def committed_case(name, cases_file=CASES_FILE, sigma_si=None, h_si=None):
     return case
 
 
-def extract_case(name, corner, out_dir, freqs, sigma_si=None, h_si=None, wef=None, level=None,
-                 windowed=True):
-    from fern.mesh import build_mesh
-    from fern.netlist import write_full, write_windowed
-    from fern.peec import free_space, full_model
-    from fern.tech import load_stack
-    from fern.window import window_model
+# command line values
 
-    case = committed_case(name, sigma_si=sigma_si, h_si=h_si)
-    stack = load_stack(corner)
-    mesh = build_mesh(case, stack, max(freqs))
-    l_free = free_space(mesh)
-    models = full_model(case, stack, freqs, mesh=mesh, l_free=l_free)
-    folder = Path(out_dir) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    counts, windows, window_counts = [], [], []
-    for model in models:
-        counts.append(write_full(model, folder / f"{name}_full_{model.freq / 1e9:g}ghz.sp"))
-        if windowed:
-            window = window_model(case, stack, model.freq, wef=wef, level=level, mesh=mesh, l_free=l_free)
-            windows.append(window)
-            window_counts.append(write_windowed(window, folder / f"{name}_window_{model.freq / 1e9:g}ghz.sp"))
-    return {"case": case, "models": models, "counts": counts, "windows": windows,
-            "window_counts": window_counts}
+class UsageError(Exception):
+    pass
 
 
-def command_run(args):
-    from fern.geometry import load_cases
-    from fern.pending import window_misses
-    from fern.report import write_run_report
-    from fern.tech import load_stack
+class JobError(Exception):
+    pass
 
-    names = args.cases or list(load_cases(CASES_FILE))
-    misses = window_misses()
-    out_dir = Path(args.out) / args.corner
-    stack = load_stack(args.corner)
-    workers = max(1, min(args.jobs or os.cpu_count() or 1, len(names)))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(extract_case, name, args.corner, out_dir, AC_FREQUENCIES, args.sigma_si,
-                               args.h_si, args.wef, args.level, name not in misses) for name in names]
-        results = [future.result() for future in futures]
 
-    overrides = {}
-    if args.sigma_si is not None or args.h_si is not None:
-        for name in names:
-            overrides[name] = "set on the command line"
-    report = out_dir / "report.md"
-    write_run_report(report, stack, [result["case"] for result in results], results, overrides,
-                     "fern " + " ".join(sys.argv[1:] if args.argv is None else args.argv),
-                     {name: reason for name, reason in misses.items() if name in names})
-    for result in results:
-        largest = max(result["models"], key=lambda model: model.info["seconds"])
-        print(f"{result['case'].name}: {largest.info['filaments']} filaments, "
-              f"{largest.info['segments']} segments, up to {largest.info['seconds']:.2f} s per frequency")
-    print(f"report: {report}")
-    return 0
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(f"{self.prog}: {message}")
+
+
+def _float(text, allowed):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number, {allowed}") from None
+
+
+def _positive(value, text, allowed):
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} is not allowed, {allowed}")
+    return value
+
+
+def positive_number(allowed, unit=""):
+    def convert(text):
+        return _positive(_float(text, allowed), f"{text}{unit}", allowed)
+    return convert
+
+
+def counting_number(allowed):
+    def convert(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number, {allowed}") from None
+        if value < 1:
+            raise argparse.ArgumentTypeError(f"{text} is not allowed, {allowed}")
+        return value
+    return convert
+
+
+def thickness(text):
+    """Length in um as in cases.toml, or with the unit um or mm written after it."""
+    allowed = "h_si must be a finite thickness above 0 in um (300 or 300um) or mm (0.3mm)"
+    number, scale = text.strip(), LENGTH_UNITS["um"]
+    for unit, factor in LENGTH_UNITS.items():
+        if number.lower().endswith(unit):
+            number, scale = number[:-len(unit)], factor
+            break
+    return _positive(_float(number, allowed), text, allowed) * scale
+
+
+conductivity = positive_number("sigma_si must be a finite conductivity above 0 S/m", " S/m")
+extension_factor = positive_number("the window extension factor must be a finite number above 0")
+shielding_level = counting_number("the conductor shielding level must be a whole number of 1 or more")
+worker_count = counting_number("the number of worker processes must be a whole number of 1 or more")
+
+
+class Version(argparse.Action):
+    def __init__(self, option_strings, dest, **kwargs):
+        super().__init__(option_strings, dest, nargs=0, default=argparse.SUPPRESS,
+                         help="print FERN's version and commit, then exit")
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        from fern.provenance import fern_commit, fern_version
+
+        print(f"fern {fern_version()}, commit {fern_commit()}")
+        parser.exit()
+
+
+def build_parser():
+    parser = Parser(prog="fern", description="Frequency-dependent eddy-current reluctance netlister: "
+                    "RLC models of sky130 pad-ring wiring over a lossy substrate.")
+    parser.add_argument("--version", action=Version)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
+
+    run = commands.add_parser(
+        "run", help="extract cases and write their netlists",
+        description="Extract cases at one corner and write, for every case and frequency (1, 2, 5, 10 and "
+                    "20 GHz), the full model and the windowed model as SPICE subcircuits. The results go to "
+                    "OUT/CORNER only when every case has been written, so a failed or interrupted run leaves "
+                    "the earlier results as they were. Cases that the run does not name keep their "
+                    "earlier results.")
+    run.add_argument("cases", nargs="*", metavar="case",
+                     help="case names from the case table (default: every case)")
+    run.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"),
+                     help="corner of the stack: resistor setting and temperature (default: tt)")
+    run.add_argument("--cases", dest="table", type=Path, default=CASES_FILE, metavar="TABLE",
+                     help=f"case table; each case's GDS lies beside it (default: {CASES_FILE})")
+    run.add_argument("--out", type=Path, default=Path("build/run"),
+                     help="folder that holds the results of each corner (default: build/run)")
+    run.add_argument("--jobs", type=worker_count, default=None, metavar="N",
+                     help="worker processes, one case and frequency each (default: one per core)")
+    run.add_argument("--sigma-si", type=conductivity, default=None, metavar="S_PER_M",
+                     help="substrate conductivity in S/m for every case run, in place of the table's")
+    run.add_argument("--h-si", type=thickness, default=None, metavar="LENGTH",
+                     help="substrate thickness for every case run, in um as in the case table "
+                          "(300, 300um or 0.3mm), in place of the table's")
+    run.add_argument("--wef", type=extension_factor, default=None, metavar="X",
+                     help="window extension factor, above 0 (default: 0.5)")
+    run.add_argument("--level", type=shielding_level, default=None, metavar="K",
+                     help="conductor shielding level of the groups, 1 or more (default: 2)")
+    run.add_argument("--debug", action="store_true", help="print the traceback of an error")
+
+    cases = commands.add_parser("cases", help="write the GDS of every case in the case table",
+                                description="Write one GDS file per case of the case table.")
+    cases.add_argument("table", nargs="?", type=Path, default=CASES_FILE,
+                       help=f"case table (default: {CASES_FILE})")
+    cases.add_argument("--out", type=Path, default=None,
+                       help="folder for the GDS files (default: the folder of the table)")
+    cases.add_argument("--kit", default="sky130A", help="kit under $PDK_ROOT that gives the layer map "
+                       "(default: sky130A)")
+    cases.add_argument("--debug", action="store_true", help="print the traceback of an error")
+    return parser
+
+
+def known_errors():
+    from fern.geometry import GeometryError
+    from fern.mesh import MeshError
+    from fern.peec import PassivityError
+    from fern.pending import PendingError
+    from fern.results import ResultsError
+    from fern.tech import TechError
+
+    return (GeometryError, MeshError, PassivityError, PendingError, ResultsError, TechError, JobError, OSError)
 
 
 def main(argv=None):
     single_thread_blas()
-    parser = argparse.ArgumentParser(prog="fern", description="eddy-current reluctance netlister")
-    commands = parser.add_subparsers(dest="command", required=True)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    args = None
+    try:
+        args = build_parser().parse_args(argv)
+        if args.command == "cases":
+            return command_cases(args)
+        return command_run(args, argv)
+    except UsageError as error:
+        print(error, file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        if args is not None and args.debug:
+            raise
+        print(f"fern {args.command}: interrupted" if args else "fern: interrupted", file=sys.stderr)
+        return INTERRUPTED
+    except known_errors() as error:
+        if args.debug:
+            raise
+        print(f"fern {args.command}: {error}", file=sys.stderr)
+        return 1
 
-    run = commands.add_parser("run", help="extract every committed case and write full-model netlists")
-    run.add_argument("cases", nargs="*", help="case names (default: all in tests/cases/cases.toml)")
-    run.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"))
-    run.add_argument("--out", default="build/run")
-    run.add_argument("--jobs", type=int, default=None)
-    run.add_argument("--sigma-si", type=float, default=None, help="substrate conductivity, S/m")
-    run.add_argument("--h-si", type=float, default=None, help="substrate thickness, m")
-    run.add_argument("--wef", type=float, default=None, help="window extension factor (default 0.5)")
-    run.add_argument("--level", type=int, default=None, help="conductor shielding level of the groups (default 2)")
 
-    commands.add_parser("cases", help="write the GDS of every case in tests/cases/cases.toml")
+# fern cases
 
-    args, rest = parser.parse_known_args(argv)
-    if args.command == "cases":
-        from fern.geometry import main_cases
-        return main_cases(rest)
-    if rest:
-        parser.error(f"unknown arguments: {' '.join(rest)}")
-    args.argv = argv
-    return command_run(args)
+def command_cases(args):
+    from fern.geometry import load_cases, write_gds
+    from fern.tech import gds_layers
+
+    folder = args.out if args.out else args.table.parent
+    cases = load_cases(args.table)
+    layers = gds_layers(kit=args.kit)
+    for case in cases.values():
+        target = folder / f"{case.name}.gds"
+        write_gds(case, target, layers)
+        count = len(case.lines)
+        print(f"{target}: {case.layer}, {count} line{'s' if count > 1 else ''}, {target.stat().st_size} bytes")
+    return 0
+
+
+# fern run
+
+def extract(job):
+    """Full and windowed model of one case at one frequency."""
+    from fern.mesh import build_mesh
+    from fern.peec import free_space, full_model
+    from fern.window import window_model
+
+    case, stack, freq, f_max, wef, level, windowed = job
+    started = time.perf_counter()
+    try:
+        mesh = build_mesh(case, stack, f_max)
+        l_free = free_space(mesh)
+        full = full_model(case, stack, [freq], mesh=mesh, l_free=l_free)[0]
+        window = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, l_free=l_free) if windowed else None
+    except Exception as error:
+        named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
+        raise JobError(f"case {case.name} at {freq / 1e9:g} GHz: {named}{error}") from error
+    return full, window, time.perf_counter() - started
+
+
+def _ignore_interrupt():
+    # the main process alone answers ^C, and stops the workers itself
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+@contextmanager
+def completed(function, jobs, workers):
+    """(job, result) pairs as the jobs finish, in this process for one worker."""
+    if workers == 1:
+        yield ((job, function(job)) for job in jobs)
+        return
+    pool = ProcessPoolExecutor(max_workers=workers, initializer=_ignore_interrupt)
+    finished = False
+    try:
+        futures = {pool.submit(function, job): job for job in jobs}
+        yield ((futures[future], future.result()) for future in as_completed(futures))
+        finished = True
+    finally:
+        if not finished:
+            # the executor has no call to stop running jobs, so its workers are ended here
+            for process in list(pool._processes.values()):
+                process.terminate()
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+class RunLog:
+    def __init__(self, path):
+        self.started = time.perf_counter()
+        self.handle = open(path, "w")
+
+    def elapsed(self) -> float:
+        return time.perf_counter() - self.started
+
+    def say(self, text, quiet=False):
+        if not quiet:
+            print(text, flush=True)
+        self.handle.write(text + "\n")
+        self.handle.flush()
+
+    def close(self):
+        self.handle.close()
+
+
+def chosen_cases(args):
+    from fern.geometry import load_cases
+
+    table = load_cases(args.table)
+    names = args.cases or list(table)
+    for name in names:
+        if name not in table:
+            raise UsageError(f"fern run: unknown case {name!r}, the cases in {args.table} are "
+                             f"{', '.join(table)}")
+        if names.count(name) > 1:
+            raise UsageError(f"fern run: case {name} is named more than once")
+    return names
+
+
+def command_run(args, argv):
+    from fern.pending import window_misses
+    from fern.results import RunFolder
+    from fern.tech import load_stack
+
+    # everything is checked before anything is written
+    names = chosen_cases(args)
+    stack = load_stack(args.corner)
+    misses = window_misses(PENDING_FILE)
+    cases = {name: committed_case(name, args.table, args.sigma_si, args.h_si) for name in names}
+    command = "fern " + " ".join(argv)
+
+    with RunFolder(args.out, args.corner) as run:
+        log = RunLog(run.folder / "fern.log")
+        try:
+            status = _run(args, run, log, stack, cases, misses, command)
+        except KeyboardInterrupt:
+            log.say(f"interrupted after {log.elapsed():.1f} s", quiet=True)
+            print(f"fern run: interrupted; {_unchanged(run)}", file=sys.stderr)
+            return INTERRUPTED
+        except BaseException as error:
+            log.say(f"failed after {log.elapsed():.1f} s: {error}", quiet=True)
+            if args.debug or not isinstance(error, known_errors()):
+                print(f"fern run: {_unchanged(run)}", file=sys.stderr)
+                raise
+            print(f"fern run: {error}; {_unchanged(run)}", file=sys.stderr)
+            return 1
+        finally:
+            log.close()
+    return status
+
+
+def _unchanged(run):
+    return (f"the results in {run.link} are as they were, and this run's files and its log fern.log are "
+            f"in {run.folder} until the next run of corner {run.corner}")
+
+
+def _run(args, run, log, stack, cases, misses, command):
+    from fern.netlist import FORMS, subckt_name, write_full, write_windowed
+    from fern.provenance import fern_commit, fern_version
+    from fern.report import write_case_report, write_index
+    from fern.results import read_records, write_record
+    from fern.window import DEFAULT_LEVEL, DEFAULT_WEF
+
+    wef = DEFAULT_WEF if args.wef is None else args.wef
+    level = DEFAULT_LEVEL if args.level is None else args.level
+    f_max = max(AC_FREQUENCIES)
+    jobs = [(case, stack, freq, f_max, wef, level, name not in misses)
+            for name, case in cases.items() for freq in AC_FREQUENCIES]
+    workers = min(args.jobs or os.cpu_count() or 1, len(jobs))
+    given = [f"--sigma-si {args.sigma_si:g} S/m" if args.sigma_si is not None else "",
+             f"--h-si {args.h_si * 1e6:g} um" if args.h_si is not None else ""]
+    overridden = f"set on the command line ({', '.join(part for part in given if part)})" if any(given) else ""
+    log.say(f"{command}: corner {stack.corner}, {len(cases)} case{'s' if len(cases) > 1 else ''} at "
+            f"{', '.join(f'{freq / 1e9:g}' for freq in AC_FREQUENCIES)} GHz, {workers} worker"
+            f"{'s' if workers > 1 else ''}, FERN {fern_version()} at commit {fern_commit()}")
+    log.say(f"writing in {run.folder}", quiet=True)
+
+    done = {}
+    with completed(extract, jobs, workers) as finished:
+        for (case, _, freq, *_), (full, window, seconds) in finished:
+            folder = run.folder / case.name
+            folder.mkdir(exist_ok=True)
+            written = {}
+            for writer, model, form in ((write_full, full, "full"), (write_windowed, window, "window")):
+                if model is not None:
+                    name = f"{subckt_name(model, form)}.sp"
+                    written[form] = (model, writer(model, folder / name), name)
+            done[case.name, freq] = written
+            log.say(f"[{log.elapsed():7.1f} s] {case.name} {freq / 1e9:g} GHz: "
+                    f"{' and '.join(FORMS[form] for form in written)} model in {seconds:.1f} s")
+
+    finished_at = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    results = {}
+    for name, case in cases.items():
+        written = [done[name, freq] for freq in AC_FREQUENCIES]
+        windows = [entry["window"] for entry in written if "window" in entry]
+        result = {"case": case,
+                  "models": [entry["full"][0] for entry in written],
+                  "counts": [entry["full"][1] for entry in written],
+                  "windows": [window[0] for window in windows],
+                  "window_counts": [window[1] for window in windows],
+                  "files": [(entry[form][2], form, freq) for form in ("full", "window")
+                            for entry, freq in zip(written, AC_FREQUENCIES) if form in entry]}
+        results[name] = result
+        record = {"case": name, "corner": stack.corner, "command": command, "version": fern_version(),
+                  "commit": fern_commit(), "finished": finished_at, "sigma_si": case.sigma_si,
+                  "h_si": case.h_si, "source": overridden or case.source, "windowed": bool(windows),
+                  "wef": wef, "level": level, "files": [item[0] for item in result["files"]]}
+        folder = run.folder / name
+        write_case_report(folder / "report.md", stack, result, record, misses.get(name))
+        write_record(folder, record)
+
+    carried, dropped = run.carry(set(cases))
+    for reason in dropped:
+        log.say(f"not kept from the earlier results: {reason}")
+    latest = (f"The latest run, `{command}`, wrote {', '.join(cases)} in {log.elapsed():.1f} s; "
+              f"its log is fern.log.")
+    if carried:
+        latest += f" {', '.join(carried)} {'was' if len(carried) == 1 else 'were'} kept from earlier runs."
+    write_index(run.folder / "report.md", stack.corner, read_records(run.folder), latest)
+
+    netlists = sum(len(result["files"]) for result in results.values())
+    log.say(f"fern run: {len(cases)} case{'s' if len(cases) > 1 else ''}, {netlists} netlists, "
+            f"{log.elapsed():.1f} s in all")
+    for name, result in results.items():
+        windowed = "full and windowed" if result["windows"] else "full only"
+        log.say(f"  {run.link / name}/: {len(result['files'])} netlists ({windowed}), report.md")
+        for file_name, _, _ in result["files"]:
+            log.say(f"    {run.link / name / file_name}", quiet=True)
+    if carried:
+        log.say(f"  kept from earlier runs: {', '.join(carried)}")
+    log.say(f"  {run.link / 'report.md'}")
+    log.say(f"  {run.link / 'fern.log'}")
+    run.publish()
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
-import argparse
 import math
 import os
 import re
-import sys
 import tempfile
 import tomllib
 from dataclasses import dataclass, replace
@@ -381,36 +379,22 @@ def read_gds(path: str | Path, layer: str, kinds: dict[str, str] | None = None,
 
 
 def case_from_gds(case: Case, path) -> Case:
+    """The case as its GDS draws it, refused where the GDS no longer matches the table."""
+    if not Path(path).exists():
+        raise GeometryError(f"{path}: no GDS for case {case.name}; run fern cases to write it")
     found = read_gds(path, case.layer)
     table_nets = sorted(line.net for line in case.lines)
     gds_nets = sorted(line.net for line in found)
     if gds_nets != table_nets:
         raise GeometryError(f"{path}: nets {', '.join(gds_nets)} differ from case {case.name} "
-                            f"({', '.join(table_nets)})")
+                            f"({', '.join(table_nets)}); run fern cases to rewrite the GDS")
+    for line in found:
+        table = case.line(line.net)
+        for what in ("width", "x0", "x1", "y"):
+            drawn, wanted = getattr(line, what), getattr(table, what)
+            if abs(drawn - wanted) > NM / 2:
+                raise GeometryError(f"{path}: line {line.net} has {what} {drawn / UM:.6g} um, case {case.name} "
+                                    f"in the table gives {wanted / UM:.6g} um; run fern cases to rewrite the GDS")
     lines = tuple(replace(line, kind=case.line(line.net).kind) for line in found)
     length = max(line.x1 for line in lines) - min(line.x0 for line in lines)
     return replace(case, lines=lines, length=length)
-
-
-# command line
-
-def main_cases(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="fern cases", description="Write one GDS file per bundle case.")
-    parser.add_argument("table", nargs="?", default="tests/cases/cases.toml", help="case table (TOML)")
-    parser.add_argument("--out", help="folder for the GDS files, by default the folder of the table")
-    parser.add_argument("--kit", default="sky130A", help="kit under $PDK_ROOT that gives the layer map")
-    args = parser.parse_args(argv)
-
-    folder = Path(args.out) if args.out else Path(args.table).parent
-    try:
-        cases = load_cases(args.table)
-        layers = gds_layers(kit=args.kit)
-        for case in cases.values():
-            target = folder / f"{case.name}.gds"
-            write_gds(case, target, layers)
-            count = len(case.lines)
-            print(f"{target}: {case.layer}, {count} line{'s' if count > 1 else ''}, {target.stat().st_size} bytes")
-    except (GeometryError, TechError) as error:
-        print(f"fern cases: {error}", file=sys.stderr)
-        return 1
-    return 0

@@ -211,7 +211,8 @@ def sigma_table(rows, key, values, label, bound_pct) -> list[str]:
 
 
 def range_lines(rows, bound_pct, seconds, workers):
-    from fern.report import commit_of, table
+    from fern.provenance import commit_of
+    from fern.report import table
 
     outside = [row for row in rows if 100 * row.error > bound_pct]
     count = len(rows)

@@ -8,6 +8,11 @@ from fern.model import Segment
 
 MAX_SEGMENT = 50e-6
 MIN_SEGMENTS = 5
+MAX_PIECES = 200
+
+
+class MeshError(ValueError):
+    pass
 
 
 def skin_depth(resistivity: float, freq: float) -> float:
@@ -17,21 +22,27 @@ def skin_depth(resistivity: float, freq: float) -> float:
 def partition(size: float, delta: float) -> np.ndarray:
     """Cut a width or thickness into pieces: edge pieces at most delta/2,
     each piece at most twice its outer neighbour, none wider than 2 delta."""
-    if size <= 0 or delta <= 0:
-        raise ValueError(f"partition needs positive size and skin depth, got {size} and {delta}")
+    if not (size > 0 and delta > 0 and math.isfinite(size) and math.isfinite(delta)):
+        raise MeshError(f"partition needs a positive size and skin depth, got {size} and {delta}")
+
+    crowded = MeshError(f"{size * 1e6:.6g} um at skin depth {delta * 1e6:.6g} um needs more than "
+                        f"{MAX_PIECES} filaments across")
     edge = delta / 2
     cap = 2 * delta
     if size <= 2 * edge:
         count = max(1, math.ceil(size / edge - 1e-9))
         return np.full(count, size / count)
 
+    # every pass adds a piece on each side, so the count bounds the loop
     side = [edge]
-    while True:
+    for _ in range(MAX_PIECES // 2):
         grown = min(2 * side[-1], cap)
         left = size - 2 * (sum(side) + grown)
         if left < grown:
             break
         side.append(grown)
+    else:
+        raise crowded
     middle = size - 2 * sum(side)
 
     # a sliver between the edge pieces is folded into them
@@ -43,6 +54,8 @@ def partition(size: float, delta: float) -> np.ndarray:
         middle = size - 2 * sum(side)
     limit = min(2 * side[-1], cap)
     count = max(1, math.ceil(middle / limit - 1e-9))
+    if 2 * len(side) + count > MAX_PIECES:
+        raise crowded
     pieces = side + [middle / count] * count + side[::-1]
     return np.array(pieces)
 

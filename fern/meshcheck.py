@@ -8,7 +8,8 @@ import numpy as np
 from fern.cli import committed_case
 from fern.mesh import build_mesh, halve
 from fern.peec import full_model
-from fern.report import commit_of, table
+from fern.provenance import commit_of
+from fern.report import table
 from fern.tech import load_stack
 
 FREQUENCIES = (1e9, 5e9, 20e9)
@@ -71,7 +72,7 @@ def main(argv=None):
              f"Every filament of {case.name} is split in two across its width and its thickness "
              f"({coarse_size} filaments become {fine_size}). The table gives the series R and L of each line "
              "returning through node 0 and of the loop between neighbouring lines, with the change that "
-             f"halving causes. Largest change: {100 * worst:.3f} %. Both meshes took {seconds:.0f} s.", ""]
+             f"halving causes. Largest change: {100 * worst:.3f} %. Both meshes took {seconds:.1f} s.", ""]
     lines += table(("GHz", "mode", "R (ohm)", "R change (%)", "L (pH)", "L change (%)"), rows)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text("\n".join(lines) + "\n")

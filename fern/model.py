@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+ORIGIN = ("kit", "corner", "temp", "res_setting", "sigma_si", "h_si")
+
 
 @dataclass(frozen=True)
 class Segment:
@@ -49,3 +51,9 @@ class SegmentModel(SegmentSet):
 
     def impedance(self) -> np.ndarray:
         return self.resistance + 2j * np.pi * self.freq * self.inductance
+
+
+def origin(case, stack) -> dict:
+    """Where a model comes from, as every written netlist states it."""
+    return {"kit": stack.kit, "corner": stack.corner, "temp": stack.temp, "res_setting": stack.res_setting,
+            "sigma_si": case.sigma_si, "h_si": case.h_si}

@@ -3,9 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from fern.model import SegmentModel
+from fern.model import ORIGIN, SegmentModel
+from fern.provenance import fern_commit, fern_version
 
 SYMMETRY = 1e-9
+FORMS = {"full": "full", "window": "windowed"}
 COUNTED = ("R", "L", "K", "E", "H", "V", "E terms", "H terms")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
@@ -17,6 +19,41 @@ def _number(value: float) -> str:
 def _label(model: SegmentModel, index: int) -> str:
     segment = model.segments[index]
     return f"{index} ({segment.net} position {segment.position})"
+
+
+def subckt_name(model, form: str) -> str:
+    """Subcircuit name of one case, model form, corner and frequency, so that
+    netlists of several frequencies or corners can share one deck."""
+    corner = model.info.get("corner")
+    tag = _number(model.freq / 1e9).replace(".", "p")
+    name = f"{model.case}_{form}_{corner}_{tag}ghz"
+    if corner is None or not NAME.match(name):
+        raise ValueError(f"case {model.case}: no subcircuit name for model {form!r}, corner {corner!r} "
+                         f"and {_number(model.freq)} Hz")
+    return name
+
+
+def header(model, form: str, layout: str) -> list[str]:
+    missing = [key for key in ORIGIN if key not in model.info]
+    if missing:
+        raise ValueError(f"case {model.case}: the model does not give its {', '.join(missing)}, "
+                         "so its netlist could not be traced")
+    info = model.info
+    if form == "window":
+        wef, level = f"{model.wef:g}", f"{model.level}"
+    else:
+        wef = level = "none (full model, every segment pair coupled)"
+    return [f"* FERN {FORMS[form]} model of case {model.case}: {layout}",
+            f"* case       {model.case}",
+            f"* model      {form}",
+            f"* corner     {info['corner']} ({info['kit']}, {info['temp']:g} C, resistor setting "
+            f"{info['res_setting']})",
+            f"* frequency  {_number(model.freq)} Hz",
+            f"* sigma_si   {info['sigma_si']:.6g} S/m",
+            f"* h_si       {info['h_si'] * 1e6:.6g} um",
+            f"* wef        {wef}",
+            f"* level      {level}",
+            f"* fern       {fern_version()}, commit {fern_commit()}"]
 
 
 def check_matrices(model: SegmentModel) -> None:
@@ -79,7 +116,7 @@ def pins(model: SegmentModel) -> list[str]:
 
 def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str, int]:
     check_matrices(model)
-    subckt = subckt or f"{model.case}_full"
+    subckt = subckt or subckt_name(model, "full")
     if not NAME.match(subckt):
         raise ValueError(f"subcircuit name {subckt!r} is not a SPICE name")
     resistance = np.asarray(model.resistance, dtype=float)
@@ -95,9 +132,9 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
         raise ValueError(f"case {model.case}: net names differ only in case")
 
     counts = dict.fromkeys(COUNTED, 0)
-    text = [f"* FERN full model of case {model.case} at {_number(model.freq)} Hz, "
-            "self R and L per segment, K for mutual inductance, one H chain per segment for mutual resistance",
-            f".subckt {subckt} " + " ".join(pins(model))]
+    text = header(model, "full", "self R and L per segment, K for mutual inductance, "
+                  "one H chain per segment for mutual resistance")
+    text.append(f".subckt {subckt} " + " ".join(pins(model)))
 
     for net in model.nets:
         text.append(f"* line {net}")
@@ -144,7 +181,7 @@ def reluctance_gains(reluctance: np.ndarray) -> np.ndarray:
 def write_windowed(model, path, subckt: str | None = None, gains: np.ndarray | None = None) -> dict[str, int]:
     """Windowed model as the branch equations of the reluctance form: R_ii with an
     E chain for mutual resistance, then 1/K_ii with an E chain for mutual reluctance."""
-    subckt = subckt or f"{model.case}_window"
+    subckt = subckt or subckt_name(model, "window")
     if not NAME.match(subckt):
         raise ValueError(f"subcircuit name {subckt!r} is not a SPICE name")
     resistance = np.asarray(model.resistance, dtype=float)
@@ -171,10 +208,9 @@ def write_windowed(model, path, subckt: str | None = None, gains: np.ndarray | N
     inductive = [name_of(i, "m") if mutual[i] else after_r[i] for i in range(count)]
 
     counts = dict.fromkeys(COUNTED, 0)
-    text = [f"* FERN windowed model of case {model.case} at {_number(model.freq)} Hz, "
-            f"level {model.level}, WEF {model.wef:g}: R_ii and 1/K_ii per segment, "
-            "E chains for mutual resistance and mutual reluctance",
-            f".subckt {subckt} " + " ".join(pins(model))]
+    text = header(model, "window", "R_ii and 1/K_ii per segment, E chains for mutual resistance and "
+                  "mutual reluctance")
+    text.append(f".subckt {subckt} " + " ".join(pins(model)))
     for net in model.nets:
         text.append(f"* line {net}")
         for segment in model.line_segments(net):

@@ -7,7 +7,7 @@ import numpy as np
 from fern import ngspice
 from fern.figures import largest
 from fern.model import SegmentModel
-from fern.netlist import NAME, write_full
+from fern.netlist import NAME, subckt_name, write_full
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "ac_ports.sp"
 QUIET_SIGNAL_OHMS = 50.0
@@ -229,7 +229,7 @@ def spice_ports(model, case, run_dir, writer=write_full, form: str = "full") -> 
         raise ValueError(f"model of case {model.case} given with case {case.name}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    subckt = f"{model.case}_{form}"
+    subckt = subckt_name(model, form)
     model_file = run_dir / f"{subckt}.sp"
     writer(model, model_file, subckt)
     for name, text in port_circuits(case, model_file.name, subckt, nets=model.nets).items():

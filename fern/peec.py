@@ -5,7 +5,7 @@ import numpy as np
 from fern.image import combine, effective_distance, image_depth, image_matrix
 from fern.inductance import free_space_matrix
 from fern.mesh import Mesh, build_mesh
-from fern.model import SegmentModel
+from fern.model import SegmentModel, origin
 
 
 class PassivityError(Exception):
@@ -63,6 +63,7 @@ def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None
         heights = {layer: stack.layers[layer].z_bottom + stack.layers[layer].thickness / 2
                    for layer in {line.layer for line in case.lines}}
         info = {
+            **origin(case, stack),
             "filaments": mesh.size,
             "segments": len(mesh.segments),
             "skin_depth": dict(mesh.delta),

@@ -6,7 +6,7 @@ import numpy as np
 
 from fern.image import combine, image_depth, image_matrix
 from fern.mesh import Mesh, build_mesh
-from fern.model import Segment, SegmentSet
+from fern.model import Segment, SegmentSet, origin
 from fern.peec import check_positive, free_space, symmetric
 
 DEFAULT_WEF = 0.5
@@ -176,6 +176,7 @@ def window_model(case, stack, freq: float, wef: float | None = None, level: int 
         check_positive(matrix, f"windowed {name}", case.name, freq, f", level {level}, WEF {wef:g}")
 
     info = {
+        **origin(case, stack),
         "group_sizes": group_sizes,
         "solves": solver.solves,
         "solve_seconds": solver.seconds,

@@ -80,7 +80,8 @@ def _sweep_job(arguments):
 def report_counts(out, jobs):
     from fern.geometry import load_cases
     from fern.netlist import element_count
-    from fern.report import commit_of, table
+    from fern.provenance import commit_of
+    from fern.report import table
 
     names = list(load_cases())
     work = [(name, freq) for name in names for freq in (AC_FREQUENCIES[0], AC_FREQUENCIES[-1])]
@@ -107,7 +108,8 @@ def report_counts(out, jobs):
 
 def report_sweep(out, jobs):
     from fern.netlist import element_count
-    from fern.report import commit_of, table
+    from fern.provenance import commit_of
+    from fern.report import table
 
     levels = (1, 2, 3, 4, 7)
     wefs = (0.5, 4.0, 16.0)

@@ -1,11 +1,12 @@
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from fern.geometry import (Case, GeometryError, Line, Port, case_from_gds, load_cases, main_cases, read_gds,
-                           write_gds)
+from fern.cli import main
+from fern.geometry import Case, GeometryError, Line, Port, case_from_gds, load_cases, read_gds, write_gds
 from fern.tech import gds_layers
 
 CASES = Path(__file__).parent / "cases"
@@ -421,26 +422,56 @@ def test_case_from_gds_with_other_nets(tmp_path, cases, layers):
         case_from_gds(case, path)
 
 
+@pytest.mark.parametrize("old, new, reason", [
+    ("widths = [1.0, 1.0, 1.0]", "widths = [1.0, 1.2, 1.0]", "line sig1 has width 1 um, case m4_sig3 in the table gives 1.2 um"),
+    ("length = 500", "length = 501", "line sig0 has x1 500 um, case m4_sig3 in the table gives 501 um"),
+    ("gaps = [1.0, 1.0]", "gaps = [1.0, 1.001]", "line sig2 has y 4.5 um, case m4_sig3 in the table gives 4.501 um"),
+])
+def test_stale_gds_is_refused(tmp_path, old, new, reason):
+    table = garbled(tmp_path, old, new)
+    shutil.copy(CASES / "m4_sig3.gds", tmp_path)
+    case = load_cases(table)["m4_sig3"]
+    with pytest.raises(GeometryError, match=f"{reason}; run fern cases to rewrite the GDS"):
+        case_from_gds(case, tmp_path / "m4_sig3.gds")
+
+
+@pytest.mark.parametrize("shift, refused", [(0.4 * NM, False), (0.6 * NM, True), (-0.6 * NM, True)])
+def test_stale_gds_limit(cases, shift, refused):
+    case = cases["m4_sig3"]
+    lines = tuple(replace(line, y=line.y + shift) if line.net == "sig1" else line for line in case.lines)
+    moved = replace(case, lines=lines)
+    if refused:
+        with pytest.raises(GeometryError, match="line sig1 has y 2.5 um"):
+            case_from_gds(moved, CASES / "m4_sig3.gds")
+    else:
+        assert case_from_gds(moved, CASES / "m4_sig3.gds").line("sig1").y == pytest.approx(2.5 * UM, abs=1e-15)
+
+
+def test_missing_gds_names_fern_cases(tmp_path, cases):
+    with pytest.raises(GeometryError, match="no GDS for case m4_sig3; run fern cases to write it"):
+        case_from_gds(cases["m4_sig3"], tmp_path / "m4_sig3.gds")
+
+
 # command line
 
 def test_main_cases(tmp_path, capsys):
     table = tmp_path / "cases.toml"
     shutil.copy(TABLE, table)
-    assert main_cases([str(table)]) == 0
+    assert main(["cases", str(table)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert len(printed) == 5
     for name in EXPECTED:
         assert (tmp_path / f"{name}.gds").read_bytes() == (CASES / f"{name}.gds").read_bytes()
-    assert main_cases([str(table), "--out", str(tmp_path)]) == 0
+    assert main(["cases", str(table), "--out", str(tmp_path)]) == 0
     for name in EXPECTED:
         assert (tmp_path / f"{name}.gds").read_bytes() == (CASES / f"{name}.gds").read_bytes()
 
 
 def test_main_cases_errors(tmp_path, capsys):
     path = garbled(tmp_path, "gaps = [2.0, 2.0]", "gaps = [2.0]")
-    assert main_cases([str(path)]) == 1
+    assert main(["cases", str(path)]) == 1
     assert "case m5_pg_sig" in capsys.readouterr().err
     assert sorted(item.name for item in tmp_path.iterdir()) == ["cases.toml"]
-    assert main_cases([str(TABLE), "--out", str(tmp_path), "--kit", "nokit"]) == 1
+    assert main(["cases", str(TABLE), "--out", str(tmp_path), "--kit", "nokit"]) == 1
     assert "nokit" in capsys.readouterr().err
     assert sorted(item.name for item in tmp_path.iterdir()) == ["cases.toml"]

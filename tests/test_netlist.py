@@ -1,12 +1,15 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from fern.model import Segment, SegmentModel
-from fern.netlist import write_full
+from fern.netlist import subckt_name, write_full
+from fern.provenance import fern_version
 
 SEGMENT_LENGTH = 50e-6
+ORIGIN = {"kit": "sky130A", "corner": "tt", "temp": 25.0, "res_setting": "nom", "sigma_si": 1e4, "h_si": 300e-6}
 
 
 def synthetic_model(nets=("sig0", "sig1"), count=4, freq=1e9, seed=1, case="pair"):
@@ -31,7 +34,7 @@ def synthetic_model(nets=("sig0", "sig1"), count=4, freq=1e9, seed=1, case="pair
     resistance_scale = np.sqrt(rng.uniform(0.8, 1.2, size))
     inductance = inductance_shape * np.outer(inductance_scale, inductance_scale)
     resistance = resistance_shape * np.outer(resistance_scale, resistance_scale)
-    return SegmentModel(case, freq, tuple(segments), resistance, inductance)
+    return SegmentModel(case, freq, tuple(segments), resistance, inductance, info=dict(ORIGIN))
 
 
 def elements(path):
@@ -78,8 +81,8 @@ def test_header_pins_and_chain(tmp_path):
     path = tmp_path / "model.sp"
     write_full(model, path, subckt="pair_one")
     text = path.read_text().splitlines()
-    assert text[0].startswith("* FERN full model of case pair at 1000000000 Hz")
-    assert text[1] == ".subckt pair_one sig0_0 sig0_4 sig1_0 sig1_4"
+    assert text[0].startswith("* FERN full model of case pair: self R and L per segment")
+    assert text[10] == ".subckt pair_one sig0_0 sig0_4 sig1_0 sig1_4"
     assert text[-1] == ".ends pair_one"
 
     # branch of segment 5 runs from sig1_1 through R, its H chain, V, L to sig1_2
@@ -145,5 +148,49 @@ def test_garbled_matrices(tmp_path):
     model = synthetic_model()
     model.resistance[0, 5] = np.nan
     with pytest.raises(ValueError, match="NaN"):
+        write_full(model, tmp_path / "model.sp")
+    assert not (tmp_path / "model.sp").exists()
+
+
+def header_fields(path) -> dict[str, str]:
+    fields = {}
+    for line in Path(path).read_text().splitlines()[1:]:
+        if not line.startswith("* "):
+            break
+        key, value = line[2:].split(None, 1)
+        fields[key] = value
+    return fields
+
+
+def test_header_traces_the_model(tmp_path):
+    model = synthetic_model(freq=2.5e9)
+    write_full(model, tmp_path / "model.sp")
+    fields = header_fields(tmp_path / "model.sp")
+    assert fields.pop("fern").startswith(f"{fern_version()}, commit ")
+    assert fields == {"case": "pair", "model": "full", "corner": "tt (sky130A, 25 C, resistor setting nom)",
+                      "frequency": "2500000000 Hz", "sigma_si": "10000 S/m", "h_si": "300 um",
+                      "wef": "none (full model, every segment pair coupled)",
+                      "level": "none (full model, every segment pair coupled)"}
+    assert ".subckt pair_full_tt_2p5ghz " in (tmp_path / "model.sp").read_text()
+
+
+def test_subcircuit_names_differ_by_form_corner_and_frequency():
+    model = synthetic_model()
+    names = set()
+    for freq in (1e9, 2e9, 2.5e9, 20e9):
+        for corner in ("tt", "ss"):
+            for form in ("full", "window"):
+                model.freq, model.info["corner"] = freq, corner
+                names.add(subckt_name(model, form))
+    assert len(names) == 16
+    model.freq, model.info["corner"] = 20e9, "ff"
+    assert subckt_name(model, "window") == "pair_window_ff_20ghz"
+
+
+@pytest.mark.parametrize("key", ["corner", "sigma_si", "h_si"])
+def test_untraceable_model_is_refused(tmp_path, key):
+    model = synthetic_model()
+    del model.info[key]
+    with pytest.raises(ValueError, match=f"does not give its {key}|corner None"):
         write_full(model, tmp_path / "model.sp")
     assert not (tmp_path / "model.sp").exists()

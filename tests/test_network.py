@@ -11,7 +11,7 @@ from fern.model import Segment, SegmentModel
 from fern.netlist import write_full
 from fern.network import (compare, end_nodes, port_circuits, port_deck, solve_ports,
                           spice_ports, terminations, worst)
-from test_netlist import synthetic_model
+from test_netlist import ORIGIN, synthetic_model
 
 
 @dataclass(frozen=True)
@@ -38,7 +38,7 @@ def single_segments(case, resistance, inductance, freq=1e9):
     segments = tuple(Segment(i, i, line.net, 0, "met4", 0.0, 50e-6, i * 2e-6, 1e-6, 5e-6, 0.845e-6)
                      for i, line in enumerate(case.lines))
     return SegmentModel(case.name, freq, segments, np.array(resistance, dtype=float),
-                        np.array(inductance, dtype=float))
+                        np.array(inductance, dtype=float), info=dict(ORIGIN))
 
 
 def three_lines(freq):
@@ -137,7 +137,7 @@ def test_spice_ports_with_another_writer(tmp_path):
         return write_full(model, path, subckt)
 
     spiced = spice_ports(model, case, tmp_path, writer=writer, form="other")
-    assert written == [("trio_other.sp", "trio_other")]
+    assert written == [("trio_other_tt_5ghz.sp", "trio_other_tt_5ghz")]
     assert worst(compare(spiced, solve_ports(model, case)))[1] < 1e-6
 
 

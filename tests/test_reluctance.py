@@ -12,7 +12,7 @@ from fern.window import WindowModel
 def dense_window(full):
     return WindowModel(case=full.case, freq=full.freq, segments=full.segments,
                        reluctance=np.linalg.inv(full.inductance), resistance=full.resistance.copy(),
-                       wef=0.5, level=99)
+                       wef=0.5, level=99, info=dict(full.info))
 
 
 @pytest.fixture(scope="module")

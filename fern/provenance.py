@@ -1,0 +1,31 @@
+import subprocess
+from functools import cache
+from importlib import metadata
+from pathlib import Path
+
+PACKAGE = Path(__file__).resolve().parent
+
+
+def commit_of(root=".") -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return head + (" with local changes" if dirty else "")
+
+
+@cache
+def fern_commit() -> str:
+    """Commit of the checkout that holds the running package, also when it is
+    installed into a virtual environment inside that checkout."""
+    return commit_of(PACKAGE)
+
+
+def fern_version() -> str:
+    try:
+        return metadata.version("fern")
+    except metadata.PackageNotFoundError:
+        return "unknown (not installed)"

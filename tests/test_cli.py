@@ -1,0 +1,388 @@
+import fcntl
+import json
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from fern import cli, ngspice
+from fern.cli import build_parser, main
+from fern.geometry import GeometryError
+from fern.provenance import fern_version
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCIES = ("1", "2", "5", "10", "20")
+
+# small cases so that a run takes a second; slow takes seconds a frequency, and
+# wide has more filaments across its 400 um than the mesh allows at 20 GHz, so
+# its run fails
+TABLE = """
+[pair]
+layer = "met4"
+widths = [1.0, 1.0]
+gaps = [1.0]
+nets = ["sig0", "sig1"]
+kinds = ["signal", "signal"]
+length = 100
+sigma_si = 1e4
+h_si = 300
+source = "A chosen input for the command-line tests."
+ports = [{ name = "sig0_gnd", line = "sig0", ret = "0" }]
+
+[single]
+layer = "met5"
+widths = [2.0]
+gaps = []
+nets = ["sig0"]
+kinds = ["signal"]
+length = 100
+sigma_si = 10
+h_si = 300
+source = "A chosen input for the command-line tests."
+ports = [{ name = "sig0_gnd", line = "sig0", ret = "0" }]
+
+[slow]
+layer = "met5"
+widths = [20.0]
+gaps = []
+nets = ["vdd"]
+kinds = ["power"]
+length = 1000
+sigma_si = 1e4
+h_si = 300
+source = "A chosen input for the command-line tests."
+ports = [{ name = "vdd_gnd", line = "vdd", ret = "0" }]
+
+[wide]
+layer = "met5"
+widths = [400.0]
+gaps = []
+nets = ["vdd"]
+kinds = ["power"]
+length = 500
+sigma_si = 1e4
+h_si = 300
+source = "A chosen input for the command-line tests."
+ports = [{ name = "vdd_gnd", line = "vdd", ret = "0" }]
+"""
+
+
+@pytest.fixture
+def table(tmp_path):
+    path = tmp_path / "cases" / "cases.toml"
+    path.parent.mkdir()
+    path.write_text(TABLE)
+    assert main(["cases", str(path)]) == 0
+    return path
+
+
+def run(table, out, *arguments):
+    return main(["run", "--cases", str(table), "--out", str(out), "--jobs", "1", *arguments])
+
+
+def snapshot(folder):
+    folder = Path(folder)
+    return {str(path.relative_to(folder)): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def one_line(capsys):
+    captured = capsys.readouterr()
+    assert "Traceback" not in captured.err
+    assert captured.err.count("\n") == 1, captured.err
+    return captured.err
+
+
+# options
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--level", "0", "argument --level: 0 is not allowed, the conductor shielding level must be a whole number "
+                     "of 1 or more"),
+    ("--level", "-2", "argument --level: -2 is not allowed"),
+    ("--level", "2.5", "argument --level: '2.5' is not a whole number"),
+    ("--h-si", "0", "argument --h-si: 0 is not allowed, h_si must be a finite thickness above 0 in um"),
+    ("--h-si", "-300", "argument --h-si: -300 is not allowed"),
+    ("--h-si", "0mm", "argument --h-si: 0mm is not allowed"),
+    ("--h-si", "inf", "argument --h-si: inf is not allowed"),
+    ("--h-si", "300m", "argument --h-si: '300m' is not a number"),
+    ("--wef", "0", "argument --wef: 0 is not allowed, the window extension factor must be a finite number above 0"),
+    ("--wef", "-1", "argument --wef: -1 is not allowed"),
+    ("--wef", "nan", "argument --wef: nan is not allowed"),
+    ("--sigma-si", "-5", "argument --sigma-si: -5 S/m is not allowed, sigma_si must be a finite conductivity "
+                         "above 0 S/m"),
+    ("--sigma-si", "0", "argument --sigma-si: 0 S/m is not allowed"),
+    ("--sigma-si", "nan", "argument --sigma-si: nan S/m is not allowed"),
+    ("--sigma-si", "inf", "argument --sigma-si: inf S/m is not allowed"),
+    ("--sigma-si", "abc", "argument --sigma-si: 'abc' is not a number"),
+    ("--jobs", "0", "argument --jobs: 0 is not allowed"),
+    ("--corner", "nokit", "argument --corner: invalid choice: 'nokit'"),
+])
+def test_bad_option_is_refused_in_one_line(tmp_path, capsys, option, value, message):
+    out = tmp_path / "out"
+    assert main(["run", "m4_sig3", "--out", str(out), option, value]) == 2
+    assert message in one_line(capsys)
+    assert not out.exists()
+
+
+def test_values_just_inside_the_limits():
+    args = build_parser().parse_args(["run", "--level", "1", "--h-si", "1e-6", "--wef", "1e-9",
+                                      "--sigma-si", "1e-9", "--jobs", "1"])
+    assert (args.level, args.wef, args.sigma_si, args.jobs) == (1, 1e-9, 1e-9, 1)
+    assert args.h_si == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("text", ["300", "300um", " 300 um", "300UM", "0.3mm", "3e2"])
+def test_h_si_is_in_um_as_in_the_case_table(text):
+    assert build_parser().parse_args(["run", "--h-si", text]).h_si == pytest.approx(300e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("cases, message", [
+    (["nosuchcase"], "fern run: unknown case 'nosuchcase', the cases in tests/cases/cases.toml are m4_sig3, "
+                     "m5_pg_sig, m5_bus_pair, m4_sig8, m4_long"),
+    (["m4_sig3", "nosuchcase", "--sigma-si", "5"], "unknown case 'nosuchcase'"),
+    (["m4_sig3", "m4_long", "m4_sig3"], "fern run: case m4_sig3 is named more than once"),
+])
+def test_unknown_case_writes_nothing(tmp_path, capsys, cases, message):
+    out = tmp_path / "out"
+    assert main(["run", *cases, "--out", str(out)]) == 2
+    assert message in one_line(capsys)
+    assert not out.exists()
+
+
+def test_garbled_table_missing_kit_and_pending_list(tmp_path, capsys, monkeypatch, table):
+    out = tmp_path / "out"
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(TABLE.replace("gaps = [1.0]", "gaps = [1.0, 1.0]"))
+    assert main(["run", "--cases", str(garbled), "--out", str(out)]) == 1
+    assert "case pair: 2 widths need 1 gaps, found 2" in one_line(capsys)
+
+    for value in (None, ""):
+        if value is None:
+            monkeypatch.delenv("PDK_ROOT", raising=False)
+        else:
+            monkeypatch.setenv("PDK_ROOT", value)
+        assert run(table, out, "pair") == 1
+        assert "fern run: PDK_ROOT is not set" in one_line(capsys)
+    monkeypatch.undo()
+
+    monkeypatch.chdir(tmp_path)
+    assert run(table, out, "pair") == 1
+    assert "fern run: signoff/pending: no pending list" in one_line(capsys)
+    assert not out.exists()
+
+
+def test_stale_gds_is_refused(tmp_path, capsys, table):
+    table.write_text(TABLE.replace("widths = [1.0, 1.0]", "widths = [1.0, 1.5]"))
+    out = tmp_path / "out"
+    assert run(table, out, "pair") == 1
+    assert "line sig1 has width 1 um, case pair in the table gives 1.5 um; run fern cases" in one_line(capsys)
+    assert not out.exists()
+    assert main(["cases", str(table)]) == 0
+    assert run(table, out, "pair") == 0
+
+
+def test_debug_shows_the_traceback(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[pair\n")
+    with pytest.raises(GeometryError, match="not valid TOML"):
+        main(["run", "--cases", str(garbled), "--out", str(tmp_path / "out"), "--debug"])
+
+
+def test_version(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        main(["--version"])
+    assert stopped.value.code == 0
+    assert re.fullmatch(rf"fern {re.escape(fern_version())}, commit \S.*\n", capsys.readouterr().out)
+
+
+def test_help_describes_every_option(capsys):
+    parser = build_parser()
+    commands = next(action for action in parser._actions if action.dest == "command")
+    for name, command in commands.choices.items():
+        for action in command._actions:
+            assert action.help, f"fern {name} {action.option_strings or action.dest} has no help"
+        with pytest.raises(SystemExit):
+            main([name, "--help"])
+        printed = capsys.readouterr().out
+        for action in command._actions:
+            for option in action.option_strings:
+                assert option in printed
+
+
+# runs
+
+def test_run_writes_traceable_netlists(tmp_path, capsys, table):
+    out = tmp_path / "out"
+    capsys.readouterr()
+    assert run(table, out, "pair", "single") == 0
+    printed = capsys.readouterr().out.splitlines()
+    link = out / "tt"
+    assert link.is_symlink() and link.resolve().parent == out.resolve()
+
+    # a line per case and frequency, then the files written
+    for name in ("pair", "single"):
+        for freq in FREQUENCIES:
+            assert sum(bool(re.match(rf"\[ *\d+\.\d s\] {name} {freq} GHz: full and windowed model in "
+                                     rf"\d+\.\d s$", line)) for line in printed) == 1
+    assert re.fullmatch(r"fern run: 2 cases, 20 netlists, \d+\.\d s in all", printed[-5])
+    assert printed[-4:] == [f"  {link / 'pair'}/: 10 netlists (full and windowed), report.md",
+                            f"  {link / 'single'}/: 10 netlists (full and windowed), report.md",
+                            f"  {link / 'report.md'}", f"  {link / 'fern.log'}"]
+    log = (link / "fern.log").read_text()
+    assert all(line in log for line in printed)
+    assert str(link / "pair" / "pair_window_tt_20ghz.sp") in log
+
+    # the reports describe exactly the files beside them
+    assert sorted(path.name for path in link.iterdir()) == ["fern.log", "pair", "report.md", "single"]
+    index = (link / "report.md").read_text()
+    assert "[pair](pair/report.md)" in index and "[single](single/report.md)" in index
+    subckts = set()
+    for name, sigma in (("pair", "10000"), ("single", "10")):
+        record = json.loads((link / name / "case.json").read_text())
+        netlists = sorted(path.name for path in (link / name).glob("*.sp"))
+        assert sorted(record["files"]) == netlists
+        assert len(netlists) == 10
+        report = (link / name / "report.md").read_text()
+        assert all(f"`{netlist}`" in report for netlist in netlists)
+        for netlist in netlists:
+            text = (link / name / netlist).read_text()
+            fields = dict(line[2:].split(None, 1) for line in text.splitlines()[1:11])
+            form, freq = re.fullmatch(rf"{name}_(full|window)_tt_(\d+)ghz\.sp", netlist).groups()
+            assert fields["case"] == name and fields["model"] == form
+            assert fields["corner"].startswith("tt (sky130A, 25 C")
+            assert fields["frequency"] == f"{int(freq) * 1000000000} Hz"
+            assert fields["sigma_si"] == f"{sigma} S/m" and fields["h_si"] == "300 um"
+            if form == "window":
+                assert (fields["wef"], fields["level"]) == ("0.5", "2")
+            else:
+                assert fields["wef"].startswith("none") and fields["level"].startswith("none")
+            assert fields["fern"].startswith(f"{fern_version()}, commit ")
+            subckt = re.search(r"^\.subckt (\S+) ", text, re.MULTILINE).group(1)
+            assert subckt == netlist[:-3]
+            subckts.add(subckt)
+    assert len(subckts) == 20
+
+
+def test_two_frequencies_share_one_deck(tmp_path, table):
+    out = tmp_path / "out"
+    assert run(table, out, "pair") == 0
+    folder = (out / "tt" / "pair").resolve()
+    lines = ["two frequencies of pair in one deck", ".options klu"]
+    for number, netlist in enumerate(("pair_full_tt_1ghz", "pair_full_tt_2ghz", "pair_window_tt_1ghz")):
+        lines.append(f'.include "{folder / netlist}.sp"')
+        pins = " ".join(f"p{number}_{pin}" for pin in range(4))
+        lines.append(f"X{number} {pins} {netlist}")
+        lines += [f"R{number}_{pin} p{number}_{pin} 0 50" for pin in range(4)]
+        lines.append(f"I{number} 0 p{number}_0 DC 0 AC 1")
+    lines += [".control", "set num_threads=1", "ac lin 1 1e9 1e9", "write both.raw", "quit", ".endc", ".end"]
+    raw = ngspice.read_raw(ngspice.run("\n".join(lines) + "\n", tmp_path / "deck", "both"))
+    voltages = [abs(ngspice.ac_voltage(raw, f"p{number}_0")[0]) for number in range(3)]
+    assert all(25 < voltage < 50 for voltage in voltages)
+
+
+@pytest.mark.parametrize("jobs", ["1", "2"])
+def test_failed_run_keeps_earlier_results(tmp_path, capsys, table, jobs):
+    out = tmp_path / "out"
+    assert run(table, out, "pair") == 0
+    before = snapshot(out / "tt")
+    target = (out / "tt").resolve()
+    capsys.readouterr()
+
+    assert run(table, out, "pair", "wide", "--jobs", jobs) == 1
+    message = one_line(capsys)
+    assert "fern run: case wide at " in message
+    assert "needs more than 200 filaments across" in message
+    assert f"the results in {out / 'tt'} are as they were" in message
+    assert snapshot(out / "tt") == before and (out / "tt").resolve() == target
+    failed = [folder for folder in out.glob("tt.run-*") if folder.resolve() != target]
+    assert len(failed) == 1 and "failed after" in (failed[0] / "fern.log").read_text()
+
+    # the next run clears the failed folder
+    assert run(table, out, "single") == 0
+    assert [folder.name for folder in out.glob("tt.run-*")] == [(out / "tt").resolve().name]
+
+
+def test_interrupted_run_keeps_earlier_results(tmp_path, capsys, monkeypatch, table):
+    out = tmp_path / "out"
+    assert run(table, out, "pair", "single") == 0
+    before = snapshot(out / "tt")
+    capsys.readouterr()
+    extract = cli.extract
+
+    def interrupted(job):
+        if job[0].name == "single":
+            raise KeyboardInterrupt
+        return extract(job)
+
+    monkeypatch.setattr(cli, "extract", interrupted)
+    assert run(table, out, "pair", "single", "--sigma-si", "5") == cli.INTERRUPTED
+    assert "fern run: interrupted; the results in" in one_line(capsys)
+    assert snapshot(out / "tt") == before
+
+
+def test_interrupt_stops_the_workers(tmp_path, table):
+    out = tmp_path / "out"
+    assert run(table, out, "pair") == 0
+    before = snapshot(out / "tt")
+
+    # ^C reaches every process of the group, as from a terminal
+    command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", "2",
+               "pair", "slow"]
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    for line in process.stdout:
+        if line.startswith("[") and " pair " in line:
+            break
+    time.sleep(0.5)
+    os.killpg(process.pid, signal.SIGINT)
+    started = time.perf_counter()
+    error = process.communicate(timeout=60)[1]
+    assert process.returncode == cli.INTERRUPTED
+    assert time.perf_counter() - started < 10
+    assert error.startswith("fern run: interrupted; the results in") and "Traceback" not in error
+    with pytest.raises(ProcessLookupError):
+        os.killpg(process.pid, 0)
+    assert snapshot(out / "tt") == before
+
+
+def test_run_of_some_cases_keeps_the_others(tmp_path, capsys, table):
+    out = tmp_path / "out"
+    assert run(table, out, "pair", "single") == 0
+    pair = snapshot(out / "tt" / "pair")
+    assert run(table, out, "single", "--sigma-si", "5", "--h-si", "0.2mm") == 0
+    assert snapshot(out / "tt" / "pair") == pair
+
+    record = json.loads((out / "tt" / "single" / "case.json").read_text())
+    assert (record["sigma_si"], record["h_si"]) == (5, pytest.approx(200e-6))
+    assert record["source"] == "set on the command line (--sigma-si 5 S/m, --h-si 200 um)"
+    assert "* sigma_si   5 S/m" in (out / "tt" / "single" / "single_full_tt_1ghz.sp").read_text()
+    index = (out / "tt" / "report.md").read_text()
+    assert "| [pair](pair/report.md) | `fern run --cases" in index
+    assert "--sigma-si 5 --h-si 0.2mm` |" in index
+    assert "pair was kept from earlier runs" in index
+
+
+def test_folder_of_an_earlier_fern_is_replaced(tmp_path, capsys, table):
+    out = tmp_path / "out"
+    (out / "tt" / "pair").mkdir(parents=True)
+    (out / "tt" / "pair" / "pair_full_1ghz.sp").write_text("* earlier layout\n")
+    assert run(table, out, "single") == 0
+    assert "not kept from the earlier results:" in capsys.readouterr().out
+    assert (out / "tt").is_symlink()
+    assert sorted(path.name for path in (out / "tt").iterdir()) == ["fern.log", "report.md", "single"]
+    assert [folder.name for folder in out.glob("tt.run-*")] == [(out / "tt").resolve().name]
+
+
+def test_second_run_of_a_corner_is_refused(tmp_path, capsys, table):
+    out = tmp_path / "out"
+    out.mkdir()
+    with open(out / ".tt.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        assert run(table, out, "pair") == 1
+    assert f"fern run: another fern run of corner tt is writing in {out}" in one_line(capsys)
+    assert not (out / "tt").exists()

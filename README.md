@@ -13,7 +13,7 @@ Two commands, each of which sets up a Python 3.11 virtual environment in `.venv`
 
 | job | command |
 |---|---|
-| main job: extract every committed case at tt and write full-model netlists and a report under `build/run/tt/` | `bash scripts/main` |
+| main job: extract every committed case at tt and write its netlists and reports under `build/run/tt/` | `bash scripts/main` |
 | tests: pytest, then `signoff run signoff/fern.toml` | `bash scripts/test` |
 
 The machine must provide Python 3.11, ngspice, `$PDK_ROOT` with the sky130A kit, and `signoff`.
@@ -21,15 +21,48 @@ The machine must provide Python 3.11, ngspice, `$PDK_ROOT` with the sky130A kit,
 Every Python package FERN imports (numpy, scipy, spicelib, networkx, pytest, klayout) is served by
 PyPI; `requirements.txt` pins the versions used.
 
-`fern run [CASE ...] [--corner tt|ss|ff] [--sigma-si S/m] [--h-si m] [--wef X] [--level K]`
-extracts cases.
-`fern cases` writes the case GDS files in `tests/cases/` from `tests/cases/cases.toml`.
+`fern cases` writes the case GDS files in `tests/cases/` from `tests/cases/cases.toml`. `fern run`
+extracts cases, and `fern run --help` lists its options.
+
+| option | value | default |
+|---|---|---|
+| `CASE ...` | case names of the case table | every case |
+| `--corner` | tt, ss or ff | tt |
+| `--sigma-si` | substrate conductivity in S/m, finite and above 0 | the case table's |
+| `--h-si` | substrate thickness above 0, in um as in the case table (`300`, `300um`) or in mm (`0.3mm`) | the case table's |
+| `--wef` | window extension factor, finite and above 0 | 0.5 |
+| `--level` | conductor shielding level, a whole number of 1 or more | 2 |
+| `--cases` | case table, with each case's GDS beside it | `tests/cases/cases.toml` |
+| `--out` | folder for the results of every corner | `build/run` |
+| `--jobs` | worker processes, each running one case at one frequency | one per core |
+| `--debug` | print the traceback of an error | off |
+
+Every value is checked before anything is written. A case whose GDS no longer matches the case
+table is refused until `fern cases` has rewritten it. `fern --version` prints the version and commit.
+
+A run prints a line for each case and frequency, and closes with the total time and the files
+written. It writes into a folder of its own, `build/run/tt.run-*`, and `build/run/tt` becomes a
+link to that folder only after every case has been written, so a failed or interrupted run leaves
+the earlier results as they were. Its own folder then stays, with its log, until the next run of
+that corner. Cases that a run does not name are copied over from the earlier results. Each case
+folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, a `report.md` that
+describes exactly those files and a `case.json` record. `build/run/tt/report.md` lists the case
+folders and the run that made each, and `fern.log` is the log of the latest run. Each netlist is
+one subcircuit named as its file (`m4_sig3_window_tt_5ghz`), and its header gives the case,
+model, corner, frequency, sigma_si, h_si, WEF, level and FERN's commit.
+
+| exit status | meaning |
+|---|---|
+| 0 | every case written |
+| 1 | a case table, GDS, kit, pending list or run failed, with one line naming the value |
+| 2 | a wrong command line: an unknown case or option, or a value out of range |
+| 130 | interrupted |
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `fern/` | stack reader, cases and GDS, mesh, inductance, image, full model, netlists, ngspice runner |
+| `fern/` | stack reader, cases and GDS, mesh, inductance, image, full model, window, netlists, ngspice runner, command line and run folders |
 | `decks/` | ngspice deck templates |
 | `benches/` | sign-off benches that rebuild their models from source and print figures |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
@@ -49,9 +82,7 @@ extracts cases.
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
 image_l, images_dropped must fail window_z_m4_sig3 and vcvs_sign window_z_m5_bus_pair.
 
-`fern run` writes, for every case and frequency, the full model and the windowed model (options
-`--wef`, default 0.5, and `--level`, default 2). A case listed as `miss:window_z_CASE` in
-`signoff/pending` gets no windowed model.
+A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed model from `fern run`.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
