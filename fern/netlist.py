@@ -33,7 +33,11 @@ def subckt_name(model, form: str) -> str:
     return name
 
 
-def header(model, form: str, layout: str) -> list[str]:
+def opening(model, form: str, subckt: str | None, layout: str) -> tuple[str, list[str]]:
+    """Subcircuit name and the lines up to .subckt: a header that traces the model."""
+    subckt = subckt or subckt_name(model, form)
+    if not NAME.match(subckt):
+        raise ValueError(f"subcircuit name {subckt!r} is not a SPICE name")
     missing = [key for key in ORIGIN if key not in model.info]
     if missing:
         raise ValueError(f"case {model.case}: the model does not give its {', '.join(missing)}, "
@@ -43,17 +47,19 @@ def header(model, form: str, layout: str) -> list[str]:
         wef, level = f"{model.wef:g}", f"{model.level}"
     else:
         wef = level = "none (full model, every segment pair coupled)"
-    return [f"* FERN {FORMS[form]} model of case {model.case}: {layout}",
-            f"* case       {model.case}",
-            f"* model      {form}",
-            f"* corner     {info['corner']} ({info['kit']}, {info['temp']:g} C, resistor setting "
-            f"{info['res_setting']})",
-            f"* frequency  {_number(model.freq)} Hz",
-            f"* sigma_si   {info['sigma_si']:.6g} S/m",
-            f"* h_si       {info['h_si'] * 1e6:.6g} um",
-            f"* wef        {wef}",
-            f"* level      {level}",
-            f"* fern       {fern_version()}, commit {fern_commit()}"]
+    lines = [f"* FERN {FORMS[form]} model of case {model.case}: {layout}",
+             f"* case       {model.case}",
+             f"* model      {form}",
+             f"* corner     {info['corner']} ({info['kit']}, {info['temp']:g} C, resistor setting "
+             f"{info['res_setting']})",
+             f"* frequency  {_number(model.freq)} Hz",
+             f"* sigma_si   {info['sigma_si']:.6g} S/m",
+             f"* h_si       {info['h_si'] * 1e6:.6g} um",
+             f"* wef        {wef}",
+             f"* level      {level}",
+             f"* fern       {fern_version()}, commit {fern_commit()}",
+             f".subckt {subckt} " + " ".join(pins(model))]
+    return subckt, lines
 
 
 def check_matrices(model: SegmentModel) -> None:
@@ -116,9 +122,8 @@ def pins(model: SegmentModel) -> list[str]:
 
 def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str, int]:
     check_matrices(model)
-    subckt = subckt or subckt_name(model, "full")
-    if not NAME.match(subckt):
-        raise ValueError(f"subcircuit name {subckt!r} is not a SPICE name")
+    subckt, text = opening(model, "full", subckt, "self R and L per segment, K for mutual inductance, "
+                           "one H chain per segment for mutual resistance")
     resistance = np.asarray(model.resistance, dtype=float)
     inductance = np.asarray(model.inductance, dtype=float)
     coupling = _coupling(inductance)
@@ -132,9 +137,6 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
         raise ValueError(f"case {model.case}: net names differ only in case")
 
     counts = dict.fromkeys(COUNTED, 0)
-    text = header(model, "full", "self R and L per segment, K for mutual inductance, "
-                  "one H chain per segment for mutual resistance")
-    text.append(f".subckt {subckt} " + " ".join(pins(model)))
 
     for net in model.nets:
         text.append(f"* line {net}")
@@ -181,9 +183,8 @@ def reluctance_gains(reluctance: np.ndarray) -> np.ndarray:
 def write_windowed(model, path, subckt: str | None = None, gains: np.ndarray | None = None) -> dict[str, int]:
     """Windowed model as the branch equations of the reluctance form: R_ii with an
     E chain for mutual resistance, then 1/K_ii with an E chain for mutual reluctance."""
-    subckt = subckt or subckt_name(model, "window")
-    if not NAME.match(subckt):
-        raise ValueError(f"subcircuit name {subckt!r} is not a SPICE name")
+    subckt, text = opening(model, "window", subckt, "R_ii and 1/K_ii per segment, E chains for mutual "
+                           "resistance and mutual reluctance")
     resistance = np.asarray(model.resistance, dtype=float)
     reluctance = np.asarray(model.reluctance, dtype=float)
     count = len(model.segments)
@@ -208,9 +209,6 @@ def write_windowed(model, path, subckt: str | None = None, gains: np.ndarray | N
     inductive = [name_of(i, "m") if mutual[i] else after_r[i] for i in range(count)]
 
     counts = dict.fromkeys(COUNTED, 0)
-    text = header(model, "window", "R_ii and 1/K_ii per segment, E chains for mutual resistance and "
-                  "mutual reluctance")
-    text.append(f".subckt {subckt} " + " ".join(pins(model)))
     for net in model.nets:
         text.append(f"* line {net}")
         for segment in model.line_segments(net):
