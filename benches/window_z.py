@@ -32,7 +32,8 @@ def main():
     for row in rows:
         print(f"# {name} {row['freq'] / 1e9:g} GHz {row['port']}: |Z| full {abs(row['z_full']):.6g} ohm, "
               f"difference {100 * row['error']:.4g} %, {row['solves']} group solves in "
-              f"{row['solve_seconds']:.1f} s, {row['seconds']:.1f} s in all")
+              f"{row['solve_seconds']:.1f} s, level changed {row['level_cuts']} of {row['groups']} groups, "
+              f"{row['seconds']:.1f} s in all")
     where, error = worst_row(rows)
     print(f"# worst at {where}")
     print(f"z_error_pct = {100 * error:.6g}")

@@ -1,6 +1,7 @@
 FERN port impedance, one circuit per port
 * every port is its own circuit, loaded in turn by the loop below, because
 * ngspice setup time grows faster than the element count of one circuit
+.options klu
 .control
 set num_threads=1
 set appendwrite

@@ -115,8 +115,9 @@ Reluctance window
 
 For each aggressor segment the window runs along the line from the aggressor's ends by the
 reach, max(WEF times the segment length, abs(2 h_eff)), and sideways without limit. At 10 S/m
-abs(2 h_eff) is about 610 um, so the window covers the whole of every committed line; at 1e4
-S/m it shrinks from about 230 um at 1 GHz to about 60 um at 20 GHz.
+abs(2 h_eff) is about 610 um, so the window covers the whole of every committed line. At 1e4
+S/m it shrinks from about 240 um at 1 GHz to about 60 um at 20 GHz, and at 1e5 S/m (m5_ring_bus)
+from 80 um to 26 um.
 
 Inside the window the aggressor stands for its whole extended length. A segment is directly
 shielded by another when a sideways line at some point of the window meets it first, and the
@@ -126,6 +127,18 @@ the segments of level k or less and their images. Its filaments are solved with 
 only and reduced to its segments; the inverse of the group's L is K_g, and the aggressor's row
 of K_g is kept. A group whose members have the same relative geometry as one already solved,
 or the same members, is not solved again.
+
+Every segment of the window whose line lies within abs(2 h_eff) of the aggressor's line
+sideways, closest edge to closest edge, also joins the group, whatever its shielding level. This
+is the second departure from the paper. Lines within that distance share the aggressor's image
+return, and cutting them out loses the common-mode part of the reluctance. At 10 S/m the eight
+0.8 um lines of m4_sig8 couple almost as one conductor, and with the level alone the ground ports
+at 20 GHz missed by 20.7 % at k = 1, 12.0 % at k = 2, 8.7 % at k = 3 and 6.0 % at k = 4, against
+0.025 % with every line in every group (reports/window_sweep.md at commit ac3fefe). With the
+sideways reach, m4_sig8 gives 0.025 % at 20 GHz. A bundle narrower than its image depth gets no
+sideways sparsity, and its element count says so. The level decides only where a line lies
+beyond abs(2 h_eff), which among the committed cases happens on m5_ring_bus alone, at 2 GHz and
+above.
 
 Mutual resistance is not local like K, because substrate loss couples collinear segments over
 about abs(2 h_eff). R is therefore kept for every pair whose axial gap is within Re(2 h_eff)
@@ -163,6 +176,6 @@ one POLY E per branch took 55 s with either.
 
 The check window_z compares the windowed netlist with the full one in ngspice AC at 1, 2, 5, 10
 and 20 GHz on every port of a case. It compares the R-L part only; no capacitance is attached.
-A case whose windowed model misses 5 % is listed in the pending list as
-``miss:window_z_<case>`` with its error, ``fern run`` writes no windowed model for it, and its
-row is printed without gating until it passes.
+A case whose windowed model misses 5 % fails its window_z row, stands in the pending list as
+``miss:window_z_<case>`` with its error, and gets no windowed model from ``fern run``. No
+committed case misses.

@@ -29,6 +29,20 @@ class _Values(dict):
         raise KeyError(f"deck template {self.template} needs placeholder {{{key}}}, which was not given")
 
 
+def sets_klu(deck_text: str) -> bool:
+    """True when a netlist card outside the control block selects the KLU solver."""
+    control = False
+    for line in deck_text.splitlines():
+        card = line.strip().lower()
+        if card.startswith(".control"):
+            control = True
+        elif card.startswith(".endc"):
+            control = False
+        elif not control and re.match(r"\.options?\s", card) and "klu" in card.split(";")[0].split()[1:]:
+            return True
+    return False
+
+
 def fill(template_path, **values) -> str:
     template = Path(template_path)
     text = template.read_text()

@@ -1,3 +1,4 @@
+import math
 import time
 from dataclasses import dataclass, field
 
@@ -29,10 +30,23 @@ def mid_height(segment: Segment) -> float:
     return segment.z_bottom + segment.thickness / 2
 
 
+def image_reach(segment: Segment, depth: complex) -> float:
+    """Distance from a segment to its own image, abs(2 h_eff)."""
+    return abs(2 * mid_height(segment) + depth)
+
+
 def reach(segment: Segment, depth: complex, wef: float) -> float:
     """Extension of the aggressor at each end: WEF times its length, or the
     distance to its own image, whichever is longer."""
-    return max(wef * segment.length, abs(2 * mid_height(segment) + depth))
+    return max(wef * segment.length, image_reach(segment, depth))
+
+
+def sideways_gap(first: Segment, second: Segment) -> float:
+    """Closest edge-to-edge distance of two segments across the line."""
+    across = max(0.0, abs(second.y - first.y) - (first.width + second.width) / 2)
+    up = max(0.0, second.z_bottom - first.z_bottom - first.thickness,
+             first.z_bottom - second.z_bottom - second.thickness)
+    return math.hypot(across, up)
 
 
 def resistance_reach(segment: Segment, depth: complex) -> float:
@@ -76,14 +90,27 @@ def visibility(segments, aggressor: Segment, low: float, high: float) -> nx.Grap
 
 
 def shielding_levels(segments, aggressor: Segment, depth: complex, wef: float) -> dict[int, int]:
+    """Shielding level of every segment inside the aggressor's window."""
     extension = reach(aggressor, depth, wef)
     graph = visibility(segments, aggressor, aggressor.x0 - extension, aggressor.x1 + extension)
     return nx.single_source_shortest_path_length(graph, aggressor.index)
 
 
-def group_of(segments, aggressor: Segment, depth: complex, wef: float, level: int) -> list[int]:
+def split_window(segments, aggressor: Segment, depth: complex, wef: float, level: int) -> tuple[list[int], list[int]]:
+    """The aggressor's group and the segments of its window left out of it. The
+    group holds the segments within the level and, whatever their level, those
+    within the image reach sideways."""
     levels = shielding_levels(segments, aggressor, depth, wef)
-    return sorted(index for index, distance in levels.items() if distance <= level)
+    sideways = image_reach(aggressor, depth)
+    members, left_out = [], []
+    for index, distance in sorted(levels.items()):
+        near = sideways_gap(aggressor, segments[index]) <= sideways
+        (members if distance <= level or near else left_out).append(index)
+    return members, left_out
+
+
+def group_of(segments, aggressor: Segment, depth: complex, wef: float, level: int) -> list[int]:
+    return split_window(segments, aggressor, depth, wef, level)[0]
 
 
 def axial_gap(first: Segment, second: Segment) -> float:
@@ -154,9 +181,11 @@ def window_model(case, stack, freq: float, wef: float | None = None, level: int 
 
     reused = {}
     group_sizes = []
+    level_cuts = 0
     for aggressor in segments:
-        members = group_of(segments, aggressor, solver.depth, wef, level)
+        members, left_out = split_window(segments, aggressor, solver.depth, wef, level)
         group_sizes.append(len(members))
+        level_cuts += bool(left_out)
         key = ("k", geometry_key(segments, aggressor, members))
         if key not in reused:
             impedance = solver.impedance(members)
@@ -178,6 +207,7 @@ def window_model(case, stack, freq: float, wef: float | None = None, level: int 
     info = {
         **origin(case, stack),
         "group_sizes": group_sizes,
+        "level_cuts": level_cuts,
         "solves": solver.solves,
         "solve_seconds": solver.seconds,
         "seconds": time.perf_counter() - started,

@@ -10,10 +10,15 @@ from fern.cli import AC_FREQUENCIES, committed_case, single_thread_blas
 def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_root="build/window_z"):
     """Windowed against full port impedance of a case in ngspice AC, every port and frequency."""
     from fern.mesh import build_mesh
-    from fern.netlist import write_windowed
+    from fern.netlist import element_count, write_full, write_windowed
     from fern.network import compare, spice_ports
     from fern.peec import free_space, full_model
     from fern.window import window_model
+
+    def counting(writer, counts):
+        def write(model, path, subckt):
+            counts.update(writer(model, path, subckt))
+        return write
 
     case = committed_case(name)
     mesh = build_mesh(case, stack, max(freqs))
@@ -24,11 +29,16 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
         full = full_model(case, stack, [freq], mesh=mesh, l_free=l_free)[0]
         windowed = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, l_free=l_free)
         folder = Path(run_root) / name / f"k{windowed.level}_wef{windowed.wef:g}" / f"{freq / 1e9:g}ghz"
-        z_full = spice_ports(full, case, folder / "full")
-        z_window = spice_ports(windowed, case, folder / "window", writer=write_windowed, form="window")
+        full_counts, window_counts = {}, {}
+        z_full = spice_ports(full, case, folder / "full", writer=counting(write_full, full_counts))
+        z_window = spice_ports(windowed, case, folder / "window", writer=counting(write_windowed, window_counts),
+                               form="window")
         for port, error in compare(z_window, z_full):
             rows.append({"case": name, "freq": freq, "port": port, "error": error,
                          "z_full": z_full[port], "z_window": z_window[port],
+                         "full_elements": element_count(full_counts),
+                         "window_elements": element_count(window_counts),
+                         "level_cuts": windowed.info["level_cuts"], "groups": len(windowed.segments),
                          "solves": windowed.info["solves"], "solve_seconds": windowed.info["solve_seconds"],
                          "seconds": time.perf_counter() - started})
     return rows
@@ -57,7 +67,7 @@ def element_counts(name, stack, freq, wef=None, level=None, folder="build/elemen
     window_counts = write_windowed(windowed, folder / f"window_{freq / 1e9:g}ghz.sp")
     return {"case": name, "freq": freq, "full": full_counts, "window": window_counts,
             "solves": windowed.info["solves"], "solve_seconds": windowed.info["solve_seconds"],
-            "group_sizes": windowed.info["group_sizes"]}
+            "group_sizes": windowed.info["group_sizes"], "level_cuts": windowed.info["level_cuts"]}
 
 
 def _counts_job(arguments):
@@ -67,14 +77,19 @@ def _counts_job(arguments):
     return element_counts(name, load_stack("tt"), freq)
 
 
+SWEEP_CASE = "m5_ring_bus"
+SWEEP_LEVELS = (1, 2, 3, 4)
+SWEEP_WEFS = (0.5, 2.0, 4.0)
+SWEEP_FREQUENCIES = (AC_FREQUENCIES[0], AC_FREQUENCIES[-1])
+
+
 def _sweep_job(arguments):
-    level, wef = arguments
+    level, wef, freq = arguments
     from fern.tech import load_stack
 
-    rows = compare_case("m4_sig8", load_stack("tt"), wef=wef, level=level, run_root="build/window_sweep")
-    counts = element_counts("m4_sig8", load_stack("tt"), AC_FREQUENCIES[-1], wef=wef, level=level,
-                            folder=f"build/window_sweep/counts_k{level}_wef{wef:g}")
-    return level, wef, worst_row(rows), counts
+    rows = compare_case(SWEEP_CASE, load_stack("tt"), freqs=[freq], wef=wef, level=level,
+                        run_root="build/window_sweep")
+    return level, wef, freq, worst_row(rows), rows[0]
 
 
 def report_counts(out, jobs):
@@ -94,37 +109,71 @@ def report_counts(out, jobs):
                      f"R {full['R']} L {full['L']} K {full['K']} H {full['H terms']}", element_count(full),
                      f"R {window['R']} L {window['L']} E {window['E terms']}", element_count(window),
                      f"{element_count(window) / element_count(full):.3f}",
-                     f"{max(result['group_sizes'])}", result["solves"], f"{result['solve_seconds']:.1f}"))
+                     f"{max(result['group_sizes'])}", f"{result['level_cuts']} of {len(result['group_sizes'])}",
+                     result["solves"], f"{result['solve_seconds']:.1f}"))
     lines = ["# Element count", "",
              f"Made by `python -m fern.windowcheck counts` at commit {commit_of()}, corner tt, window level 2 "
              "and WEF 0.5. An element is one R, L or K line of the written netlist or one controlled term of an "
              "E or H source (the full model writes the H chain of a branch as one POLY source, the windowed "
-             "model one E line per term); the zero-volt sense sources of the full model are not counted. Solves are the distinct group and span filament solves "
-             "of one frequency, and their time is on one core.", ""]
+             "model one E line per term); the zero-volt sense sources of the full model are not counted. "
+             "A group is changed by the level when the level leaves out at least one segment of the "
+             "aggressor's window that the sideways image reach did not already take in. Solves are the "
+             "distinct group and span filament solves of one frequency, and their time is on one core.", ""]
     lines += table(("case", "GHz", "full", "full elements", "windowed", "windowed elements", "ratio",
-                    "largest group", "solves", "solve s"), rows)
+                    "largest group", "groups changed by the level", "solves", "solve s"), rows)
     _write(out, lines)
 
 
 def report_sweep(out, jobs):
-    from fern.netlist import element_count
+    from fern.image import image_depth
+    from fern.mesh import segment_bounds
     from fern.provenance import commit_of
     from fern.report import table
+    from fern.tech import load_stack
 
-    levels = (1, 2, 3, 4, 7)
-    wefs = (0.5, 4.0, 16.0)
+    case = committed_case(SWEEP_CASE)
+    stack = load_stack("tt")
+    layer = stack.layers[case.layer]
+    height = layer.z_bottom + layer.thickness / 2
+    line = case.lines[0]
+    bounds = segment_bounds(line.x0, line.x1)
+    segment = bounds[1] - bounds[0]
+
+    work = [(level, wef, freq) for freq in SWEEP_FREQUENCIES for level in SWEEP_LEVELS for wef in SWEEP_WEFS]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(_sweep_job, [(level, wef) for level in levels for wef in wefs]))
-    rows = [(level, f"{wef:g}", f"{100 * error:.3f}", where, element_count(counts["window"]),
-             f"{element_count(counts['window']) / element_count(counts['full']):.3f}")
-            for level, wef, (where, error), counts in results]
-    lines = ["# Window sweep on m4_sig8", "",
-             f"Made by `python -m fern.windowcheck sweep` at commit {commit_of()}, corner tt. Error is the worst "
-             "port impedance difference, windowed against full, over every ground port at 1, 2, 5, 10 and "
-             "20 GHz in ngspice AC. Elements are counted at 20 GHz. At 10 S/m the reach abs(2 h_eff) is about "
-             "610 um, longer than WEF times the 50 um segment for every WEF below about 12, so WEF 0.5 and 4 "
-             "give the same window. Level 7 puts every line of the bundle in every group.", ""]
-    lines += table(("level", "WEF", "error (%)", "worst at", "elements", "ratio to full"), rows)
+        results = list(pool.map(_sweep_job, work))
+    rows = [(f"{freq / 1e9:g}", level, f"{wef:g}", f"{100 * error:.3f}", where, first["window_elements"],
+             f"{first['window_elements'] / first['full_elements']:.3f}",
+             f"{first['level_cuts']} of {first['groups']}")
+            for level, wef, freq, (where, error), first in results]
+
+    notes = []
+    for freq in SWEEP_FREQUENCIES:
+        image = abs(2 * height + image_depth(freq, case.sigma_si, case.h_si))
+        idle = [f"{wef:g}" for wef in SWEEP_WEFS if wef * segment <= image]
+        used = [f"{wef:g}" for wef in SWEEP_WEFS if wef * segment > image]
+        sentence = (f"At {freq / 1e9:g} GHz abs(2 h_eff) is {image * 1e6:.1f} um against segments of "
+                    f"{segment * 1e6:.0f} um, so ")
+        if idle and used:
+            sentence += (f"WEF {', '.join(idle)} gives the window of the image reach alone and WEF "
+                         f"{', '.join(used)} lengthens it.")
+        elif idle:
+            sentence += "no WEF of the sweep lengthens the window beyond the image reach."
+        else:
+            sentence += "every WEF of the sweep lengthens the window beyond the image reach."
+        notes.append(sentence)
+
+    lines = [f"# Window sweep on {SWEEP_CASE}", "",
+             f"Made by `python -m fern.windowcheck sweep` at commit {commit_of()}, corner tt, sigma_si "
+             f"{case.sigma_si:g} S/m. Error is the worst port impedance difference, windowed against full, over "
+             "every port of the case at one frequency in ngspice AC, and elements are those of the windowed "
+             "netlist at that frequency. A group is changed by the level when the level leaves out at least "
+             "one segment of the aggressor's window that the sideways image reach did not already take in; "
+             "the last column counts those groups among all aggressors.", "",
+             "The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line. "
+             + " ".join(notes), ""]
+    lines += table(("GHz", "level", "WEF", "error (%)", "worst at", "elements", "ratio to full",
+                    "groups changed by the level"), rows)
     _write(out, lines)
 
 

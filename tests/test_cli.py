@@ -142,7 +142,7 @@ def test_h_si_is_in_um_as_in_the_case_table(text):
 
 @pytest.mark.parametrize("cases, message", [
     (["nosuchcase"], "fern run: unknown case 'nosuchcase', the cases in tests/cases/cases.toml are m4_sig3, "
-                     "m5_pg_sig, m5_bus_pair, m4_sig8, m4_long"),
+                     "m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus"),
     (["m4_sig3", "nosuchcase", "--sigma-si", "5"], "unknown case 'nosuchcase'"),
     (["m4_sig3", "m4_long", "m4_sig3"], "fern run: case m4_sig3 is named more than once"),
 ])

@@ -27,6 +27,11 @@ EXPECTED = {
     "m4_sig8": ("met4", [0.8] * 8, [0.4 + 1.6 * i for i in range(8)], [f"sig{i}" for i in range(8)],
                 ["signal"] * 8, 800, 10, [(f"sig{i}_gnd", f"sig{i}", "0") for i in range(8)]),
     "m4_long": ("met4", [0.3], [0.15], ["sig0"], ["signal"], 2000, 10, [("sig0_gnd", "sig0", "0")]),
+    "m5_ring_bus": ("met5", [25, 25, 2, 25, 25], [12.5, 42.5, 61, 79.5, 109.5],
+                    ["vssio", "vddio", "sig0", "vccd", "vssd"], ["power", "power", "signal", "power", "power"],
+                    500, 1e5, [("sig0_gnd", "sig0", "0"), ("vssio_gnd", "vssio", "0"), ("vddio_gnd", "vddio", "0"),
+                               ("vccd_gnd", "vccd", "0"), ("vssd_gnd", "vssd", "0"),
+                               ("sig0_vddio", "sig0", "vddio"), ("sig0_vccd", "sig0", "vccd")]),
 }
 
 
@@ -459,7 +464,7 @@ def test_main_cases(tmp_path, capsys):
     shutil.copy(TABLE, table)
     assert main(["cases", str(table)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert len(printed) == 5
+    assert len(printed) == len(EXPECTED)
     for name in EXPECTED:
         assert (tmp_path / f"{name}.gds").read_bytes() == (CASES / f"{name}.gds").read_bytes()
     assert main(["cases", str(table), "--out", str(tmp_path)]) == 0

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from fern import network, ngspice
+from fern.ngspice import sets_klu
 from fern.model import Segment, SegmentModel
 from fern.netlist import write_full
 from fern.network import (compare, end_nodes, port_circuits, port_deck, solve_ports,
@@ -148,6 +149,7 @@ def test_port_circuits_and_deck():
     loop = circuits["port_sig0_vss.cir"].splitlines()
     assert loop[0].startswith("FERN port sig0_vss") and loop[-1] == ".end"
     assert '.include "trio_full.sp"' in loop
+    assert all(sets_klu(text) for text in circuits.values())
     assert "Isig0_vss 0 port_sig0_vss DC 0 AC 1" in loop
     pins = next(line for line in loop if line.startswith("Xsig0_vss ")).split()[1:-1]
     # pins in model order vss, sig0, sig1
@@ -156,7 +158,7 @@ def test_port_circuits_and_deck():
     assert f"Rsig0_vss_sig1_near {pins[4]} 0 50" in loop
 
     deck = port_deck(case, 1e9, "ports.raw")
-    assert deck.splitlines()[0].startswith("FERN")
+    assert deck.splitlines()[0].startswith("FERN") and sets_klu(deck)
     assert "foreach circuit " + " ".join(circuits) in deck
     assert "write ports.raw" in deck and "ac lin 1 1000000000 1000000000" in deck
     with pytest.raises(ValueError, match="differ from case lines"):
@@ -209,6 +211,7 @@ def test_compare():
 
 
 GOOD = """ngspice check
+.options klu
 R1 a 0 2
 I1 0 a DC 0 AC 1
 .control

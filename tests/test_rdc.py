@@ -37,6 +37,7 @@ def ngspice_r_dc(run_folder, layer, temp, options=""):
 V1 a 0 DC 1
 R1 a 0 {model} w={width / UM:g}u l={LENGTH / UM:g}u
 .temp {temp:g}
+.options klu
 {options}
 .control
 set num_threads=1

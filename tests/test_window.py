@@ -10,8 +10,8 @@ from fern.model import Segment
 from fern.peec import PassivityError
 from fern.tech import load_stack
 from fern.peec import check_positive
-from fern.window import (axial_gap, group_of, reach, resistance_reach, shielding_levels, span_of,
-                         window_model)
+from fern.window import (axial_gap, group_of, image_reach, reach, resistance_reach, shielding_levels,
+                         sideways_gap, span_of, split_window, window_model)
 
 UM = 1e-6
 
@@ -22,8 +22,8 @@ def segment(index, line, position, y, x0=None, length=50 * UM, z=4.0211 * UM, th
                    x1=x0 + length, y=y, width=1 * UM, z_bottom=z, thickness=thickness)
 
 
-def bundle(lines=4, positions=10):
-    return [segment(line * positions + position, line, position, line * 2 * UM)
+def bundle(lines=4, positions=10, pitch=2 * UM):
+    return [segment(line * positions + position, line, position, line * pitch)
             for line in range(lines) for position in range(positions)]
 
 
@@ -48,7 +48,42 @@ def test_levels_on_a_four_line_bundle():
     assert {levels[20 + p] for p in (3, 4, 5)} == {2}
     assert {levels[30 + p] for p in (3, 4, 5)} == {3}
     assert 10 + 7 not in levels
-    assert group_of(segments, aggressor, 20 * UM + 0j, 0.5, 1) == [3, 4, 5, 13, 14, 15]
+    # the whole bundle is 7 um wide, inside the image reach, so every line joins
+    assert group_of(segments, aggressor, 20 * UM + 0j, 0.5, 1) == [3, 4, 5, 13, 14, 15, 23, 24, 25, 33, 34, 35]
+
+
+def test_sideways_gap_is_edge_to_edge_in_both_orders():
+    first = segment(0, 0, 0, 0.0)
+    second = segment(1, 1, 0, 6 * UM)
+    assert sideways_gap(first, second) == pytest.approx(5 * UM)
+    assert sideways_gap(second, first) == pytest.approx(5 * UM)
+    assert sideways_gap(first, segment(2, 2, 0, 0.5 * UM)) == 0.0
+    above = segment(3, 3, 0, 4 * UM, z=6 * UM)
+    below_top = 4.0211 * UM + 0.845 * UM
+    assert sideways_gap(first, above) == pytest.approx(np.hypot(3 * UM, 6 * UM - below_top))
+    assert sideways_gap(above, first) == pytest.approx(np.hypot(3 * UM, 6 * UM - below_top))
+
+
+def test_image_reach_sideways_decides_lines_past_the_level():
+    # lines 5 um apart edge to edge; aggressor on line 0, lines 2 and 3 lie at 11 and 17 um
+    segments = bundle(pitch=6 * UM)
+    aggressor = segments[4]
+    centre = 4.0211 * UM + 0.4225 * UM
+    just_in = 11 * UM - 2 * centre + 0j
+    assert image_reach(aggressor, just_in) == pytest.approx(11 * UM)
+    window = [3, 4, 5]
+
+    members, left_out = split_window(segments, aggressor, just_in + 1e-9, 0.5, 1)
+    assert members == window + [13, 14, 15] + [23, 24, 25]
+    assert left_out == [33, 34, 35]
+    members, left_out = split_window(segments, aggressor, just_in - 1e-9, 0.5, 1)
+    assert members == window + [13, 14, 15]
+    assert left_out == [23, 24, 25, 33, 34, 35]
+
+    # the level still adds what the image reach leaves out
+    assert group_of(segments, aggressor, just_in - 1e-9, 0.5, 3) == window + [13, 14, 15, 23, 24, 25, 33, 34, 35]
+    # at level 0 the aggressor's own line joins too, as it lies at no distance
+    assert group_of(segments, aggressor, 0j, 0.5, 0) == window + [13, 14, 15]
 
 
 def test_axial_gap_and_resistance_span():

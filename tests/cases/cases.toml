@@ -85,3 +85,25 @@ source = "The PDK gives neither substrate conductivity nor thickness, so 10 S/m 
 ports = [
     { name = "sig0_gnd", line = "sig0", ret = "0" },
 ]
+
+# buses about as wide as the met5 vddio and vssio buses of the kit's bus slice, with gaps
+# wide enough that the second line out lies beyond abs(2 h_eff) at 10 and 20 GHz
+[m5_ring_bus]
+layer = "met5"
+widths = [25.0, 25.0, 2.0, 25.0, 25.0]
+gaps = [5.0, 5.0, 5.0, 5.0]
+nets = ["vssio", "vddio", "sig0", "vccd", "vssd"]
+kinds = ["power", "power", "signal", "power", "power"]
+length = 500
+sigma_si = 1e5
+h_si = 300
+source = "The PDK gives neither substrate conductivity nor thickness, so 1e5 S/m is a chosen input for degenerately doped substrate (about 1 mohm cm) under the pad ring on a 300 um die thinned onto a back-side ground plane."
+ports = [
+    { name = "sig0_gnd", line = "sig0", ret = "0" },
+    { name = "vssio_gnd", line = "vssio", ret = "0" },
+    { name = "vddio_gnd", line = "vddio", ret = "0" },
+    { name = "vccd_gnd", line = "vccd", ret = "0" },
+    { name = "vssd_gnd", line = "vssd", ret = "0" },
+    { name = "sig0_vddio", line = "sig0", ret = "vddio" },
+    { name = "sig0_vccd", line = "sig0", ret = "vccd" },
+]
