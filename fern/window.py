@@ -13,6 +13,10 @@ from fern.peec import check_positive, free_space, symmetric
 DEFAULT_WEF = 0.5
 DEFAULT_LEVEL = 2
 
+# segments that overlap the window by less than this only touch its end, where
+# a window of whole segments lands up to rounding
+TOUCH = 1e-12
+
 
 @dataclass
 class WindowModel(SegmentSet):
@@ -58,7 +62,7 @@ def visibility(segments, aggressor: Segment, low: float, high: float) -> nx.Grap
     its whole extended length, so a sideways line from any point of the window
     meets it first; its collinear segments in the window are reached along the
     length."""
-    inside = [s for s in segments if s.x1 > low and s.x0 < high]
+    inside = [s for s in segments if min(s.x1, high) - max(s.x0, low) > TOUCH]
     graph = nx.Graph()
     graph.add_node(aggressor.index)
     graph.add_nodes_from(s.index for s in inside)
@@ -66,7 +70,12 @@ def visibility(segments, aggressor: Segment, low: float, high: float) -> nx.Grap
     def node(segment):
         return aggressor.index if segment.line == aggressor.line else segment.index
 
-    cuts = sorted({low, high} | {x for s in inside for x in (s.x0, s.x1) if low < x < high})
+    cuts = [low]
+    for x in sorted({x for s in inside for x in (s.x0, s.x1)} | {high}):
+        if cuts[-1] + TOUCH < x <= high:
+            cuts.append(x)
+    if high - cuts[-1] <= TOUCH:
+        cuts[-1] = high
     for left, right in zip(cuts[:-1], cuts[1:]):
         middle = (left + right) / 2
         crossing = [s for s in inside if s.x0 < middle < s.x1 and s.line != aggressor.line]

@@ -155,12 +155,15 @@ def report_sweep(out, jobs):
         sentence = (f"At {freq / 1e9:g} GHz abs(2 h_eff) is {image * 1e6:.1f} um against segments of "
                     f"{segment * 1e6:.0f} um, so ")
         if idle and used:
-            sentence += (f"WEF {', '.join(idle)} gives the window of the image reach alone and WEF "
-                         f"{', '.join(used)} lengthens it.")
+            sentence += (f"WEF {' and '.join(idle)} gives the window of the image reach alone, and WEF "
+                         f"{' and '.join(used)} lengthen{'s' if len(used) == 1 else ''} it.")
         elif idle:
             sentence += "no WEF of the sweep lengthens the window beyond the image reach."
         else:
             sentence += "every WEF of the sweep lengthens the window beyond the image reach."
+        if not any(first["level_cuts"] for _, _, at, _, first in results if at == freq):
+            sentence += (f" At {freq / 1e9:g} GHz the whole bundle lies within abs(2 h_eff) of every line, so "
+                         "no level changes a group.")
         notes.append(sentence)
 
     lines = [f"# Window sweep on {SWEEP_CASE}", "",

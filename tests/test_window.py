@@ -1,5 +1,6 @@
 from dataclasses import replace
 
+import networkx as nx
 import numpy as np
 import pytest
 
@@ -10,8 +11,8 @@ from fern.model import Segment
 from fern.peec import PassivityError
 from fern.tech import load_stack
 from fern.peec import check_positive
-from fern.window import (axial_gap, group_of, image_reach, reach, resistance_reach, shielding_levels,
-                         sideways_gap, span_of, split_window, window_model)
+from fern.window import (TOUCH, axial_gap, group_of, image_reach, reach, resistance_reach, shielding_levels,
+                         sideways_gap, span_of, split_window, visibility, window_model)
 
 UM = 1e-6
 
@@ -50,6 +51,19 @@ def test_levels_on_a_four_line_bundle():
     assert 10 + 7 not in levels
     # the whole bundle is 7 um wide, inside the image reach, so every line joins
     assert group_of(segments, aggressor, 20 * UM + 0j, 0.5, 1) == [3, 4, 5, 13, 14, 15, 23, 24, 25, 33, 34, 35]
+
+
+@pytest.mark.parametrize("overlap, joins", [(-1e-15, False), (TOUCH / 10, False), (TOUCH * 10, True), (1e-9, True)])
+def test_window_end_on_a_segment_end(overlap, joins):
+    # window 250 to 500 um about the aggressor at 350 to 400 um; segments 4 and 10 only touch it
+    segments = bundle(lines=2, positions=12)
+    aggressor = segments[7]
+    for low, high, outside in ((250 * UM - overlap, 500 * UM, 4), (250 * UM, 500 * UM + overlap, 10)):
+        levels = nx.single_source_shortest_path_length(visibility(segments, aggressor, low, high), 7)
+        assert (outside in levels) is joins and (12 + outside in levels) is joins
+        if joins:
+            assert levels[outside] == 1 and levels[12 + outside] == 1
+        assert {levels[12 + position] for position in range(5, 10)} == {1}
 
 
 def test_sideways_gap_is_edge_to_edge_in_both_orders():
@@ -119,3 +133,19 @@ def test_groups_of_equal_geometry_are_solved_once():
     model = window_model(case, load_stack("tt"), 20e9)
     assert model.info["solves"] < len(model.segments)
     assert len(model.info["group_sizes"]) == len(model.segments)
+
+
+def spread_trio(gap):
+    lines = tuple(Line(f"sig{i}", "signal", "met4", 1 * UM, 0.0, 500 * UM, i * (1 + gap) * UM) for i in range(3))
+    return Case("spread", "met4", lines, 500 * UM, 1e5, 300 * UM, "test", (Port("sig0_gnd", "sig0", "0"),))
+
+
+def test_level_cuts_count_groups_that_the_level_changed():
+    # met4 at 1e5 S/m and 20 GHz reaches about 24 um sideways: at 30 um gaps the edge lines
+    # see each other at level 2 only, at 10 um gaps the reach takes in the whole trio
+    stack = load_stack("tt")
+    spread = spread_trio(30)
+    assert image_reach(segment(0, 0, 0, 0.0), image_depth(20e9, 1e5, 300 * UM)) < 30 * UM
+    assert window_model(spread, stack, 20e9, level=1).info["level_cuts"] == 20
+    assert window_model(spread, stack, 20e9, level=2).info["level_cuts"] == 0
+    assert window_model(spread_trio(10), stack, 20e9, level=1).info["level_cuts"] == 0

@@ -77,12 +77,35 @@ model, corner, frequency, sigma_si, h_si, WEF, level and FERN's commit.
 | neumann | closed-form filament and bar partial inductance against quadrature of the Neumann integral | 1 % |
 | image_l | L(h_eff) per unit length against the Eq. 3 kernel integrated from sigma_si and h_si, on the locked grid | 5 % at every point |
 | table_offgrid | R and L per unit length interpolated off grid in frequency and height against direct extraction | 5 % |
-| window_z_CASE | windowed against full port impedance in ngspice AC, every port, 1 to 20 GHz, one row per case | 5 % |
+| window_z_CASE | windowed against full port impedance in ngspice AC, every port, 1 to 20 GHz, one row per case (m4_sig3, m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus) | 5 % |
 
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
-image_l, images_dropped must fail window_z_m4_sig3 and vcvs_sign window_z_m5_bus_pair.
+image_l, images_dropped must fail window_z_m4_sig3 and vcvs_sign window_z_m5_bus_pair. The patch
+level_shift, which drops the outermost shielding level from every group, moves window_z_m5_ring_bus
+by less than 0.1 %, so it is no fault entry and stands in `signoff/pending` as a miss with its figures.
 
 A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed model from `fern run`.
+
+## Window size
+
+The windowed netlist against the full one, in elements (one R, L or K line or one controlled term
+of an E or H source), at level 2 and WEF 0.5 from `python -m fern.windowcheck counts` at commit
+39697f8 (reports/element_count.md):
+
+| case | ratio at 1 GHz | ratio at 20 GHz |
+|---|---|---|
+| m4_sig3 | 1.055 | 0.580 |
+| m5_pg_sig | 1.207 | 1.207 |
+| m5_bus_pair | 0.628 | 0.311 |
+| m4_sig8 | 1.309 | 1.309 |
+| m4_long | 0.764 | 0.764 |
+| m5_ring_bus | 0.675 | 0.432 |
+
+The windowed form spends four E terms on a coupled pair of branches (a resistance and a
+reluctance term in each), the full form three (one K line and an H term in each branch), so with
+nothing cut the ratio approaches 4/3. That is the case on m4_sig8 and m5_pg_sig at 10 S/m and on
+m4_sig3 at 1 GHz, where every line lies within abs(2 h_eff) of every other and the image reach
+spans the whole length.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
