@@ -3,8 +3,10 @@ Design review
 
 The FERN plan was reviewed before any code was written, against the
 specification and the plan alone. Each finding is a concrete case worked
-through the plan until it fails. DR1 to DR12 come from that round, and DR13
-and DR14 from probes run while the plan was written. Their figures are
+through the plan until it fails. DR1 to DR12 come from that round, DR13
+and DR14 from probes run while the plan was written, and DR15 and DR16 from a
+later review of the changed plan by one reviewer given the specification and
+the whole plan. Their figures are
 estimates from small numpy, filament and ngspice models, not FERN output, and
 the covering test or run must measure them again. R2-1 and R2-2 come from a
 second reading of the plan in which nothing was simulated, so their figures
@@ -49,7 +51,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - At 10 S/m the image lies about 610 um down, so reluctance is long-ranged along the line. With WEF = 0.5 and k = 2 the 20 GHz ground-port error was 9 % on m4_sig3, 21 % on m4_sig8 and 12 % on m5_pg_sig, and a far-end delay was 8.5 % short.
      - serious
      - The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line. A k and WEF sweep on m4_sig8 reports error against element count.
-     - Rows window_z_CASE (benches/window_z.py): 0.54 % on m4_sig3, 0.055 % on m5_pg_sig, 0.63 % on m5_bus_pair, 0.56 % on m4_long. m4_sig8 still misses at 12.0 % (miss:window_z_m4_sig8), and reports/window_sweep.md gives its error against level, WEF and element count
+     - Rows window_z_CASE (benches/window_z.py): 0.54 % on m4_sig3, 0.055 % on m5_pg_sig, 0.63 % on m5_bus_pair, 0.56 % on m4_long, and with the sideways reach of DR15 0.025 % on m4_sig8 (12.0 % before it). reports/window_sweep.md gives the error against level, WEF and element count on m5_ring_bus
    * - DR5
      - clkbuf_8 at tt with 122.5 ps input slew gives 131.6 ps in the kit's Liberty and 107.5 ps in ngspice on the kit's netlist (-18 %), so in_clk fails whatever FERN writes. Doubling the SPEF resistance moves that path by 0.4 %.
      - serious
@@ -100,6 +102,16 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - serious
      - The bench substitutes a documented equivalent and the report states it. With a legal width the whole-cell input transient ran in about 20 s.
      - todo:path_in_clk, todo:path_in_inv, todo:path_in_dff, todo:path_out_pad
+   * - DR15
+     - The smallest abs(2 h_eff) from 1 to 20 GHz is 57 um (met4) and 59 um (met5) at 1e4 S/m, while the committed bundles were 0.3 to 42 um wide. Once every line within abs(2 h_eff) joins every group, the level changes no group on any of them, WEF matters only above 1.14 (1e4 S/m) or 12.2 (10 S/m), and an off-by-one in the shielding search passes every window row.
+     - serious
+     - Every segment of the window whose line lies within abs(2 h_eff) sideways joins the group, as a second stated departure from the paper. The case m5_ring_bus (four 25 um met5 buses at 5 um gaps around a 2 um signal line, 1e5 S/m) is wider than abs(2 h_eff) from 2 GHz up, so at level 2 the level changes 20 of its 50 groups at 2 GHz and 40 at 5, 10 and 20 GHz, and the level and WEF sweep runs on it. A patch that shifts the level by one must fail its window_z row, or stand in the pending list with its figures.
+     - fern/window.py (tests/test_window.py, reach just inside and just past, level cuts); row window_z_m5_ring_bus; reports/window_sweep.md. The level_shift patch moves window_z_m5_ring_bus by less than 0.1 %, so it stands as miss:fault_level_shift
+   * - DR16
+     - A windowed m4_sig8 netlist of 31,744 E terms took 105 s per AC point and port with ngspice's default sparse solver, and a 150 ps transient at 0.1 ps would take about 50 minutes.
+     - serious
+     - Every deck template sets ``.options klu``, and the transient budget is counted in E terms with the windowed m4_sig8 runs timed first.
+     - tests/test_decks.py (every template under decks/, and the reader of the option card), tests/test_network.py (every port circuit); todo:tran_deck and todo:ci_budget for the transient timing
    * - R2-1
      - If a change doubled every \*RES value in the SPEF, each net and path that then missed 10 % would be left out and listed, and sta_nets and sta_paths would judge only the rest, so neither gate could fail.
      - serious

@@ -134,7 +134,8 @@ is the second departure from the paper. Lines within that distance share the agg
 return, and cutting them out loses the common-mode part of the reluctance. At 10 S/m the eight
 0.8 um lines of m4_sig8 couple almost as one conductor, and with the level alone the ground ports
 at 20 GHz missed by 20.7 % at k = 1, 12.0 % at k = 2, 8.7 % at k = 3 and 6.0 % at k = 4, against
-0.025 % with every line in every group (reports/window_sweep.md at commit ac3fefe). With the
+0.025 % with every line in every group (``python -m fern.windowcheck sweep`` on m4_sig8 at
+commit ac3fefe, kept in the history of reports/window_sweep.md). With the
 sideways reach, m4_sig8 gives 0.025 % at 20 GHz. A bundle narrower than its image depth gets no
 sideways sparsity, and its element count says so. The level decides only where a line lies
 beyond abs(2 h_eff), which among the committed cases happens on m5_ring_bus alone, at 2 GHz and

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -130,6 +131,7 @@ def report_sweep(out, jobs):
     from fern.provenance import commit_of
     from fern.report import table
     from fern.tech import load_stack
+    from fern.window import TOUCH
 
     case = committed_case(SWEEP_CASE)
     stack = load_stack("tt")
@@ -147,23 +149,28 @@ def report_sweep(out, jobs):
              f"{first['level_cuts']} of {first['groups']}")
             for level, wef, freq, (where, error), first in results]
 
+    def taken(extension):
+        return math.ceil((extension - TOUCH) / segment)
+
     notes = []
     for freq in SWEEP_FREQUENCIES:
         image = abs(2 * height + image_depth(freq, case.sigma_si, case.h_si))
-        idle = [f"{wef:g}" for wef in SWEEP_WEFS if wef * segment <= image]
-        used = [f"{wef:g}" for wef in SWEEP_WEFS if wef * segment > image]
+        base = taken(image)
+        idle = [wef for wef in SWEEP_WEFS if taken(wef * segment) <= base]
+        used = [wef for wef in SWEEP_WEFS if taken(wef * segment) > base]
         sentence = (f"At {freq / 1e9:g} GHz abs(2 h_eff) is {image * 1e6:.1f} um against segments of "
-                    f"{segment * 1e6:.0f} um, so ")
-        if idle and used:
-            sentence += (f"WEF {' and '.join(idle)} gives the window of the image reach alone, and WEF "
-                         f"{' and '.join(used)} lengthen{'s' if len(used) == 1 else ''} it.")
-        elif idle:
-            sentence += "no WEF of the sweep lengthens the window beyond the image reach."
-        else:
-            sentence += "every WEF of the sweep lengthens the window beyond the image reach."
+                    f"{segment * 1e6:.0f} um, so the window takes in {base} segment{'s' if base > 1 else ''} "
+                    "on each side of the aggressor.")
+        if idle:
+            sentence += (f" WEF {' and '.join(f'{wef:g}' for wef in idle)} "
+                         f"({' and '.join(f'{wef * segment * 1e6:g} um' for wef in idle)}) "
+                         f"reach{'es' if len(idle) == 1 else ''} no further and change{'s' if len(idle) == 1 else ''} "
+                         "nothing.")
+        if used:
+            sentence += " " + ", ".join(f"WEF {wef:g} takes in {taken(wef * segment)}" for wef in used) + "."
         if not any(first["level_cuts"] for _, _, at, _, first in results if at == freq):
-            sentence += (f" At {freq / 1e9:g} GHz the whole bundle lies within abs(2 h_eff) of every line, so "
-                         "no level changes a group.")
+            sentence += (" No level changes a group, as the whole bundle lies within abs(2 h_eff) of every "
+                         "line.")
         notes.append(sentence)
 
     lines = [f"# Window sweep on {SWEEP_CASE}", "",
@@ -173,8 +180,9 @@ def report_sweep(out, jobs):
              "netlist at that frequency. A group is changed by the level when the level leaves out at least "
              "one segment of the aggressor's window that the sideways image reach did not already take in; "
              "the last column counts those groups among all aggressors.", "",
-             "The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line. "
-             + " ".join(notes), ""]
+             "The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line and holds "
+             "whole segments, so a WEF matters only where its reach takes in a segment that abs(2 h_eff) "
+             "does not. " + " ".join(notes), ""]
     lines += table(("GHz", "level", "WEF", "error (%)", "worst at", "elements", "ratio to full",
                     "groups changed by the level"), rows)
     _write(out, lines)

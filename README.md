@@ -81,8 +81,9 @@ model, corner, frequency, sigma_si, h_si, WEF, level and FERN's commit.
 
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
 image_l, images_dropped must fail window_z_m4_sig3 and vcvs_sign window_z_m5_bus_pair. The patch
-level_shift, which drops the outermost shielding level from every group, moves window_z_m5_ring_bus
-by less than 0.1 %, so it is no fault entry and stands in `signoff/pending` as a miss with its figures.
+level_shift, which drops from each group the segments of level k beyond the sideways image reach,
+moves window_z_m5_ring_bus by less than 0.1 %, so it is no fault entry and stands in
+`signoff/pending` as a miss with its figures.
 
 A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed model from `fern run`.
 
@@ -90,7 +91,7 @@ A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed mode
 
 The windowed netlist against the full one, in elements (one R, L or K line or one controlled term
 of an E or H source), at level 2 and WEF 0.5 from `python -m fern.windowcheck counts` at commit
-39697f8 (reports/element_count.md):
+4bfda00 (reports/element_count.md):
 
 | case | ratio at 1 GHz | ratio at 20 GHz |
 |---|---|---|
