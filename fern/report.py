@@ -44,11 +44,14 @@ def window_section(result, miss) -> list[str]:
     for full_counts, window, counts in zip(result["counts"], result["windows"], result["window_counts"]):
         full = element_count(full_counts)
         rows.append((f"{window.freq / 1e9:g}", window.level, f"{window.wef:g}", max(window.info["group_sizes"]),
+                     f"{window.info['level_cuts']} of {len(window.info['group_sizes'])}",
                      window.info["solves"], full, element_count(counts), f"{element_count(counts) / full:.3f}",
                      f"{window.info['seconds']:.2f}"))
-    lines += ["Seconds cover the group and span solves of one frequency on one core.", ""]
-    lines += table(("GHz", "level", "WEF", "largest group", "solves", "full elements", "windowed elements",
-                    "ratio", "seconds"), rows)
+    lines += ["A group is changed by the level when the level leaves out a segment of the aggressor's window "
+              "that lies beyond abs(2 h_eff) sideways. Seconds cover the group and span solves of one frequency "
+              "on one core.", ""]
+    lines += table(("GHz", "level", "WEF", "largest group", "groups changed by the level", "solves",
+                    "full elements", "windowed elements", "ratio", "seconds"), rows)
     return lines + [""]
 
 

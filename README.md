@@ -91,7 +91,7 @@ A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed mode
 
 The windowed netlist against the full one, in elements (one R, L or K line or one controlled term
 of an E or H source), at level 2 and WEF 0.5 from `python -m fern.windowcheck counts` at commit
-4bfda00 (reports/element_count.md):
+036e963 (reports/element_count.md):
 
 | case | ratio at 1 GHz | ratio at 20 GHz |
 |---|---|---|
