@@ -1,5 +1,4 @@
 import argparse
-import math
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -127,19 +126,17 @@ def report_counts(out, jobs):
 
 def report_sweep(out, jobs):
     from fern.image import image_depth
-    from fern.mesh import segment_bounds
+    from fern.mesh import build_mesh
     from fern.provenance import commit_of
     from fern.report import table
     from fern.tech import load_stack
-    from fern.window import TOUCH
+    from fern.window import image_reach, shielding_levels
 
     case = committed_case(SWEEP_CASE)
-    stack = load_stack("tt")
-    layer = stack.layers[case.layer]
-    height = layer.z_bottom + layer.thickness / 2
-    line = case.lines[0]
-    bounds = segment_bounds(line.x0, line.x1)
-    segment = bounds[1] - bounds[0]
+    segments = build_mesh(case, load_stack("tt"), SWEEP_FREQUENCIES[-1]).segments
+    own_line = [s for s in segments if s.line == segments[0].line]
+    middle = own_line[len(own_line) // 2]
+    segment = middle.length
 
     work = [(level, wef, freq) for freq in SWEEP_FREQUENCIES for level in SWEEP_LEVELS for wef in SWEEP_WEFS]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -149,15 +146,18 @@ def report_sweep(out, jobs):
              f"{first['level_cuts']} of {first['groups']}")
             for level, wef, freq, (where, error), first in results]
 
-    def taken(extension):
-        return math.ceil((extension - TOUCH) / segment)
+    def taken(depth, wef):
+        """Segments of the aggressor's own line that its window takes in before it."""
+        levels = shielding_levels(segments, middle, depth, wef)
+        return sum(1 for index in levels if segments[index].line == middle.line and index < middle.index)
 
     notes = []
     for freq in SWEEP_FREQUENCIES:
-        image = abs(2 * height + image_depth(freq, case.sigma_si, case.h_si))
-        base = taken(image)
-        idle = [wef for wef in SWEEP_WEFS if taken(wef * segment) <= base]
-        used = [wef for wef in SWEEP_WEFS if taken(wef * segment) > base]
+        depth = image_depth(freq, case.sigma_si, case.h_si)
+        image = image_reach(middle, depth)
+        base = taken(depth, 0.0)
+        idle = [wef for wef in SWEEP_WEFS if taken(depth, wef) <= base]
+        used = [wef for wef in SWEEP_WEFS if taken(depth, wef) > base]
         sentence = (f"At {freq / 1e9:g} GHz abs(2 h_eff) is {image * 1e6:.1f} um against segments of "
                     f"{segment * 1e6:.0f} um, so the window takes in {base} segment{'s' if base > 1 else ''} "
                     "on each side of the aggressor.")
@@ -167,7 +167,7 @@ def report_sweep(out, jobs):
                          f"reach{'es' if len(idle) == 1 else ''} no further and change{'s' if len(idle) == 1 else ''} "
                          "nothing.")
         if used:
-            sentence += " " + ", ".join(f"WEF {wef:g} takes in {taken(wef * segment)}" for wef in used) + "."
+            sentence += " " + ", ".join(f"WEF {wef:g} takes in {taken(depth, wef)}" for wef in used) + "."
         if not any(first["level_cuts"] for _, _, at, _, first in results if at == freq):
             sentence += (" No level changes a group, as the whole bundle lies within abs(2 h_eff) of every "
                          "line.")
