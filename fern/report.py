@@ -2,6 +2,9 @@ from pathlib import Path
 
 from fern.netlist import element_count
 
+LEVEL_CUTS = ("A group is changed by the level when the level leaves out at least one segment of the "
+              "aggressor's window that the sideways image reach did not already take in.")
+
 
 def table(header, rows) -> list[str]:
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -47,9 +50,7 @@ def window_section(result, miss) -> list[str]:
                      f"{window.info['level_cuts']} of {len(window.info['group_sizes'])}",
                      window.info["solves"], full, element_count(counts), f"{element_count(counts) / full:.3f}",
                      f"{window.info['seconds']:.2f}"))
-    lines += ["A group is changed by the level when the level leaves out a segment of the aggressor's window "
-              "that lies beyond abs(2 h_eff) sideways. Seconds cover the group and span solves of one frequency "
-              "on one core.", ""]
+    lines += [f"{LEVEL_CUTS} Seconds cover the group and span solves of one frequency on one core.", ""]
     lines += table(("GHz", "level", "WEF", "largest group", "groups changed by the level", "solves",
                     "full elements", "windowed elements", "ratio", "seconds"), rows)
     return lines + [""]

@@ -118,10 +118,6 @@ def split_window(segments, aggressor: Segment, depth: complex, wef: float, level
     return members, left_out
 
 
-def group_of(segments, aggressor: Segment, depth: complex, wef: float, level: int) -> list[int]:
-    return split_window(segments, aggressor, depth, wef, level)[0]
-
-
 def axial_gap(first: Segment, second: Segment) -> float:
     return max(0.0, second.x0 - first.x1, first.x0 - second.x1)
 

@@ -96,7 +96,7 @@ def report_counts(out, jobs):
     from fern.geometry import load_cases
     from fern.netlist import element_count
     from fern.provenance import commit_of
-    from fern.report import table
+    from fern.report import LEVEL_CUTS, table
 
     names = list(load_cases())
     work = [(name, freq) for name in names for freq in (AC_FREQUENCIES[0], AC_FREQUENCIES[-1])]
@@ -115,10 +115,9 @@ def report_counts(out, jobs):
              f"Made by `python -m fern.windowcheck counts` at commit {commit_of()}, corner tt, window level 2 "
              "and WEF 0.5. An element is one R, L or K line of the written netlist or one controlled term of an "
              "E or H source (the full model writes the H chain of a branch as one POLY source, the windowed "
-             "model one E line per term); the zero-volt sense sources of the full model are not counted. "
-             "A group is changed by the level when the level leaves out at least one segment of the "
-             "aggressor's window that the sideways image reach did not already take in. Solves are the "
-             "distinct group and span filament solves of one frequency, and their time is on one core.", ""]
+             f"model one E line per term); the zero-volt sense sources of the full model are not counted. "
+             f"{LEVEL_CUTS} Solves are the distinct group and span filament solves of one frequency, and their "
+             "time is on one core.", ""]
     lines += table(("case", "GHz", "full", "full elements", "windowed", "windowed elements", "ratio",
                     "largest group", "groups changed by the level", "solves", "solve s"), rows)
     _write(out, lines)
@@ -128,7 +127,7 @@ def report_sweep(out, jobs):
     from fern.image import image_depth
     from fern.mesh import build_mesh
     from fern.provenance import commit_of
-    from fern.report import table
+    from fern.report import LEVEL_CUTS, table
     from fern.tech import load_stack
     from fern.window import image_reach, shielding_levels
 
@@ -177,9 +176,8 @@ def report_sweep(out, jobs):
              f"Made by `python -m fern.windowcheck sweep` at commit {commit_of()}, corner tt, sigma_si "
              f"{case.sigma_si:g} S/m. Error is the worst port impedance difference, windowed against full, over "
              "every port of the case at one frequency in ngspice AC, and elements are those of the windowed "
-             "netlist at that frequency. A group is changed by the level when the level leaves out at least "
-             "one segment of the aggressor's window that the sideways image reach did not already take in; "
-             "the last column counts those groups among all aggressors.", "",
+             f"netlist at that frequency. {LEVEL_CUTS} The last column counts those groups among all "
+             "aggressors.", "",
              "The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line and holds "
              "whole segments, so a WEF matters only where its reach takes in a segment that abs(2 h_eff) "
              "does not. " + " ".join(notes), ""]

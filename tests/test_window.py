@@ -11,7 +11,7 @@ from fern.model import Segment
 from fern.peec import PassivityError
 from fern.tech import load_stack
 from fern.peec import check_positive
-from fern.window import (TOUCH, axial_gap, group_of, image_reach, reach, resistance_reach, shielding_levels,
+from fern.window import (TOUCH, axial_gap, image_reach, reach, resistance_reach, shielding_levels,
                          sideways_gap, span_of, split_window, visibility, window_model)
 
 UM = 1e-6
@@ -50,7 +50,7 @@ def test_levels_on_a_four_line_bundle():
     assert {levels[30 + p] for p in (3, 4, 5)} == {3}
     assert 10 + 7 not in levels
     # the whole bundle is 7 um wide, inside the image reach, so every line joins
-    assert group_of(segments, aggressor, 20 * UM + 0j, 0.5, 1) == [3, 4, 5, 13, 14, 15, 23, 24, 25, 33, 34, 35]
+    assert split_window(segments, aggressor, 20 * UM + 0j, 0.5, 1)[0] == [3, 4, 5, 13, 14, 15, 23, 24, 25, 33, 34, 35]
 
 
 @pytest.mark.parametrize("overlap, joins", [(-1e-15, False), (TOUCH / 10, False), (TOUCH * 10, True), (1e-9, True)])
@@ -95,9 +95,9 @@ def test_image_reach_sideways_decides_lines_past_the_level():
     assert left_out == [23, 24, 25, 33, 34, 35]
 
     # the level still adds what the image reach leaves out
-    assert group_of(segments, aggressor, just_in - 1e-9, 0.5, 3) == window + [13, 14, 15, 23, 24, 25, 33, 34, 35]
+    assert split_window(segments, aggressor, just_in - 1e-9, 0.5, 3)[0] == window + [13, 14, 15, 23, 24, 25, 33, 34, 35]
     # at level 0 the aggressor's own line joins too, as it lies at no distance
-    assert group_of(segments, aggressor, 0j, 0.5, 0) == window + [13, 14, 15]
+    assert split_window(segments, aggressor, 0j, 0.5, 0)[0] == window + [13, 14, 15]
 
 
 def test_axial_gap_and_resistance_span():
