@@ -46,7 +46,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - On m5_bus_pair at 1e4 S/m, substrate loss couples collinear 50 um segments up to two apart (0.284, 0.172 and 0.051 ohm at 20 GHz), while the K window keeps one neighbour. The windowed R has a smallest eigenvalue of -0.015 ohm at 14 GHz (tt) and -0.048 ohm (ff), so no netlist is written.
      - serious
      - R is kept for every pair within Re(2 h_eff) plus one segment along the line, across all lines, as a stated departure from the paper (FERN architecture, Reluctance window).
-     - fern/window.py; tests/test_window.py (m5_bus_pair at 1e4 S/m, ff, 10 GHz gives a positive definite R). The span is taken by the gap between segment ends: measured between centres it left R indefinite at 20 GHz (-0.010 ohm)
+     - fern/window.py; tests/test_window.py (m5_bus_pair at 1e4 S/m, ff, 10 GHz gives a positive definite R). The span is taken by the gap between segment ends: measured between centres it left R indefinite at 20 GHz (-0.010 ohm). Cut sideways at abs(2 h_eff) it stays positive definite on m5_bus_pair at ff and on m5_ring_bus, but raises window_z_m5_ring_bus from 1.49 % to 2.71 %, so it is not cut (reports/resistance_span.md)
    * - DR4
      - At 10 S/m the image lies about 610 um down, so reluctance is long-ranged along the line. With WEF = 0.5 and k = 2 the 20 GHz ground-port error was 9 % on m4_sig3, 21 % on m4_sig8 and 12 % on m5_pg_sig, and a far-end delay was 8.5 % short.
      - serious
@@ -71,7 +71,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - The paper's 2,000 segments span metal 7 to 5, which sky130 cannot reproduce with one-layer bundles. A k = 2 group holds 15 segments, 2,000 groups take 41 to 354 s per frequency for about 58,000 elements, and a full reference would need 5 to 58 GB.
      - serious
      - The study uses one-layer bundles, reports group size, distinct groups, time per frequency and element count beside the paper's, and claims no accuracy without a full model of that size.
-     - todo:scale_study
+     - benches/scale.py, outside CI, and reports/scale.md: ten met5 lines of 100 to 2,000 segments at 1 and 20 GHz. 2,000 segments at 20 GHz took about 4 s and 0.23 GB with 198,800 elements (0.033 of the full count), and the full model ran for comparison up to 400 segments at 20 GHz and 2,000 at 1 GHz
    * - DR9
      - With DM = 001 and OE_N high the pad driver stays off, so PAD never crosses a threshold in out_pad. Without ENABLE_VDDIO high, IN is X in the input paths.
      - serious

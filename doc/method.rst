@@ -128,6 +128,14 @@ only and reduced to its segments; the inverse of the group's L is K_g, and the a
 of K_g is kept. A group whose members have the same relative geometry as one already solved,
 or the same members, is not solved again.
 
+The window never forms a matrix over every filament or every segment of the case. A group's
+matrix is built from blocks of segment pairs, each block holding the free-space and image
+inductance between the filaments of two segments, and a block is computed once for each line
+pair, axial offset and pair of segment lengths. The aggressor rows of K and R are assembled as
+scipy sparse matrices. The searches read each line's segments in axial order, so a window costs
+in proportion to the segments inside it. Ten met5 lines of 10 mm (2,000 segments, 30,000
+filaments at 20 GHz) take about 4 s and 0.23 GB per frequency on one core (reports/scale.md).
+
 Every segment of the window whose line lies within abs(2 h_eff) of the aggressor's line
 sideways, closest edge to closest edge, also joins the group, whatever its shielding level. This
 is the second departure from the paper. Lines within that distance share the aggressor's image
@@ -150,8 +158,19 @@ measured between segment centres (smallest eigenvalue -0.010 ohm at 20 GHz, tt);
 measured between segment ends it is positive definite at every frequency and corner that was
 run.
 
+The span is not cut sideways. Cutting it at abs(2 h_eff), edge to edge, as the reluctance groups
+are cut, leaves m5_bus_pair unchanged (both buses lie within that distance) and keeps the
+windowed R of m5_ring_bus positive definite, but it drops up to 440 of its 1,050 mutual
+resistance terms and raises its window_z error from 1.49 % to 2.71 % at 5 GHz
+(reports/resistance_span.md). A bundle narrower than abs(2 h_eff), such as every bundle of the
+scale study, loses nothing to the cut.
+
 K and R are symmetrised as (M + M^T)/2 and must be positive definite; otherwise the case fails
-with its frequency, level, WEF and smallest eigenvalue and no netlist is written.
+with its frequency, level, WEF and smallest eigenvalue and no netlist is written. The check
+factors the sparse matrix with SuperLU under one symmetric ordering and no row exchange, so the
+factor is L D L^T and, by Sylvester's law of inertia, the matrix is positive definite when every
+pivot of D is. Only when it is not is the smallest eigenvalue found, by Lanczos iteration from a
+fixed start, for the error message.
 
 Windowed netlist
 ----------------

@@ -222,16 +222,15 @@ def command_cases(args):
 def extract(job):
     """Full and windowed model of one case at one frequency."""
     from fern.mesh import build_mesh
-    from fern.peec import free_space, full_model
+    from fern.peec import full_model
     from fern.window import window_model
 
     case, stack, freq, f_max, wef, level, windowed = job
     started = time.perf_counter()
     try:
         mesh = build_mesh(case, stack, f_max)
-        l_free = free_space(mesh)
-        full = full_model(case, stack, [freq], mesh=mesh, l_free=l_free)[0]
-        window = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, l_free=l_free) if windowed else None
+        full = full_model(case, stack, [freq], mesh=mesh)[0]
+        window = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh) if windowed else None
     except Exception as error:
         named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
         raise JobError(f"case {case.name} at {freq / 1e9:g} GHz: {named}{error}") from error

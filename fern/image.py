@@ -18,13 +18,22 @@ def effective_distance(z, freq, sigma_si, h_si):
     return z + image_depth(freq, sigma_si, h_si) / 2
 
 
+def image_block(first, second, depth):
+    """Mutual partial inductance between filaments (x0, x1, y, z) of a first
+    set and the images of a second, each image at complex depth z + depth
+    below the surface."""
+    x0, x1, y, z = first
+    x0b, x1b, yb, zb = second
+    dy = y[:, None] - yb[None, :]
+    vertical = z[:, None] + zb[None, :] + depth
+    rho = np.sqrt(dy * dy + vertical * vertical + 0j)
+    return filament_mutual(x0[:, None], x1[:, None], x0b[None, :], x1b[None, :], rho)
+
+
 def image_matrix(x0, x1, y, z, depth):
     """Mutual partial inductance between filaments and the images of the
     others, each image at complex depth z + depth below the surface."""
-    dy = y[:, None] - y[None, :]
-    vertical = z[:, None] + z[None, :] + depth
-    rho = np.sqrt(dy * dy + vertical * vertical + 0j)
-    return filament_mutual(x0[:, None], x1[:, None], x0[None, :], x1[None, :], rho)
+    return image_block((x0, x1, y, z), (x0, x1, y, z), depth)
 
 
 def combine(free_space, image):

@@ -115,12 +115,18 @@ def bar_self(length, width, thickness):
     return result
 
 
+def free_space_block(first, second):
+    """Free-space partial mutual inductance between two sets of parallel
+    filaments (x0, x1, y, z) along x, with no self term."""
+    x0, x1, y, z = first
+    x0b, x1b, yb, zb = second
+    rho = np.hypot(y[:, None] - yb[None, :], z[:, None] - zb[None, :])
+    return filament_mutual(x0[:, None], x1[:, None], x0b[None, :], x1b[None, :], rho)
+
+
 def free_space_matrix(x0, x1, y, z, width, thickness):
     """Dense free-space partial inductance of parallel filaments along x."""
-    dy = y[:, None] - y[None, :]
-    dz = z[:, None] - z[None, :]
-    rho = np.hypot(dy, dz)
-    matrix = filament_mutual(x0[:, None], x1[:, None], x0[None, :], x1[None, :], rho)
+    matrix = free_space_block((x0, x1, y, z), (x0, x1, y, z))
 
     # self terms, one bar evaluation per distinct shape
     shapes = np.round(np.stack([x1 - x0, width, thickness], axis=1), 15)

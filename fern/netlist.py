@@ -2,13 +2,14 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy import sparse
 
 from fern.model import ORIGIN, SegmentModel
 from fern.provenance import fern_commit, fern_version
 
 SYMMETRY = 1e-9
 FORMS = {"full": "full", "window": "windowed"}
-COUNTED = ("R", "L", "K", "E", "H", "V", "E terms", "H terms")
+COUNTED = ("R", "L", "K", "E", "H", "V", "E terms", "H terms", "ER terms", "EK terms")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
 
@@ -172,39 +173,64 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
     return counts
 
 
-def reluctance_gains(reluctance: np.ndarray) -> np.ndarray:
+def _rows(matrix) -> sparse.csr_array:
+    """A dense or sparse matrix as CSR with no stored zeros and sorted columns."""
+    rows = sparse.csr_array(matrix, dtype=float, copy=True)
+    rows.eliminate_zeros()
+    rows.sort_indices()
+    return rows
+
+
+def reluctance_gains(reluctance) -> sparse.csr_array:
     """Gain of the E source in branch i controlled by the inductive voltage of
     branch j: from dI/dt = K V, V_i = V_Lii - sum_j (K_ij / K_ii) V_j."""
-    gains = -np.asarray(reluctance, dtype=float) / np.diag(reluctance)[:, None]
-    np.fill_diagonal(gains, 0.0)
+    gains = _rows(reluctance)
+    owner = np.repeat(np.arange(gains.shape[0]), np.diff(gains.indptr))
+    gains.data = -gains.data / gains.diagonal()[owner]
+    gains.data[owner == gains.indices] = 0.0
+    gains.eliminate_zeros()
     return gains
 
 
-def write_windowed(model, path, subckt: str | None = None, gains: np.ndarray | None = None) -> dict[str, int]:
+def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[str, int]:
     """Windowed model as the branch equations of the reluctance form: R_ii with an
     E chain for mutual resistance, then 1/K_ii with an E chain for mutual reluctance."""
     subckt, text = opening(model, "window", subckt, "R_ii and 1/K_ii per segment, E chains for mutual "
                            "resistance and mutual reluctance")
-    resistance = np.asarray(model.resistance, dtype=float)
-    reluctance = np.asarray(model.reluctance, dtype=float)
     count = len(model.segments)
-    for name, matrix in (("resistance", resistance), ("reluctance", reluctance)):
-        if matrix.shape != (count, count) or not np.all(np.isfinite(matrix)):
+    matrices = {}
+    for name in ("resistance", "reluctance"):
+        matrix = getattr(model, name)
+        shape = getattr(matrix, "shape", ())
+        if shape != (count, count):
             raise ValueError(f"case {model.case}: windowed {name} matrix is not {count} square and finite")
-        if np.any(np.diag(matrix) <= 0):
+        matrix = _rows(matrix)
+        if not np.all(np.isfinite(matrix.data)):
+            raise ValueError(f"case {model.case}: windowed {name} matrix is not {count} square and finite")
+        if np.any(matrix.diagonal() <= 0):
             raise ValueError(f"case {model.case}: windowed {name} matrix has a self term that is not positive")
-    if gains is None:
-        gains = reluctance_gains(reluctance)
+        matrices[name] = matrix
+    resistance, reluctance = matrices["resistance"], matrices["reluctance"]
+    gains = reluctance_gains(reluctance) if gains is None else _rows(gains)
+    self_resistance = resistance.diagonal()
+    self_reluctance = reluctance.diagonal()
     nodes = line_nodes(model)
 
     def name_of(index, suffix):
         return f"s{index}_{suffix}"
 
+    def row(matrix, i):
+        start, stop = matrix.indptr[i], matrix.indptr[i + 1]
+        return matrix.indices[start:stop], matrix.data[start:stop]
+
     ends = {}
     for net in model.nets:
         for k, segment in enumerate(model.line_segments(net)):
             ends[segment.index] = (nodes[net][k], nodes[net][k + 1])
-    mutual = [[j for j in np.flatnonzero(resistance[i]) if j != i] for i in range(count)]
+    mutual = []
+    for i in range(count):
+        columns, values = row(resistance, i)
+        mutual.append([(int(j), value) for j, value in zip(columns, values) if j != i])
     after_r = [name_of(i, "r") for i in range(count)]
     inductive = [name_of(i, "m") if mutual[i] else after_r[i] for i in range(count)]
 
@@ -214,28 +240,28 @@ def write_windowed(model, path, subckt: str | None = None, gains: np.ndarray | N
         for segment in model.line_segments(net):
             i = segment.index
             start, end = ends[i]
-            text.append(f"R{i} {start} {after_r[i]} {_number(resistance[i, i])}")
+            text.append(f"R{i} {start} {after_r[i]} {_number(self_resistance[i])}")
             counts["R"] += 1
             node = after_r[i]
 
             # mutual resistance, gain R_ij/R_jj on the voltage across R_jj
-            for number, j in enumerate(mutual[i]):
+            for number, (j, value) in enumerate(mutual[i]):
                 following = inductive[i] if number == len(mutual[i]) - 1 else name_of(i, f"r{j}")
-                gain = resistance[i, j] / resistance[j, j]
+                gain = value / self_resistance[j]
                 text.append(f"ER{i}_{j} {node} {following} {ends[j][0]} {after_r[j]} {_number(gain)}")
                 node = following
-            counts["E"] += len(mutual[i])
-            counts["E terms"] += len(mutual[i])
+            counts["ER terms"] += len(mutual[i])
 
             # mutual reluctance, gain -K_ij/K_ii on the inductive voltage of branch j
-            for j in np.flatnonzero(gains[i]):
+            columns, values = row(gains, i)
+            for j, gain in zip(columns, values):
                 following = name_of(i, f"k{j}")
-                text.append(f"EK{i}_{j} {node} {following} {inductive[j]} {ends[j][1]} {_number(gains[i, j])}")
-                counts["E"] += 1
-                counts["E terms"] += 1
+                text.append(f"EK{i}_{j} {node} {following} {inductive[j]} {ends[j][1]} {_number(gain)}")
                 node = following
-            text.append(f"L{i} {node} {end} {_number(1.0 / reluctance[i, i])}")
+            counts["EK terms"] += len(columns)
+            text.append(f"L{i} {node} {end} {_number(1.0 / self_reluctance[i])}")
             counts["L"] += 1
+    counts["E"] = counts["E terms"] = counts["ER terms"] + counts["EK terms"]
     text.append(f".ends {subckt}")
     Path(path).write_text("\n".join(text) + "\n")
     return counts

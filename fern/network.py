@@ -3,11 +3,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import spsolve
 
 from fern import ngspice
 from fern.figures import largest
-from fern.model import SegmentModel
 from fern.netlist import NAME, subckt_name, write_full
+from fern.window import WindowModel
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "ac_ports.sp"
 QUIET_SIGNAL_OHMS = 50.0
@@ -176,9 +178,13 @@ def port_deck(case, freq: float, raw_name: str) -> str:
     return ngspice.fill(DECK, circuits=circuits, freq=f"{freq:.12g}", raw=raw_name)
 
 
-def solve_ports(model: SegmentModel, case) -> dict[str, complex]:
+def solve_ports(model, case) -> dict[str, complex]:
+    """Port impedances by modified nodal analysis in numpy: dense with the full
+    model's Z, sparse with the windowed model's branch equations K v = (K R + j omega) i."""
     nets = _nets(case, model.nets)
-    impedance = model.impedance()
+    windowed = isinstance(model, WindowModel)
+    if windowed:
+        left, right = model.branch_equations()
     count = len(model.segments)
 
     results = {}
@@ -202,23 +208,34 @@ def solve_ports(model: SegmentModel, case) -> dict[str, complex]:
         conductance = [(unknown(names[(net, side)]), 1.0 / ohms)
                        for net, side, ohms in _resistors(network)]
         drive = unknown(port_node(port.name))
-
-        # modified nodal analysis, node voltages then branch currents
         size = len(index)
-        system = np.zeros((size + count, size + count), dtype=complex)
-        for branch in range(count):
-            for node, sign in ((near[branch], 1.0), (far[branch], -1.0)):
-                if node >= 0:
-                    system[node, size + branch] += sign
-                    system[size + branch, node] += sign
-        system[size:, size:] = -impedance
-        for node, value in conductance:
-            if node >= 0:
-                system[node, node] += value
         source = np.zeros(size + count, dtype=complex)
         source[drive] = 1.0
 
-        solution = np.linalg.solve(system, source)
+        # branch incidence, +1 at the near node and -1 at the far node
+        branches, nodes, signs = [], [], []
+        for branch in range(count):
+            for node, sign in ((near[branch], 1.0), (far[branch], -1.0)):
+                if node >= 0:
+                    branches.append(branch)
+                    nodes.append(node)
+                    signs.append(sign)
+        incidence = sparse.csr_array((signs, (branches, nodes)), shape=(count, size))
+        shunt = sparse.csr_array(([value for node, value in conductance if node >= 0],
+                                  ([node for node, _ in conductance if node >= 0],
+                                   [node for node, _ in conductance if node >= 0])), shape=(size, size))
+
+        if windowed:
+            system = sparse.block_array([[shunt, incidence.T], [left @ incidence, -right]], format="csc")
+            solution = spsolve(system, source)
+        else:
+            # modified nodal analysis, node voltages then branch currents
+            system = np.zeros((size + count, size + count), dtype=complex)
+            system[:size, :size] = shunt.toarray()
+            system[:size, size:] = incidence.T.toarray()
+            system[size:, :size] = incidence.toarray()
+            system[size:, size:] = -model.impedance()
+            solution = np.linalg.solve(system, source)
         results[port.name] = complex(solution[drive])
     return results
 

@@ -1,6 +1,9 @@
+import math
 import time
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import ArpackNoConvergence, eigsh, splu
 
 from fern.image import combine, effective_distance, image_depth, image_matrix
 from fern.inductance import free_space_matrix
@@ -38,6 +41,43 @@ def check_positive(matrix: np.ndarray, what: str, case: str, freq: float, detail
         raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} is not positive definite "
                              f"(smallest eigenvalue {smallest:.4g})")
     return smallest
+
+
+def _pivots_positive(matrix: sparse.csc_array) -> bool:
+    # with one symmetric ordering and no row exchange, P A P^T = L D L^T, and
+    # by Sylvester's law of inertia A is positive definite when every pivot is
+    try:
+        factor = splu(matrix, permc_spec="MMD_AT_PLUS_A", diag_pivot_thresh=0.0, options={"SymmetricMode": True})
+    except RuntimeError:
+        return False
+    return np.array_equal(factor.perm_r, factor.perm_c) and bool(np.all(factor.U.diagonal() > 0))
+
+
+def smallest_eigenvalue(matrix: sparse.csc_array) -> float:
+    """Smallest eigenvalue of a sparse symmetric matrix by Lanczos iteration,
+    from a fixed start so that a rerun gives the same figure."""
+    count = matrix.shape[0]
+    if count == 1:
+        return float(matrix[0, 0])
+    try:
+        values = eigsh(matrix, k=1, which="SA", v0=np.ones(count), maxiter=100 * count, return_eigenvectors=False)
+    except ArpackNoConvergence:
+        return math.nan
+    return float(values[0])
+
+
+def check_sparse_positive(matrix, what: str, case: str, freq: float, detail: str = "") -> None:
+    """Positive definiteness of a sparse symmetric matrix from a sparse
+    factorisation, without making the matrix dense."""
+    matrix = sparse.csc_array(matrix, dtype=float)
+    if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1] or matrix.shape[0] == 0:
+        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} has shape {matrix.shape}, "
+                             "not a square matrix")
+    if not np.all(np.isfinite(matrix.data)):
+        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} has a term that is not finite")
+    if not _pivots_positive(matrix):
+        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} is not positive definite "
+                             f"(smallest eigenvalue {smallest_eigenvalue(matrix):.4g})")
 
 
 def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None = None,

@@ -7,13 +7,13 @@ from pathlib import Path
 from fern.cli import AC_FREQUENCIES, committed_case, single_thread_blas
 
 
-def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_root="build/window_z"):
+def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_root="build/window_z", span=None):
     """Windowed against full port impedance of a case in ngspice AC, every port and frequency."""
     from fern.mesh import build_mesh
     from fern.netlist import element_count, write_full, write_windowed
     from fern.network import compare, spice_ports
     from fern.peec import free_space, full_model
-    from fern.window import window_model
+    from fern.window import span_of, window_model
 
     def counting(writer, counts):
         def write(model, path, subckt):
@@ -27,7 +27,7 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
     for freq in freqs:
         started = time.perf_counter()
         full = full_model(case, stack, [freq], mesh=mesh, l_free=l_free)[0]
-        windowed = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, l_free=l_free)
+        windowed = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, span=span or span_of)
         folder = Path(run_root) / name / f"k{windowed.level}_wef{windowed.wef:g}" / f"{freq / 1e9:g}ghz"
         full_counts, window_counts = {}, {}
         z_full = spice_ports(full, case, folder / "full", writer=counting(write_full, full_counts))
@@ -38,6 +38,7 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
                          "z_full": z_full[port], "z_window": z_window[port],
                          "full_elements": element_count(full_counts),
                          "window_elements": element_count(window_counts),
+                         "resistance_terms": window_counts["ER terms"],
                          "level_cuts": windowed.info["level_cuts"], "groups": len(windowed.segments),
                          "solves": windowed.info["solves"], "solve_seconds": windowed.info["solve_seconds"],
                          "seconds": time.perf_counter() - started})
@@ -108,7 +109,7 @@ def report_counts(out, jobs):
         rows.append((result["case"], f"{result['freq'] / 1e9:g}",
                      f"R {full['R']} L {full['L']} K {full['K']} H {full['H terms']}", element_count(full),
                      f"R {window['R']} L {window['L']} E {window['E terms']}", element_count(window),
-                     f"{element_count(window) / element_count(full):.3f}",
+                     window["EK terms"], window["ER terms"], f"{element_count(window) / element_count(full):.3f}",
                      f"{max(result['group_sizes'])}", f"{result['level_cuts']} of {len(result['group_sizes'])}",
                      result["solves"], f"{result['solve_seconds']:.1f}"))
     lines = ["# Element count", "",
@@ -116,9 +117,11 @@ def report_counts(out, jobs):
              "and WEF 0.5. An element is one R, L or K line of the written netlist or one controlled term of an "
              "E or H source (the full model writes the H chain of a branch as one POLY source, the windowed "
              f"model one E line per term); the zero-volt sense sources of the full model are not counted. "
+             "The windowed E terms are split into those of mutual reluctance and those of mutual resistance. "
              f"{LEVEL_CUTS} Solves are the distinct group and span filament solves of one frequency, and their "
              "time is on one core.", ""]
-    lines += table(("case", "GHz", "full", "full elements", "windowed", "windowed elements", "ratio",
+    lines += table(("case", "GHz", "full", "full elements", "windowed", "windowed elements",
+                    "reluctance terms", "resistance terms", "ratio",
                     "largest group", "groups changed by the level", "solves", "solve s"), rows)
     _write(out, lines)
 
@@ -129,11 +132,11 @@ def report_sweep(out, jobs):
     from fern.provenance import commit_of
     from fern.report import LEVEL_CUTS, table
     from fern.tech import load_stack
-    from fern.window import image_reach, shielding_levels
+    from fern.window import SegmentIndex, image_reach, shielding_levels
 
     case = committed_case(SWEEP_CASE)
-    segments = build_mesh(case, load_stack("tt"), SWEEP_FREQUENCIES[-1]).segments
-    own_line = [s for s in segments if s.line == segments[0].line]
+    segments = SegmentIndex(build_mesh(case, load_stack("tt"), SWEEP_FREQUENCIES[-1]).segments)
+    own_line = [s for s in segments.segments if s.line == segments[0].line]
     middle = own_line[len(own_line) // 2]
     segment = middle.length
 
@@ -186,6 +189,69 @@ def report_sweep(out, jobs):
     _write(out, lines)
 
 
+SPAN_RUNS = (("m5_bus_pair", "ff"), ("m5_ring_bus", "tt"))
+
+
+def narrowed_span(index, aggressor, depth):
+    """The resistance span cut sideways at abs(2 h_eff), edge to edge, as the
+    reluctance groups are. A rule under study, not the window's."""
+    from fern.window import image_reach, sideways_gap, span_of
+
+    sideways = image_reach(aggressor, depth)
+    return [number for number in span_of(index, aggressor, depth)
+            if sideways_gap(aggressor, index[number]) <= sideways]
+
+
+def _span_job(arguments):
+    name, corner, freq, narrowed = arguments
+    from fern.mesh import build_mesh
+    from fern.peec import PassivityError, smallest_eigenvalue
+    from fern.tech import load_stack
+    from fern.window import span_of, window_model
+
+    stack = load_stack(corner)
+    rule = narrowed_span if narrowed else span_of
+    case = committed_case(name)
+    try:
+        model = window_model(case, stack, freq, mesh=build_mesh(case, stack, freq), span=rule)
+        rows = compare_case(name, stack, freqs=[freq], span=rule,
+                            run_root=f"build/resistance_span/{'narrowed' if narrowed else 'span'}/{corner}")
+    except PassivityError as error:
+        return name, corner, freq, narrowed, None, str(error), None
+    least = smallest_eigenvalue(model.resistance)
+    return name, corner, freq, narrowed, model.resistance.nnz - len(model.segments), least, worst_row(rows)
+
+
+def report_span(out, jobs):
+    from fern.provenance import commit_of
+    from fern.report import table
+
+    work = [(name, corner, freq, narrowed) for name, corner in SPAN_RUNS for freq in AC_FREQUENCIES
+            for narrowed in (False, True)]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(_span_job, work))
+    rows = []
+    for name, corner, freq, narrowed, terms, least, worst in results:
+        rule = "cut sideways" if narrowed else "whole span"
+        if terms is None:
+            rows.append((name, corner, f"{freq / 1e9:g}", rule, "", least, "", ""))
+            continue
+        where, error = worst
+        rows.append((name, corner, f"{freq / 1e9:g}", rule, terms, f"{least:.6g}", f"{100 * error:.4f}", where))
+    lines = ["# Mutual resistance span cut sideways", "",
+             f"Made by `python -m fern.windowcheck span` at commit {commit_of()}, window level 2 and WEF 0.5, "
+             "each frequency meshed for itself as the window_z rows are. The window keeps the mutual "
+             "resistance of every pair within Re(2 h_eff) plus one segment along the line, across all lines. "
+             "The rule under study keeps only the pairs of that span whose lines lie within abs(2 h_eff) of "
+             "each other sideways, edge to edge, as the reluctance groups are cut. Terms are the mutual "
+             "resistance entries of the windowed R (each pair counted twice), the eigenvalue is the smallest "
+             "of the windowed R, and the error is the worst windowed against full port impedance in ngspice "
+             "AC over every port of the case.", ""]
+    lines += table(("case", "corner", "GHz", "span", "mutual R terms", "smallest R eigenvalue (ohm)",
+                    "window_z error (%)", "worst at"), rows)
+    _write(out, lines)
+
+
 def _write(out, lines):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
@@ -195,12 +261,14 @@ def _write(out, lines):
 def main(argv=None):
     single_thread_blas()
     parser = argparse.ArgumentParser(prog="python -m fern.windowcheck")
-    parser.add_argument("study", choices=("counts", "sweep"))
+    parser.add_argument("study", choices=("counts", "sweep", "span"))
     parser.add_argument("--out", default=None)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     if args.study == "counts":
         report_counts(args.out or "reports/element_count.md", args.jobs)
+    elif args.study == "span":
+        report_span(args.out or "reports/resistance_span.md", args.jobs)
     else:
         report_sweep(args.out or "reports/window_sweep.md", args.jobs)
     return 0

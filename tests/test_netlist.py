@@ -48,7 +48,8 @@ def test_counts_and_values(tmp_path):
     path = tmp_path / "pair_full.sp"
     counts = write_full(model, path)
     assert counts == {"R": size, "L": size, "K": size * (size - 1) // 2, "E": 0,
-                      "H": size, "V": size, "E terms": 0, "H terms": size * (size - 1)}
+                      "H": size, "V": size, "E terms": 0, "H terms": size * (size - 1),
+                      "ER terms": 0, "EK terms": 0}
 
     written = elements(path)
     for kind in "RLKEHV":

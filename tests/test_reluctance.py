@@ -3,7 +3,7 @@ import pytest
 
 from fern.cli import committed_case
 from fern.netlist import reluctance_gains, write_windowed
-from fern.network import compare, spice_ports, worst
+from fern.network import compare, solve_ports, spice_ports, worst
 from fern.peec import full_model
 from fern.tech import load_stack
 from fern.window import WindowModel
@@ -25,7 +25,7 @@ def pg_sig(tmp_path_factory):
 
 def test_gain_is_minus_k_ij_over_k_ii():
     reluctance = np.array([[4.0, -1.0], [-1.0, 2.0]])
-    assert np.allclose(reluctance_gains(reluctance), [[0.0, 0.25], [0.5, 0.0]])
+    assert np.allclose(reluctance_gains(reluctance).toarray(), [[0.0, 0.25], [0.5, 0.0]])
 
 
 def test_reluctance_form_with_every_term_matches_the_inductance_form(pg_sig):
@@ -60,6 +60,7 @@ def test_windowed_netlist_structure(tmp_path, pg_sig):
     counts = write_windowed(window, tmp_path / "w.sp")
     assert counts["R"] == counts["L"] == count
     assert counts["E terms"] == counts["E"] == 2 * count * (count - 1) - 4
+    assert counts["ER terms"] == counts["EK terms"] == count * (count - 1) - 2
     text = (tmp_path / "w.sp").read_text()
     assert "EK0_5 " not in text and "ER1_7 " not in text
     line = next(row for row in text.splitlines() if row.startswith("L3 "))
@@ -76,3 +77,19 @@ def test_windowed_writer_rejects_bad_matrices(tmp_path, pg_sig):
     window.resistance[0, 1] = np.nan
     with pytest.raises(ValueError, match="finite"):
         write_windowed(window, tmp_path / "bad.sp")
+
+
+def test_numpy_solve_of_the_reluctance_form(pg_sig):
+    # K = L^-1 with every term must give the full model's port impedances, and the
+    # written windowed netlist in ngspice must give the numpy solve of its own equations
+    case, full, z_full, folder = pg_sig
+    window = dense_window(full)
+    window.reluctance[0, 5] = window.reluctance[5, 0] = 0.5 * window.reluctance[0, 5]
+    port, error = worst(compare(solve_ports(dense_window(full), case), solve_ports(full, case)))
+    assert error < 1e-9, f"{port}: {error:.3g}"
+    z_spice = spice_ports(window, case, folder / "solved", writer=write_windowed, form="window")
+    z_numpy = solve_ports(window, case)
+    port, error = worst(compare(z_spice, z_numpy))
+    assert error < 1e-7, f"{port}: {error:.3g}"
+    port, error = worst(compare(z_numpy, z_full))
+    assert error > 1e-6, f"{port}: a halved K term left the impedances at {error:.3g}"

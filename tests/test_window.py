@@ -3,15 +3,15 @@ from dataclasses import replace
 import networkx as nx
 import numpy as np
 import pytest
+from scipy import sparse
 
 from fern.cli import committed_case
 from fern.geometry import Case, Line, Port
 from fern.image import image_depth
 from fern.model import Segment
-from fern.peec import PassivityError
+from fern.peec import PassivityError, check_sparse_positive
 from fern.tech import load_stack
-from fern.peec import check_positive
-from fern.window import (TOUCH, axial_gap, image_reach, reach, resistance_reach, shielding_levels,
+from fern.window import (TOUCH, SegmentIndex, axial_gap, image_reach, reach, resistance_reach, shielding_levels,
                          sideways_gap, span_of, split_window, visibility, window_model)
 
 UM = 1e-6
@@ -24,8 +24,8 @@ def segment(index, line, position, y, x0=None, length=50 * UM, z=4.0211 * UM, th
 
 
 def bundle(lines=4, positions=10, pitch=2 * UM):
-    return [segment(line * positions + position, line, position, line * pitch)
-            for line in range(lines) for position in range(positions)]
+    return SegmentIndex(segment(line * positions + position, line, position, line * pitch)
+                        for line in range(lines) for position in range(positions))
 
 
 def test_reach_takes_the_longer_of_wef_and_image():
@@ -113,19 +113,64 @@ def test_axial_gap_and_resistance_span():
     assert span_of(segments, aggressor, depth + 2e-9) == [0, 1, 2, 3, 10, 11, 12, 13]
 
 
+def check(matrix):
+    check_sparse_positive(sparse.csr_array(np.asarray(matrix, dtype=float)), "windowed R", "m9", 1e10,
+                          ", level 2, WEF 0.5")
+
+
 def test_passivity_check_names_case_frequency_level_and_eigenvalue():
-    with pytest.raises(PassivityError, match=r"m9: windowed R at 1e\+10 Hz, level 2, WEF 0.5 .* -0.5"):
-        check_positive(np.array([[1.0, 0.0], [0.0, -0.5]]), "windowed R", "m9", 1e10, ", level 2, WEF 0.5")
-    assert check_positive(np.array([[2.0, -1.0], [-1.0, 2.0]]), "windowed R", "m9", 1e10,
-                          ", level 2, WEF 0.5") == pytest.approx(1.0)
+    with pytest.raises(PassivityError, match=r"m9: windowed R at 1e\+10 Hz, level 2, WEF 0.5 .* -0.5\)"):
+        check([[1.0, 0.0], [0.0, -0.5]])
+    check([[2.0, -1.0], [-1.0, 2.0]])
+
+
+@pytest.mark.parametrize("smallest, passes", [(1e-9, True), (-1e-9, False)])
+def test_passivity_check_just_either_side_of_zero(smallest, passes):
+    # eigenvalues smallest and 2 - smallest
+    matrix = [[1.0, 1.0 - smallest], [1.0 - smallest, 1.0]]
+    if passes:
+        check(matrix)
+    else:
+        with pytest.raises(PassivityError, match="-1e-09"):
+            check(matrix)
+
+
+@pytest.mark.parametrize("diagonal", [(-0.5, -2.0), (-2.0, -0.5)])
+def test_passivity_check_reports_the_least_eigenvalue_in_either_order(diagonal):
+    with pytest.raises(PassivityError, match=r"smallest eigenvalue -2\)"):
+        check(np.diag(diagonal))
+
+
+def test_passivity_check_on_a_zero_pivot_and_a_long_chain():
+    with pytest.raises(PassivityError, match=r"smallest eigenvalue -1\)"):
+        check([[0.0, 1.0], [1.0, 0.0]])
+    with pytest.raises(PassivityError, match=r"smallest eigenvalue -3\)"):
+        check([[-3.0]])
+    # a 1D Laplacian of 300 nodes, shifted just below and just above its least eigenvalue
+    count = 300
+    chain = sparse.diags_array([-np.ones(count - 1), 2 * np.ones(count), -np.ones(count - 1)], offsets=[-1, 0, 1])
+    least = 2 - 2 * np.cos(np.pi / (count + 1))
+    check_sparse_positive(chain - 0.5 * least * sparse.eye_array(count), "windowed K", "m9", 1e10)
+    with pytest.raises(PassivityError) as failure:
+        check_sparse_positive(chain - 1.5 * least * sparse.eye_array(count), "windowed K", "m9", 1e10)
+    reported = float(str(failure.value).split("smallest eigenvalue ")[1].rstrip(")"))
+    assert reported == pytest.approx(-0.5 * least, rel=1e-3)
+
+
+@pytest.mark.parametrize("matrix, message", [([[1.0, 0.0], [0.0, np.nan]], "not finite"),
+                                             ([[1.0, 0.0, 0.0], [0.0, 1.0, 0.0]], "not a square"),
+                                             (np.zeros((0, 0)), "not a square")])
+def test_passivity_check_refuses_a_garbled_matrix(matrix, message):
+    with pytest.raises(PassivityError, match=message):
+        check(matrix)
 
 
 def test_heavily_doped_bus_pair_keeps_a_positive_resistance_at_ff():
     case = committed_case("m5_bus_pair")
     assert case.sigma_si == 1e4
     model = window_model(case, load_stack("ff"), 10e9, f_max=20e9)
-    assert np.linalg.eigvalsh(model.resistance).min() > 0
-    assert np.linalg.eigvalsh(model.reluctance).min() > 0
+    assert np.linalg.eigvalsh(model.resistance.toarray()).min() > 0
+    assert np.linalg.eigvalsh(model.reluctance.toarray()).min() > 0
 
 
 def test_groups_of_equal_geometry_are_solved_once():
@@ -149,3 +194,48 @@ def test_level_cuts_count_groups_that_the_level_changed():
     assert window_model(spread, stack, 20e9, level=1).info["level_cuts"] == 20
     assert window_model(spread, stack, 20e9, level=2).info["level_cuts"] == 0
     assert window_model(spread_trio(10), stack, 20e9, level=1).info["level_cuts"] == 0
+
+
+def staggered():
+    # three lines whose segments start at different places and differ in length
+    segments, index = [], 0
+    for line, (start, length, count) in enumerate(((0.0, 50 * UM, 12), (17 * UM, 40 * UM, 14), (-9 * UM, 61 * UM, 10))):
+        for position in range(count):
+            segments.append(segment(index, line, position, line * 3 * UM, x0=start + position * length, length=length))
+            index += 1
+    return segments
+
+
+def test_sorted_search_finds_what_a_scan_of_every_segment_finds():
+    segments = staggered()
+    index = SegmentIndex(segments)
+    for low, high in ((100 * UM, 100 * UM), (99 * UM, 151 * UM), (-100 * UM, 0.0), (430 * UM, 900 * UM)):
+        scan = [s.index for s in segments if s.x1 >= low and s.x0 <= high]
+        assert [s.index for s in index.near(low, high)] == scan
+    for depth in (20 * UM + 0j, 80 * UM - 60j * UM, 300 * UM + 0j):
+        for aggressor in segments:
+            limit = resistance_reach(aggressor, depth)
+            assert span_of(index, aggressor, depth) == [s.index for s in segments if axial_gap(aggressor, s) <= limit]
+            extension = reach(aggressor, depth, 0.5)
+            low, high = aggressor.x0 - extension, aggressor.x1 + extension
+            inside = {s.index for s in segments if min(s.x1, high) - max(s.x0, low) > TOUCH} | {aggressor.index}
+            assert set(visibility(index, aggressor, low, high).nodes) == inside
+
+
+def test_segment_index_refuses_overlapping_or_misnumbered_segments():
+    segments = staggered()
+    with pytest.raises(ValueError, match="numbered"):
+        SegmentIndex(segments[1:])
+    overlapping = segments[:2] + [replace(segments[2], x0=segments[1].x0 - 10 * UM, x1=segments[1].x0 - 5 * UM)]
+    with pytest.raises(ValueError, match="overlap"):
+        SegmentIndex(overlapping)
+
+
+def test_window_solves_groups_smaller_than_the_case_and_assembles_sparse_matrices():
+    case = committed_case("m4_long")
+    model = window_model(case, load_stack("tt"), 20e9)
+    assert sparse.issparse(model.reluctance) and sparse.issparse(model.resistance)
+    # the reach of about 610 um takes 27 of the 40 segments of the 2 mm line into a group
+    assert max(model.info["group_sizes"]) == 27
+    assert model.info["largest_solve"] < model.info["filaments"]
+    assert model.reluctance.nnz < len(model.segments) ** 2

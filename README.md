@@ -64,7 +64,7 @@ model, corner, frequency, sigma_si, h_si, WEF, level and FERN's commit.
 |---|---|
 | `fern/` | stack reader, cases and GDS, mesh, inductance, image, full model, window, netlists, ngspice runner, command line and run folders |
 | `decks/` | ngspice deck templates |
-| `benches/` | sign-off benches that rebuild their models from source and print figures |
+| `benches/` | sign-off benches that rebuild their models from source and print figures, and the scale study `scale.py`, which CI does not run |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the cases FERN writes itself |
 | `doc/` | method notes and the design review table |
