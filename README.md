@@ -91,7 +91,7 @@ A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed mode
 
 The windowed netlist against the full one, in elements (one R, L or K line or one controlled term
 of an E or H source), at level 2 and WEF 0.5 from `python -m fern.windowcheck counts` at commit
-036e963 (reports/element_count.md):
+dc71355 (reports/element_count.md):
 
 | case | ratio at 1 GHz | ratio at 20 GHz |
 |---|---|---|
@@ -107,6 +107,19 @@ reluctance term in each), the full form three (one K line and an H term in each 
 nothing cut the ratio approaches 4/3. That is the case on m4_sig8 and m5_pg_sig at 10 S/m and on
 m4_sig3 at 1 GHz, where every line lies within abs(2 h_eff) of every other and the image reach
 spans the whole length.
+
+The scale study `python benches/scale.py` (reports/scale.md, commit dc71355) models ten met5
+lines of 2 um at 2 um gaps over 1e4 S/m from 100 to 2,000 segments. It is not part of CI.
+
+| segments | GHz | filaments | window s | peak GB | windowed elements | full elements |
+|---|---|---|---|---|---|---|
+| 2,000 | 1 | 4,000 | 8.6 | 0.32 | 434,000 | 6,001,000 |
+| 2,000 | 20 | 30,000 | 4.3 | 0.23 | 198,800 | 6,001,000 |
+
+Time and memory are per frequency on one core. The paper's 2,000 segments, a power grid over
+metal 7 to 5 that a one-layer bundle cannot repeat, took 5.4 s for 3,632 elements. Half of the
+windowed elements here are mutual-resistance terms, because on this bundle the resistance span
+of a segment holds the same segments as its reluctance group.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
