@@ -1,6 +1,5 @@
 import argparse
-import math
-import os
+import json
 import resource
 import sys
 import time
@@ -12,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fern.cli import single_thread_blas  # noqa: E402
 
 single_thread_blas()
+
+import numpy as np  # noqa: E402
 
 # ten met5 lines as the issue's probe had them, 50 um segments
 LINES = 10
@@ -28,7 +29,7 @@ FULL_BYTES_PER_PAIR = 160
 FULL_LIMIT_GB = 8.0
 
 # the paper's run of 2,000 segments of a power grid over metal 7 to 5
-PAPER = {"segments": 2000, "seconds": 5.368, "elements": 3632, "peec_elements": 282125,
+PAPER = {"seconds": 5.368, "elements": 3632, "peec_elements": 282125,
          "peec_seconds": 59.131}
 
 
@@ -43,10 +44,10 @@ def case_table(folder: Path) -> Path:
         entries.append("\n".join([
             f"[met5_x{LINES}_{length}]",
             'layer = "met5"',
-            f"widths = [{', '.join([str(WIDTH_UM)] * LINES)}]",
-            f"gaps = [{', '.join([str(GAP_UM)] * (LINES - 1))}]",
-            f"nets = [{', '.join(f'{chr(34)}{net}{chr(34)}' for net in nets)}]",
-            f"kinds = [{', '.join(['{0}signal{0}'.format(chr(34))] * LINES)}]",
+            f"widths = {json.dumps([WIDTH_UM] * LINES)}",
+            f"gaps = {json.dumps([GAP_UM] * (LINES - 1))}",
+            f"nets = {json.dumps(nets)}",
+            f"kinds = {json.dumps(['signal'] * LINES)}",
             f"length = {length}",
             f"sigma_si = {SIGMA_SI:g}",
             f"h_si = {H_SI_UM}",
@@ -92,7 +93,7 @@ def run_window(arguments):
     path.unlink()
     ports = solve_ports(model, case)
     return {"name": name, "freq": freq, "segments": len(model.segments), "filaments": mesh.size,
-            "mesh_seconds": mesh_seconds, "seconds": seconds, "solve_seconds": model.info["solve_seconds"],
+            "mesh_seconds": mesh_seconds, "seconds": seconds,
             "solves": model.info["solves"], "largest_group": max(model.info["group_sizes"]),
             "largest_solve": model.info["largest_solve"], "elements": element_count(counts),
             "reluctance_terms": counts["EK terms"], "resistance_terms": counts["ER terms"],
@@ -129,19 +130,10 @@ def run(job):
 
 
 def exponent(sizes, values) -> str:
-    """Slope of log value against log segments, least squares."""
-    pairs = [(math.log(s), math.log(v)) for s, v in zip(sizes, values) if v and v > 0]
-    if len(pairs) < 2:
-        return "n/a"
-    slope = _slope(pairs)
-    return f"{slope:.2f}"
-
-
-def _slope(pairs):
-    mean_x = sum(x for x, _ in pairs) / len(pairs)
-    mean_y = sum(y for _, y in pairs) / len(pairs)
-    return (sum((x - mean_x) * (y - mean_y) for x, y in pairs)
-            / sum((x - mean_x) ** 2 for x, _ in pairs))
+    """Least-squares slope of log value against log segments."""
+    if min(values) <= 0:
+        raise ValueError(f"growth exponent of {values}: every value must be above 0")
+    return f"{np.polyfit(np.log(sizes), np.log(values), 1)[0]:.2f}"
 
 
 def main(argv=None):

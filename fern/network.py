@@ -221,9 +221,10 @@ def solve_ports(model, case) -> dict[str, complex]:
                     nodes.append(node)
                     signs.append(sign)
         incidence = sparse.csr_array((signs, (branches, nodes)), shape=(count, size))
-        shunt = sparse.csr_array(([value for node, value in conductance if node >= 0],
-                                  ([node for node, _ in conductance if node >= 0],
-                                   [node for node, _ in conductance if node >= 0])), shape=(size, size))
+        grounded = [(node, value) for node, value in conductance if node >= 0]
+        shunt = sparse.csr_array(([value for _, value in grounded],
+                                  ([node for node, _ in grounded], [node for node, _ in grounded])),
+                                 shape=(size, size))
 
         if windowed:
             system = sparse.block_array([[shunt, incidence.T], [left @ incidence, -right]], format="csc")

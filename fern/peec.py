@@ -35,10 +35,10 @@ def symmetric(matrix: np.ndarray) -> np.ndarray:
     return (matrix + matrix.T) / 2
 
 
-def check_positive(matrix: np.ndarray, what: str, case: str, freq: float, detail: str = "") -> float:
+def check_positive(matrix: np.ndarray, what: str, case: str, freq: float) -> float:
     smallest = float(np.linalg.eigvalsh(matrix).min())
     if not smallest > 0:
-        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} is not positive definite "
+        raise PassivityError(f"{case}: {what} at {freq:.4g} Hz is not positive definite "
                              f"(smallest eigenvalue {smallest:.4g})")
     return smallest
 

@@ -38,7 +38,6 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
                          "z_full": z_full[port], "z_window": z_window[port],
                          "full_elements": element_count(full_counts),
                          "window_elements": element_count(window_counts),
-                         "resistance_terms": window_counts["ER terms"],
                          "level_cuts": windowed.info["level_cuts"], "groups": len(windowed.segments),
                          "solves": windowed.info["solves"], "solve_seconds": windowed.info["solve_seconds"],
                          "seconds": time.perf_counter() - started})
