@@ -16,7 +16,10 @@ Static timing (a path that missed was left out and listed), and they are
 carried in the project's sign-off configuration and pending list. R3-1 to
 R3-5 come from trying the command line at commit bdd0815 as a new user would,
 and from twelve single-line mutants of fern/ run against pytest and signoff.
-They change no part of the method.
+They change no part of the method. R4-1 to R4-5 come from a second such
+trial at commit 8ecbd09 with fourteen mutants drawn with seed 71220, and they
+bring the run's job control to what the architecture states (only the main
+process holds a corner's lock, and a worker exits when its parent dies).
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -147,3 +150,28 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - Tests of the mesh study's time and of sizes between delta/2 and delta, and the partition loop bounded by a count of 200 filaments across, with an error past it.
      - tests/test_mesh.py
+   * - R4-1
+     - ``kill -9`` of the main ``fern run`` process left eight workers running under pid 1, each holding the corner's lock through an inherited descriptor, so every later run of tt was refused with no hint of the holder. ``kill -TERM`` left five.
+     - serious
+     - The corner's lock is a POSIX record lock, which a forked worker does not inherit and which ends with the main process. Each worker asks the kernel for SIGKILL when its parent ends. SIGTERM is answered as ^C, with exit 143. A refused run names the process that holds the lock. The private process table of the executor is no longer read.
+     - tests/test_cli.py (SIGKILL and SIGTERM to the main process of a two-worker run, then no process of its group left and the corner taken again within 20 tries; pool processes of a normal run exit with 0; refusal naming the holder's pid)
+   * - R4-2
+     - ``--sigma-si 1e7``, ``--sigma-si 1e-9``, ``--h-si 1e6`` and ``--h-si 0.0003`` wrote netlists with exit 0 and no word that the values lay outside the range that the image study had checked.
+     - serious
+     - Values that no die has (h_si under 1 um or over 2 mm, sigma_si of 1e7 S/m or more) are refused, on the command line and in the case table. Any value outside the range of the image and mesh halving studies gets a warning line, and the case's report.md and case.json say so with the value and the range. The image study now also covers pairs 50 and 150 um apart, and the mesh study the 25 um buses of m5_ring_bus.
+     - tests/test_ranges.py (each bound just inside and just past), tests/test_cli.py (options and table at and past the limits, a run outside marked in both files)
+   * - R4-3
+     - case.json gave ``"h_si": 0.0003`` in metres, ``fern run`` from another folder failed to find the pending list, ``--out ''`` wrote into the working folder, a bad layer was reported as a missing GDS, the PDK_ROOT message named an option that does not exist, and the default worker count ignored the CPU affinity.
+     - minor
+     - Lengths in case.json are in um with the unit in the key (``h_si_um``). The case table and pending list are found in the checkout that holds the package, and ``--pending`` names another list. An empty ``--out`` is refused, the layer is checked before the GDS, the message names the environment variable, and the default follows the affinity.
+     - tests/test_cli.py
+   * - R4-4
+     - ``bash scripts/main`` on a fresh clone printed nothing for its first 59 s of set-up, and a run then went 26 to 40 s between progress lines.
+     - minor
+     - The set-up prints a line per step, and a run prints a line after each stage of a job (mesh, free-space matrix, image matrix, full model, window groups, netlists written).
+     - tests/test_cli.py (one line per stage, case and frequency)
+   * - R4-5
+     - A mutant that printed the width bias of the Stack table in the wrong unit survived, a mutant that swapped self and mutual blocks of a group was caught only by end-to-end tests, and no test reached the branch of the passivity check where ARPACK does not converge.
+     - minor
+     - Tests of the width bias against the resistor's own, of a group matrix built from blocks against the same rows of the whole-case matrix, and of the plain error text when ARPACK does not converge.
+     - tests/test_report.py, tests/test_window.py

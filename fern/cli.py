@@ -1,19 +1,29 @@
 import argparse
+import ctypes
 import math
+import multiprocessing
 import os
 import signal
 import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
 
-CASES_FILE = Path("tests/cases/cases.toml")
-PENDING_FILE = Path("signoff/pending")
+from fern.provenance import project_file
+from fern.ranges import H_SI_ALLOWED, SIGMA_SI_ALLOWED, h_si_allowed, sigma_si_allowed
+
+CASES_FILE = project_file("tests/cases/cases.toml")
+PENDING_FILE = project_file("signoff/pending")
 AC_FREQUENCIES = (1e9, 2e9, 5e9, 10e9, 20e9)
 LENGTH_UNITS = {"um": 1e-6, "mm": 1e-3}
 INTERRUPTED = 130
+TERMINATED = 143
+
+# prctl option of Linux that sends a signal to a process when its parent ends
+PR_SET_PDEATHSIG = 1
 
 
 def single_thread_blas():
@@ -54,6 +64,23 @@ class JobError(Exception):
     pass
 
 
+class Terminated(BaseException):
+    """SIGTERM, answered as ^C is."""
+
+
+def _terminate(signum, frame):
+    raise Terminated
+
+
+@contextmanager
+def answering_terminate():
+    previous = signal.signal(signal.SIGTERM, _terminate)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise UsageError(f"{self.prog}: {message}")
@@ -92,16 +119,31 @@ def counting_number(allowed):
 
 def thickness(text):
     """Length in um as in cases.toml, or with the unit um or mm written after it."""
-    allowed = "h_si must be a finite thickness above 0 in um (300 or 300um) or mm (0.3mm)"
+    allowed = f"{H_SI_ALLOWED}, in um (300 or 300um) or mm (0.3mm)"
     number, scale = text.strip(), LENGTH_UNITS["um"]
     for unit, factor in LENGTH_UNITS.items():
         if number.lower().endswith(unit):
             number, scale = number[:-len(unit)], factor
             break
-    return _positive(_float(number, allowed), text, allowed) * scale
+    value = _positive(_float(number, allowed), text, allowed) * scale
+    if not h_si_allowed(value):
+        raise argparse.ArgumentTypeError(f"{text} is not allowed, {allowed}")
+    return value
 
 
-conductivity = positive_number("sigma_si must be a finite conductivity above 0 S/m", " S/m")
+def conductivity(text):
+    value = _positive(_float(text, SIGMA_SI_ALLOWED), f"{text} S/m", SIGMA_SI_ALLOWED)
+    if not sigma_si_allowed(value):
+        raise argparse.ArgumentTypeError(f"{text} S/m is not allowed, {SIGMA_SI_ALLOWED}")
+    return value
+
+
+def folder(text):
+    if not text.strip():
+        raise argparse.ArgumentTypeError(f"{text!r} is not allowed, the folder must be a path")
+    return Path(text)
+
+
 extension_factor = positive_number("the window extension factor must be a finite number above 0")
 shielding_level = counting_number("the conductor shielding level must be a whole number of 1 or more")
 worker_count = counting_number("the number of worker processes must be a whole number of 1 or more")
@@ -138,10 +180,15 @@ def build_parser():
                      help="corner of the stack: resistor setting and temperature (default: tt)")
     run.add_argument("--cases", dest="table", type=Path, default=CASES_FILE, metavar="TABLE",
                      help=f"case table; each case's GDS lies beside it (default: {CASES_FILE})")
-    run.add_argument("--out", type=Path, default=Path("build/run"),
-                     help="folder that holds the results of each corner (default: build/run)")
+    run.add_argument("--pending", type=Path, default=PENDING_FILE, metavar="LIST",
+                     help="pending list; a case it names as miss:window_z_CASE gets no windowed model "
+                          f"(default: {PENDING_FILE})")
+    run.add_argument("--out", type=folder, default=Path("build/run"),
+                     help="folder that holds the results of each corner (default: build/run in the "
+                          "working folder)")
     run.add_argument("--jobs", type=worker_count, default=None, metavar="N",
-                     help="worker processes, one case and frequency each (default: one per core)")
+                     help="worker processes, one case and frequency each (default: one per core that "
+                          "this process may run on)")
     run.add_argument("--sigma-si", type=conductivity, default=None, metavar="S_PER_M",
                      help="substrate conductivity in S/m for every case run, in place of the table's")
     run.add_argument("--h-si", type=thickness, default=None, metavar="LENGTH",
@@ -157,7 +204,7 @@ def build_parser():
                                 description="Write one GDS file per case of the case table.")
     cases.add_argument("table", nargs="?", type=Path, default=CASES_FILE,
                        help=f"case table (default: {CASES_FILE})")
-    cases.add_argument("--out", type=Path, default=None,
+    cases.add_argument("--out", type=folder, default=None,
                        help="folder for the GDS files (default: the folder of the table)")
     cases.add_argument("--kit", default="sky130A", help="kit under $PDK_ROOT that gives the layer map "
                        "(default: sky130A)")
@@ -182,17 +229,19 @@ def main(argv=None):
     args = None
     try:
         args = build_parser().parse_args(argv)
-        if args.command == "cases":
-            return command_cases(args)
-        return command_run(args, argv)
+        with answering_terminate():
+            if args.command == "cases":
+                return command_cases(args)
+            return command_run(args, argv)
     except UsageError as error:
         print(error, file=sys.stderr)
         return 2
-    except KeyboardInterrupt:
+    except (KeyboardInterrupt, Terminated) as stop:
         if args is not None and args.debug:
             raise
-        print(f"fern {args.command}: interrupted" if args else "fern: interrupted", file=sys.stderr)
-        return INTERRUPTED
+        word, status = stopped(stop)
+        print(f"fern {args.command}: {word}" if args else f"fern: {word}", file=sys.stderr)
+        return status
     except known_errors() as error:
         if args.debug:
             raise
@@ -217,64 +266,123 @@ def command_cases(args):
     return 0
 
 
+def stopped(stop) -> tuple[str, int]:
+    return ("terminated", TERMINATED) if isinstance(stop, Terminated) else ("interrupted", INTERRUPTED)
+
+
 # fern run
 
-def extract(job):
-    """Full and windowed model of one case at one frequency."""
+def extract(job, progress):
+    """Full and windowed model of one case at one frequency, with a progress
+    line after each stage."""
     from fern.mesh import build_mesh
     from fern.peec import full_model
     from fern.window import window_model
 
     case, stack, freq, f_max, wef, level, windowed = job
+    name = f"{case.name} {freq / 1e9:g} GHz"
     started = time.perf_counter()
     try:
         mesh = build_mesh(case, stack, f_max)
-        full = full_model(case, stack, [freq], mesh=mesh)[0]
-        window = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh) if windowed else None
+        progress(f"{name}: mesh of {mesh.size} filaments on {len(mesh.segments)} segments")
+        full = full_model(case, stack, [freq], mesh=mesh,
+                          progress=lambda stage, seconds: progress(f"{name}: {stage} in {seconds:.1f} s"))[0]
+        window = None
+        if windowed:
+            window = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh)
+            progress(f"{name}: window groups in {window.info['seconds']:.1f} s, {window.info['solves']} solves")
     except Exception as error:
         named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
         raise JobError(f"case {case.name} at {freq / 1e9:g} GHz: {named}{error}") from error
     return full, window, time.perf_counter() - started
 
 
-def _ignore_interrupt():
+class PipeProgress:
+    """Progress of a worker as lines on a pipe to the main process. A write of
+    one short line is atomic, so lines of several workers never mix."""
+
+    def __init__(self, fd: int):
+        self.fd = fd
+
+    def __call__(self, text: str) -> None:
+        os.write(self.fd, (" ".join(text.split()) + "\n").encode()[:512])
+
+
+def _worker_start(parent: int, read_end: int) -> None:
     # the main process alone answers ^C, and stops the workers itself
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    os.close(read_end)
+
+    # a worker ends with its main process, however that ends
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _relay(read_end: int, progress) -> None:
+    with open(read_end, "rb") as stream:
+        for line in stream:
+            progress(line.decode(errors="replace").rstrip("\n"))
+
+
+def default_workers() -> int:
+    return len(os.sched_getaffinity(0))
 
 
 @contextmanager
-def completed(function, jobs, workers):
-    """(job, result) pairs as the jobs finish, in this process for one worker."""
+def completed(function, jobs, workers, progress):
+    """(job, result) pairs as the jobs finish, in this process for one worker.
+    Workers send their progress lines through a pipe that a thread of the main
+    process relays."""
     if workers == 1:
-        yield ((job, function(job)) for job in jobs)
+        yield ((job, function(job, progress)) for job in jobs)
         return
-    pool = ProcessPoolExecutor(max_workers=workers, initializer=_ignore_interrupt)
+    read_end, write_end = os.pipe()
+    relay = threading.Thread(target=_relay, args=(read_end, progress), daemon=True)
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
+                               initializer=_worker_start, initargs=(os.getpid(), read_end))
     finished = False
     try:
-        futures = {pool.submit(function, job): job for job in jobs}
+        futures = {pool.submit(function, job, PipeProgress(write_end)): job for job in jobs}
+        # a fork pool starts every worker at the first submit, so no worker
+        # is forked while the relay thread runs
+        relay.start()
         yield ((futures[future], future.result()) for future in as_completed(futures))
         finished = True
     finally:
         if not finished:
             # the executor has no call to stop running jobs, so its workers are ended here
-            for process in list(pool._processes.values()):
-                process.terminate()
+            for process in multiprocessing.active_children():
+                process.kill()
         pool.shutdown(wait=True, cancel_futures=True)
+        os.close(write_end)
+        if relay.ident is not None:
+            relay.join()
+        else:
+            os.close(read_end)
 
 
 class RunLog:
     def __init__(self, path):
         self.started = time.perf_counter()
         self.handle = open(path, "w")
+        self.lock = threading.Lock()
 
     def elapsed(self) -> float:
         return time.perf_counter() - self.started
 
     def say(self, text, quiet=False):
-        if not quiet:
-            print(text, flush=True)
-        self.handle.write(text + "\n")
-        self.handle.flush()
+        with self.lock:
+            if not quiet:
+                print(text, flush=True)
+            self.handle.write(text + "\n")
+            self.handle.flush()
+
+    def stamped(self, text):
+        self.say(f"[{self.elapsed():7.1f} s] {text}")
 
     def close(self):
         self.handle.close()
@@ -302,7 +410,7 @@ def command_run(args, argv):
     # everything is checked before anything is written
     names = chosen_cases(args)
     stack = load_stack(args.corner)
-    misses = window_misses(PENDING_FILE)
+    misses = window_misses(args.pending)
     cases = {name: committed_case(name, args.table, args.sigma_si, args.h_si) for name in names}
     command = "fern " + " ".join(argv)
 
@@ -310,10 +418,11 @@ def command_run(args, argv):
         log = RunLog(run.folder / "fern.log")
         try:
             status = _run(args, run, log, stack, cases, misses, command)
-        except KeyboardInterrupt:
-            log.say(f"interrupted after {log.elapsed():.1f} s", quiet=True)
-            print(f"fern run: interrupted; {_unchanged(run)}", file=sys.stderr)
-            return INTERRUPTED
+        except (KeyboardInterrupt, Terminated) as stop:
+            word, status = stopped(stop)
+            log.say(f"{word} after {log.elapsed():.1f} s", quiet=True)
+            print(f"fern run: {word}; {_unchanged(run)}", file=sys.stderr)
+            return status
         except BaseException as error:
             log.say(f"failed after {log.elapsed():.1f} s: {error}", quiet=True)
             if args.debug or not isinstance(error, known_errors()):
@@ -334,8 +443,9 @@ def _unchanged(run):
 def _run(args, run, log, stack, cases, misses, command):
     from fern.netlist import FORMS, subckt_name, write_full, write_windowed
     from fern.provenance import fern_commit, fern_version
+    from fern.ranges import describe, outside_checked
     from fern.report import write_case_report, write_index
-    from fern.results import read_records, write_record
+    from fern.results import RECORD, read_records, write_record
     from fern.window import DEFAULT_LEVEL, DEFAULT_WEF
 
     wef = DEFAULT_WEF if args.wef is None else args.wef
@@ -343,7 +453,7 @@ def _run(args, run, log, stack, cases, misses, command):
     f_max = max(AC_FREQUENCIES)
     jobs = [(case, stack, freq, f_max, wef, level, name not in misses)
             for name, case in cases.items() for freq in AC_FREQUENCIES]
-    workers = min(args.jobs or os.cpu_count() or 1, len(jobs))
+    workers = min(args.jobs or default_workers(), len(jobs))
     given = [f"--sigma-si {args.sigma_si:g} S/m" if args.sigma_si is not None else "",
              f"--h-si {args.h_si * 1e6:g} um" if args.h_si is not None else ""]
     overridden = f"set on the command line ({', '.join(part for part in given if part)})" if any(given) else ""
@@ -351,9 +461,13 @@ def _run(args, run, log, stack, cases, misses, command):
             f"{', '.join(f'{freq / 1e9:g}' for freq in AC_FREQUENCIES)} GHz, {workers} worker"
             f"{'s' if workers > 1 else ''}, FERN {fern_version()} at commit {fern_commit()}")
     log.say(f"writing in {run.folder}", quiet=True)
+    outside = {name: outside_checked(case, AC_FREQUENCIES) for name, case in cases.items()}
+    for name, entries in outside.items():
+        for entry in entries:
+            log.say(f"warning: case {name}: {describe(entry)}; its models are written all the same")
 
     done = {}
-    with completed(extract, jobs, workers) as finished:
+    with completed(extract, jobs, workers, log.stamped) as finished:
         for (case, _, freq, *_), (full, window, seconds) in finished:
             folder = run.folder / case.name
             folder.mkdir(exist_ok=True)
@@ -363,8 +477,8 @@ def _run(args, run, log, stack, cases, misses, command):
                     name = f"{subckt_name(model, form)}.sp"
                     written[form] = (model, writer(model, folder / name), name)
             done[case.name, freq] = written
-            log.say(f"[{log.elapsed():7.1f} s] {case.name} {freq / 1e9:g} GHz: "
-                    f"{' and '.join(FORMS[form] for form in written)} model in {seconds:.1f} s")
+            log.stamped(f"{case.name} {freq / 1e9:g} GHz: {' and '.join(FORMS[form] for form in written)} "
+                        f"model in {seconds:.1f} s, netlists written")
 
     finished_at = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     results = {}
@@ -381,8 +495,9 @@ def _run(args, run, log, stack, cases, misses, command):
         results[name] = result
         record = {"case": name, "corner": stack.corner, "command": command, "version": fern_version(),
                   "commit": fern_commit(), "finished": finished_at, "sigma_si": case.sigma_si,
-                  "h_si": case.h_si, "source": overridden or case.source, "windowed": bool(windows),
-                  "wef": wef, "level": level, "files": [item[0] for item in result["files"]]}
+                  "h_si_um": round(case.h_si * 1e6, 9), "source": overridden or case.source,
+                  "windowed": bool(windows), "wef": wef, "level": level,
+                  "outside_checked_range": outside[name], "files": [item[0] for item in result["files"]]}
         folder = run.folder / name
         write_case_report(folder / "report.md", stack, result, record, misses.get(name))
         write_record(folder, record)
@@ -401,8 +516,8 @@ def _run(args, run, log, stack, cases, misses, command):
             f"{log.elapsed():.1f} s in all")
     for name, result in results.items():
         windowed = "full and windowed" if result["windows"] else "full only"
-        log.say(f"  {run.link / name}/: {len(result['files'])} netlists ({windowed}), report.md")
-        for file_name, _, _ in result["files"]:
+        log.say(f"  {run.link / name}/: {len(result['files'])} netlists ({windowed}), report.md, {RECORD}")
+        for file_name in [item[0] for item in result["files"]] + ["report.md", RECORD]:
             log.say(f"    {run.link / name / file_name}", quiet=True)
     if carried:
         log.say(f"  kept from earlier runs: {', '.join(carried)}")

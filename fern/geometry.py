@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from fern.ranges import H_SI_ALLOWED, SIGMA_SI_ALLOWED, h_si_allowed, number, sigma_si_allowed
 from fern.tech import TechError, gds_layers
 
 NM = 1e-9
@@ -121,7 +122,11 @@ def _parse_case(path, name, entry):
     if length <= max(widths):
         fail(f"length {length / 1000} um must exceed every width, lines run along x")
     sigma_si = _positive(entry["sigma_si"], "sigma_si", fail)
+    if not sigma_si_allowed(sigma_si):
+        fail(f"{SIGMA_SI_ALLOWED}, found {number(sigma_si)}")
     h_si = _positive(entry["h_si"], "h_si", fail)
+    if not h_si_allowed(h_si * UM):
+        fail(f"{H_SI_ALLOWED}, found {number(h_si)} um")
     source = entry["source"]
     if not isinstance(source, str) or not source.strip():
         fail("source must say where sigma_si and h_si come from")
@@ -380,6 +385,7 @@ def read_gds(path: str | Path, layer: str, kinds: dict[str, str] | None = None,
 
 def case_from_gds(case: Case, path) -> Case:
     """The case as its GDS draws it, refused where the GDS no longer matches the table."""
+    _layer_pair(case.layer, None, f"case {case.name}")
     if not Path(path).exists():
         raise GeometryError(f"{path}: no GDS for case {case.name}; run fern cases to write it")
     found = read_gds(path, case.layer)

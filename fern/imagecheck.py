@@ -20,7 +20,8 @@ BOUND_PCT = 5.0
 # 10 m of line keeps the end effect near 1e-5 of L' even for an image 1.4 mm deep
 LENGTH = 10.0
 
-PAIR_DISTANCE = 20 * UM
+LOCKED_PAIRS = (20 * UM,)
+RANGE_PAIRS = (20 * UM, 50 * UM, 150 * UM)
 WIDTHS = {"met1": 1 * UM, "met2": 1 * UM, "met3": 1 * UM, "met4": 1 * UM, "met5": 2 * UM}
 
 LOCKED_FREQUENCIES = (1e9, 2e9, 5e9, 10e9, 20e9)
@@ -63,21 +64,22 @@ class Row:
     error: float
 
 
-def layer_pairs(stack, layer):
-    """Self pair at the geometric mean distance and the 20 um pair, both at mid-height."""
+def layer_pairs(stack, layer, distances=LOCKED_PAIRS):
+    """Self pair at the geometric mean distance and pairs at the given
+    distances, all at mid-height."""
     metal = stack.layers[layer]
     height = metal.z_bottom + metal.thickness / 2
     gmd = float(np.exp(rectangle_log_gmd(WIDTHS[layer], metal.thickness)))
-    return (("self", gmd, height), ("20 um pair", PAIR_DISTANCE, height))
+    return (("self", gmd, height),) + tuple((f"{x / UM:g} um pair", x, height) for x in distances)
 
 
-def grid(freqs, sigmas, thicknesses, layers, stack=None):
+def grid(freqs, sigmas, thicknesses, layers, stack=None, distances=LOCKED_PAIRS):
     if stack is None:
         from fern.tech import load_stack
         stack = load_stack("tt")
     points = []
     for layer in layers:
-        for pair, x, height in layer_pairs(stack, layer):
+        for pair, x, height in layer_pairs(stack, layer, distances):
             for h_si in thicknesses:
                 for sigma_si in sigmas:
                     for freq in freqs:
@@ -90,7 +92,7 @@ def locked_points(stack=None):
 
 
 def range_points(stack=None):
-    return grid(RANGE_FREQUENCIES, RANGE_SIGMAS, RANGE_THICKNESSES, RANGE_LAYERS, stack)
+    return grid(RANGE_FREQUENCIES, RANGE_SIGMAS, RANGE_THICKNESSES, RANGE_LAYERS, stack, RANGE_PAIRS)
 
 
 def fern_inductance(point, length=LENGTH):
@@ -228,7 +230,8 @@ def range_lines(rows, bound_pct, seconds, workers):
              + ", ".join(f"{sigma:g}" for sigma in RANGE_SIGMAS) + " S/m, h_si of "
              + ", ".join(f"{h / UM:g}" for h in RANGE_THICKNESSES) + " um, and the mid-heights of "
              + ", ".join(RANGE_LAYERS) + ". Each layer has a self pair at the geometric mean distance of its "
-             "cross-section (1 um wide, 2 um on met5, kit thickness) and a pair 20 um apart. "
+             "cross-section (1 um wide, 2 um on met5, kit thickness) and pairs "
+             + ", ".join(f"{x / UM:g}" for x in RANGE_PAIRS) + " um apart. "
              f"{count} points took {seconds:.0f} s on {workers} processes.", ""]
 
     top = worst(rows)

@@ -19,11 +19,15 @@ def free_space(mesh: Mesh) -> np.ndarray:
     return free_space_matrix(mesh.x0, mesh.x1, mesh.y, mesh.z, mesh.width, mesh.thickness)
 
 
-def reduce_to_segments(mesh: Mesh, l_free: np.ndarray, freq: float, sigma_si: float, h_si: float) -> np.ndarray:
+def reduce_to_segments(mesh: Mesh, l_free: np.ndarray, freq: float, sigma_si: float, h_si: float,
+                       progress=None) -> np.ndarray:
     """Segment impedance Z_c = (A^T Z_f^-1 A)^-1 of the filament system."""
+    started = time.perf_counter()
     omega = 2 * np.pi * freq
     depth = image_depth(freq, sigma_si, h_si)
     l_complex = combine(l_free, image_matrix(mesh.x0, mesh.x1, mesh.y, mesh.z, depth))
+    if progress:
+        progress("image matrix", time.perf_counter() - started)
     z_filament = 1j * omega * l_complex
     z_filament[np.diag_indices(mesh.size)] += mesh.r_dc
     incidence = mesh.incidence()
@@ -53,17 +57,32 @@ def _pivots_positive(matrix: sparse.csc_array) -> bool:
     return np.array_equal(factor.perm_r, factor.perm_c) and bool(np.all(factor.U.diagonal() > 0))
 
 
+def lanczos_iterations(count: int) -> int:
+    return 100 * count
+
+
 def smallest_eigenvalue(matrix: sparse.csc_array) -> float:
-    """Smallest eigenvalue of a sparse symmetric matrix by Lanczos iteration,
-    from a fixed start so that a rerun gives the same figure."""
+    """Smallest eigenvalue of a sparse symmetric matrix by Lanczos iteration
+    from a fixed start, NaN when ARPACK does not converge. On a badly
+    conditioned matrix ARPACK can still differ between calls near the eighth
+    digit, or converge on one call and not on the next."""
     count = matrix.shape[0]
     if count == 1:
         return float(matrix[0, 0])
     try:
-        values = eigsh(matrix, k=1, which="SA", v0=np.ones(count), maxiter=100 * count, return_eigenvectors=False)
+        values = eigsh(matrix, k=1, which="SA", v0=np.ones(count), maxiter=lanczos_iterations(count),
+                       return_eigenvectors=False)
     except ArpackNoConvergence:
         return math.nan
     return float(values[0])
+
+
+def _least_text(matrix: sparse.csc_array) -> str:
+    smallest = smallest_eigenvalue(matrix)
+    if math.isnan(smallest):
+        return (f"smallest eigenvalue not found: ARPACK did not converge in "
+                f"{lanczos_iterations(matrix.shape[0])} iterations")
+    return f"smallest eigenvalue {smallest:.4g}"
 
 
 def check_sparse_positive(matrix, what: str, case: str, freq: float, detail: str = "") -> None:
@@ -77,12 +96,13 @@ def check_sparse_positive(matrix, what: str, case: str, freq: float, detail: str
         raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} has a term that is not finite")
     if not _pivots_positive(matrix):
         raise PassivityError(f"{case}: {what} at {freq:.4g} Hz{detail} is not positive definite "
-                             f"(smallest eigenvalue {smallest_eigenvalue(matrix):.4g})")
+                             f"({_least_text(matrix)})")
 
 
 def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None = None,
-               l_free: np.ndarray | None = None) -> list[SegmentModel]:
-    """Dense segment-level R(f) and L(f) of a case with every image."""
+               l_free: np.ndarray | None = None, progress=None) -> list[SegmentModel]:
+    """Dense segment-level R(f) and L(f) of a case with every image. The
+    progress call, if given, takes each stage's name and seconds."""
     freqs = [float(f) for f in freqs]
     f_max = max(freqs) if f_max is None else f_max
     started = time.perf_counter()
@@ -90,12 +110,14 @@ def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None
         mesh = build_mesh(case, stack, f_max)
     if l_free is None:
         l_free = free_space(mesh)
+        if progress:
+            progress("free-space matrix", time.perf_counter() - started)
     mesh_seconds = time.perf_counter() - started
 
     models = []
     for freq in freqs:
         started = time.perf_counter()
-        z_segment = reduce_to_segments(mesh, l_free, freq, case.sigma_si, case.h_si)
+        z_segment = reduce_to_segments(mesh, l_free, freq, case.sigma_si, case.h_si, progress)
         resistance = symmetric(z_segment.real)
         inductance = symmetric(z_segment.imag / (2 * np.pi * freq))
         check_positive(resistance, "R", case.name, freq)
@@ -113,6 +135,8 @@ def full_model(case, stack, freqs, f_max: float | None = None, mesh: Mesh | None
             "mesh_seconds": mesh_seconds,
             "seconds": time.perf_counter() - started,
         }
+        if progress:
+            progress("full model", time.perf_counter() - started)
         models.append(SegmentModel(case=case.name, freq=freq, segments=mesh.segments,
                                    resistance=resistance, inductance=inductance, info=info))
     return models

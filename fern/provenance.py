@@ -29,3 +29,22 @@ def fern_version() -> str:
         return metadata.version("fern")
     except metadata.PackageNotFoundError:
         return "unknown (not installed)"
+
+
+@cache
+def project_root() -> Path | None:
+    """Checkout that holds the running package: the folder above fern/ in a
+    source tree, or the checkout whose .venv the package is installed in."""
+    candidates = [PACKAGE.parent]
+    candidates += [folder.parent for folder in PACKAGE.parents if folder.name == ".venv"][:1]
+    for root in candidates:
+        if (root / "signoff" / "pending").is_file() and (root / "tests" / "cases" / "cases.toml").is_file():
+            return root
+    return None
+
+
+def project_file(relative: str) -> Path:
+    """A file of the project, found from the package wherever FERN runs, or
+    relative to the working folder outside a checkout."""
+    root = project_root()
+    return root / relative if root is not None else Path(relative)

@@ -24,6 +24,26 @@ def substrate_section(case, source) -> list[str]:
                          [(f"{case.sigma_si:.6g}", f"{case.h_si * 1e6:.6g}", source)]) + [""]
 
 
+def checked_section(case, freqs, outside) -> list[str]:
+    """Each value of the run beside the range that a study of the method checked."""
+    from fern.ranges import CHECKED, case_values
+
+    spans = {span.quantity: span for span in CHECKED}
+    rows = []
+    for quantity, value in case_values(case, freqs):
+        span = spans[quantity]
+        inside = "inside" if span.contains(value) else "**outside the checked range**"
+        rows.append((quantity, span.shown(value), span.text(), span.study, inside))
+    lines = ["## Checked range", ""]
+    if outside:
+        lines += [f"This case lies outside the checked range in {len(outside)} value"
+                  f"{'s' if len(outside) > 1 else ''}. Its models are written, but their error there has not "
+                  "been measured.", ""]
+    else:
+        lines += ["Every value of this run lies inside the range that the studies of the method checked.", ""]
+    return lines + table(("quantity", "this run", "checked", "by", "here"), rows) + [""]
+
+
 def model_section(result) -> list[str]:
     rows = []
     for model, counts in zip(result["models"], result["counts"]):
@@ -68,6 +88,7 @@ def write_case_report(path, stack, result, record, miss=None) -> None:
              f"finished {record['finished']}. Each netlist is one subcircuit named as its file.", ""]
     lines += stack_section(stack)
     lines += substrate_section(case, record["source"])
+    lines += checked_section(case, [model.freq for model in result["models"]], record["outside_checked_range"])
     lines += model_section(result)
     lines += window_section(result, miss)
     lines += files_section(result["files"])
@@ -79,7 +100,7 @@ def write_index(path, corner, records, latest) -> None:
     for record in records:
         window = f"level {record['level']}, WEF {record['wef']:g}" if record["windowed"] else "none"
         rows.append((f"[{record['case']}]({record['case']}/report.md)", f"`{record['command']}`", record["commit"],
-                     record["finished"], f"{record['sigma_si']:.6g}", f"{record['h_si'] * 1e6:.6g}", window,
+                     record["finished"], f"{record['sigma_si']:.6g}", f"{record['h_si_um']:.6g}", window,
                      len(record["files"])))
     lines = [f"# FERN results, corner {corner}", "",
              "Each folder beside this report holds the netlists of one case and a report of its own. "

@@ -2,11 +2,18 @@ import fcntl
 import json
 import os
 import shutil
+import struct
 import tempfile
 import time
 from pathlib import Path
 
 RECORD = "case.json"
+
+# keys of a case record that the index of a corner reads
+RECORD_KEYS = ("case", "command", "commit", "finished", "sigma_si", "h_si_um", "windowed", "wef", "level", "files")
+
+# struct flock of Linux on 64-bit machines: l_type, l_whence, l_start, l_len, l_pid
+FLOCK = "hhqqi4x"
 
 
 class ResultsError(Exception):
@@ -20,6 +27,10 @@ class RunFolder:
     the run that made them. A run writes into a new folder, copies in the cases
     it does not redo, and only then moves the link, so a failed or interrupted
     run leaves the earlier results as they were.
+
+    The corner's lock is a POSIX record lock, which belongs to the process that
+    took it: worker processes forked later do not hold it, and it ends with the
+    main process however that process ends.
     """
 
     def __init__(self, root, corner: str):
@@ -36,10 +47,12 @@ class RunFolder:
         except OSError as error:
             raise ResultsError(f"cannot write in {self.root} ({error.strerror})") from None
         try:
-            fcntl.flock(self._lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
+            fcntl.lockf(self._lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError:
+            holder = lock_holder(self._lock)
             self._lock.close()
-            raise ResultsError(f"another fern run of corner {self.corner} is writing in {self.root}") from None
+            process = f" (process {holder})" if holder else ""
+            raise ResultsError(f"another fern run of corner {self.corner}{process} is writing in {self.root}") from None
 
         # folders of earlier failed or interrupted runs go first
         current = self.current()
@@ -99,6 +112,16 @@ class RunFolder:
             shutil.rmtree(previous, ignore_errors=True)
 
 
+def lock_holder(handle) -> int | None:
+    """Process that holds a write lock on the whole file, if any."""
+    query = struct.pack(FLOCK, fcntl.F_WRLCK, os.SEEK_SET, 0, 0, 0)
+    try:
+        kind, _, _, _, pid = struct.unpack(FLOCK, fcntl.fcntl(handle, fcntl.F_GETLK, query))
+    except OSError:
+        return None
+    return pid if kind != fcntl.F_UNLCK and pid > 0 else None
+
+
 def write_record(folder, record: dict) -> None:
     (Path(folder) / RECORD).write_text(json.dumps(record, indent=1) + "\n")
 
@@ -111,6 +134,9 @@ def read_record(folder) -> dict:
         raise ResultsError(f"{path}: not a FERN case record ({error})") from None
     if not isinstance(record, dict) or record.get("case") != path.parent.name:
         raise ResultsError(f"{path}: not the record of case {path.parent.name}")
+    missing = [key for key in RECORD_KEYS if key not in record]
+    if missing:
+        raise ResultsError(f"{path}: a record of an earlier FERN, without {', '.join(missing)}")
     return record
 
 

@@ -119,8 +119,10 @@ def _fail(path, line, reason):
 
 def _pdk_root(pdk_root):
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if root is None:
+        raise TechError("the environment variable PDK_ROOT is not set, it must name the folder of the kits")
     if not root:
-        raise TechError("PDK_ROOT is not set and no pdk_root was given")
+        raise TechError("the environment variable PDK_ROOT is empty, it must name the folder of the kits")
     if not os.path.isdir(root):
         raise TechError(f"PDK root {root} is not a folder")
     return root

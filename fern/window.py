@@ -231,9 +231,9 @@ class GroupSolver:
             self.blocks[key] = combine(free, image_block(near, far, self.depth))
         return self.blocks[key]
 
-    def _solve(self, members) -> np.ndarray:
-        started = time.perf_counter()
-        mesh = self.mesh
+    def group_matrix(self, members) -> tuple[np.ndarray, np.ndarray]:
+        """Complex L(h_eff) over the filaments of a group, and the mesh rows of
+        those filaments in the same order."""
         sizes = [len(self.filaments[m]) for m in members]
         starts = np.concatenate([[0], np.cumsum(sizes)])
         count = int(starts[-1])
@@ -242,6 +242,13 @@ class GroupSolver:
             for j, second in enumerate(members):
                 l_group[starts[i]:starts[i + 1], starts[j]:starts[j + 1]] = self.block(first, second)
         rows = np.concatenate([self.filaments[m] for m in members])
+        return l_group, rows
+
+    def _solve(self, members) -> np.ndarray:
+        started = time.perf_counter()
+        mesh = self.mesh
+        l_group, rows = self.group_matrix(members)
+        count = len(rows)
         z_filament = 1j * self.omega * l_group
         z_filament[np.diag_indices(count)] += mesh.r_dc[rows]
         incidence = (mesh.segment[rows][:, None] == np.asarray(members)[None, :]).astype(float)

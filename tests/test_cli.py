@@ -1,5 +1,5 @@
-import fcntl
 import json
+import multiprocessing
 import os
 import re
 import signal
@@ -104,35 +104,54 @@ def one_line(capsys):
                      "of 1 or more"),
     ("--level", "-2", "argument --level: -2 is not allowed"),
     ("--level", "2.5", "argument --level: '2.5' is not a whole number"),
-    ("--h-si", "0", "argument --h-si: 0 is not allowed, h_si must be a finite thickness above 0 in um"),
+    ("--h-si", "0", "argument --h-si: 0 is not allowed, h_si must be a thickness from 1 um to 2 mm, in um"),
     ("--h-si", "-300", "argument --h-si: -300 is not allowed"),
     ("--h-si", "0mm", "argument --h-si: 0mm is not allowed"),
     ("--h-si", "inf", "argument --h-si: inf is not allowed"),
     ("--h-si", "300m", "argument --h-si: '300m' is not a number"),
+    ("--h-si", "0.999", "argument --h-si: 0.999 is not allowed, h_si must be a thickness from 1 um to 2 mm"),
+    ("--h-si", "2000.01", "argument --h-si: 2000.01 is not allowed"),
+    ("--h-si", "2.00001mm", "argument --h-si: 2.00001mm is not allowed"),
+    ("--h-si", "1e6", "argument --h-si: 1e6 is not allowed"),
+    ("--h-si", "0.0003", "argument --h-si: 0.0003 is not allowed"),
     ("--wef", "0", "argument --wef: 0 is not allowed, the window extension factor must be a finite number above 0"),
     ("--wef", "-1", "argument --wef: -1 is not allowed"),
     ("--wef", "nan", "argument --wef: nan is not allowed"),
     ("--sigma-si", "-5", "argument --sigma-si: -5 S/m is not allowed, sigma_si must be a finite conductivity "
-                         "above 0 S/m"),
+                         "above 0 and below 1e7 S/m"),
     ("--sigma-si", "0", "argument --sigma-si: 0 S/m is not allowed"),
     ("--sigma-si", "nan", "argument --sigma-si: nan S/m is not allowed"),
     ("--sigma-si", "inf", "argument --sigma-si: inf S/m is not allowed"),
     ("--sigma-si", "abc", "argument --sigma-si: 'abc' is not a number"),
+    ("--sigma-si", "1e7", "argument --sigma-si: 1e7 S/m is not allowed"),
     ("--jobs", "0", "argument --jobs: 0 is not allowed"),
     ("--corner", "nokit", "argument --corner: invalid choice: 'nokit'"),
+    ("--out", "", "argument --out: '' is not allowed, the folder must be a path"),
+    ("--out", " ", "argument --out: ' ' is not allowed"),
 ])
-def test_bad_option_is_refused_in_one_line(tmp_path, capsys, option, value, message):
+def test_bad_option_is_refused_in_one_line(tmp_path, capsys, monkeypatch, option, value, message):
+    monkeypatch.chdir(tmp_path)
     out = tmp_path / "out"
-    assert main(["run", "m4_sig3", "--out", str(out), option, value]) == 2
+    arguments = ["run", "m4_sig3", "--out", str(out), option, value]
+    assert main(arguments) == 2
     assert message in one_line(capsys)
-    assert not out.exists()
+    assert sorted(tmp_path.iterdir()) == []
+
+
+def test_cases_refuses_an_empty_folder(tmp_path, capsys, monkeypatch, table):
+    monkeypatch.chdir(tmp_path)
+    assert main(["cases", str(table), "--out", ""]) == 2
+    assert "argument --out: '' is not allowed" in one_line(capsys)
 
 
 def test_values_just_inside_the_limits():
-    args = build_parser().parse_args(["run", "--level", "1", "--h-si", "1e-6", "--wef", "1e-9",
+    args = build_parser().parse_args(["run", "--level", "1", "--h-si", "1", "--wef", "1e-9",
                                       "--sigma-si", "1e-9", "--jobs", "1"])
     assert (args.level, args.wef, args.sigma_si, args.jobs) == (1, 1e-9, 1e-9, 1)
-    assert args.h_si == pytest.approx(1e-12)
+    assert args.h_si == pytest.approx(1e-6)
+    args = build_parser().parse_args(["run", "--h-si", "2mm", "--sigma-si", "9.999e6"])
+    assert (args.h_si, args.sigma_si) == (pytest.approx(2e-3), 9.999e6)
+    assert build_parser().parse_args(["run", "--h-si", "2000"]).h_si == pytest.approx(2e-3)
 
 
 @pytest.mark.parametrize("text", ["300", "300um", " 300 um", "300UM", "0.3mm", "3e2"])
@@ -141,7 +160,7 @@ def test_h_si_is_in_um_as_in_the_case_table(text):
 
 
 @pytest.mark.parametrize("cases, message", [
-    (["nosuchcase"], "fern run: unknown case 'nosuchcase', the cases in tests/cases/cases.toml are m4_sig3, "
+    (["nosuchcase"], f"fern run: unknown case 'nosuchcase', the cases in {cli.CASES_FILE} are m4_sig3, "
                      "m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus"),
     (["m4_sig3", "nosuchcase", "--sigma-si", "5"], "unknown case 'nosuchcase'"),
     (["m4_sig3", "m4_long", "m4_sig3"], "fern run: case m4_sig3 is named more than once"),
@@ -160,19 +179,60 @@ def test_garbled_table_missing_kit_and_pending_list(tmp_path, capsys, monkeypatc
     assert main(["run", "--cases", str(garbled), "--out", str(out)]) == 1
     assert "case pair: 2 widths need 1 gaps, found 2" in one_line(capsys)
 
-    for value in (None, ""):
+    for value, message in ((None, "not set"), ("", "empty")):
         if value is None:
             monkeypatch.delenv("PDK_ROOT", raising=False)
         else:
             monkeypatch.setenv("PDK_ROOT", value)
         assert run(table, out, "pair") == 1
-        assert "fern run: PDK_ROOT is not set" in one_line(capsys)
+        assert f"fern run: the environment variable PDK_ROOT is {message}, it must name the folder of the kits" \
+            in one_line(capsys)
     monkeypatch.undo()
 
-    monkeypatch.chdir(tmp_path)
-    assert run(table, out, "pair") == 1
-    assert "fern run: signoff/pending: no pending list" in one_line(capsys)
+    assert run(table, out, "pair", "--pending", str(tmp_path / "nolist")) == 1
+    assert f"fern run: {tmp_path / 'nolist'}: no pending list" in one_line(capsys)
     assert not out.exists()
+
+
+def test_run_from_another_folder_finds_the_project(tmp_path, capsys, monkeypatch, table):
+    monkeypatch.chdir(tmp_path)
+    assert main(["run", "--cases", str(table), "--jobs", "1", "pair"]) == 0
+    assert (tmp_path / "build" / "run" / "tt" / "pair" / "case.json").is_file()
+    assert cli.PENDING_FILE.is_absolute() and cli.PENDING_FILE.is_file()
+    assert cli.CASES_FILE.is_absolute() and cli.CASES_FILE.is_file()
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("sigma_si", "1e7", "sigma_si must be a finite conductivity above 0 and below 1e7 S/m, found 1e7"),
+    ("h_si", "0.999", "h_si must be a thickness from 1 um to 2 mm, found 0.999 um"),
+    ("h_si", "2000.01", "h_si must be a thickness from 1 um to 2 mm, found 2000.01 um"),
+])
+def test_case_table_refuses_a_substrate_that_no_die_has(tmp_path, capsys, field, value, message):
+    bad = tmp_path / "bad.toml"
+    written = {"sigma_si": "sigma_si = 1e4", "h_si": "h_si = 300"}[field]
+    bad.write_text(TABLE.replace(written, f"{field} = {value}", 1))
+    assert main(["run", "--cases", str(bad), "--out", str(tmp_path / "out"), "pair"]) == 1
+    assert f"case pair: {message}" in one_line(capsys)
+
+
+def test_case_table_takes_a_substrate_at_its_limits(tmp_path):
+    from fern.geometry import load_cases
+
+    edge = tmp_path / "edge.toml"
+    edge.write_text(TABLE.replace("sigma_si = 1e4\nh_si = 300", "sigma_si = 9.999e6\nh_si = 1", 1)
+                    .replace("sigma_si = 10\nh_si = 300", "sigma_si = 10\nh_si = 2000", 1))
+    cases = load_cases(edge)
+    assert (cases["pair"].sigma_si, cases["pair"].h_si) == (9.999e6, pytest.approx(1e-6))
+    assert cases["single"].h_si == pytest.approx(2e-3)
+
+
+def test_a_layer_outside_the_kit_is_named_by_run(tmp_path, capsys, table):
+    bad = table.parent / "bad_layer.toml"
+    bad.write_text(TABLE.replace('layer = "met4"', 'layer = "nokit_met9"', 1))
+    assert main(["run", "--cases", str(bad), "--out", str(tmp_path / "out"), "pair"]) == 1
+    message = one_line(capsys)
+    assert "case pair: layer 'nokit_met9' is not in the kit's layer map (met1, met2, met3, met4, met5)" in message
+    assert "no GDS" not in message
 
 
 def test_stale_gds_is_refused(tmp_path, capsys, table):
@@ -223,18 +283,24 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
     link = out / "tt"
     assert link.is_symlink() and link.resolve().parent == out.resolve()
 
-    # a line per case and frequency, then the files written
+    # a line per stage of each case and frequency, then the files written
     for name in ("pair", "single"):
         for freq in FREQUENCIES:
-            assert sum(bool(re.match(rf"\[ *\d+\.\d s\] {name} {freq} GHz: full and windowed model in "
-                                     rf"\d+\.\d s$", line)) for line in printed) == 1
+            for stage in (r"mesh of \d+ filaments on \d+ segments", r"free-space matrix in \d+\.\d s",
+                          r"image matrix in \d+\.\d s", r"full model in \d+\.\d s",
+                          r"window groups in \d+\.\d s, \d+ solves",
+                          r"full and windowed model in \d+\.\d s, netlists written"):
+                assert sum(bool(re.fullmatch(rf"\[ *\d+\.\d s\] {name} {freq} GHz: {stage}", line))
+                           for line in printed) == 1, (name, freq, stage)
     assert re.fullmatch(r"fern run: 2 cases, 20 netlists, \d+\.\d s in all", printed[-5])
-    assert printed[-4:] == [f"  {link / 'pair'}/: 10 netlists (full and windowed), report.md",
-                            f"  {link / 'single'}/: 10 netlists (full and windowed), report.md",
+    assert printed[-4:] == [f"  {link / 'pair'}/: 10 netlists (full and windowed), report.md, case.json",
+                            f"  {link / 'single'}/: 10 netlists (full and windowed), report.md, case.json",
                             f"  {link / 'report.md'}", f"  {link / 'fern.log'}"]
+    assert not any("warning" in line for line in printed)
     log = (link / "fern.log").read_text()
     assert all(line in log for line in printed)
-    assert str(link / "pair" / "pair_window_tt_20ghz.sp") in log
+    for file_name in ("pair_window_tt_20ghz.sp", "report.md", "case.json"):
+        assert f"    {link / 'pair' / file_name}\n" in log
 
     # the reports describe exactly the files beside them
     assert sorted(path.name for path in link.iterdir()) == ["fern.log", "pair", "report.md", "single"]
@@ -243,11 +309,14 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
     subckts = set()
     for name, sigma in (("pair", "10000"), ("single", "10")):
         record = json.loads((link / name / "case.json").read_text())
+        assert (record["sigma_si"], record["h_si_um"], record["outside_checked_range"]) == (float(sigma), 300, [])
+        assert "h_si" not in record
         netlists = sorted(path.name for path in (link / name).glob("*.sp"))
         assert sorted(record["files"]) == netlists
         assert len(netlists) == 10
         report = (link / name / "report.md").read_text()
         assert all(f"`{netlist}`" in report for netlist in netlists)
+        assert "Every value of this run lies inside the range" in report and "outside" not in report
         for netlist in netlists:
             text = (link / name / netlist).read_text()
             fields = dict(line[2:].split(None, 1) for line in text.splitlines()[1:11])
@@ -306,21 +375,23 @@ def test_failed_run_keeps_earlier_results(tmp_path, capsys, table, jobs):
     assert [folder.name for folder in out.glob("tt.run-*")] == [(out / "tt").resolve().name]
 
 
-def test_interrupted_run_keeps_earlier_results(tmp_path, capsys, monkeypatch, table):
+@pytest.mark.parametrize("stop, word, status", [(KeyboardInterrupt, "interrupted", cli.INTERRUPTED),
+                                                (cli.Terminated, "terminated", cli.TERMINATED)])
+def test_interrupted_run_keeps_earlier_results(tmp_path, capsys, monkeypatch, table, stop, word, status):
     out = tmp_path / "out"
     assert run(table, out, "pair", "single") == 0
     before = snapshot(out / "tt")
     capsys.readouterr()
     extract = cli.extract
 
-    def interrupted(job):
+    def interrupted(job, progress):
         if job[0].name == "single":
-            raise KeyboardInterrupt
-        return extract(job)
+            raise stop
+        return extract(job, progress)
 
     monkeypatch.setattr(cli, "extract", interrupted)
-    assert run(table, out, "pair", "single", "--sigma-si", "5") == cli.INTERRUPTED
-    assert "fern run: interrupted; the results in" in one_line(capsys)
+    assert run(table, out, "pair", "single", "--sigma-si", "5") == status
+    assert f"fern run: {word}; the results in" in one_line(capsys)
     assert snapshot(out / "tt") == before
 
 
@@ -358,7 +429,7 @@ def test_run_of_some_cases_keeps_the_others(tmp_path, capsys, table):
     assert snapshot(out / "tt" / "pair") == pair
 
     record = json.loads((out / "tt" / "single" / "case.json").read_text())
-    assert (record["sigma_si"], record["h_si"]) == (5, pytest.approx(200e-6))
+    assert (record["sigma_si"], record["h_si_um"]) == (5, 200)
     assert record["source"] == "set on the command line (--sigma-si 5 S/m, --h-si 200 um)"
     assert "* sigma_si   5 S/m" in (out / "tt" / "single" / "single_full_tt_1ghz.sp").read_text()
     index = (out / "tt" / "report.md").read_text()
@@ -378,11 +449,129 @@ def test_folder_of_an_earlier_fern_is_replaced(tmp_path, capsys, table):
     assert [folder.name for folder in out.glob("tt.run-*")] == [(out / "tt").resolve().name]
 
 
-def test_second_run_of_a_corner_is_refused(tmp_path, capsys, table):
+def hold_lock(path):
+    """A process of its own that holds a corner's lock until its input closes."""
+    script = ("import fcntl, sys; handle = open(sys.argv[1], 'w'); fcntl.lockf(handle, fcntl.LOCK_EX); "
+              "print('held', flush=True); sys.stdin.read()")
+    holder = subprocess.Popen([sys.executable, "-c", script, str(path)], stdin=subprocess.PIPE,
+                              stdout=subprocess.PIPE, text=True)
+    assert holder.stdout.readline() == "held\n"
+    return holder
+
+
+def test_second_run_of_a_corner_is_refused_and_names_the_holder(tmp_path, capsys, table):
     out = tmp_path / "out"
     out.mkdir()
-    with open(out / ".tt.lock", "w") as held:
-        fcntl.flock(held, fcntl.LOCK_EX)
+    holder = hold_lock(out / ".tt.lock")
+    try:
         assert run(table, out, "pair") == 1
-    assert f"fern run: another fern run of corner tt is writing in {out}" in one_line(capsys)
+    finally:
+        holder.communicate("")
+    assert (f"fern run: another fern run of corner tt (process {holder.pid}) is writing in {out}"
+            in one_line(capsys))
     assert not (out / "tt").exists()
+    assert run(table, out, "pair") == 0
+
+
+def group_members(group):
+    """Processes of a process group that have not ended, zombies left out."""
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        if int(fields[2]) == group and fields[0] != "Z":
+            found.append(int(stat.parent.name))
+    return found
+
+
+def started_run(table, out, *cases):
+    """fern run in a session of its own, returned once its first job has made a progress line."""
+    command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", "2", *cases]
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    for line in process.stdout:
+        if re.match(r"\[ *\d+\.\d s\] \S+ \d+ GHz: ", line):
+            break
+    assert len(group_members(process.pid)) == 3
+    return process
+
+
+def ended(group, tries=200):
+    for _ in range(tries):
+        if not group_members(group):
+            return True
+        time.sleep(0.05)
+    return False
+
+
+@pytest.mark.parametrize("stop", [signal.SIGKILL, signal.SIGTERM])
+def test_a_killed_or_terminated_run_leaves_no_worker_and_no_lock(tmp_path, capsys, table, stop):
+    out = tmp_path / "out"
+    assert run(table, out, "pair") == 0
+    before = snapshot(out / "tt")
+    capsys.readouterr()
+
+    process = started_run(table, out, "slow", "pair")
+    os.kill(process.pid, stop)
+    error = process.communicate(timeout=120)[1]
+    if stop == signal.SIGKILL:
+        assert process.returncode == -signal.SIGKILL
+    else:
+        assert process.returncode == cli.TERMINATED
+        assert error.count("\n") == 1 and error.startswith("fern run: terminated; the results in")
+    assert ended(process.pid)
+    assert snapshot(out / "tt") == before
+
+    # the next run of the corner is taken within a bounded number of tries
+    for _ in range(20):
+        if run(table, out, "single") == 0:
+            break
+        assert "another fern run of corner tt" in one_line(capsys)
+        time.sleep(0.1)
+    else:
+        pytest.fail("the corner stayed locked")
+    assert "single" in snapshot(out / "tt") or (out / "tt" / "single").is_dir()
+
+
+def test_workers_of_a_normal_run_exit_with_status_zero(tmp_path, monkeypatch, table):
+    started = []
+    start = multiprocessing.process.BaseProcess.start
+
+    def recording(process):
+        started.append(process)
+        start(process)
+
+    monkeypatch.setattr(multiprocessing.process.BaseProcess, "start", recording)
+    assert run(table, tmp_path / "out", "pair", "single", "--jobs", "2") == 0
+    assert len(started) == 2
+    assert [process.exitcode for process in started] == [0, 0]
+
+
+def test_default_worker_count_follows_the_cpu_affinity(tmp_path, capsys, monkeypatch, table):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 2, 5})
+    capsys.readouterr()
+    assert main(["run", "--cases", str(table), "--out", str(tmp_path / "out"), "pair"]) == 0
+    assert ", 3 workers, FERN " in capsys.readouterr().out.splitlines()[0]
+
+
+def test_values_outside_the_checked_range_are_marked(tmp_path, capsys, table):
+    out = tmp_path / "out"
+    assert run(table, out, "pair", "--sigma-si", "0.5", "--h-si", "1500") == 0
+    printed = capsys.readouterr().out.splitlines()
+    warnings = [line for line in printed if line.startswith("warning:")]
+    assert warnings == [
+        "warning: case pair: sigma_si 0.5 S/m lies outside the checked range (1 to 100000 S/m, study Range of "
+        "the complex image); its models are written all the same",
+        "warning: case pair: h_si 1500 um lies outside the checked range (100 to 700 um, study Range of the "
+        "complex image); its models are written all the same"]
+    record = json.loads((out / "tt" / "pair" / "case.json").read_text())
+    assert [(entry["quantity"], entry["value"], entry["checked"]) for entry in record["outside_checked_range"]] == \
+        [("sigma_si", 0.5, "1 to 100000 S/m"), ("h_si", 1500, "100 to 700 um")]
+    report = (out / "tt" / "pair" / "report.md").read_text()
+    assert "This case lies outside the checked range in 2 values." in report
+    assert "| sigma_si | 0.5 S/m | 1 to 100000 S/m | study Range of the complex image | **outside the checked " \
+           "range** |" in report
+    assert "| h_si | 1500 um | 100 to 700 um |" in report
+    assert "| frequency | 20 GHz | 0.1 to 50 GHz | study Range of the complex image | inside |" in report

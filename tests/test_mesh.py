@@ -81,3 +81,30 @@ def test_mesh_study_reports_its_own_time(tmp_path):
     text = (tmp_path / "halving.md").read_text()
     reported = float(re.search(r"Both meshes took (\d+\.\d) s", text).group(1))
     assert reported <= wall + 0.5
+
+
+def test_mesh_study_of_a_shortened_case_keeps_the_cross_section(tmp_path):
+    from fern.meshcheck import main, study
+
+    whole = study("m4_sig3", freqs=(1e9,))[1]
+    case, coarse, fine, _, _ = study("m4_sig3", freqs=(1e9,), length=250e-6)
+    assert case.length == pytest.approx(250e-6)
+    assert [line.x1 - line.x0 for line in case.lines] == [pytest.approx(250e-6)] * 3
+    assert [line.width for line in case.lines] == [pytest.approx(1e-6)] * 3
+    # half the length, so half the segments of the same cross-section
+    assert coarse == whole // 2 and fine == 4 * coarse
+
+    assert main(["--case", "m4_long", "--case", "m4_sig3:250", "--out", str(tmp_path / "halving.md")]) == 0
+    text = (tmp_path / "halving.md").read_text()
+    assert "`python -m fern.meshcheck --case m4_long --case m4_sig3:250`" in text
+    assert "## m4_long" in text and "over its full length of 2000 um" in text
+    assert "## m4_sig3" in text and "over 250 um of its length" in text
+
+
+@pytest.mark.parametrize("text", ["m4_sig3:0", "m4_sig3:-5", "m4_sig3:abc", "m4_sig3:nan"])
+def test_mesh_study_refuses_a_bad_length(text):
+    from fern.meshcheck import main
+
+    with pytest.raises(SystemExit) as stopped:
+        main(["--case", text, "--out", "/dev/null"])
+    assert stopped.value.code == 2

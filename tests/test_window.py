@@ -4,15 +4,17 @@ import networkx as nx
 import numpy as np
 import pytest
 from scipy import sparse
+from scipy.sparse.linalg import ArpackNoConvergence
 
 from fern.cli import committed_case
 from fern.geometry import Case, Line, Port
-from fern.image import image_depth
+from fern.image import combine, image_depth, image_matrix
+from fern.mesh import build_mesh
 from fern.model import Segment
-from fern.peec import PassivityError, check_sparse_positive
+from fern.peec import PassivityError, check_sparse_positive, free_space, smallest_eigenvalue
 from fern.tech import load_stack
-from fern.window import (TOUCH, SegmentIndex, axial_gap, image_reach, reach, resistance_reach, shielding_levels,
-                         sideways_gap, span_of, split_window, visibility, window_model)
+from fern.window import (TOUCH, GroupSolver, SegmentIndex, axial_gap, image_reach, reach, resistance_reach,
+                         shielding_levels, sideways_gap, span_of, split_window, visibility, window_model)
 
 UM = 1e-6
 
@@ -26,6 +28,29 @@ def segment(index, line, position, y, x0=None, length=50 * UM, z=4.0211 * UM, th
 def bundle(lines=4, positions=10, pitch=2 * UM):
     return SegmentIndex(segment(line * positions + position, line, position, line * pitch)
                         for line in range(lines) for position in range(positions))
+
+
+def test_group_matrix_matches_the_whole_case_matrix():
+    # three met4 lines of unequal length, five segments each (30, 24 and 40 um long)
+    lines = (Line("sig0", "signal", "met4", 1 * UM, 0.0, 150 * UM, 0.0),
+             Line("sig1", "signal", "met4", 1 * UM, 10 * UM, 130 * UM, 3 * UM),
+             Line("sig2", "signal", "met4", 1 * UM, -20 * UM, 180 * UM, 6 * UM))
+    case = Case("blocks", "met4", lines, 200 * UM, 1e4, 300 * UM, "test", (Port("sig0_gnd", "sig0", "0"),))
+    freq = 20e9
+    mesh = build_mesh(case, load_stack("tt"), freq)
+    assert len(mesh.segments) == 15 and mesh.size == 135
+
+    solver = GroupSolver(mesh, freq, case.sigma_si, case.h_si)
+    members = [1, 2, 3, 7, 10, 14]
+    l_group, rows = solver.group_matrix(members)
+    assert list(rows) == [row for member in members for row in np.flatnonzero(mesh.segment == member)]
+    # pairs of equal relative geometry share a cached block
+    assert len(solver.blocks) < len(members) ** 2
+
+    depth = image_depth(freq, case.sigma_si, case.h_si)
+    whole = combine(free_space(mesh), image_matrix(mesh.x0, mesh.x1, mesh.y, mesh.z, depth))[np.ix_(rows, rows)]
+    error = float(np.abs(l_group - whole).max() / np.abs(whole).max())
+    assert error <= 1e-12
 
 
 def test_reach_takes_the_longer_of_wef_and_image():
@@ -155,6 +180,19 @@ def test_passivity_check_on_a_zero_pivot_and_a_long_chain():
         check_sparse_positive(chain - 1.5 * least * sparse.eye_array(count), "windowed K", "m9", 1e10)
     reported = float(str(failure.value).split("smallest eigenvalue ")[1].rstrip(")"))
     assert reported == pytest.approx(-0.5 * least, rel=1e-3)
+
+
+def test_passivity_check_says_so_when_arpack_does_not_converge(monkeypatch):
+    def no_convergence(matrix, **options):
+        raise ArpackNoConvergence("no convergence", np.array([]), np.empty((matrix.shape[0], 0)))
+
+    monkeypatch.setattr("fern.peec.eigsh", no_convergence)
+    matrix = [[1.0, 0.0], [0.0, -0.5]]
+    assert np.isnan(smallest_eigenvalue(sparse.csc_array(matrix)))
+    with pytest.raises(PassivityError) as failure:
+        check(matrix)
+    assert str(failure.value) == ("m9: windowed R at 1e+10 Hz, level 2, WEF 0.5 is not positive definite "
+                                  "(smallest eigenvalue not found: ARPACK did not converge in 200 iterations)")
 
 
 @pytest.mark.parametrize("matrix, message", [([[1.0, 0.0], [0.0, np.nan]], "not finite"),

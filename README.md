@@ -22,41 +22,68 @@ Every Python package FERN imports (numpy, scipy, spicelib, networkx, pytest, kla
 PyPI; `requirements.txt` pins the versions used.
 
 `fern cases` writes the case GDS files in `tests/cases/` from `tests/cases/cases.toml`. `fern run`
-extracts cases, and `fern run --help` lists its options.
+extracts cases, and `fern run --help` lists its options. FERN finds the case table and the pending
+list in the checkout that holds the running package (the source tree, or the checkout whose `.venv`
+it is installed in), so `fern run` works from any folder. Results go to `build/run` under the
+working folder unless `--out` names another.
 
 | option | value | default |
 |---|---|---|
 | `CASE ...` | case names of the case table | every case |
 | `--corner` | tt, ss or ff | tt |
-| `--sigma-si` | substrate conductivity in S/m, finite and above 0 | the case table's |
-| `--h-si` | substrate thickness above 0, in um as in the case table (`300`, `300um`) or in mm (`0.3mm`) | the case table's |
+| `--sigma-si` | substrate conductivity in S/m, finite, above 0 and below 1e7 | the case table's |
+| `--h-si` | substrate thickness from 1 um to 2 mm, in um as in the case table (`300`, `300um`) or in mm (`0.3mm`) | the case table's |
 | `--wef` | window extension factor, finite and above 0 | 0.5 |
 | `--level` | conductor shielding level, a whole number of 1 or more | 2 |
-| `--cases` | case table, with each case's GDS beside it | `tests/cases/cases.toml` |
-| `--out` | folder for the results of every corner | `build/run` |
-| `--jobs` | worker processes, each running one case at one frequency | one per core |
+| `--cases` | case table, with each case's GDS beside it | the project's `tests/cases/cases.toml` |
+| `--pending` | pending list, whose `miss:window_z_CASE` rows withhold a windowed model | the project's `signoff/pending` |
+| `--out` | folder for the results of every corner, a non-empty path | `build/run` |
+| `--jobs` | worker processes, each running one case at one frequency | one per core that the CPU affinity allows |
 | `--debug` | print the traceback of an error | off |
 
-Every value is checked before anything is written. A case whose GDS no longer matches the case
-table is refused until `fern cases` has rewritten it. `fern --version` prints the version and commit.
+Every value is checked before anything is written. The case table obeys the same substrate limits
+as the options. A case whose GDS no longer matches the case table is refused until `fern cases` has
+rewritten it. `fern --version` prints the version and commit.
 
-A run prints a line for each case and frequency, and closes with the total time and the files
-written. It writes into a folder of its own, `build/run/tt.run-*`, and `build/run/tt` becomes a
-link to that folder only after every case has been written, so a failed or interrupted run leaves
-the earlier results as they were. Its own folder then stays, with its log, until the next run of
-that corner. Cases that a run does not name are copied over from the earlier results. Each case
-folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, a `report.md` that
-describes exactly those files and a `case.json` record. `build/run/tt/report.md` lists the case
-folders and the run that made each, and `fern.log` is the log of the latest run. Each netlist is
-one subcircuit named as its file (`m4_sig3_window_tt_5ghz`), and its header gives the case,
-model, corner, frequency, sigma_si, h_si, WEF, level and FERN's commit.
+A run prints a line at each stage of every job (mesh, free-space matrix, image matrix, full model,
+window groups, netlists written), and closes with the total time and the files written. It writes
+into a folder of its own, `build/run/tt.run-*`, and `build/run/tt` becomes a link to that folder
+only after every case has been written, so a failed, interrupted or terminated run leaves the
+earlier results as they were. Its own folder then stays, with its log, until the next run of that
+corner. Only the main process holds the corner's lock, and the workers end with it however it
+ends, so a killed run never locks its corner. A run refused because another holds the lock names
+that run's process. Cases that a run does not name are copied over from the earlier results. Each
+case folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, a `report.md` that
+describes exactly those files and a `case.json` record, whose lengths are in um with the unit in
+the key (`h_si_um`). `build/run/tt/report.md` lists the case folders and the run that made each,
+and `fern.log` is the log of the latest run. Each netlist is one subcircuit named as its file
+(`m4_sig3_window_tt_5ghz`), and its header gives the case, model, corner, frequency, sigma_si,
+h_si, WEF, level and FERN's commit.
 
 | exit status | meaning |
 |---|---|
 | 0 | every case written |
 | 1 | a case table, GDS, kit, pending list or run failed, with one line naming the value |
 | 2 | a wrong command line: an unknown case or option, or a value out of range |
-| 130 | interrupted |
+| 130 | interrupted (SIGINT) |
+| 143 | terminated (SIGTERM) |
+
+## Checked range
+
+The studies of the method checked FERN over the ranges below. A run outside them still writes its
+models, but prints one warning line for each value outside, and the case's `report.md` (section
+Checked range) and `case.json` (`outside_checked_range`) give the value and the range.
+
+| quantity | checked | study |
+|---|---|---|
+| sigma_si | 1 to 1e5 S/m | Range of the complex image |
+| h_si | 100 to 700 um | Range of the complex image |
+| frequency | 0.1 to 50 GHz | Range of the complex image |
+| bundle width, outer edge to outer edge | up to 150 um, the widest filament pair | Range of the complex image |
+| line width | up to 25 um, the buses of m5_ring_bus | Mesh halving |
+
+Both studies are in `reports/`. Values that no silicon die has are refused: h_si under 1 um or over
+2 mm, and sigma_si of 1e7 S/m or more.
 
 ## Layout
 
