@@ -20,6 +20,9 @@ They change no part of the method. R4-1 to R4-5 come from a second such
 trial at commit 8ecbd09 with fourteen mutants drawn with seed 71220, and they
 bring the run's job control to what the architecture states (only the main
 process holds a corner's lock, and a worker exits when its parent dies).
+R5-1 comes from comparing FERN's image functions with the kernel part by part
+at commit 8ecbd09 (the real and imaginary parts of L(h_eff) each against
+itself), and it changes what the image check judges.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -175,3 +178,8 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - Tests of the width bias against the resistor's own, of a group matrix built from blocks against the same rows of the whole-case matrix, and of the plain error text when ARPACK does not converge.
      - tests/test_report.py, tests/test_window.py
+   * - R5-1
+     - The image_l row and the range study took the error at a point as the larger of the real and imaginary differences of L(h_eff) over abs(L), so the substrate loss (R' = -omega Im L) was judged against the free-space inductance. FERN's substrate R' is 13 % below the kernel's at every 10 S/m point of the locked grid, where the row gave 0.00 to 0.10 %, and 1.3 to 3.3 % above it at 1e4 to 1e5 S/m. On a 10 um met5 bus at 10 S/m and 20 GHz the loss is a third of R(f).
+     - serious
+     - L(f) and R(f) are judged apart. R(f) of a self pair is judged against the kernel's substrate R' plus the line's R_DC per unit length at the corner, and a pair's mutual R' against sqrt(R_ii R_jj). The row's figure is the largest of the L(f) error, the R(f) error and the earlier figure, so it is never looser than before, and it runs at every corner. The range study gives the drop of L' and the substrate R' each against itself, and every case report gives the substrate R' of its line widths against the kernel with the loss's share of R.
+     - Row image_l (benches/image_l.py); tests/test_imagecheck.py (a point just past 5 % in R only and in L only, the pair scale in both orders, the substrate R' at 10 S/m from the small-argument tanh by hand, a garbled kernel result, a pair without its self row); tests/test_cli.py (section Substrate loss and ``substrate_loss`` of case.json); reports/image_range.md

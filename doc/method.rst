@@ -92,15 +92,45 @@ The image is compared with the exact per-unit-length kernel of Eq. 3, integrated
 term minus a perfect mirror at the surface, whose integral is a closed form, and the rest,
 2 exp(-k b) cos(k x) / (p + k), which decays without singularity. FERN's side is two parallel
 filaments 10 m long, so that the end effect is below 0.1 %, combined by the same function as the
-full model. A self pair uses the geometric mean distance of the conductor as its spacing. The
-error at a point is the larger of the real and imaginary differences over the magnitude of the
-exact value (spec row image_l, 5 % at every point of the locked grid). The wider study is
-``reports/image_range.md``.
+full model. A self pair uses the geometric mean distance of the conductor as its spacing.
 
-Note that the image approximation is much better for L than for R at 10 S/m. The image_l bench
-prints R' of FERN and of the kernel at every point, and FERN's is about 13 % below the kernel's
-at every 10 S/m point of the locked grid (1 to 3 % at 1e4 S/m). The resistance is a small part
-of abs(L') there, so the row does not see it.
+L(f) and R(f) per unit length are judged apart, as the method defines them (L = Re, R = -omega Im
+plus R_DC), because the substrate loss is a sliver of abs(L) and hides under the free-space
+inductance. At each point of the locked grid three errors must hold 5 % (spec row image_l, whose
+figure is the largest of them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - error
+     - difference
+     - judged against
+   * - L(f)
+     - Re L(h_eff) of FERN minus the kernel's
+     - the kernel's Re L
+   * - R(f), self pair
+     - substrate R' of FERN minus the kernel's
+     - the kernel's substrate R' plus the line's R_DC per unit length (kit width bias, corner
+       temperature; 1 um on met4, 2 um on met5)
+   * - R(f), pair
+     - mutual substrate R' of FERN minus the kernel's
+     - sqrt(R_ii R_jj) of the two lines, each its self R(f) as above
+   * - larger part
+     - the larger of the real and imaginary differences of L(h_eff)
+     - abs(L) of the kernel
+
+The row runs at every corner because R_DC follows the corner's temperature and resistor setting.
+The wider study, Range of the complex image in ``reports/``, also gives the two substrate parts
+each against itself: the drop of L' from its value over a substrate of no conductivity (a real
+image at depth 2 h_si, closed form), and the substrate R'.
+
+Note that the image approximation is much better for L than for the substrate loss at low
+f sigma_si. FERN's substrate R' is about 13 % below the kernel's at 10 S/m from 1 to 20 GHz. On
+the 1 and 2 um lines of the locked grid the loss is a small part of R(f) there, so the R(f) error
+stays small, but on a wide bus it is not (10 um of met5 at 10 S/m and 20 GHz: a third of R).
+Every case report therefore gives the substrate R' of each of its line widths against the kernel
+at its own sigma_si, h_si and frequencies, the loss's share of R, and whether the case lies
+outside the range where the substrate R' holds 5 %.
 
 R(f) and L(f) per unit length are tabulated against frequency (nine points from 1 to 20 GHz,
 log spaced) and the bottom heights of met1 to met5 for a line of fixed cross-section and length.

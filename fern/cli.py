@@ -275,6 +275,7 @@ def stopped(stop) -> tuple[str, int]:
 def extract(job, progress):
     """Full and windowed model of one case at one frequency, with a progress
     line after each stage."""
+    from fern.imagecheck import case_loss
     from fern.mesh import build_mesh
     from fern.peec import full_model
     from fern.window import window_model
@@ -287,6 +288,9 @@ def extract(job, progress):
         progress(f"{name}: mesh of {mesh.size} filaments on {len(mesh.segments)} segments")
         full = full_model(case, stack, [freq], mesh=mesh,
                           progress=lambda stage, seconds: progress(f"{name}: {stage} in {seconds:.1f} s"))[0]
+        checked = time.perf_counter()
+        loss = case_loss(case, stack, freq)
+        progress(f"{name}: substrate R' against the kernel in {time.perf_counter() - checked:.1f} s")
         window = None
         if windowed:
             window = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh)
@@ -294,7 +298,7 @@ def extract(job, progress):
     except Exception as error:
         named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
         raise JobError(f"case {case.name} at {freq / 1e9:g} GHz: {named}{error}") from error
-    return full, window, time.perf_counter() - started
+    return full, window, loss, time.perf_counter() - started
 
 
 class PipeProgress:
@@ -442,6 +446,7 @@ def _unchanged(run):
 
 def _run(args, run, log, stack, cases, misses, command):
     from fern.netlist import FORMS, subckt_name, write_full, write_windowed
+    from fern.imagecheck import loss_summary
     from fern.provenance import fern_commit, fern_version
     from fern.ranges import describe, outside_checked
     from fern.report import write_case_report, write_index
@@ -466,9 +471,9 @@ def _run(args, run, log, stack, cases, misses, command):
         for entry in entries:
             log.say(f"warning: case {name}: {describe(entry)}; its models are written all the same")
 
-    done = {}
+    done, losses = {}, {}
     with completed(extract, jobs, workers, log.stamped) as finished:
-        for (case, _, freq, *_), (full, window, seconds) in finished:
+        for (case, _, freq, *_), (full, window, loss, seconds) in finished:
             folder = run.folder / case.name
             folder.mkdir(exist_ok=True)
             written = {}
@@ -477,6 +482,7 @@ def _run(args, run, log, stack, cases, misses, command):
                     name = f"{subckt_name(model, form)}.sp"
                     written[form] = (model, writer(model, folder / name), name)
             done[case.name, freq] = written
+            losses.setdefault(case.name, []).extend(loss)
             log.stamped(f"{case.name} {freq / 1e9:g} GHz: {' and '.join(FORMS[form] for form in written)} "
                         f"model in {seconds:.1f} s, netlists written")
 
@@ -497,7 +503,9 @@ def _run(args, run, log, stack, cases, misses, command):
                   "commit": fern_commit(), "finished": finished_at, "sigma_si": case.sigma_si,
                   "h_si_um": round(case.h_si * 1e6, 9), "source": overridden or case.source,
                   "windowed": bool(windows), "wef": wef, "level": level,
-                  "outside_checked_range": outside[name], "files": [item[0] for item in result["files"]]}
+                  "outside_checked_range": outside[name],
+                  "substrate_loss": loss_summary(sorted(losses[name], key=lambda row: (row["width_um"], row["freq_ghz"]))),
+                  "files": [item[0] for item in result["files"]]}
         folder = run.folder / name
         write_case_report(folder / "report.md", stack, result, record, misses.get(name))
         write_record(folder, record)

@@ -44,6 +44,30 @@ def checked_section(case, freqs, outside) -> list[str]:
     return lines + table(("quantity", "this run", "checked", "by", "here"), rows) + [""]
 
 
+def loss_section(summary) -> list[str]:
+    """Substrate R' of each line width against the Eq. 3 kernel."""
+    lines = ["## Substrate loss", ""]
+    where = (f"FERN's substrate R' is {summary['worst_error_pct']:+.2f} % against the Eq. 3 kernel at worst "
+             f"({summary['worst_at']})")
+    share = (f"the loss makes {summary['share_pct']:.3g} % of the line's R at {summary['share_ghz']:g} GHz "
+             "(largest over the line widths)")
+    if summary["holds"]:
+        lines += [f"The substrate R' holds {summary['bound_pct']:g} % at every line width and frequency of this "
+                  f"run. {where}, and {share}.", ""]
+    else:
+        lines += [f"This case lies {summary['note']}. {where}, and {share}. The image method gives the "
+                  "substrate loss this far from the kernel at this substrate, so a test of an extractor's "
+                  "substrate loss against this case must allow for it.", ""]
+    rows = [(row["layer"], f"{row['width_um']:g}", f"{row['freq_ghz']:g}", f"{row['fern_ohm_per_m']:.5g}",
+             f"{row['kernel_ohm_per_m']:.5g}", f"{row['error_pct']:+.2f}", f"{row['share_pct']:.3g}")
+            for row in summary["rows"]]
+    lines += ["Each line width is taken as a self pair at the geometric mean distance of its cross-section. "
+              "The share is the substrate R' over the line's R(f), the kernel's substrate R' plus R_DC per "
+              "unit length at this corner.", ""]
+    return lines + table(("layer", "width (um)", "GHz", "substrate R' FERN (ohm/m)", "kernel (ohm/m)",
+                          "error (%)", "share of R (%)"), rows) + [""]
+
+
 def model_section(result) -> list[str]:
     rows = []
     for model, counts in zip(result["models"], result["counts"]):
@@ -89,6 +113,7 @@ def write_case_report(path, stack, result, record, miss=None) -> None:
     lines += stack_section(stack)
     lines += substrate_section(case, record["source"])
     lines += checked_section(case, [model.freq for model in result["models"]], record["outside_checked_range"])
+    lines += loss_section(record["substrate_loss"])
     lines += model_section(result)
     lines += window_section(result, miss)
     lines += files_section(result["files"])

@@ -590,7 +590,7 @@ def _load_layers(root, kit, sources):
     return layers
 
 
-def _load_resistors(root, kit, setting, sources):
+def _load_resistors(root, kit, setting, sources, metals=RESISTOR_LAYERS):
     library = _kit_file(root, _library_path(kit))
     params_path = _kit_file(root, _resistor_params_path(kit, setting))
     models_path = _kit_file(root, _resistor_models_path(kit))
@@ -618,7 +618,9 @@ def _load_resistors(root, kit, setting, sources):
 
     used = set()
     resistors = {}
-    for layer in RESISTOR_LAYERS:
+    for layer in metals:
+        if layer not in METALS:
+            raise TechError(f"no resistor model is read for layer {layer!r} (known: {', '.join(METALS)})")
         model = f"sky130_fd_pr__res_generic_m{layer[-1]}"
         if model not in models:
             raise _fail(models_path, f"1-{len(_read_lines(models_path))}", f"no .model {model}")
@@ -660,7 +662,10 @@ def _load_resistors(root, kit, setting, sources):
 
 
 def load_stack(corner: str = "tt", kit: str = "sky130A", pdk_root: str | None = None,
-               temp: float | None = None, res_setting: str | None = None) -> Stack:
+               temp: float | None = None, res_setting: str | None = None,
+               metals: tuple[str, ...] = RESISTOR_LAYERS) -> Stack:
+    """Stack of a corner, with the resistor models of the given metals (met4
+    and met5, which FERN models)."""
     if corner not in CORNERS:
         raise TechError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     default_setting, default_temp = CORNERS[corner]
@@ -672,5 +677,5 @@ def load_stack(corner: str = "tt", kit: str = "sky130A", pdk_root: str | None = 
     root = _kit_root(kit, pdk_root)
     sources = []
     layers = _load_layers(root, kit, sources)
-    resistors = _load_resistors(root, kit, setting, sources)
+    resistors = _load_resistors(root, kit, setting, sources, metals)
     return Stack(kit, corner, temp, setting, layers, resistors, tuple(sources))

@@ -288,6 +288,7 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
         for freq in FREQUENCIES:
             for stage in (r"mesh of \d+ filaments on \d+ segments", r"free-space matrix in \d+\.\d s",
                           r"image matrix in \d+\.\d s", r"full model in \d+\.\d s",
+                          r"substrate R' against the kernel in \d+\.\d s",
                           r"window groups in \d+\.\d s, \d+ solves",
                           r"full and windowed model in \d+\.\d s, netlists written"):
                 assert sum(bool(re.fullmatch(rf"\[ *\d+\.\d s\] {name} {freq} GHz: {stage}", line))
@@ -316,7 +317,21 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
         assert len(netlists) == 10
         report = (link / name / "report.md").read_text()
         assert all(f"`{netlist}`" in report for netlist in netlists)
-        assert "Every value of this run lies inside the range" in report and "outside" not in report
+        assert "Every value of this run lies inside the range" in report
+        assert "**outside the checked range**" not in report
+
+        # the image gives the substrate loss 13 % low at 10 S/m, and within 5 % at 1e4 S/m
+        loss = record["substrate_loss"]
+        assert [(row["width_um"], row["freq_ghz"]) for row in loss["rows"]] == \
+            [(2.0 if name == "single" else 1.0, float(freq)) for freq in FREQUENCIES]
+        if name == "single":
+            assert not loss["holds"] and -13.5 < loss["worst_error_pct"] < -12.5
+            assert loss["note"] == "outside the range where the substrate R' holds 5 %"
+            assert "This case lies outside the range where the substrate R' holds 5 %." in report
+        else:
+            assert loss["holds"] and abs(loss["worst_error_pct"]) < 5 and "note" not in loss
+            assert "The substrate R' holds 5 % at every line width and frequency of this run." in report
+        assert loss["share_ghz"] == 20 and 0 < loss["share_pct"] < 100
         for netlist in netlists:
             text = (link / name / netlist).read_text()
             fields = dict(line[2:].split(None, 1) for line in text.splitlines()[1:11])

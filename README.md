@@ -102,7 +102,7 @@ Both studies are in `reports/`. Values that no silicon die has are refused: h_si
 |---|---|---|
 | writer_z | ngspice AC impedance of the full-model netlist against a numpy solve of the same network, m4_sig3 and m5_pg_sig, every port, 1 to 20 GHz | 0.5 % |
 | neumann | closed-form filament and bar partial inductance against quadrature of the Neumann integral | 1 % |
-| image_l | L(h_eff) per unit length against the Eq. 3 kernel integrated from sigma_si and h_si, on the locked grid | 5 % at every point |
+| image_l | L(f) and R(f) per unit length against the Eq. 3 kernel integrated from sigma_si and h_si, on the locked grid at every corner; R(f) of a self pair is judged against the kernel's substrate R' plus the line's R_DC, a pair's mutual R' against sqrt(R_ii R_jj); the figure is the largest of the L(f) error, the R(f) error and the larger part of L(h_eff) over abs(L) | 5 % at every point |
 | table_offgrid | R and L per unit length interpolated off grid in frequency and height against direct extraction | 5 % |
 | window_z_CASE | windowed against full port impedance in ngspice AC, every port, 1 to 20 GHz, one row per case (m4_sig3, m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus) | 5 % |
 
