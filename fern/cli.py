@@ -309,7 +309,8 @@ class PipeProgress:
         self.fd = fd
 
     def __call__(self, text: str) -> None:
-        os.write(self.fd, (" ".join(text.split()) + "\n").encode()[:512])
+        # one write below PIPE_BUF (4096 bytes) is never split
+        os.write(self.fd, (" ".join(text.split())[:2000] + "\n").encode())
 
 
 def _worker_start(parent: int, read_end: int) -> None:
@@ -358,7 +359,8 @@ def completed(function, jobs, workers, progress):
         finished = True
     finally:
         if not finished:
-            # the executor has no call to stop running jobs, so its workers are ended here
+            # the executor has no call to stop running jobs, so its workers, the
+            # only children that multiprocessing started here, are ended here
             for process in multiprocessing.active_children():
                 process.kill()
         pool.shutdown(wait=True, cancel_futures=True)
@@ -504,7 +506,8 @@ def _run(args, run, log, stack, cases, misses, command):
                   "h_si_um": round(case.h_si * 1e6, 9), "source": overridden or case.source,
                   "windowed": bool(windows), "wef": wef, "level": level,
                   "outside_checked_range": outside[name],
-                  "substrate_loss": loss_summary(sorted(losses[name], key=lambda row: (row["width_um"], row["freq_ghz"]))),
+                  "substrate_loss": loss_summary(sorted(losses[name],
+                                                        key=lambda row: (row["width_um"], row["freq_ghz"]))),
                   "files": [item[0] for item in result["files"]]}
         folder = run.folder / name
         write_case_report(folder / "report.md", stack, result, record, misses.get(name))

@@ -590,3 +590,15 @@ def test_values_outside_the_checked_range_are_marked(tmp_path, capsys, table):
            "range** |" in report
     assert "| h_si | 1500 um | 100 to 700 um |" in report
     assert "| frequency | 20 GHz | 0.1 to 50 GHz | study Range of the complex image | inside |" in report
+
+
+def test_pipe_progress_writes_one_whole_line_each_time():
+    read_end, write_end = os.pipe()
+    progress = cli.PipeProgress(write_end)
+    progress("m4_sig3 1 GHz:\n  mesh   of 270")
+    progress("x" * 5000)
+    os.close(write_end)
+    with open(read_end, "rb") as stream:
+        lines = stream.read().decode().split("\n")
+    assert lines[0] == "m4_sig3 1 GHz: mesh of 270"
+    assert lines[1] == "x" * 2000 and lines[2:] == [""]
