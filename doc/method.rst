@@ -137,8 +137,11 @@ log spaced) and the bottom heights of met1 to met5 for a line of fixed cross-sec
 Interpolation is linear in log f and in height, and a query outside the grid is an error
 (spec row table_offgrid, 5 %).
 
-A mesh-halving run splits every filament of m5_bus_pair in two across its width and thickness
-(``python -m fern.meshcheck``, reports/mesh_halving.md).
+A mesh-halving run splits every filament in two across its width and thickness, on m5_bus_pair
+(20 um buses) and on 250 um of the cross-section of m5_ring_bus (25 um buses), and prints the
+change of the series R and L of every line and neighbouring loop (``python -m fern.meshcheck
+--case m5_bus_pair --case m5_ring_bus:250``, study Mesh halving in ``reports/``; at most 0.44 %
+at commit 0e46bfd). Lines wider than the widest of them lie outside the checked range.
 
 Reluctance window
 -----------------

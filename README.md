@@ -55,7 +55,11 @@ ends, so a killed run never locks its corner. A run refused because another hold
 that run's process. Cases that a run does not name are copied over from the earlier results. Each
 case folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, a `report.md` that
 describes exactly those files and a `case.json` record, whose lengths are in um with the unit in
-the key (`h_si_um`). `build/run/tt/report.md` lists the case folders and the run that made each,
+the key (`h_si_um`). Both give where the case lies against the checked range below, and the
+substrate R' of each line width against the Eq. 3 kernel at the case's own sigma_si, h_si and
+frequencies, with the share of the line's R that the loss makes. A case whose substrate R' misses
+5 % is marked `outside the range where the substrate R' holds 5 %` (m5_pg_sig, m4_sig8 and m4_long
+at 10 S/m, where FERN's is about 13 % low). `build/run/tt/report.md` lists the case folders and the run that made each,
 and `fern.log` is the log of the latest run. Each netlist is one subcircuit named as its file
 (`m4_sig3_window_tt_5ghz`), and its header gives the case, model, corner, frequency, sigma_si,
 h_si, WEF, level and FERN's commit.
