@@ -12,7 +12,7 @@ import numpy as np
 from fern.figures import largest
 from fern.image import combine, image_depth, image_matrix
 from fern.inductance import filament_mutual, rectangle_log_gmd
-from fern.kernel import MU0, check_inputs, kernel_inductance, thin_substrate_inductance
+from fern.kernel import check_inputs, kernel_inductance, thin_substrate_inductance
 
 UM = 1e-6
 BOUND_PCT = 5.0
@@ -363,15 +363,6 @@ def holding_spans(items, figure, bound_pct=BOUND_PCT) -> list[tuple[float, float
     if current is not None:
         spans.append(current)
     return spans
-
-
-def failing_pairs(items, figure, bound_pct=BOUND_PCT) -> list[tuple[str, str]]:
-    found = []
-    for item in items:
-        key = (item.point.layer, item.point.pair)
-        if 100 * abs(figure(item)) > bound_pct and key not in found:
-            found.append(key)
-    return found
 
 
 def hz_s(value) -> str:

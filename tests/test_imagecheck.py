@@ -6,7 +6,7 @@ import pytest
 from fern.geometry import Case, Line, Port
 from fern.image import image_depth
 from fern.imagecheck import (LENGTH, LOCKED_LAYERS, WIDTHS, Judged, Point, Row, case_loss, error, evaluate,
-                             failing_pairs, fern_inductance, holding_spans, holds, judge, line_resistance,
+                             fern_inductance, holding_spans, holds, judge, line_resistance,
                              locked_points, loss_summary, main, pair_scale, range_points, region_rows, run_grid,
                              worst)
 from fern.inductance import MU0
@@ -180,7 +180,6 @@ def test_holding_spans_are_runs_of_products_where_every_point_holds():
     items = [row(value, freq) for value, freq in ((0.01, 1e6), (0.02, 1e8), (0.06, 1e9), (0.01, 1e9), (0.03, 1e10))]
     for order in (items, items[::-1]):
         assert holding_spans(order, lambda item: item.figure, 5.0) == [(1e10, 1e12), (1e14, 1e14)]
-        assert failing_pairs(order, lambda item: item.figure, 5.0) == [("met4", "20 um pair")]
     assert holding_spans([row(0.0501)], lambda item: item.figure, 5.0) == []
     assert holding_spans([row(0.0499)], lambda item: item.figure, 5.0) == [(1e13, 1e13)]
     assert region_rows("L(f)", items, lambda item: item.figure, False, 5.0) == [
