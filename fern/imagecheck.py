@@ -146,12 +146,16 @@ class Judged:
         return max(self.row.error, self.row.l_error, self.r_error)
 
 
+def self_pair(stack, layer, width) -> tuple[float, float]:
+    """Geometric mean distance of a line's cross-section, and its mid-height."""
+    metal = stack.layers[layer]
+    return float(np.exp(rectangle_log_gmd(width, metal.thickness))), metal.z_bottom + metal.thickness / 2
+
+
 def layer_pairs(stack, layer, distances=LOCKED_PAIRS):
     """Self pair at the geometric mean distance and pairs at the given
     distances, all at mid-height."""
-    metal = stack.layers[layer]
-    height = metal.z_bottom + metal.thickness / 2
-    gmd = float(np.exp(rectangle_log_gmd(WIDTHS[layer], metal.thickness)))
+    gmd, height = self_pair(stack, layer, WIDTHS[layer])
     return (("self", gmd, height),) + tuple((f"{x / UM:g} um pair", x, height) for x in distances)
 
 
@@ -250,9 +254,7 @@ def line_points(case, stack, freq) -> list[tuple[float, Point]]:
     """Self pair of each line width of a case, at its layer's mid-height."""
     points = []
     for layer, width in sorted({(line.layer, line.width) for line in case.lines}):
-        metal = stack.layers[layer]
-        height = metal.z_bottom + metal.thickness / 2
-        gmd = float(np.exp(rectangle_log_gmd(width, metal.thickness)))
+        gmd, height = self_pair(stack, layer, width)
         points.append((width, Point(freq, case.sigma_si, case.h_si, layer, "self", gmd, height, height)))
     return points
 
@@ -263,24 +265,25 @@ def case_loss(case, stack, freq) -> list[dict]:
     found = []
     for width, point in line_points(case, stack, freq):
         row = evaluate(point)
-        line = row.exact_loss + stack.r_dc(point.layer, width, 1.0)
+        item = Judged(row, row.exact_loss + stack.r_dc(point.layer, width, 1.0))
         found.append({"layer": point.layer, "width_um": round(width / UM, 6), "freq_ghz": freq / 1e9,
                       "fern_ohm_per_m": row.fern_loss, "kernel_ohm_per_m": row.exact_loss,
-                      "error_pct": 100 * row.loss_error, "share_pct": 100 * row.exact_loss / line})
+                      "error_pct": 100 * row.loss_error, "share_pct": 100 * item.share})
     return found
 
 
 def loss_summary(rows, bound_pct=BOUND_PCT) -> dict:
     """Worst substrate R' error of a case over its line widths and frequencies,
     and the largest part of R that the loss makes at the highest frequency."""
-    top = largest(rows, lambda row: abs(row["error_pct"]),
-                  lambda row: f"{row['layer']} {row['width_um']:g} um line, {row['freq_ghz']:g} GHz")
+    def where(row):
+        return f"{row['layer']} {row['width_um']:g} um line, {row['freq_ghz']:g} GHz"
+
+    top = largest(rows, lambda row: abs(row["error_pct"]), where)
     highest = max(row["freq_ghz"] for row in rows)
-    share = largest([row for row in rows if row["freq_ghz"] == highest], lambda row: row["share_pct"],
-                    lambda row: f"{row['width_um']:g} um line")
+    share = largest([row for row in rows if row["freq_ghz"] == highest], lambda row: row["share_pct"], where)
     summary = {"bound_pct": bound_pct, "holds": abs(top["error_pct"]) <= bound_pct,
                "worst_error_pct": top["error_pct"],
-               "worst_at": f"{top['layer']} {top['width_um']:g} um line, {top['freq_ghz']:g} GHz",
+               "worst_at": where(top),
                "share_ghz": highest, "share_pct": share["share_pct"], "rows": rows}
     if not summary["holds"]:
         summary["note"] = f"outside the range where the substrate R' holds {bound_pct:g} %"

@@ -76,12 +76,17 @@ def case_values(case, freqs) -> list[tuple[str, float]]:
             ("line width", max(line.width for line in case.lines))]
 
 
+def checked_values(case, freqs) -> list[tuple[Span, float]]:
+    """Each value of a run of a case beside the range that was checked for it."""
+    spans = {span.quantity: span for span in CHECKED}
+    return [(spans[quantity], value) for quantity, value in case_values(case, freqs)]
+
+
 def outside_checked(case, freqs) -> list[dict]:
     """Every value of the run that lies outside its checked range, once each."""
-    spans = {span.quantity: span for span in CHECKED}
     found = []
-    for quantity, value in case_values(case, freqs):
-        span = spans[quantity]
+    for span, value in checked_values(case, freqs):
+        quantity = span.quantity
         entry = {"quantity": quantity, "value": float(f"{value / span.scale:.9g}"), "unit": span.unit,
                  "checked": span.text(), "study": span.study}
         if not span.contains(value) and entry not in found:

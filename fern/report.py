@@ -26,14 +26,12 @@ def substrate_section(case, source) -> list[str]:
 
 def checked_section(case, freqs, outside) -> list[str]:
     """Each value of the run beside the range that a study of the method checked."""
-    from fern.ranges import CHECKED, case_values
+    from fern.ranges import checked_values
 
-    spans = {span.quantity: span for span in CHECKED}
     rows = []
-    for quantity, value in case_values(case, freqs):
-        span = spans[quantity]
+    for span, value in checked_values(case, freqs):
         inside = "inside" if span.contains(value) else "**outside the checked range**"
-        rows.append((quantity, span.shown(value), span.text(), span.study, inside))
+        rows.append((span.quantity, span.shown(value), span.text(), span.study, inside))
     lines = ["## Checked range", ""]
     if outside:
         lines += [f"This case lies outside the checked range in {len(outside)} value"
