@@ -29,6 +29,17 @@ def main():
         futures = [pool.submit(one_frequency, name, freq, run_root) for freq in AC_FREQUENCIES]
         rows = [row for future in futures for row in future.result()]
 
+    reasons = {}
+    for row in rows:
+        if row["far_end_ohms"] is not None:
+            reasons.setdefault(row["port"], (row["far_end_ohms"], []))[1].append(
+                (row["freq"], row["shorted_resonances"]))
+    for port, (ohms, seen) in reasons.items():
+        found = "; ".join(f"{', '.join(f'{peak / 1e9:.1f}' for peak in peaks) or 'none'} GHz with the model of "
+                          f"{freq / 1e9:g} GHz" for freq, peaks in seen)
+        print(f"# {name} {port}: far end through {ohms:g} ohm to its return in both models, because with the far "
+              f"end shorted the full model with C resonates inside {AC_FREQUENCIES[0] / 1e9:g} to "
+              f"{AC_FREQUENCIES[-1] / 1e9:g} GHz ({found}); with the resistor it has no resonance there")
     for row in rows:
         print(f"# {name} {row['freq'] / 1e9:g} GHz {row['port']}: |Z| full {abs(row['z_full']):.6g} ohm, "
               f"difference {100 * row['error']:.4g} %, {row['solves']} group solves in "

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fern.cli import AC_FREQUENCIES, committed_case, signoff_stack, single_thread_blas  # noqa: E402
+from fern.cli import AC_FREQUENCIES, CASES_FILE, committed_case, signoff_stack, single_thread_blas  # noqa: E402
 
 single_thread_blas()
 
@@ -16,19 +16,27 @@ CASES = ("m4_sig3", "m5_pg_sig")
 
 
 def compare_case(name, run_root):
+    from fern.netlist import rc_model, write_rc
     from fern.network import compare, solve_ports, spice_ports
+    from fern.parasitics.capacitance import extract, split
     from fern.peec import full_model
 
     case = committed_case(name)
+    stack = signoff_stack()
+    extraction = extract(case, CASES_FILE.parent / f"{name}.gds", Path(run_root) / name / "magic")
     rows = []
-    for model in full_model(case, signoff_stack(), AC_FREQUENCIES):
-        run_dir = Path(run_root) / name / f"{model.freq / 1e9:g}ghz"
-        started = time.perf_counter()
-        spice = spice_ports(model, case, run_dir)
-        seconds = time.perf_counter() - started
-        numpy = solve_ports(model, case)
-        for port, error in compare(spice, numpy):
-            rows.append((name, model.freq, port, error, abs(numpy[port]), seconds))
+    for model in full_model(case, stack, AC_FREQUENCIES):
+        model.capacitance = split(extraction, model)
+        limit = rc_model(case, stack, model.segments, model.capacitance)
+        for form, network, writer in (("full", model, None), ("rc", limit, write_rc)):
+            run_dir = Path(run_root) / name / f"{model.freq / 1e9:g}ghz" / form
+            started = time.perf_counter()
+            options = {"writer": writer, "form": form} if writer else {}
+            spice = spice_ports(network, case, run_dir, freq=model.freq, **options)
+            seconds = time.perf_counter() - started
+            numpy = solve_ports(network, case, freq=model.freq)
+            for port, error in compare(spice, numpy):
+                rows.append((name, model.freq, f"{form} {port}", error, abs(numpy[port]), seconds))
     return rows
 
 

@@ -4,9 +4,9 @@ Design review
 The FERN plan was reviewed before any code was written, against the
 specification and the plan alone. Each finding is a concrete case worked
 through the plan until it fails. DR1 to DR12 come from that round, DR13
-and DR14 from probes run while the plan was written, and DR15 and DR16 from a
-later review of the changed plan by one reviewer given the specification and
-the whole plan. Their figures are
+and DR14 from probes run while the plan was written, and DR15, DR16, DR18 and
+DR19 from a later review of the changed plan by one reviewer given the
+specification and the whole plan. Their figures are
 estimates from small numpy, filament and ngspice models, not FERN output, and
 the covering test or run must measure them again. R2-1 and R2-2 come from a
 second reading of the plan in which nothing was simulated, so their figures
@@ -92,7 +92,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - A SPEF with vdd and vss nets makes OpenSTA print Warning 1650 (net vss not found).
      - minor
      - The SPEF holds signal nets only, coupling to a bus is written as ground capacitance, and the harness declares the supplies.
-     - todo:spef, todo:opensta_read, todo:sta_harness
+     - Row spef_read (benches/spef_read.py, OpenSTA 3.1.0 on 20 harnesses at each corner); tests/test_spef.py and tests/test_sta.py (a bus net in the SPEF gives Warning 1650 and fails the check)
    * - DR12
      - m4_sig3 has an Elmore delay of about 0.8 ps, so 10 % is 0.08 ps, below OpenSTA's default 0.01 ns reporting and ngspice's default step noise.
      - minor
@@ -118,6 +118,16 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - serious
      - Every deck template sets ``.options klu``, and the transient budget is counted in E terms with the windowed m4_sig8 runs timed first.
      - tests/test_decks.py (every template under decks/, and the reader of the option card), tests/test_network.py (every port circuit); todo:tran_deck and todo:ci_budget for the transient timing
+   * - DR18
+     - Magic's capacitance returns at the silicon surface and the inductive current through the image, so the lines are slow-wave, and with the far end shorted m4_long resonates at 11.7 GHz, m4_sig8 inner lines at 22 GHz and m5_pg_sig (bus return) at 28 GHz. Near a resonance a small model difference becomes a large impedance difference.
+     - minor
+     - window_z is measured with C attached. A port whose full model with C has a maximum of abs(Z) inside 1 to 20 GHz (numpy sweep in 0.1 GHz steps, R, L and C held at each analysis frequency) gets the same far-end resistor in both models, given in the case table, and the bench fails when a port as compared still resonates there. The sweep finds no maximum for m4_long below 20 GHz, because its 330 ohm of line resistance damps the lossless 11.7 GHz quarter wave. It finds 14.2 GHz (inner) and 18.1 GHz (edge) on m4_sig8, 18.4 to 19.3 GHz on the loop ports of m5_pg_sig and 13.6 to 16.3 GHz on the loop ports of m5_bus_pair, which get 150, 130 and 75 ohm.
+     - Rows window_z_CASE with the reason in each row (benches/window_z.py); tests/test_network.py (a one-segment tank found within one step, a far-end resistor that damps it, a ground and a loop port with a far-end resistor against a hand solve)
+   * - DR19
+     - For m4_long Magic writes ``C0 sig0 SUB 0.15179p **FLOATING``, which a reader that refuses unknown lines rejects, stopping the capacitance of m4_long and every check that needs it.
+     - minor
+     - The reader accepts a trailing ``**`` comment on a capacitor line and still refuses any line it does not know.
+     - tests/test_capacitance.py (the FLOATING line, unknown lines, a missing net, a net of another case)
    * - R2-1
      - If a change doubled every \*RES value in the SPEF, each net and path that then missed 10 % would be left out and listed, and sta_nets and sta_paths would judge only the rest, so neither gate could fail.
      - serious

@@ -228,7 +228,41 @@ windowed m4_sig8 model took 16 s for one port with the default solver and 1 s wi
 one POLY E per branch took 55 s with either.
 
 The check window_z compares the windowed netlist with the full one in ngspice AC at 1, 2, 5, 10
-and 20 GHz on every port of a case. It compares the R-L part only; no capacitance is attached.
-A case whose windowed model misses 5 % fails its window_z row, stands in the pending list as
+and 20 GHz on every port of a case, both with the capacitance attached as ``fern run`` writes
+them. A case whose windowed model misses 5 % fails its window_z row, stands in the pending list as
 ``miss:window_z_<case>`` with its error, and gets no windowed model from ``fern run``. No
 committed case misses.
+
+With C the lines are slow-wave, because the capacitance returns at the silicon surface and the
+inductive current through the image, and near a resonance a small difference of the models
+becomes a large difference of impedance. Before each comparison the full model with C is swept in
+numpy from 1 to 20 GHz in 0.1 GHz steps, with R, L and C held at the analysis frequency, and a
+local maximum of abs(Z) at a port counts as a resonance. A port that resonates with its far end
+shorted gets a far-end resistor to its return, the same in both models, given in the case table
+as ``far_end_ohms``. A value near the line's characteristic impedance sqrt(L/C) damps the peak,
+and the value chosen is one that leaves no maximum with the models of 1 and 20 GHz. The bench
+fails if a port as compared still resonates, and prints the shorted resonance as the reason
+beside each resistor.
+
+Capacitance
+-----------
+
+Magic extracts each case GDS with the kit's technology file (``extract all``,
+``ext2spice cthresh 0``) in a folder of its own, because it writes its .ext files beside the
+layout it reads. The reader takes a capacitor to SUB as ground capacitance, with SUB as node 0,
+and one between two nets as coupling, and refuses any other line, a net missing from the output
+and a net that is not in the case. The capacitance to the lossy substrate is thus taken to
+ground with no substrate resistance under it. Each net's ground capacitance and each pair's
+coupling capacitance are split over its segments by length, half of a segment's share at each of
+its nodes, and a coupling capacitor joins nodes at the same axial position, so the sum over the
+nodes equals the extraction's total.
+
+The isolated line m4_long is compared with the technology LEF by hand: met4 CPERSQDIST and
+EDGECAPACITANCE read from the tlef give 151.78 fF for 0.3 um by 2000 um, and Magic gives
+151.79 fF (tests/test_capacitance.py, bound 2 %). The RC limit keeps R_DC per segment at the
+corner and the capacitance. The SPEF holds the signal lines of a case as the harness of a path
+kind wires them, with the driver pin at the near end and the load pin at the far end, R_DC per
+segment and the capacitance at the segment nodes. Power buses are no nets to OpenSTA, so a
+signal line's coupling to a bus is added to its ground capacitance at that node. Coupling
+between two signal lines is written in both nets, as the standard has it, and OpenSTA folds it
+into each net's ground capacitance.

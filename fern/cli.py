@@ -13,7 +13,6 @@ from dataclasses import replace
 from pathlib import Path
 
 from fern.provenance import project_file
-from fern.ranges import H_SI_ALLOWED, SIGMA_SI_ALLOWED, h_si_allowed, sigma_si_allowed
 
 CASES_FILE = project_file("tests/cases/cases.toml")
 PENDING_FILE = project_file("signoff/pending")
@@ -27,7 +26,8 @@ PR_SET_PDEATHSIG = 1
 
 
 def single_thread_blas():
-    # BLAS reads these when numpy loads, so call this before the first numpy import
+    # BLAS reads these when numpy loads, so call this before the first numpy
+    # import; this module therefore imports numpy only inside functions
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[name] = "1"
 
@@ -119,6 +119,8 @@ def counting_number(allowed):
 
 def thickness(text):
     """Length in um as in cases.toml, or with the unit um or mm written after it."""
+    from fern.ranges import H_SI_ALLOWED, h_si_allowed
+
     allowed = f"{H_SI_ALLOWED}, in um (300 or 300um) or mm (0.3mm)"
     number, scale = text.strip(), LENGTH_UNITS["um"]
     for unit, factor in LENGTH_UNITS.items():
@@ -132,6 +134,8 @@ def thickness(text):
 
 
 def conductivity(text):
+    from fern.ranges import SIGMA_SI_ALLOWED, sigma_si_allowed
+
     value = _positive(_float(text, SIGMA_SI_ALLOWED), f"{text} S/m", SIGMA_SI_ALLOWED)
     if not sigma_si_allowed(value):
         raise argparse.ArgumentTypeError(f"{text} S/m is not allowed, {SIGMA_SI_ALLOWED}")
@@ -170,7 +174,9 @@ def build_parser():
     run = commands.add_parser(
         "run", help="extract cases and write their netlists",
         description="Extract cases at one corner and write, for every case and frequency (1, 2, 5, 10 and "
-                    "20 GHz), the full model and the windowed model as SPICE subcircuits. The results go to "
+                    "20 GHz), the full model and the windowed model as SPICE subcircuits with Magic's "
+                    "capacitance, and for every case its RC limit, and for a case with a signal line a Verilog "
+                    "harness and a SPEF per path kind that OpenSTA must read cleanly. The results go to "
                     "OUT/CORNER only when every case has been written, so a failed or interrupted run leaves "
                     "the earlier results as they were. Cases that the run does not name keep their "
                     "earlier results.")
@@ -215,12 +221,15 @@ def build_parser():
 def known_errors():
     from fern.geometry import GeometryError
     from fern.mesh import MeshError
+    from fern.parasitics.capacitance import CapacitanceError
     from fern.peec import PassivityError
     from fern.pending import PendingError
     from fern.results import ResultsError
     from fern.tech import TechError
+    from fern.timing.sta import StaError
 
-    return (GeometryError, MeshError, PassivityError, PendingError, ResultsError, TechError, JobError, OSError)
+    return (CapacitanceError, GeometryError, MeshError, PassivityError, PendingError, ResultsError, StaError,
+            TechError, JobError, OSError)
 
 
 def main(argv=None):
@@ -277,10 +286,11 @@ def extract(job, progress):
     line after each stage."""
     from fern.imagecheck import case_loss
     from fern.mesh import build_mesh
+    from fern.parasitics.capacitance import split
     from fern.peec import full_model
     from fern.window import window_model
 
-    case, stack, freq, f_max, wef, level, windowed = job
+    case, stack, freq, f_max, wef, level, windowed, extraction = job
     name = f"{case.name} {freq / 1e9:g} GHz"
     started = time.perf_counter()
     try:
@@ -288,12 +298,14 @@ def extract(job, progress):
         progress(f"{name}: mesh of {mesh.size} filaments on {len(mesh.segments)} segments")
         full = full_model(case, stack, [freq], mesh=mesh,
                           progress=lambda stage, seconds: progress(f"{name}: {stage} in {seconds:.1f} s"))[0]
+        full.capacitance = split(extraction, full)
         checked = time.perf_counter()
         loss = case_loss(case, stack, freq)
         progress(f"{name}: substrate R' against the kernel in {time.perf_counter() - checked:.1f} s")
         window = None
         if windowed:
             window = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh)
+            window.capacitance = full.capacitance
             progress(f"{name}: window groups in {window.info['seconds']:.1f} s, {window.info['solves']} solves")
     except Exception as error:
         named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
@@ -446,9 +458,19 @@ def _unchanged(run):
             f"in {run.folder} until the next run of corner {run.corner}")
 
 
+def capacitance_record(extraction) -> dict:
+    return {"magic": extraction.magic, "tech": extraction.tech,
+            "ground_ff": {net: round(value * 1e15, 6) for net, value in extraction.ground.items()},
+            "coupling_ff": {f"{first} {second}": round(value * 1e15, 6)
+                            for (first, second), value in extraction.coupling.items()}}
+
+
 def _run(args, run, log, stack, cases, misses, command):
-    from fern.netlist import FORMS, subckt_name, write_full, write_windowed
+    from fern.netlist import FORMS, rc_model, subckt_name, write_full, write_rc, write_windowed
     from fern.imagecheck import loss_summary
+    from fern.parasitics.capacitance import extract as extract_capacitance
+    from fern.parasitics.spef import PATH_KINDS, write_design
+    from fern.timing.sta import check
     from fern.provenance import fern_commit, fern_version
     from fern.ranges import describe, outside_checked
     from fern.report import write_case_report, write_index
@@ -458,9 +480,7 @@ def _run(args, run, log, stack, cases, misses, command):
     wef = DEFAULT_WEF if args.wef is None else args.wef
     level = DEFAULT_LEVEL if args.level is None else args.level
     f_max = max(AC_FREQUENCIES)
-    jobs = [(case, stack, freq, f_max, wef, level, name not in misses)
-            for name, case in cases.items() for freq in AC_FREQUENCIES]
-    workers = min(args.jobs or default_workers(), len(jobs))
+    workers = min(args.jobs or default_workers(), len(cases) * len(AC_FREQUENCIES))
     given = [f"--sigma-si {args.sigma_si:g} S/m" if args.sigma_si is not None else "",
              f"--h-si {args.h_si * 1e6:g} um" if args.h_si is not None else ""]
     overridden = f"set on the command line ({', '.join(part for part in given if part)})" if any(given) else ""
@@ -472,6 +492,15 @@ def _run(args, run, log, stack, cases, misses, command):
     for name, entries in outside.items():
         for entry in entries:
             log.say(f"warning: case {name}: {describe(entry)}; its models are written all the same")
+
+    # Magic writes beside the layout it reads, so each case is extracted in its own folder
+    extractions = {}
+    for name, case in cases.items():
+        extraction = extract_capacitance(case, args.table.parent / f"{name}.gds", run.folder / name / "magic")
+        extractions[name] = extraction
+        log.stamped(f"{name}: capacitance from Magic {extraction.magic}, {extraction.sum() * 1e15:.5g} fF in all")
+    jobs = [(case, stack, freq, f_max, wef, level, name not in misses, extractions[name])
+            for name, case in cases.items() for freq in AC_FREQUENCIES]
 
     done, losses = {}, {}
     with completed(extract, jobs, workers, log.stamped) as finished:
@@ -488,18 +517,48 @@ def _run(args, run, log, stack, cases, misses, command):
             log.stamped(f"{case.name} {freq / 1e9:g} GHz: {' and '.join(FORMS[form] for form in written)} "
                         f"model in {seconds:.1f} s, netlists written")
 
+    # RC limit, and the harness and SPEF of every path kind for OpenSTA
+    limits, designs = {}, {}
+    for name, case in cases.items():
+        full = done[name, AC_FREQUENCIES[0]]["full"][0]
+        limit = rc_model(case, stack, full.segments, full.capacitance)
+        file_name = f"{subckt_name(limit, 'rc')}.sp"
+        limits[name] = (limit, write_rc(limit, run.folder / name / file_name), file_name)
+        if any(line.kind == "signal" for line in case.lines):
+            designs[name] = [write_design(case, limit, kind, run.folder / name) for kind in PATH_KINDS]
+    readings = {}
+    for name, harnesses in designs.items():
+        reading = check(harnesses, stack.corner, run.folder / name / "sta")
+        readings[name] = reading
+        log.stamped(f"{name}: OpenSTA {reading.version} read {len(harnesses)} harnesses and their SPEF with "
+                    f"{reading.count('warnings')} warnings, {reading.count('errors')} errors, "
+                    f"{reading.count('unannotated')} nets not fully annotated and "
+                    f"{reading.count('mismatched')} of another capacitance")
+        if reading.problems:
+            worst = next(harness for harness in reading.harnesses if harness.problems)
+            said = (worst.warnings + worst.errors + [f"{net} not fully annotated" for net in worst.unannotated]
+                    + worst.mismatched)[0]
+            raise JobError(f"OpenSTA did not read the SPEF of {worst.design} cleanly ({said}), "
+                           f"run folder {run.folder / name / 'sta'}")
+
     finished_at = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     results = {}
     for name, case in cases.items():
         written = [done[name, freq] for freq in AC_FREQUENCIES]
         windows = [entry["window"] for entry in written if "window" in entry]
+        limit, limit_counts, limit_file = limits[name]
         result = {"case": case,
                   "models": [entry["full"][0] for entry in written],
                   "counts": [entry["full"][1] for entry in written],
                   "windows": [window[0] for window in windows],
                   "window_counts": [window[1] for window in windows],
+                  "extraction": extractions[name],
+                  "limit": limit,
+                  "designs": designs.get(name, []),
+                  "reading": readings.get(name),
                   "files": [(entry[form][2], form, freq) for form in ("full", "window")
-                            for entry, freq in zip(written, AC_FREQUENCIES) if form in entry]}
+                            for entry, freq in zip(written, AC_FREQUENCIES) if form in entry]
+                           + [(limit_file, "rc", None)]}
         results[name] = result
         record = {"case": name, "corner": stack.corner, "command": command, "version": fern_version(),
                   "commit": fern_commit(), "finished": finished_at, "sigma_si": case.sigma_si,
@@ -508,7 +567,9 @@ def _run(args, run, log, stack, cases, misses, command):
                   "outside_checked_range": outside[name],
                   "substrate_loss": loss_summary(sorted(losses[name],
                                                         key=lambda row: (row["width_um"], row["freq_ghz"]))),
-                  "files": [item[0] for item in result["files"]]}
+                  "capacitance": capacitance_record(extractions[name]),
+                  "files": [item[0] for item in result["files"]]
+                           + [path.name for design in designs.get(name, []) for path in (design.verilog, design.spef)]}
         folder = run.folder / name
         write_case_report(folder / "report.md", stack, result, record, misses.get(name))
         write_record(folder, record)
@@ -526,9 +587,12 @@ def _run(args, run, log, stack, cases, misses, command):
     log.say(f"fern run: {len(cases)} case{'s' if len(cases) > 1 else ''}, {netlists} netlists, "
             f"{log.elapsed():.1f} s in all")
     for name, result in results.items():
-        windowed = "full and windowed" if result["windows"] else "full only"
-        log.say(f"  {run.link / name}/: {len(result['files'])} netlists ({windowed}), report.md, {RECORD}")
-        for file_name in [item[0] for item in result["files"]] + ["report.md", RECORD]:
+        windowed = "full, windowed and RC limit" if result["windows"] else "full and RC limit"
+        harnesses = len(result["designs"])
+        spef = f"{harnesses} harnesses with SPEF, " if harnesses else ""
+        log.say(f"  {run.link / name}/: {len(result['files'])} netlists ({windowed}), {spef}report.md, {RECORD}")
+        designs = [path.name for design in result["designs"] for path in (design.verilog, design.spef)]
+        for file_name in [item[0] for item in result["files"]] + designs + ["report.md", RECORD]:
             log.say(f"    {run.link / name / file_name}", quiet=True)
     if carried:
         log.say(f"  kept from earlier runs: {', '.join(carried)}")

@@ -18,6 +18,7 @@ KINDS = ("signal", "power")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 CASE_KEYS = ("layer", "widths", "gaps", "nets", "kinds", "length", "sigma_si", "h_si", "source", "ports")
 PORT_KEYS = ("name", "line", "ret")
+PORT_OPTIONS = ("far_end_ohms",)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -27,9 +28,14 @@ class GeometryError(Exception):
 
 @dataclass(frozen=True)
 class Port:
+    """A port drives its line's near end. The far end is shorted to the return,
+    or joined to it through far_end_ohms where the shorted line resonates
+    within the band of the impedance checks."""
+
     name: str
     line: str
     ret: str
+    far_end_ohms: float | None = None
 
 
 @dataclass(frozen=True)
@@ -59,6 +65,12 @@ class Case:
             if line.net == net:
                 return line
         raise GeometryError(f"case {self.name}: no line named {net!r}")
+
+    def port(self, name: str) -> Port:
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise GeometryError(f"case {self.name}: no port named {name!r}")
 
 
 # case table
@@ -153,7 +165,7 @@ def _parse_ports(entries, kinds, fail):
         missing = [key for key in PORT_KEYS if key not in entry]
         if missing:
             fail(f"ports[{index}] is missing key {', '.join(missing)}")
-        unknown = sorted(set(entry) - set(PORT_KEYS))
+        unknown = sorted(set(entry) - set(PORT_KEYS) - set(PORT_OPTIONS))
         if unknown:
             fail(f"ports[{index}] has unknown key {', '.join(unknown)}")
         name, line, ret = (entry[key] for key in PORT_KEYS)
@@ -168,7 +180,10 @@ def _parse_ports(entries, kinds, fail):
                 fail(f"port {name} returns through its own line {line}")
             if kinds[ret] != "power":
                 fail(f"port {name} returns through signal line {ret}, a loop port returns through a power bus")
-        ports.append(Port(name, line, ret))
+        far = entry.get("far_end_ohms")
+        if far is not None:
+            far = _positive(far, f"port {name} far_end_ohms", fail)
+        ports.append(Port(name, line, ret, far))
     names = [port.name for port in ports]
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:

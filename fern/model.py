@@ -48,6 +48,7 @@ class SegmentModel(SegmentSet):
     resistance: np.ndarray
     inductance: np.ndarray
     info: dict = field(default_factory=dict)
+    capacitance: object = None
 
     def impedance(self) -> np.ndarray:
         return self.resistance + 2j * np.pi * self.freq * self.inductance

@@ -1,15 +1,16 @@
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy import sparse
 
-from fern.model import ORIGIN, SegmentModel
+from fern.model import ORIGIN, SegmentModel, SegmentSet, origin
 from fern.provenance import fern_commit, fern_version
 
 SYMMETRY = 1e-9
-FORMS = {"full": "full", "window": "windowed"}
-COUNTED = ("R", "L", "K", "E", "H", "V", "E terms", "H terms", "ER terms", "EK terms")
+FORMS = {"full": "full", "window": "windowed", "rc": "RC-limit"}
+COUNTED = ("R", "L", "K", "E", "H", "V", "C", "E terms", "H terms", "ER terms", "EK terms")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
 
@@ -22,15 +23,42 @@ def _label(model: SegmentModel, index: int) -> str:
     return f"{index} ({segment.net} position {segment.position})"
 
 
+@dataclass
+class RCModel(SegmentSet):
+    """RC limit of a case: R_DC of every segment at the corner and the
+    extracted capacitance, with nothing inductive."""
+
+    case: str
+    segments: tuple
+    r_dc: np.ndarray
+    capacitance: object
+    info: dict = field(default_factory=dict)
+    freq = None
+
+    def impedance(self) -> np.ndarray:
+        return np.diag(np.asarray(self.r_dc, dtype=float)).astype(complex)
+
+
+def rc_model(case, stack, segments, capacitance) -> RCModel:
+    r_dc = np.array([stack.r_dc(segment.layer, segment.width, segment.length) for segment in segments])
+    return RCModel(case=case.name, segments=tuple(segments), r_dc=r_dc, capacitance=capacitance,
+                   info=origin(case, stack))
+
+
 def subckt_name(model, form: str) -> str:
     """Subcircuit name of one case, model form, corner and frequency, so that
-    netlists of several frequencies or corners can share one deck."""
+    netlists of several frequencies or corners can share one deck. The RC
+    limit has no frequency."""
     corner = model.info.get("corner")
-    tag = _number(model.freq / 1e9).replace(".", "p")
-    name = f"{model.case}_{form}_{corner}_{tag}ghz"
+    if form == "rc":
+        name = f"{model.case}_rc_{corner}"
+    else:
+        tag = _number(model.freq / 1e9).replace(".", "p")
+        name = f"{model.case}_{form}_{corner}_{tag}ghz"
     if corner is None or not NAME.match(name):
+        frequency = "no frequency" if model.freq is None else f"{_number(model.freq)} Hz"
         raise ValueError(f"case {model.case}: no subcircuit name for model {form!r}, corner {corner!r} "
-                         f"and {_number(model.freq)} Hz")
+                         f"and {frequency}")
     return name
 
 
@@ -46,18 +74,25 @@ def opening(model, form: str, subckt: str | None, layout: str) -> tuple[str, lis
     info = model.info
     if form == "window":
         wef, level = f"{model.wef:g}", f"{model.level}"
+    elif form == "rc":
+        wef = level = "none (RC limit, no inductance)"
     else:
         wef = level = "none (full model, every segment pair coupled)"
+    frequency = "none (R_DC at the corner)" if model.freq is None else f"{_number(model.freq)} Hz"
+    capacitance = getattr(model, "capacitance", None)
+    attached = ("none" if capacitance is None else
+                f"{_number(capacitance.sum())} F from Magic, split over segment nodes as pi sections")
     lines = [f"* FERN {FORMS[form]} model of case {model.case}: {layout}",
              f"* case       {model.case}",
              f"* model      {form}",
              f"* corner     {info['corner']} ({info['kit']}, {info['temp']:g} C, resistor setting "
              f"{info['res_setting']})",
-             f"* frequency  {_number(model.freq)} Hz",
+             f"* frequency  {frequency}",
              f"* sigma_si   {info['sigma_si']:.6g} S/m",
              f"* h_si       {info['h_si'] * 1e6:.6g} um",
              f"* wef        {wef}",
              f"* level      {level}",
+             f"* C          {attached}",
              f"* fern       {fern_version()}, commit {fern_commit()}",
              f".subckt {subckt} " + " ".join(pins(model))]
     return subckt, lines
@@ -121,6 +156,48 @@ def pins(model: SegmentModel) -> list[str]:
     return [name for nodes in line_nodes(model).values() for name in (nodes[0], nodes[-1])]
 
 
+def capacitors(model, counts) -> list[str]:
+    """Ground and coupling capacitors of a model at its segment nodes, none
+    when the model carries no capacitance."""
+    capacitance = getattr(model, "capacitance", None)
+    if capacitance is None:
+        return []
+    known = {name for names in line_nodes(model).values() for name in names}
+    text = ["* capacitance at segment nodes, to ground and between lines"]
+    entries = [((node, "0"), value) for node, value in capacitance.ground.items()]
+    entries += list(capacitance.coupling.items())
+    for number, ((first, second), value) in enumerate(entries):
+        for node in (first, second):
+            if node != "0" and node not in known:
+                raise ValueError(f"case {model.case}: capacitance at node {node}, which is not a segment node")
+        if not (np.isfinite(value) and value >= 0):
+            raise ValueError(f"case {model.case}: capacitance {value!r} F between {first} and {second}")
+        if value > 0:
+            text.append(f"C{number} {first} {second} {_number(value)}")
+            counts["C"] += 1
+    return text
+
+
+def write_rc(model: RCModel, path, subckt: str | None = None) -> dict[str, int]:
+    """RC limit: R_DC per segment and the capacitance at segment nodes."""
+    subckt, text = opening(model, "rc", subckt, "R_DC per segment and the extracted capacitance, "
+                           "nothing inductive")
+    r_dc = np.asarray(model.r_dc, dtype=float)
+    if r_dc.shape != (len(model.segments),) or not np.all(np.isfinite(r_dc)) or np.any(r_dc <= 0):
+        raise ValueError(f"case {model.case}: R_DC must be one positive value per segment")
+    nodes = line_nodes(model)
+    counts = dict.fromkeys(COUNTED, 0)
+    for net in model.nets:
+        text.append(f"* line {net}")
+        for k, segment in enumerate(model.line_segments(net)):
+            text.append(f"R{segment.index} {nodes[net][k]} {nodes[net][k + 1]} {_number(r_dc[segment.index])}")
+            counts["R"] += 1
+    text += capacitors(model, counts)
+    text.append(f".ends {subckt}")
+    Path(path).write_text("\n".join(text) + "\n")
+    return counts
+
+
 def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str, int]:
     check_matrices(model)
     subckt, text = opening(model, "full", subckt, "self R and L per segment, K for mutual inductance, "
@@ -168,6 +245,7 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
                 text.append(f"K{i}_{j} L{i} L{j} {_number(coupling[i, j])}")
                 counts["K"] += 1
 
+    text += capacitors(model, counts)
     text.append(f".ends {subckt}")
     Path(path).write_text("\n".join(text) + "\n")
     return counts
@@ -262,6 +340,7 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
             text.append(f"L{i} {node} {end} {_number(1.0 / self_reluctance[i])}")
             counts["L"] += 1
     counts["E"] = counts["E terms"] = counts["ER terms"] + counts["EK terms"]
+    text += capacitors(model, counts)
     text.append(f".ends {subckt}")
     Path(path).write_text("\n".join(text) + "\n")
     return counts

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -8,20 +8,22 @@ from scipy.sparse.linalg import spsolve
 
 from fern import ngspice
 from fern.figures import largest
-from fern.netlist import NAME, subckt_name, write_full
+from fern.netlist import NAME, RCModel, subckt_name, write_full
 from fern.window import WindowModel
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "ac_ports.sp"
 QUIET_SIGNAL_OHMS = 50.0
 SIDES = ("near", "far")
+RESONANCE_STEP = 0.1e9
 
 
 @dataclass(frozen=True)
 class PortNetwork:
     """Connection of every line end while one port is driven.
 
-    An end is "port", "ground", "open", ("res", ohms) to ground, or
-    ("node", (net, side)) when it is shorted to another line end.
+    An end is "port", "ground", "open", ("res", ohms) to ground,
+    ("res", ohms, (net, side)) to another line end, or ("node", (net, side))
+    when it is shorted to another line end.
     """
 
     port: str
@@ -44,12 +46,16 @@ def terminations(case, port) -> PortNetwork:
                              f"{port.ret}, a loop port returns through a power bus")
 
     ends = {}
+    ohms = port.far_end_ohms
     for net, kind in kinds.items():
         if net == port.line:
-            far = "ground" if port.ret == "0" else ("node", (port.ret, "far"))
+            if ohms is None:
+                far = "ground" if port.ret == "0" else ("node", (port.ret, "far"))
+            else:
+                far = ("res", ohms) if port.ret == "0" else ("res", ohms, (port.ret, "far"))
             ends[net] = ("port", far)
         elif net == port.ret:
-            ends[net] = ("ground", ("node", (port.line, "far")))
+            ends[net] = ("ground", ("node", (port.line, "far")) if ohms is None else "open")
         elif kind == "signal":
             ends[net] = (("res", QUIET_SIGNAL_OHMS), "open")
         elif kind == "power":
@@ -114,7 +120,8 @@ def end_nodes(network: PortNetwork) -> dict[tuple[str, str], str]:
     return names
 
 
-def _resistors(network: PortNetwork) -> list[tuple[str, str, float]]:
+def _resistors(network: PortNetwork) -> list[tuple[str, str, float, tuple | None]]:
+    """Resistors at line ends as (net, side, ohms, other end or None for ground)."""
     found = []
     for net, connections in network.ends.items():
         for side, connection in zip(SIDES, connections):
@@ -122,7 +129,11 @@ def _resistors(network: PortNetwork) -> list[tuple[str, str, float]]:
                 ohms = float(connection[1])
                 if not ohms > 0 or not math.isfinite(ohms):
                     raise ValueError(f"port {network.port}: end {net} {side} has resistance {ohms}")
-                found.append((net, side, ohms))
+                other = connection[2] if len(connection) > 2 else None
+                if other is not None and other not in {(name, end) for name in network.ends for end in SIDES}:
+                    raise ValueError(f"port {network.port}: end {net} {side} has a resistor to {other!r}, "
+                                     "which is not a line end")
+                found.append((net, side, ohms, other))
     return found
 
 
@@ -164,8 +175,9 @@ def port_circuits(case, model_path, subckt: str, nets=None) -> dict[str, str]:
                  ".options klu",
                  f"I{port.name} 0 {node} DC 0 AC 1",
                  f"X{port.name} {pins} {subckt}"]
-        for net, side, ohms in _resistors(network):
-            lines.append(f"R{port.name}_{net}_{side} {names[(net, side)]} 0 {ohms:.12g}")
+        for net, side, ohms, other in _resistors(network):
+            lines.append(f"R{port.name}_{net}_{side} {names[(net, side)]} {names[other] if other else 0} "
+                         f"{ohms:.12g}")
         lines += [f".save v({node})", ".end"]
         circuits[circuit_name(port.name)] = "\n".join(lines) + "\n"
     return circuits
@@ -178,16 +190,50 @@ def port_deck(case, freq: float, raw_name: str) -> str:
     return ngspice.fill(DECK, circuits=circuits, freq=f"{freq:.12g}", raw=raw_name)
 
 
-def solve_ports(model, case) -> dict[str, complex]:
-    """Port impedances by modified nodal analysis in numpy: dense with the full
-    model's Z, sparse with the windowed model's branch equations K v = (K R + j omega) i."""
-    nets = _nets(case, model.nets)
-    windowed = isinstance(model, WindowModel)
-    if windowed:
-        left, right = model.branch_equations()
-    count = len(model.segments)
+def _capacitor_stamps(model, nets, names, unknown) -> list[tuple[int, int, float]]:
+    """Capacitors of the model as (node, node, farad) on the unknowns of one
+    port network, -1 for ground."""
+    capacitance = getattr(model, "capacitance", None)
+    if capacitance is None:
+        return []
+    nodes = {}
+    for net in nets:
+        count = len(model.line_segments(net))
+        for k in range(count + 1):
+            label = names[(net, "near")] if k == 0 else names[(net, "far")] if k == count else ("inner", net, k)
+            nodes[f"{net}_{k}"] = unknown(label)
+    stamps = [(nodes[node], -1, value) for node, value in capacitance.ground.items()]
+    stamps += [(nodes[first], nodes[second], value) for (first, second), value in capacitance.coupling.items()]
+    return stamps
 
-    results = {}
+
+@dataclass(frozen=True)
+class PortSystem:
+    """Modified nodal analysis of one port network, the parts that do not
+    depend on frequency: node conductance, node capacitance and branch incidence."""
+
+    port: str
+    drive: int
+    conductance: sparse.csr_array
+    capacitance: sparse.csr_array
+    incidence: sparse.csr_array
+
+
+def _stamp(pairs, size) -> sparse.csr_array:
+    """Two-terminal elements (node, node or -1 for ground, value) as a node matrix."""
+    entries = []
+    for first, second, value in pairs:
+        entries += [(first, first, value), (second, second, value), (first, second, -value), (second, first, -value)]
+    entries = [(row, column, value) for row, column, value in entries if row >= 0 and column >= 0]
+    return sparse.csr_array(([value for *_, value in entries],
+                             ([row for row, _, _ in entries], [column for _, column, _ in entries])),
+                            shape=(size, size), dtype=float)
+
+
+def port_systems(model, case) -> list[PortSystem]:
+    nets = _nets(case, model.nets)
+    count = len(model.segments)
+    systems = []
     for port in case.ports:
         network = terminations(case, port)
         names = end_nodes(network)
@@ -205,12 +251,11 @@ def solve_ports(model, case) -> dict[str, complex]:
             for k, segment in enumerate(segments):
                 near[segment.index] = unknown(labels[k])
                 far[segment.index] = unknown(labels[k + 1])
-        conductance = [(unknown(names[(net, side)]), 1.0 / ohms)
-                       for net, side, ohms in _resistors(network)]
+        resistors = [(unknown(names[(net, side)]), unknown(names[other]) if other else -1, 1.0 / ohms)
+                     for net, side, ohms, other in _resistors(network)]
         drive = unknown(port_node(port.name))
+        capacitors = _capacitor_stamps(model, nets, names, unknown)
         size = len(index)
-        source = np.zeros(size + count, dtype=complex)
-        source[drive] = 1.0
 
         # branch incidence, +1 at the near node and -1 at the far node
         branches, nodes, signs = [], [], []
@@ -221,28 +266,52 @@ def solve_ports(model, case) -> dict[str, complex]:
                     nodes.append(node)
                     signs.append(sign)
         incidence = sparse.csr_array((signs, (branches, nodes)), shape=(count, size))
-        grounded = [(node, value) for node, value in conductance if node >= 0]
-        shunt = sparse.csr_array(([value for _, value in grounded],
-                                  ([node for node, _ in grounded], [node for node, _ in grounded])),
-                                 shape=(size, size))
-
-        if windowed:
-            system = sparse.block_array([[shunt, incidence.T], [left @ incidence, -right]], format="csc")
-            solution = spsolve(system, source)
-        else:
-            # modified nodal analysis, node voltages then branch currents
-            system = np.zeros((size + count, size + count), dtype=complex)
-            system[:size, :size] = shunt.toarray()
-            system[:size, size:] = incidence.T.toarray()
-            system[size:, :size] = incidence.toarray()
-            system[size:, size:] = -model.impedance()
-            solution = np.linalg.solve(system, source)
-        results[port.name] = complex(solution[drive])
-    return results
+        systems.append(PortSystem(port.name, drive, _stamp(resistors, size), _stamp(capacitors, size), incidence))
+    return systems
 
 
-def spice_ports(model, case, run_dir, writer=write_full, form: str = "full") -> dict[str, complex]:
+def _branch_impedance(model, freq) -> np.ndarray:
+    if isinstance(model, RCModel):
+        return model.impedance()
+    return model.resistance + 2j * np.pi * freq * model.inductance
+
+
+def _solve(model, system: PortSystem, freq: float) -> complex:
+    omega = 2 * np.pi * freq
+    count, size = system.incidence.shape
+    shunt = system.conductance + 1j * omega * system.capacitance
+    source = np.zeros(size + count, dtype=complex)
+    source[system.drive] = 1.0
+    if isinstance(model, WindowModel):
+        # K v = (K R + j omega) i
+        left = sparse.csr_array(model.reluctance)
+        right = left @ sparse.csr_array(model.resistance) + 1j * omega * sparse.eye_array(count)
+        matrix = sparse.block_array([[shunt, system.incidence.T], [left @ system.incidence, -right]], format="csc")
+        solution = spsolve(matrix, source)
+    else:
+        # modified nodal analysis, node voltages then branch currents
+        matrix = np.zeros((size + count, size + count), dtype=complex)
+        matrix[:size, :size] = shunt.toarray()
+        matrix[:size, size:] = system.incidence.T.toarray()
+        matrix[size:, :size] = system.incidence.toarray()
+        matrix[size:, size:] = -_branch_impedance(model, freq)
+        solution = np.linalg.solve(matrix, source)
+    return complex(solution[system.drive])
+
+
+def solve_ports(model, case, freq: float | None = None) -> dict[str, complex]:
+    """Port impedances by modified nodal analysis in numpy: dense with the full
+    model's Z, sparse with the windowed model's branch equations K v = (K R + j omega) i.
+    Capacitance at segment nodes, when the model carries it, is in the node
+    admittance. The RC limit has no frequency of its own, so freq gives it one."""
+    freq = model.freq if freq is None else freq
+    return {system.port: _solve(model, system, freq) for system in port_systems(model, case)}
+
+
+def spice_ports(model, case, run_dir, writer=write_full, form: str = "full",
+                freq: float | None = None) -> dict[str, complex]:
     """Port impedances from one ngspice run on the netlist that writer(model, path, subckt) gives."""
+    freq = model.freq if freq is None else freq
     if model.case != case.name:
         raise ValueError(f"model of case {model.case} given with case {case.name}")
     run_dir = Path(run_dir)
@@ -253,14 +322,14 @@ def spice_ports(model, case, run_dir, writer=write_full, form: str = "full") -> 
     for name, text in port_circuits(case, model_file.name, subckt, nets=model.nets).items():
         (run_dir / name).write_text(text)
 
-    raw = ngspice.read_raw(ngspice.run(port_deck(case, model.freq, "ports.raw"), run_dir, "ports"))
+    raw = ngspice.read_raw(ngspice.run(port_deck(case, freq, "ports.raw"), run_dir, "ports"))
     results = {}
     for port in case.ports:
         node = port_node(port.name)
         axis = ngspice.frequency(raw, node)
-        if axis.size != 1 or not math.isclose(axis[0], model.freq, rel_tol=1e-9):
+        if axis.size != 1 or not math.isclose(axis[0], freq, rel_tol=1e-9):
             raise ngspice.NgspiceError(f"run folder {run_dir}: frequency axis {axis} of port "
-                                       f"{port.name} is not the model frequency {model.freq:.12g} Hz")
+                                       f"{port.name} is not the analysis frequency {freq:.12g} Hz")
         results[port.name] = complex(ngspice.ac_voltage(raw, node)[0])
     return results
 
@@ -283,3 +352,25 @@ def compare(spice: dict, numpy: dict) -> list[tuple[str, float]]:
 def worst(rows) -> tuple[str, float]:
     port, value = largest(rows, lambda row: row[1], lambda row: f"port {row[0]}")
     return port, float(value)
+
+
+def shorted(case):
+    """The case with every port's far end shorted to its return."""
+    return replace(case, ports=tuple(replace(port, far_end_ohms=None) for port in case.ports))
+
+
+def resonances(model, case, low: float, high: float, step: float = RESONANCE_STEP) -> dict[str, list[float]]:
+    """Frequencies from low to high at which the magnitude of each port's
+    impedance has a local maximum, with the model's R, L and C held at the
+    values of its own frequency."""
+    if not (0 < low < high and step > 0):
+        raise ValueError(f"resonance search from {low} to {high} Hz in steps of {step} Hz")
+    # one step beyond each end, so that a maximum at an end is found
+    freqs = np.arange(low - step, high + 1.5 * step, step)
+    found = {}
+    for system in port_systems(model, case):
+        values = np.array([abs(_solve(model, system, float(freq))) for freq in freqs])
+        port = system.port
+        peaks = np.flatnonzero((values[1:-1] > values[:-2]) & (values[1:-1] > values[2:])) + 1
+        found[port] = [float(freqs[k]) for k in peaks if low <= freqs[k] <= high]
+    return found

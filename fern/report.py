@@ -98,8 +98,46 @@ def window_section(result, miss) -> list[str]:
     return lines + [""]
 
 
+def capacitance_section(extraction) -> list[str]:
+    rows = []
+    for net, ground in extraction.ground.items():
+        coupled = extraction.coupled(net)
+        partners = ", ".join(f"{other} {value * 1e15:.5g}" for other, value in coupled.items()) or "none"
+        rows.append((net, f"{ground * 1e15:.5g}", partners, f"{extraction.total(net) * 1e15:.5g}"))
+    lines = ["## Capacitance", "",
+             f"Magic {extraction.magic} extracted the case GDS with the technology file `{extraction.tech}` "
+             "(`extract all`, `ext2spice cthresh 0`). Magic's substrate node SUB is node 0, so the capacitance to "
+             "the lossy substrate is taken to ground with no substrate resistance under it. Each net's ground "
+             "capacitance and each pair's coupling capacitance are split over the segments by length, half of a "
+             "segment's share at each of its nodes, in the full, the windowed and the RC-limit netlists.", ""]
+    return lines + table(("net", "ground (fF)", "coupling (fF)", "total (fF)"), rows) + [""]
+
+
+def sta_section(designs, reading) -> list[str]:
+    lines = ["## SPEF and OpenSTA", ""]
+    if not designs:
+        return lines + ["The case has no signal line, so it has no harness and no SPEF. Power buses are no nets "
+                        "to OpenSTA.", ""]
+    lines += [f"Each path kind has a Verilog harness and a SPEF of the signal lines with R_DC at the corner. "
+              f"Coupling to a power bus is written as ground capacitance. OpenSTA {reading.version} read the "
+              "corner's Liberty, then each harness and its SPEF.", ""]
+    checks = {harness.design: harness for harness in reading.harnesses}
+    rows = []
+    for design in designs:
+        checked = checks[design.design]
+        rows.append((design.design, f"`{design.verilog.name}`", f"`{design.spef.name}`", len(checked.warnings),
+                     len(checked.errors), len(checked.unannotated), len(checked.mismatched)))
+    lines += table(("harness", "Verilog", "SPEF", "warnings", "errors", "not fully annotated",
+                    "other capacitance"), rows) + [""]
+    if reading.liberty_warnings:
+        lines += ["OpenSTA printed these warnings while it read the kit's Liberty, before any file of FERN:", ""]
+        lines += table(("Liberty", "warning"), [(f"`{Path(path).name}`", text)
+                                                for path, text in reading.liberty_warnings]) + [""]
+    return lines
+
+
 def files_section(files) -> list[str]:
-    rows = [(f"`{name}`", model, f"{freq / 1e9:g}") for name, model, freq in files]
+    rows = [(f"`{name}`", model, "none (R_DC)" if freq is None else f"{freq / 1e9:g}") for name, model, freq in files]
     return ["## Files", ""] + table(("netlist", "model", "GHz"), rows) + [""]
 
 
@@ -114,6 +152,8 @@ def write_case_report(path, stack, result, record, miss=None) -> None:
     lines += loss_section(record["substrate_loss"])
     lines += model_section(result)
     lines += window_section(result, miss)
+    lines += capacitance_section(result["extraction"])
+    lines += sta_section(result["designs"], result["reading"])
     lines += files_section(result["files"])
     Path(path).write_text("\n".join(lines))
 

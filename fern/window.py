@@ -30,6 +30,7 @@ class WindowModel(SegmentSet):
     wef: float
     level: int
     info: dict = field(default_factory=dict)
+    capacitance: object = None
 
     def branch_equations(self):
         """Branch voltage v and current i obey K v = (K R + j omega) i."""

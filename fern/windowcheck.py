@@ -2,13 +2,17 @@ import argparse
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
-from fern.cli import AC_FREQUENCIES, committed_case, single_thread_blas
+from fern.cli import AC_FREQUENCIES, CASES_FILE, committed_case, single_thread_blas
 
 
-def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_root="build/window_z", span=None):
-    """Windowed against full port impedance of a case in ngspice AC, every port and frequency."""
+def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_root="build/window_z", span=None,
+                 capacitance=True):
+    """Windowed against full port impedance of a case in ngspice AC, every port and frequency,
+    both models with the capacitance that Magic extracts unless capacitance is False."""
+    from fern.parasitics.capacitance import extract, split
     from fern.mesh import build_mesh
     from fern.netlist import element_count, write_full, write_windowed
     from fern.network import compare, spice_ports
@@ -21,6 +25,9 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
         return write
 
     case = committed_case(name)
+    extraction = None
+    if capacitance:
+        extraction = extract(case, CASES_FILE.parent / f"{name}.gds", Path(run_root) / name / "magic")
     mesh = build_mesh(case, stack, max(freqs))
     l_free = free_space(mesh)
     rows = []
@@ -28,6 +35,10 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
         started = time.perf_counter()
         full = full_model(case, stack, [freq], mesh=mesh, l_free=l_free)[0]
         windowed = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, span=span or span_of)
+        resonant = shorted_peaks = {}
+        if extraction is not None:
+            full.capacitance = windowed.capacitance = split(extraction, full)
+            resonant, shorted_peaks = band_resonances(full, case)
         folder = Path(run_root) / name / f"k{windowed.level}_wef{windowed.wef:g}" / f"{freq / 1e9:g}ghz"
         full_counts, window_counts = {}, {}
         z_full = spice_ports(full, case, folder / "full", writer=counting(write_full, full_counts))
@@ -35,6 +46,7 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
                                form="window")
         for port, error in compare(z_window, z_full):
             rows.append({"case": name, "freq": freq, "port": port, "error": error,
+                         "far_end_ohms": case.port(port).far_end_ohms, "shorted_resonances": shorted_peaks.get(port, []),
                          "z_full": z_full[port], "z_window": z_window[port],
                          "full_elements": element_count(full_counts),
                          "window_elements": element_count(window_counts),
@@ -42,6 +54,34 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
                          "solves": windowed.info["solves"], "solve_seconds": windowed.info["solve_seconds"],
                          "seconds": time.perf_counter() - started})
     return rows
+
+
+class ResonanceError(ValueError):
+    pass
+
+
+def band_resonances(full, case, low=AC_FREQUENCIES[0], high=AC_FREQUENCIES[-1]):
+    """Resonances of the full model with C in the band of the impedance check.
+    A port network as compared must have none, and a port with a far-end
+    resistor is swept again shorted, to give the reason for its resistor."""
+    from fern.network import resonances, shorted
+
+    found = resonances(full, case, low, high)
+    resonant = {port: peaks for port, peaks in found.items() if peaks}
+    if resonant:
+        port, peaks = next(iter(resonant.items()))
+        termination = case.port(port).far_end_ohms
+        far = "shorted" if termination is None else f"through {termination:g} ohm"
+        raise ResonanceError(f"case {case.name} at {full.freq / 1e9:g} GHz: port {port} with its far end {far} "
+                             f"resonates at {', '.join(f'{peak / 1e9:.1f}' for peak in peaks)} GHz, inside "
+                             f"{low / 1e9:g} to {high / 1e9:g} GHz; give it a far-end resistor in the case table "
+                             f"that leaves no resonance there (ports resonating: {', '.join(resonant)})")
+    terminated = [port for port in case.ports if port.far_end_ohms is not None]
+    shorted_peaks = {}
+    if terminated:
+        alone = replace(case, ports=tuple(terminated))
+        shorted_peaks = resonances(full, shorted(alone), low, high)
+    return resonant, shorted_peaks
 
 
 def worst_row(rows):

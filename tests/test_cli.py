@@ -293,11 +293,11 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
                           r"full and windowed model in \d+\.\d s, netlists written"):
                 assert sum(bool(re.fullmatch(rf"\[ *\d+\.\d s\] {name} {freq} GHz: {stage}", line))
                            for line in printed) == 1, (name, freq, stage)
-    assert re.fullmatch(r"fern run: 2 cases, 20 netlists, \d+\.\d s in all", printed[-5])
-    assert printed[-4:] == [f"  {link / 'pair'}/: 10 netlists (full and windowed), report.md, case.json",
-                            f"  {link / 'single'}/: 10 netlists (full and windowed), report.md, case.json",
+    assert re.fullmatch(r"fern run: 2 cases, 22 netlists, \d+\.\d s in all", printed[-5])
+    summary = "11 netlists (full, windowed and RC limit), 4 harnesses with SPEF, report.md, case.json"
+    assert printed[-4:] == [f"  {link / 'pair'}/: {summary}", f"  {link / 'single'}/: {summary}",
                             f"  {link / 'report.md'}", f"  {link / 'fern.log'}"]
-    assert not any("warning" in line for line in printed)
+    assert not any("warning:" in line for line in printed)
     log = (link / "fern.log").read_text()
     assert all(line in log for line in printed)
     for file_name in ("pair_window_tt_20ghz.sp", "report.md", "case.json"):
@@ -313,8 +313,10 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
         assert (record["sigma_si"], record["h_si_um"], record["outside_checked_range"]) == (float(sigma), 300, [])
         assert "h_si" not in record
         netlists = sorted(path.name for path in (link / name).glob("*.sp"))
-        assert sorted(record["files"]) == netlists
-        assert len(netlists) == 10
+        designs = sorted(path.name for path in (link / name).iterdir() if path.suffix in (".v", ".spef"))
+        assert sorted(record["files"]) == sorted(netlists + designs)
+        assert len(netlists) == 11 and len(designs) == 8
+        assert f"{name}_rc_tt.sp" in netlists
         report = (link / name / "report.md").read_text()
         assert all(f"`{netlist}`" in report for netlist in netlists)
         assert "Every value of this run lies inside the range" in report
@@ -334,11 +336,17 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
         assert loss["share_ghz"] == 20 and 0 < loss["share_pct"] < 100
         for netlist in netlists:
             text = (link / name / netlist).read_text()
-            fields = dict(line[2:].split(None, 1) for line in text.splitlines()[1:11])
-            form, freq = re.fullmatch(rf"{name}_(full|window)_tt_(\d+)ghz\.sp", netlist).groups()
+            fields = dict(line[2:].split(None, 1) for line in text.splitlines()[1:12])
+            form, freq = re.fullmatch(rf"{name}_(?:(full|window)_tt_(\d+)ghz|rc_tt)\.sp", netlist).groups()
+            form = form or "rc"
             assert fields["case"] == name and fields["model"] == form
             assert fields["corner"].startswith("tt (sky130A, 25 C")
-            assert fields["frequency"] == f"{int(freq) * 1000000000} Hz"
+            assert fields["C"].endswith("F from Magic, split over segment nodes as pi sections")
+            if form == "rc":
+                assert fields["frequency"] == "none (R_DC at the corner)"
+                assert " L" not in text and "\nL" not in text and "\nK" not in text
+            else:
+                assert fields["frequency"] == f"{int(freq) * 1000000000} Hz"
             assert fields["sigma_si"] == f"{sigma} S/m" and fields["h_si"] == "300 um"
             if form == "window":
                 assert (fields["wef"], fields["level"]) == ("0.5", "2")
@@ -348,7 +356,7 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
             subckt = re.search(r"^\.subckt (\S+) ", text, re.MULTILINE).group(1)
             assert subckt == netlist[:-3]
             subckts.add(subckt)
-    assert len(subckts) == 20
+    assert len(subckts) == 22
 
 
 def test_two_frequencies_share_one_deck(tmp_path, table):
@@ -602,3 +610,11 @@ def test_pipe_progress_writes_one_whole_line_each_time():
         lines = stream.read().decode().split("\n")
     assert lines[0] == "m4_sig3 1 GHz: mesh of 270"
     assert lines[1] == "x" * 2000 and lines[2:] == [""]
+
+
+def test_importing_the_command_line_loads_no_numpy():
+    # benches and fern run limit BLAS to one thread after importing fern.cli,
+    # which only works while numpy is not loaded yet
+    code = "import sys; import fern.cli; sys.exit('numpy' in sys.modules)"
+    root = Path(__file__).resolve().parent.parent
+    assert subprocess.run([sys.executable, "-c", code], cwd=root).returncode == 0

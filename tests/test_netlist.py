@@ -48,7 +48,7 @@ def test_counts_and_values(tmp_path):
     path = tmp_path / "pair_full.sp"
     counts = write_full(model, path)
     assert counts == {"R": size, "L": size, "K": size * (size - 1) // 2, "E": 0,
-                      "H": size, "V": size, "E terms": 0, "H terms": size * (size - 1),
+                      "H": size, "V": size, "C": 0, "E terms": 0, "H terms": size * (size - 1),
                       "ER terms": 0, "EK terms": 0}
 
     written = elements(path)
@@ -83,7 +83,7 @@ def test_header_pins_and_chain(tmp_path):
     write_full(model, path, subckt="pair_one")
     text = path.read_text().splitlines()
     assert text[0].startswith("* FERN full model of case pair: self R and L per segment")
-    assert text[10] == ".subckt pair_one sig0_0 sig0_4 sig1_0 sig1_4"
+    assert text[11] == ".subckt pair_one sig0_0 sig0_4 sig1_0 sig1_4"
     assert text[-1] == ".ends pair_one"
 
     # branch of segment 5 runs from sig1_1 through R, its H chain, V, L to sig1_2
@@ -171,7 +171,7 @@ def test_header_traces_the_model(tmp_path):
     assert fields == {"case": "pair", "model": "full", "corner": "tt (sky130A, 25 C, resistor setting nom)",
                       "frequency": "2500000000 Hz", "sigma_si": "10000 S/m", "h_si": "300 um",
                       "wef": "none (full model, every segment pair coupled)",
-                      "level": "none (full model, every segment pair coupled)"}
+                      "level": "none (full model, every segment pair coupled)", "C": "none"}
     assert ".subckt pair_full_tt_2p5ghz " in (tmp_path / "model.sp").read_text()
 
 

@@ -9,6 +9,7 @@ import pytest
 from fern import network, ngspice
 from fern.ngspice import sets_klu
 from fern.model import Segment, SegmentModel
+from fern.parasitics.capacitance import NodeCapacitance
 from fern.netlist import write_full
 from fern.network import (compare, end_nodes, port_circuits, port_deck, solve_ports,
                           spice_ports, terminations, worst)
@@ -26,6 +27,7 @@ class Port:
     name: str
     line: str
     ret: str
+    far_end_ohms: float | None = None
 
 
 @dataclass(frozen=True)
@@ -106,6 +108,46 @@ def test_two_coupled_segments():
     model = single_segments(quiet, [row[:2] for row in resistance[:2]],
                             [row[:2] for row in inductance[:2]], freq=5e9)
     assert abs(solve_ports(model, quiet)["sig0_gnd"] - z[0, 0]) <= 1e-12 * abs(z[0, 0])
+
+
+def test_far_end_resistor_of_a_ground_and_a_loop_port():
+    case = Case("two", (Line("sig0", "signal"), Line("vss", "power")),
+                (Port("sig0_gnd", "sig0", "0", 40.0), Port("sig0_vss", "sig0", "vss", 25.0)))
+    assert terminations(case, case.ports[0]).ends == {"sig0": ("port", ("res", 40.0)), "vss": ("ground", "ground")}
+    assert terminations(case, case.ports[1]).ends == {"sig0": ("port", ("res", 25.0, ("vss", "far"))),
+                                                      "vss": ("ground", "open")}
+    resistance = [[1.1, 0.2], [0.2, 0.8]]
+    inductance = [[30e-12, 18e-12], [18e-12, 33e-12]]
+    model = single_segments(case, resistance, inductance, freq=5e9)
+    z = model.impedance()
+    solved = solve_ports(model, case)
+    ground = z[0, 0] - z[0, 1] ** 2 / z[1, 1] + 40.0
+    assert abs(solved["sig0_gnd"] - ground) <= 1e-12 * abs(ground)
+    loop = z[0, 0] + z[1, 1] - 2 * z[0, 1] + 25.0
+    assert abs(solved["sig0_vss"] - loop) <= 1e-12 * abs(loop)
+
+
+def test_capacitance_and_resonance_of_one_segment():
+    # a segment with C/2 at each end and its far end shorted is a parallel tank
+    case = Case("one", (Line("sig0", "signal"),), (Port("sig0_gnd", "sig0", "0"),))
+    model = single_segments(case, [[0.5]], [[1e-9]], freq=5e9)
+    model.capacitance = NodeCapacitance(ground={"sig0_0": 100e-15, "sig0_1": 100e-15}, coupling={})
+    omega = 2 * math.pi * 5e9
+    branch = 0.5 + 1j * omega * 1e-9
+    expected = 1 / (1 / branch + 1j * omega * 100e-15)
+    assert abs(solve_ports(model, case)["sig0_gnd"] - expected) <= 1e-12 * abs(expected)
+
+    tank = 1 / (2 * math.pi * math.sqrt(1e-9 * 100e-15))
+    found = network.resonances(model, case, 1e9, 20e9)["sig0_gnd"]
+    assert len(found) == 1 and abs(found[0] - tank) <= network.RESONANCE_STEP
+    assert network.resonances(model, case, 1e9, 0.9 * tank)["sig0_gnd"] == []
+
+    # a far-end resistor ten times sqrt(L/C) damps the peak away
+    damped = Case("one", case.lines, (Port("sig0_gnd", "sig0", "0", 1000.0),))
+    assert network.resonances(model, damped, 1e9, 20e9)["sig0_gnd"] == []
+    assert network.shorted(damped).ports[0].far_end_ohms is None
+    with pytest.raises(ValueError, match="resonance search"):
+        network.resonances(model, case, 20e9, 1e9)
 
 
 @pytest.mark.parametrize("freq", [1e9, 20e9])

@@ -3,7 +3,7 @@ import pytest
 
 from fern.cli import committed_case
 from fern.netlist import reluctance_gains, write_windowed
-from fern.network import compare, solve_ports, spice_ports, worst
+from fern.network import compare, shorted, solve_ports, spice_ports, worst
 from fern.peec import full_model
 from fern.tech import load_stack
 from fern.window import WindowModel
@@ -17,7 +17,8 @@ def dense_window(full):
 
 @pytest.fixture(scope="module")
 def pg_sig(tmp_path_factory):
-    case = committed_case("m5_pg_sig")
+    # shorted far ends, as the design review measured the printed gain
+    case = shorted(committed_case("m5_pg_sig"))
     full = full_model(case, load_stack("tt"), [5e9], f_max=20e9)[0]
     folder = tmp_path_factory.mktemp("pg_sig")
     return case, full, spice_ports(full, case, folder / "full"), folder

@@ -30,8 +30,8 @@ ports = [
     { name = "sig0_gnd", line = "sig0", ret = "0" },
     { name = "vss_gnd", line = "vss", ret = "0" },
     { name = "vdd_gnd", line = "vdd", ret = "0" },
-    { name = "sig0_vss", line = "sig0", ret = "vss" },
-    { name = "sig0_vdd", line = "sig0", ret = "vdd" },
+    { name = "sig0_vss", line = "sig0", ret = "vss", far_end_ohms = 130 },
+    { name = "sig0_vdd", line = "sig0", ret = "vdd", far_end_ohms = 130 },
 ]
 
 [m5_bus_pair]
@@ -47,8 +47,8 @@ source = "The PDK gives neither substrate conductivity nor thickness, so 1e4 S/m
 ports = [
     { name = "vdd_gnd", line = "vdd", ret = "0" },
     { name = "vss_gnd", line = "vss", ret = "0" },
-    { name = "vdd_vss", line = "vdd", ret = "vss" },
-    { name = "vss_vdd", line = "vss", ret = "vdd" },
+    { name = "vdd_vss", line = "vdd", ret = "vss", far_end_ohms = 75 },
+    { name = "vss_vdd", line = "vss", ret = "vdd", far_end_ohms = 75 },
 ]
 
 [m4_sig8]
@@ -62,14 +62,14 @@ sigma_si = 10
 h_si = 300
 source = "The PDK gives neither substrate conductivity nor thickness, so 10 S/m is a chosen input for lightly doped bulk on a 300 um die thinned onto a back-side ground plane."
 ports = [
-    { name = "sig0_gnd", line = "sig0", ret = "0" },
-    { name = "sig1_gnd", line = "sig1", ret = "0" },
-    { name = "sig2_gnd", line = "sig2", ret = "0" },
-    { name = "sig3_gnd", line = "sig3", ret = "0" },
-    { name = "sig4_gnd", line = "sig4", ret = "0" },
-    { name = "sig5_gnd", line = "sig5", ret = "0" },
-    { name = "sig6_gnd", line = "sig6", ret = "0" },
-    { name = "sig7_gnd", line = "sig7", ret = "0" },
+    { name = "sig0_gnd", line = "sig0", ret = "0", far_end_ohms = 150 },
+    { name = "sig1_gnd", line = "sig1", ret = "0", far_end_ohms = 150 },
+    { name = "sig2_gnd", line = "sig2", ret = "0", far_end_ohms = 150 },
+    { name = "sig3_gnd", line = "sig3", ret = "0", far_end_ohms = 150 },
+    { name = "sig4_gnd", line = "sig4", ret = "0", far_end_ohms = 150 },
+    { name = "sig5_gnd", line = "sig5", ret = "0", far_end_ohms = 150 },
+    { name = "sig6_gnd", line = "sig6", ret = "0", far_end_ohms = 150 },
+    { name = "sig7_gnd", line = "sig7", ret = "0", far_end_ohms = 150 },
 ]
 
 [m4_long]

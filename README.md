@@ -3,9 +3,12 @@
 FERN (frequency-dependent eddy-current reluctance netlister) builds reference RLC models of sky130
 pad-ring wiring: parallel met4 and met5 signal lines and power buses over a lossy silicon substrate.
 The inductive and resistive part is an extended PEEC model with complex images after "ESPRIT: A
-Compact Reluctance Based Interconnect Model Considering Lossy Substrate Eddy Current". The models are
-written as SPICE subcircuits and checked in ngspice. EDA developers use them to test their own
-extractors and delay calculators.
+Compact Reluctance Based Interconnect Model Considering Lossy Substrate Eddy Current". The
+capacitance comes from Magic's extraction of each case with the kit's technology file. The models
+are written as SPICE subcircuits (full, windowed and RC limit) and checked in ngspice, and the RC
+part is also written as SPEF, which OpenSTA reads with the kit's Liberty. EDA developers use them to
+test their own extractors and delay calculators. FERN writes no cell library, so Yosys has nothing
+to map.
 
 ## Set-up and use
 
@@ -16,7 +19,8 @@ Two commands, each of which sets up a Python 3.11 virtual environment in `.venv`
 | main job: extract every committed case at tt and write its netlists and reports under `build/run/tt/` | `bash scripts/main` |
 | tests: pytest, then `signoff run signoff/fern.toml` | `bash scripts/test` |
 
-The machine must provide Python 3.11, ngspice, `$PDK_ROOT` with the sky130A kit, and `signoff`.
+The machine must provide Python 3.11, ngspice, Magic, OpenSTA (`sta`), `$PDK_ROOT` with the sky130A
+kit, and `signoff`.
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
 Every Python package FERN imports (numpy, scipy, spicelib, networkx, pytest, klayout) is served by
 PyPI; `requirements.txt` pins the versions used.
@@ -53,9 +57,17 @@ earlier results as they were. Its own folder then stays, with its log, until the
 corner. Only the main process holds the corner's lock, and the workers end with it however it
 ends, so a killed run never locks its corner. A run refused because another holds the lock names
 that run's process. Cases that a run does not name are copied over from the earlier results. Each
-case folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, a `report.md` that
-describes exactly those files and a `case.json` record, whose lengths are in um with the unit in
-the key (`h_si_um`). Both give where the case lies against the checked range below, and the
+case folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, the RC-limit netlist
+(`m4_sig3_rc_tt.sp`, R_DC per segment at the corner and the capacitance, nothing inductive), for a
+case with a signal line a Verilog harness and a SPEF for each path kind (in_clk, in_inv, in_dff,
+out_pad), a `report.md` that describes exactly those files and a `case.json` record, whose lengths
+are in um with the unit in the key (`h_si_um`). Magic runs in the case's folder `magic/` on a copy
+of the GDS, and its substrate node is node 0, so the capacitance to the lossy substrate is taken to
+ground with no substrate resistance under it. Each net's ground capacitance and each pair's
+coupling capacitance are split over the segments by length as pi sections, in every netlist. The
+run then has OpenSTA read the corner's Liberty, each harness and its SPEF (folder `sta/`), and
+fails if OpenSTA prints a warning or error after the Liberty or leaves a line net not fully
+annotated; the report lists the warnings OpenSTA printed while it read the kit's Liberty. Both give where the case lies against the checked range below, and the
 substrate R' of each line width against the Eq. 3 kernel at the case's own sigma_si, h_si and
 frequencies, with the share of the line's R that the loss makes. A case whose substrate R' misses
 5 % is marked `outside the range where the substrate R' holds 5 %` (m5_pg_sig, m4_sig8 and m4_long
@@ -94,21 +106,32 @@ Both studies are in `reports/`. Values that no silicon die has are refused: h_si
 | path | contents |
 |---|---|
 | `fern/` | stack reader, cases and GDS, mesh, inductance, image, full model, window, netlists, ngspice runner, command line and run folders |
+| `fern/parasitics/` | capacitance from Magic and its split over segments, Verilog harness and SPEF |
+| `fern/timing/` | OpenSTA runner and its read check |
+| `sta/` | OpenSTA Tcl templates |
 | `decks/` | ngspice deck templates |
 | `benches/` | sign-off benches that rebuild their models from source and print figures, and the scale study `scale.py`, which CI does not run |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the cases FERN writes itself |
-| `doc/` | method notes and the design review table |
+| `doc/` | method notes, the design review table and sample outputs (`doc/samples/`) |
 
 ## Sign-off rows
 
 | row | figure | bound |
 |---|---|---|
-| writer_z | ngspice AC impedance of the full-model netlist against a numpy solve of the same network, m4_sig3 and m5_pg_sig, every port, 1 to 20 GHz | 0.5 % |
+| writer_z | ngspice AC impedance of the full-model and RC-limit netlists with Magic's capacitance against a numpy solve of the same network, m4_sig3 and m5_pg_sig, every port, 1 to 20 GHz | 0.5 % |
 | neumann | closed-form filament and bar partial inductance against quadrature of the Neumann integral | 1 % |
 | image_l | L(f) and R(f) per unit length against the Eq. 3 kernel integrated from sigma_si and h_si, on the locked grid at every corner; R(f) of a self pair is judged against the kernel's substrate R' plus the line's R_DC, a pair's mutual R' against sqrt(R_ii R_jj); the figure is the largest of the L(f) error, the R(f) error and the larger part of L(h_eff) over abs(L) | 5 % at every point |
 | table_offgrid | R and L per unit length interpolated off grid in frequency and height against direct extraction | 5 % |
-| window_z_CASE | windowed against full port impedance in ngspice AC, every port, 1 to 20 GHz, one row per case (m4_sig3, m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus) | 5 % |
+| window_z_CASE | windowed against full port impedance in ngspice AC with Magic's capacitance, every port, 1 to 20 GHz, one row per case (m4_sig3, m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus) | 5 % |
+| spef_read | warnings and errors that OpenSTA prints after the Liberty, line nets not fully annotated and lines whose wire capacitance differs from FERN's, over the harness and SPEF of every case with a signal line and every path kind, at every corner | 0 |
+
+With C attached the lines are slow-wave. Where the full model with C, its far end shorted, has a
+maximum of abs(Z) between 1 and 20 GHz, the port's far end goes to its return through the resistor
+that the case table gives (`far_end_ohms`), the same in both models, and window_z fails when a port
+as compared still resonates there. The window_z bench prints the shorted resonance beside each such
+port: the m4_sig8 ports (150 ohm), the loop ports of m5_pg_sig (130 ohm) and of m5_bus_pair (75
+ohm). m4_long keeps its far end shorted, because its line resistance damps the quarter wave.
 
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
 image_l, images_dropped must fail window_z_m4_sig3 and vcvs_sign window_z_m5_bus_pair. The patch
