@@ -178,6 +178,14 @@ def capacitors(model, counts) -> list[str]:
     return text
 
 
+def _close(model, text, subckt, counts, path) -> dict[str, int]:
+    """Capacitors, .ends and the file of a netlist; its element counts."""
+    text += capacitors(model, counts)
+    text.append(f".ends {subckt}")
+    Path(path).write_text("\n".join(text) + "\n")
+    return counts
+
+
 def write_rc(model: RCModel, path, subckt: str | None = None) -> dict[str, int]:
     """RC limit: R_DC per segment and the capacitance at segment nodes."""
     subckt, text = opening(model, "rc", subckt, "R_DC per segment and the extracted capacitance, "
@@ -192,10 +200,7 @@ def write_rc(model: RCModel, path, subckt: str | None = None) -> dict[str, int]:
         for k, segment in enumerate(model.line_segments(net)):
             text.append(f"R{segment.index} {nodes[net][k]} {nodes[net][k + 1]} {_number(r_dc[segment.index])}")
             counts["R"] += 1
-    text += capacitors(model, counts)
-    text.append(f".ends {subckt}")
-    Path(path).write_text("\n".join(text) + "\n")
-    return counts
+    return _close(model, text, subckt, counts, path)
 
 
 def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str, int]:
@@ -245,10 +250,7 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
                 text.append(f"K{i}_{j} L{i} L{j} {_number(coupling[i, j])}")
                 counts["K"] += 1
 
-    text += capacitors(model, counts)
-    text.append(f".ends {subckt}")
-    Path(path).write_text("\n".join(text) + "\n")
-    return counts
+    return _close(model, text, subckt, counts, path)
 
 
 def _rows(matrix) -> sparse.csr_array:
@@ -340,10 +342,7 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
             text.append(f"L{i} {node} {end} {_number(1.0 / self_reluctance[i])}")
             counts["L"] += 1
     counts["E"] = counts["E terms"] = counts["ER terms"] + counts["EK terms"]
-    text += capacitors(model, counts)
-    text.append(f".ends {subckt}")
-    Path(path).write_text("\n".join(text) + "\n")
-    return counts
+    return _close(model, text, subckt, counts, path)
 
 
 def element_count(counts: dict) -> int:
