@@ -57,7 +57,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - At 10 S/m the image lies about 610 um down, so reluctance is long-ranged along the line. With WEF = 0.5 and k = 2 the 20 GHz ground-port error was 9 % on m4_sig3, 21 % on m4_sig8 and 12 % on m5_pg_sig, and a far-end delay was 8.5 % short.
      - serious
      - The window reaches max(WEF times the segment length, abs(2 h_eff)) along the line. A k and WEF sweep on m4_sig8 reports error against element count.
-     - Rows window_z_CASE (benches/window_z.py): 0.54 % on m4_sig3, 0.055 % on m5_pg_sig, 0.63 % on m5_bus_pair, 0.56 % on m4_long, and with the sideways reach of DR15 0.025 % on m4_sig8 (12.0 % before it). reports/window_sweep.md gives the error against level, WEF and element count on m5_ring_bus
+     - Rows window_z_CASE (benches/window_z.py), with Magic's capacitance and the far-end resistors of DR18 at commit 3876cc8: 0.87 % on m4_sig3, 0.055 % on m5_pg_sig, 2.75 % on m5_bus_pair, 0.39 % on m4_long, 1.51 % on m5_ring_bus, and with the sideways reach of DR15 0.017 % on m4_sig8 (12.0 % before it, without C). reports/window_sweep.md gives the error against level, WEF and element count on m5_ring_bus, without C
    * - DR5
      - clkbuf_8 at tt with 122.5 ps input slew gives 131.6 ps in the kit's Liberty and 107.5 ps in ngspice on the kit's netlist (-18 %), so in_clk fails whatever FERN writes. Doubling the SPEF resistance moves that path by 0.4 %.
      - serious
