@@ -68,7 +68,7 @@ def peak_gb() -> float:
 
 def full_elements(count: int) -> int:
     """Elements of the full netlist when every mutual term is non-zero: R and L
-    per segment, a K line per pair, an H term per ordered pair."""
+    per segment, a K line per pair, a B term per ordered pair."""
     return 2 * count + count * (count - 1) // 2 + count * (count - 1)
 
 

@@ -4,8 +4,8 @@ Design review
 The FERN plan was reviewed before any code was written, against the
 specification and the plan alone. Each finding is a concrete case worked
 through the plan until it fails. DR1 to DR12 come from that round, DR13
-and DR14 from probes run while the plan was written, and DR15, DR16, DR18 and
-DR19 from a later review of the changed plan by one reviewer given the
+and DR14 from probes run while the plan was written, and DR15 to DR19 from a
+later review of the changed plan by one reviewer given the
 specification and the whole plan. Their figures are
 estimates from small numpy, filament and ngspice models, not FERN output, and
 the covering test or run must measure them again. R2-1 and R2-2 come from a
@@ -66,8 +66,8 @@ pending list (key ``todo:``) that stands for the part until it is built.
    * - DR6
      - m4_sig3 as a ten-section ladder driven by a 20 ps ramp through 50 ohm moves its far-end delay by 1.66 ps and slew by 1.87 ps when L doubles, both under the 2 ps floor.
      - serious
-     - A 50 ps ramp through 200 ohm into a 5 fF far end gives far-end delays of 40 ps or more, and a factor-2 inductance patch must fail window_tran.
-     - todo:tran_deck, todo:window_tran_CASE rows, todo:fault_double_l
+     - A 50 ps ramp through 200 ohm into a 5 fF far end, and a factor-2 inductance patch must fail window_tran. Far-end delays from the source's 50 % point came out at 10.6 to 27.4 ps on the short lines and 44.8 ps on m4_long (DR17).
+     - decks/tran_line.sp; rows window_tran_CASE (benches/window_tran.py); fault double_l on window_tran_m4_long
    * - DR7
      - 216 AC runs (9 points, 12 driven lines, 2 models) at up to 7.9 s each, 26 s transients (m4_sig8 at 1 ps) and the cell paths came to 63 to 90 min on one core and 32 to 45 min on two, against a plan of 25 min.
      - serious
@@ -97,7 +97,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - m4_sig3 has an Elmore delay of about 0.8 ps, so 10 % is 0.08 ps, below OpenSTA's default 0.01 ns reporting and ngspice's default step noise.
      - minor
      - The STA template prints six digits, transient decks use a 0.1 ps maximum step and reltol 1e-4, and m4_long gives a net whose delay is well resolved.
-     - m4_long: written with the committed cases (tests/test_geometry.py). Template: todo:sta_harness. Step and reltol: todo:tran_deck
+     - m4_long: written with the committed cases (tests/test_geometry.py). Template: todo:sta_harness. Step and reltol: decks/tran_line.sp and decks/rc_step.sp (tests/test_decks.py); the RC step gives 0.693 RC and 2.197 RC within 1e-6 (tests/test_waveform.py), and the first moment of m4_long's RC limit meets its Elmore sum within 1e-4 % (row elmore_m4_long)
    * - DR13
      - From dI/dt = K V, branch i needs the gain -K_ij/K_ii on the whole inductive voltage of branch j. The caption of Fig. 3(b) in the paper prints K_ij/K_jj, which agrees only when K_ii = K_jj, and m5_pg_sig (2 um signal between 10 um buses) has very unequal self terms.
      - serious
@@ -118,6 +118,11 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - serious
      - Every deck template sets ``.options klu``, and the transient budget is counted in E terms with the windowed m4_sig8 runs timed first.
      - tests/test_decks.py (every template under decks/, and the reader of the option card), tests/test_network.py (every port circuit); todo:tran_deck and todo:ci_budget for the transient timing
+   * - DR17
+     - With a 200 ohm source, doubling L moves the far-end slew by 5.4 % on m4_sig3 sig0, 0.9 to 6.7 % on m4_sig8 and 2.9 % on m5_pg_sig, all under twice the bound; only m4_long moves past it (11.8 % in slew). Far-end delays from the source's 50 % point are 12 to 26 ps on the short lines and 44 ps on m4_long.
+     - minor
+     - The factor-2 patch targets window_tran_m4_long, the delay runs from the source ramp's 50 % point, and window_z still catches a factor 2 on every case. The unit test of the PEEC core's loop inductance of m4_long over a perfect plane against its hand calculation stays, because a factor 2 in the core moves both models together.
+     - Fault double_l (tests/faults/double_l.patch): window_tran_m4_long goes from 1.6 % to 224 % of its bound, slew -11.2 % (-12.16 ps against a 5.42 ps bound) and delay +6.0 %, benches/window_tran.py on copies of the working tree with and without the patch; tests/test_peec.py (loop inductance of a line over a perfect plane) for the core
    * - DR18
      - Magic's capacitance returns at the silicon surface and the inductive current through the image, so the lines are slow-wave, and with the far end shorted m4_long resonates at 11.7 GHz, m4_sig8 inner lines at 22 GHz and m5_pg_sig (bus return) at 28 GHz. Near a resonance a small model difference becomes a large impedance difference.
      - minor

@@ -65,11 +65,14 @@ chain of mutual resistance terms R_ij I_j (each controlled by the zero-volt sens
 j), the sense source, and its self inductance. Mutual inductance is written as K coupling
 coefficients. One netlist is written per frequency.
 
-The chain of a branch is written as one H source with a POLY list of the sense sources, not as
-one H per pair. ngspice's set-up time grows with the square of the number of H elements and
-nodes, so the m4_sig8 model (16,256 pair terms) took 6 s as chains and 1 s as POLY sources for
-one port, with the same impedance to 1e-16. Element counts therefore count the controlled
-terms of an H or E source, not its lines.
+The chain of a branch is written as one behavioural source (B) whose voltage is the sum of
+R_ij I_j over the sense sources, not as one H per pair. ngspice's set-up time grows with the
+square of the number of H elements and nodes, so the m4_sig8 model (16,256 pair terms) took 6 s
+as chains and 1 s as one source per branch for one port, with the same impedance to 1e-16. A
+POLY CCVS per branch gives the same AC time but costs 1.7 s per ps of a 0.1 ps-step transient
+of the m4_sig8 full model, against 0.31 s per ps as a B source (a 10 ps run of the sig0 deck at
+f_sig, ngspice 45 with KLU), so the full model is written with B sources. Element counts
+count the controlled terms of an E or B source, not its lines.
 
 For the AC port check every port of a case is its own circuit file. One ngspice run loads them
 in turn in a ``foreach`` loop, runs the AC point and appends it to one raw file. Each circuit
@@ -266,3 +269,37 @@ segment and the capacitance at the segment nodes. Power buses are no nets to Ope
 signal line's coupling to a bus is added to its ground capacitance at that node. Coupling
 between two signal lines is written in both nets, as the standard has it, and OpenSTA folds it
 into each net's ground capacitance.
+
+Far-end transient
+-----------------
+
+A 0 to 1.8 V ramp of 50 ps through 200 ohm drives one line at its near end, with 5 fF at its far
+end. Quiet signal lines have 50 ohm to ground at the near end and are open at the far end, and
+power buses are grounded at both ends. Each line with a ground port is driven in turn. The RC
+limit runs first: its near-end 10 to 90 % rise time t_r gives f_sig = 0.35 / t_r, and the full
+and windowed models are extracted at f_sig with the same capacitance. Every transient deck has a
+0.1 ps maximum step, ``reltol=1e-4``, KLU and one thread. The stop time is six Elmore delays of
+the driven line after the ramp (twelve for the RC limit, whose step response is also integrated),
+and the far end must lie within 1 % of the swing of its final value over the last tenth of the
+run, or the run fails.
+
+The decks integrate with Gear's method. With the trapezoidal rule the windowed m4_sig8 model
+rings numerically once the edge reaches it, and ngspice's time step falls from 0.1 ps to about
+0.04 ps: 28 ps of the sig0 run took ten minutes. On m4_long the two methods agree to 0.005 ps in
+delay and 0.0001 ps in slew.
+
+Delay is the time from the source ramp's 50 % crossing to the far end's, and slew the far
+end's 10 to 90 % time. Each crossing is found by linear interpolation between the two raw
+samples that bracket it, the first crossing of each threshold is used, and a later crossing is
+recorded with the figure. A node that starts on the wrong side of its 50 % level, crosses in the
+wrong direction first, or never crosses is an error naming the run folder. Two checks hold the
+measurement to hand calculations: a single-pole RC step gives ln 2 RC and ln 9 RC for both edges
+(tests/test_waveform.py), and the first moment of the far end's step response of m4_long's
+RC limit equals the Elmore delay summed over the written ladder within 1 % (row
+elmore_m4_long).
+
+The row window_tran_CASE holds the worst difference of the windowed model's far-end delay and
+slew from the full model's, over the driven lines, as a share of its bound, the larger of 5 % of
+the full model's figure and 2 ps; the bench prints both figures per line. A patch that doubles
+the windowed writer's inductance must fail window_tran_m4_long. On the short lines a 200 ohm
+source hides a factor 2 in L, so the patch is planted on m4_long alone.

@@ -176,7 +176,9 @@ def build_parser():
         description="Extract cases at one corner and write, for every case and frequency (1, 2, 5, 10 and "
                     "20 GHz), the full model and the windowed model as SPICE subcircuits with Magic's "
                     "capacitance, and for every case its RC limit, and for a case with a signal line a Verilog "
-                    "harness and a SPEF per path kind that OpenSTA must read cleanly. The results go to "
+                    "harness and a SPEF per path kind that OpenSTA must read cleanly, and drive every line with a "
+                    "ground port in a far-end transient with the RC limit and the full and windowed models at the "
+                    "line's f_sig. The results go to "
                     "OUT/CORNER only when every case has been written, so a failed or interrupted run leaves "
                     "the earlier results as they were. Cases that the run does not name keep their "
                     "earlier results.")
@@ -311,6 +313,26 @@ def extract(job, progress):
         named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
         raise JobError(f"case {case.name} at {freq / 1e9:g} GHz: {named}{error}") from error
     return full, window, loss, time.perf_counter() - started
+
+
+def transient(job, progress):
+    """Far-end transient of one driven line: the RC limit, then the full and
+    windowed models at the line's own f_sig."""
+    from fern.mesh import build_mesh
+    from fern.paths.transient import run_line
+
+    case, stack, line, folder, extraction, f_max, wef, level, windowed = job
+    started = time.perf_counter()
+    try:
+        mesh = build_mesh(case, stack, f_max)
+        forms = ("full", "window") if windowed else ("full",)
+        result = run_line(case, stack, line, folder, extraction, mesh, wef=wef, level=level, forms=forms)
+    except Exception as error:
+        named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
+        raise JobError(f"case {case.name}, line {line} driven: {named}{error}") from error
+    progress(f"{case.name} {line}: far-end transient at f_sig {result.f_sig / 1e9:.4g} GHz in "
+             f"{time.perf_counter() - started:.1f} s")
+    return result
 
 
 class PipeProgress:
@@ -465,6 +487,14 @@ def capacitance_record(extraction) -> dict:
                             for (first, second), value in extraction.coupling.items()}}
 
 
+def transient_record(result) -> dict:
+    return {"line": result.line, "rise_ps": round(result.rise.value * 1e12, 6),
+            "f_sig_ghz": round(result.f_sig / 1e9, 6),
+            **{f"{quantity}_ps": {form: round(figures[quantity].value * 1e12, 6)
+                                  for form, figures in result.figures.items()}
+               for quantity in ("delay", "slew")}}
+
+
 def _run(args, run, log, stack, cases, misses, command):
     from fern.netlist import FORMS, rc_model, subckt_name, write_full, write_rc, write_windowed
     from fern.imagecheck import loss_summary
@@ -517,6 +547,15 @@ def _run(args, run, log, stack, cases, misses, command):
             log.stamped(f"{case.name} {freq / 1e9:g} GHz: {' and '.join(FORMS[form] for form in written)} "
                         f"model in {seconds:.1f} s, netlists written")
 
+    # far-end transient of every line with a ground port
+    transients = {name: {} for name in cases}
+    tran_jobs = [(case, stack, port.line, run.folder / name / "tran" / port.line, extractions[name], f_max, wef,
+                  level, name not in misses)
+                 for name, case in cases.items() for port in case.ports if port.ret == "0"]
+    with completed(transient, tran_jobs, min(workers, len(tran_jobs)), log.stamped) as finished:
+        for (case, _, line, *_), result in finished:
+            transients[case.name][line] = result
+
     # RC limit, and the harness and SPEF of every path kind for OpenSTA
     limits, designs = {}, {}
     for name, case in cases.items():
@@ -556,6 +595,8 @@ def _run(args, run, log, stack, cases, misses, command):
                   "limit": limit,
                   "designs": designs.get(name, []),
                   "reading": readings.get(name),
+                  "transients": [transients[name][line] for line in sorted(
+                      transients[name], key=[line.net for line in case.lines].index)],
                   "files": [(entry[form][2], form, freq) for form in ("full", "window")
                             for entry, freq in zip(written, AC_FREQUENCIES) if form in entry]
                            + [(limit_file, "rc", None)]}
@@ -568,6 +609,7 @@ def _run(args, run, log, stack, cases, misses, command):
                   "substrate_loss": loss_summary(sorted(losses[name],
                                                         key=lambda row: (row["width_um"], row["freq_ghz"]))),
                   "capacitance": capacitance_record(extractions[name]),
+                  "transient": [transient_record(item) for item in result["transients"]],
                   "files": [item[0] for item in result["files"]]
                            + [path.name for design in designs.get(name, []) for path in (design.verilog, design.spef)]}
         folder = run.folder / name

@@ -10,7 +10,8 @@ from fern.provenance import fern_commit, fern_version
 
 SYMMETRY = 1e-9
 FORMS = {"full": "full", "window": "windowed", "rc": "RC-limit"}
-COUNTED = ("R", "L", "K", "E", "H", "V", "C", "E terms", "H terms", "ER terms", "EK terms")
+COUNTED = ("R", "L", "K", "E", "B", "V", "C", "E terms", "B terms", "ER terms", "EK terms")
+TERMS_PER_LINE = 8
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
 
@@ -206,7 +207,7 @@ def write_rc(model: RCModel, path, subckt: str | None = None) -> dict[str, int]:
 def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str, int]:
     check_matrices(model)
     subckt, text = opening(model, "full", subckt, "self R and L per segment, K for mutual inductance, "
-                           "one H chain per segment for mutual resistance")
+                           "one behavioural source per segment for mutual resistance")
     resistance = np.asarray(model.resistance, dtype=float)
     inductance = np.asarray(model.inductance, dtype=float)
     coupling = _coupling(inductance)
@@ -228,14 +229,16 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
             text.append(f"R{i} {nodes[net][k]} {inner[i]}r {_number(resistance[i, i])}")
             node = f"{inner[i]}r"
 
-            # the chain of CCVS terms R_ij I_j is one POLY source, sensed by V<j>
+            # the terms R_ij I_j make one behavioural source, sensed by V<j>; a
+            # POLY CCVS gives the same network but made transients five times slower
             mutual = [j for j in np.flatnonzero(resistance[i]) if j != i]
             if mutual:
-                controls = " ".join(f"V{j}" for j in mutual)
-                gains = " ".join(_number(resistance[i, j]) for j in mutual)
-                text.append(f"H{i} {node} {inner[i]}h POLY({len(mutual)}) {controls} 0 {gains}")
-                counts["H"] += 1
-                counts["H terms"] += len(mutual)
+                terms = [f"{resistance[i, j]:+.12g}*i(V{j})" for j in mutual]
+                text.append(f"B{i} {node} {inner[i]}h V=" + "".join(terms[:TERMS_PER_LINE]))
+                text += ["+ " + "".join(terms[start:start + TERMS_PER_LINE])
+                         for start in range(TERMS_PER_LINE, len(terms), TERMS_PER_LINE)]
+                counts["B"] += 1
+                counts["B terms"] += len(mutual)
                 node = f"{inner[i]}h"
             text.append(f"V{i} {node} {inner[i]}v 0")
             text.append(f"L{i} {inner[i]}v {nodes[net][k + 1]} {_number(inductance[i, i])}")
@@ -346,5 +349,5 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
 
 
 def element_count(counts: dict) -> int:
-    """R, L and K lines and the controlled terms of every E and H source."""
-    return counts["R"] + counts["L"] + counts["K"] + counts["E terms"] + counts["H terms"]
+    """R, L and K lines and the controlled terms of every E and B source."""
+    return counts["R"] + counts["L"] + counts["K"] + counts["E terms"] + counts["B terms"]

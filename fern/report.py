@@ -76,7 +76,7 @@ def model_section(result) -> list[str]:
                      h_eff, f"{info['seconds']:.2f}"))
     lines = ["## Full models", "",
              "One netlist per frequency. Elements are the R, L and K lines of the written netlist and the "
-             "controlled terms of its E and H sources. Seconds are the filament solve of one frequency on "
+             "controlled terms of its E and B sources. Seconds are the filament solve of one frequency on "
              "one core.", ""]
     return lines + table(("GHz", "segments", "filaments", "elements", "h_eff", "seconds"), rows) + [""]
 
@@ -136,6 +136,43 @@ def sta_section(designs, reading) -> list[str]:
     return lines
 
 
+def transient_section(transients) -> list[str]:
+    from fern.paths.transient import DRIVER_OHMS, LOAD_FARADS, RAMP, SWING, allowed
+
+    lines = ["## Far-end transient", "",
+             f"Each line with a ground port is driven in turn by a 0 to {SWING:g} V ramp of {RAMP * 1e12:g} ps "
+             f"through {DRIVER_OHMS:g} ohm at its near end, with {LOAD_FARADS * 1e15:g} fF at its far end and the "
+             "other lines terminated as in use. The RC limit runs first, its near-end 10 to 90 % rise time t_r "
+             "gives f_sig = 0.35 / t_r, and the full and windowed models are extracted at f_sig. Delay runs from "
+             "the source ramp's 50 % point to the far end's, and slew is the far end's 10 to 90 % time.", ""]
+    if not transients:
+        return lines + ["The case has no ground port, so no line is driven.", ""]
+    rows = []
+    for result in transients:
+        for quantity in ("delay", "slew"):
+            values = {form: figures[quantity].value for form, figures in result.figures.items()}
+            row = [result.line, f"{result.f_sig / 1e9:.4g}", quantity, f"{values['rc'] * 1e12:.4f}",
+                   f"{values['full'] * 1e12:.4f}"]
+            if "window" in values:
+                difference = values["window"] - values["full"]
+                row += [f"{values['window'] * 1e12:.4f}",
+                        f"{difference * 1e12:+.4f} ({100 * difference / values['full']:+.3f} %)",
+                        f"{allowed(values['full']) * 1e12:.3f}"]
+            else:
+                row += ["not written", "", ""]
+            rows.append(row)
+    lines += table(("line", "f_sig (GHz)", "figure", "RC limit (ps)", "full (ps)", "windowed (ps)",
+                    "windowed against full (ps)", "bound (ps)"), rows) + [""]
+    lines += ["The bound is the larger of 5 % of the full model's figure and 2 ps. Each figure was measured "
+              "as follows.", ""]
+    for result in transients:
+        lines.append(f"- {result.line}: near-end rise of the RC limit, {result.rise.describe()}")
+        for form, figures in result.figures.items():
+            for figure in figures.values():
+                lines.append(f"- {result.line}, {form}: {figure.describe()}")
+    return lines + [""]
+
+
 def files_section(files) -> list[str]:
     rows = [(f"`{name}`", model, "none (R_DC)" if freq is None else f"{freq / 1e9:g}") for name, model, freq in files]
     return ["## Files", ""] + table(("netlist", "model", "GHz"), rows) + [""]
@@ -154,6 +191,7 @@ def write_case_report(path, stack, result, record, miss=None) -> None:
     lines += window_section(result, miss)
     lines += capacitance_section(result["extraction"])
     lines += sta_section(result["designs"], result["reading"])
+    lines += transient_section(result["transients"])
     lines += files_section(result["files"])
     Path(path).write_text("\n".join(lines))
 

@@ -146,7 +146,7 @@ def report_counts(out, jobs):
     for result in results:
         full, window = result["full"], result["window"]
         rows.append((result["case"], f"{result['freq'] / 1e9:g}",
-                     f"R {full['R']} L {full['L']} K {full['K']} H {full['H terms']}", element_count(full),
+                     f"R {full['R']} L {full['L']} K {full['K']} B {full['B terms']}", element_count(full),
                      f"R {window['R']} L {window['L']} E {window['E terms']}", element_count(window),
                      window["EK terms"], window["ER terms"], f"{element_count(window) / element_count(full):.3f}",
                      f"{max(result['group_sizes'])}", f"{result['level_cuts']} of {len(result['group_sizes'])}",
@@ -154,7 +154,7 @@ def report_counts(out, jobs):
     lines = ["# Element count", "",
              f"Made by `python -m fern.windowcheck counts` at commit {commit_of()}, corner tt, window level 2 "
              "and WEF 0.5. An element is one R, L or K line of the written netlist or one controlled term of an "
-             "E or H source (the full model writes the H chain of a branch as one POLY source, the windowed "
+             "E or B source (the full model writes the mutual resistance of a branch as one B source, the windowed "
              f"model one E line per term); the zero-volt sense sources of the full model are not counted. "
              "The windowed E terms are split into those of mutual reluctance and those of mutual resistance. "
              f"{LEVEL_CUTS} Solves are the distinct group and span filament solves of one frequency, and their "

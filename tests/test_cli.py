@@ -320,6 +320,16 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
         report = (link / name / "report.md").read_text()
         assert all(f"`{netlist}`" in report for netlist in netlists)
         assert "Every value of this run lies inside the range" in report
+
+        # the line of the ground port driven, f_sig from the RC limit's near-end rise
+        transient = record["transient"]
+        assert [row["line"] for row in transient] == ["sig0"]
+        row = transient[0]
+        assert row["f_sig_ghz"] == pytest.approx(350 / row["rise_ps"], rel=1e-5, abs=0)
+        assert set(row["delay_ps"]) == set(row["slew_ps"]) == {"rc", "full", "window"}
+        assert 0 < row["delay_ps"]["full"] < row["slew_ps"]["full"]
+        assert abs(row["delay_ps"]["window"] - row["delay_ps"]["full"]) < 0.05 * row["delay_ps"]["full"]
+        assert "## Far-end transient" in report and "first 50 % crossing of source and far end" in report
         assert "**outside the checked range**" not in report
 
         # the image gives the substrate loss 13 % low at 10 S/m, and within 5 % at 1e4 S/m
@@ -568,8 +578,9 @@ def test_workers_of_a_normal_run_exit_with_status_zero(tmp_path, monkeypatch, ta
 
     monkeypatch.setattr(multiprocessing.process.BaseProcess, "start", recording)
     assert run(table, tmp_path / "out", "pair", "single", "--jobs", "2") == 0
-    assert len(started) == 2
-    assert [process.exitcode for process in started] == [0, 0]
+    # one pool for the models at the AC frequencies, one for the transients
+    assert len(started) == 4
+    assert [process.exitcode for process in started] == [0, 0, 0, 0]
 
 
 def test_default_worker_count_follows_the_cpu_affinity(tmp_path, capsys, monkeypatch, table):

@@ -38,8 +38,13 @@ def synthetic_model(nets=("sig0", "sig1"), count=4, freq=1e9, seed=1, case="pair
 
 
 def elements(path):
-    return [line.split() for line in path.read_text().splitlines()
-            if line and line[0] not in "*."]
+    cards = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+"):
+            cards[-1] += line[1:].strip()
+        elif line and line[0] not in "*.":
+            cards.append(line)
+    return [card.split() for card in cards]
 
 
 def test_counts_and_values(tmp_path):
@@ -48,11 +53,11 @@ def test_counts_and_values(tmp_path):
     path = tmp_path / "pair_full.sp"
     counts = write_full(model, path)
     assert counts == {"R": size, "L": size, "K": size * (size - 1) // 2, "E": 0,
-                      "H": size, "V": size, "C": 0, "E terms": 0, "H terms": size * (size - 1),
+                      "B": size, "V": size, "C": 0, "E terms": 0, "B terms": size * (size - 1),
                       "ER terms": 0, "EK terms": 0}
 
     written = elements(path)
-    for kind in "RLKEHV":
+    for kind in "RLKEBV":
         assert sum(1 for line in written if line[0][0].upper() == kind) == counts[kind]
 
     for name, first, second, value in (line for line in written if line[0][0] == "K"):
@@ -63,13 +68,14 @@ def test_counts_and_values(tmp_path):
         assert 0.3 <= float(value) < 1
 
     for line in written:
-        if line[0][0] == "H":
+        if line[0][0] == "B":
             i = int(line[0][1:])
             others = [j for j in range(size) if j != i]
-            assert line[3] == f"POLY({size - 1})"
-            assert line[4:4 + size - 1] == [f"V{j}" for j in others]
-            assert float(line[4 + size - 1]) == 0.0
-            for j, value in zip(others, line[4 + size:]):
+            assert len(line) == 4 and line[3].startswith("V=")
+            terms = re.findall(r"([-+][^*]+)\*i\(V(\d+)\)", line[3][2:])
+            assert "".join(f"{value}*i(V{j})" for value, j in terms) == line[3][2:]
+            assert [int(j) for _, j in terms] == others
+            for j, (value, _) in zip(others, terms):
                 assert float(value) == pytest.approx(model.resistance[i, j], rel=1e-11)
         if line[0][0] in "RL":
             i = int(line[0][1:])
@@ -86,20 +92,20 @@ def test_header_pins_and_chain(tmp_path):
     assert text[11] == ".subckt pair_one sig0_0 sig0_4 sig1_0 sig1_4"
     assert text[-1] == ".ends pair_one"
 
-    # branch of segment 5 runs from sig1_1 through R, its H chain, V, L to sig1_2
-    branch = [line for line in elements(path) if re.match(r"[RHVL]5$", line[0])]
-    assert [line[0] for line in branch] == ["R5", "H5", "V5", "L5"]
+    # branch of segment 5 runs from sig1_1 through R, its B source, V, L to sig1_2
+    branch = [line for line in elements(path) if re.match(r"[RBVL]5$", line[0])]
+    assert [line[0] for line in branch] == ["R5", "B5", "V5", "L5"]
     assert branch[0][:2] == ["R5", "sig1_1"]
     assert branch[-1][2] == "sig1_2"
     for previous, following in zip(branch, branch[1:]):
         assert previous[2] == following[1]
 
 
-def test_zero_mutual_resistance_writes_no_h(tmp_path):
+def test_zero_mutual_resistance_writes_no_term(tmp_path):
     model = synthetic_model()
     model.resistance[0, 1] = model.resistance[1, 0] = 0.0
     counts = write_full(model, tmp_path / "model.sp")
-    assert counts["H terms"] == 8 * 7 - 2
+    assert counts["B terms"] == 8 * 7 - 2
 
 
 def test_symmetry_limit(tmp_path):

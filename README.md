@@ -67,7 +67,11 @@ ground with no substrate resistance under it. Each net's ground capacitance and 
 coupling capacitance are split over the segments by length as pi sections, in every netlist. The
 run then has OpenSTA read the corner's Liberty, each harness and its SPEF (folder `sta/`), and
 fails if OpenSTA prints a warning or error after the Liberty or leaves a line net not fully
-annotated; the report lists the warnings OpenSTA printed while it read the kit's Liberty. Both give where the case lies against the checked range below, and the
+annotated; the report lists the warnings OpenSTA printed while it read the kit's Liberty. Last,
+every line with a ground port is driven in turn by a 50 ps ramp through 200 ohm into a 5 fF far
+end (folder `tran/LINE/`), with the RC limit and with the full and windowed models extracted at
+the line's f_sig = 0.35 / t_r, and the report gives f_sig and the far-end delay and slew of each
+model with the method of each figure. Both give where the case lies against the checked range below, and the
 substrate R' of each line width against the Eq. 3 kernel at the case's own sigma_si, h_si and
 frequencies, with the share of the line's R that the loss makes. A case whose substrate R' misses
 5 % is marked `outside the range where the substrate R' holds 5 %` (m5_pg_sig, m4_sig8 and m4_long
@@ -107,6 +111,7 @@ Both studies are in `reports/`. Values that no silicon die has are refused: h_si
 |---|---|
 | `fern/` | stack reader, cases and GDS, mesh, inductance, image, full model, window, netlists, ngspice runner, command line and run folders |
 | `fern/parasitics/` | capacitance from Magic and its split over segments, Verilog harness and SPEF |
+| `fern/paths/` | far-end transient deck, delay and slew from raw files and their own checks |
 | `fern/timing/` | OpenSTA runner and its read check |
 | `sta/` | OpenSTA Tcl templates |
 | `decks/` | ngspice deck templates |
@@ -124,6 +129,8 @@ Both studies are in `reports/`. Values that no silicon die has are refused: h_si
 | image_l | L(f) and R(f) per unit length against the Eq. 3 kernel integrated from sigma_si and h_si, on the locked grid at every corner; R(f) of a self pair is judged against the kernel's substrate R' plus the line's R_DC, a pair's mutual R' against sqrt(R_ii R_jj); the figure is the largest of the L(f) error, the R(f) error and the larger part of L(h_eff) over abs(L) | 5 % at every point |
 | table_offgrid | R and L per unit length interpolated off grid in frequency and height against direct extraction | 5 % |
 | window_z_CASE | windowed against full port impedance in ngspice AC with Magic's capacitance, every port, 1 to 20 GHz, one row per case (m4_sig3, m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus) | 5 % |
+| window_tran_CASE | windowed against full far-end delay and slew in ngspice transient (0 to 1.8 V ramp of 50 ps through 200 ohm, 5 fF far-end load, models extracted at f_sig = 0.35 / t_r of the RC limit), every line with a ground port in turn, one row per case; the figure is the worst difference as a share of its bound | 100 % of the larger of 5 % and 2 ps |
+| elmore_m4_long | first moment of the far-end step response of m4_long's RC limit in ngspice against the Elmore delay summed over the written ladder | 1 % |
 | spef_read | warnings and errors that OpenSTA prints after the Liberty, line nets not fully annotated and lines whose wire capacitance differs from FERN's, over the harness and SPEF of every case with a signal line and every path kind, at every corner | 0 |
 
 With C attached the lines are slow-wave. Where the full model with C, its far end shorted, has a
@@ -134,7 +141,10 @@ port: the m4_sig8 ports (150 ohm), the loop ports of m5_pg_sig (130 ohm) and of 
 ohm). m4_long keeps its far end shorted, because its line resistance damps the quarter wave.
 
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
-image_l, images_dropped must fail window_z_m4_sig3 and vcvs_sign window_z_m5_bus_pair. The patch
+image_l, images_dropped must fail window_z_m4_sig3, vcvs_sign window_z_m5_bus_pair and double_l
+(the windowed writer's inductance doubled) window_tran_m4_long. In CI the window_tran bench of
+m4_sig8 drives only the edge line sig0, because its windowed model takes about 8 minutes a line
+on one core; `fern run` drives every line, and `signoff/pending` lists the cut. The patch
 level_shift, which drops from each group the segments of level k beyond the sideways image reach,
 moves window_z_m5_ring_bus by less than 0.1 %, so it is no fault entry and stands in
 `signoff/pending` as a miss with its figures.
@@ -143,8 +153,8 @@ A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed mode
 
 ## Window size
 
-The windowed netlist against the full one, in elements (one R, L or K line or one controlled term
-of an E or H source), at level 2 and WEF 0.5 from `python -m fern.windowcheck counts` at commit
+The windowed netlist against the full one, in elements (one R, L or K line, or one controlled term
+of an E source or of the full model's mutual-resistance source), at level 2 and WEF 0.5 from `python -m fern.windowcheck counts` at commit
 dc71355 (reports/element_count.md):
 
 | case | ratio at 1 GHz | ratio at 20 GHz |
@@ -157,10 +167,10 @@ dc71355 (reports/element_count.md):
 | m5_ring_bus | 0.675 | 0.432 |
 
 The windowed form spends four E terms on a coupled pair of branches (a resistance and a
-reluctance term in each), the full form three (one K line and an H term in each branch), so with
-nothing cut the ratio approaches 4/3. That is the case on m4_sig8 and m5_pg_sig at 10 S/m and on
-m4_sig3 at 1 GHz, where every line lies within abs(2 h_eff) of every other and the image reach
-spans the whole length.
+reluctance term in each), the full form three (one K line and a mutual-resistance term in each
+branch), so with nothing cut the ratio approaches 4/3. That is the case on m4_sig8 and m5_pg_sig
+at 10 S/m and on m4_sig3 at 1 GHz, where every line lies within abs(2 h_eff) of every other and
+the image reach spans the whole length.
 
 The scale study `python benches/scale.py` (reports/scale.md, commit dc71355) models ten met5
 lines of 2 um at 2 um gaps over 1e4 S/m from 100 to 2,000 segments. It is not part of CI.
