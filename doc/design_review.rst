@@ -22,7 +22,11 @@ bring the run's job control to what the architecture states (only the main
 process holds a corner's lock, and a worker exits when its parent dies).
 R5-1 comes from comparing FERN's image functions with the kernel part by part
 at commit 8ecbd09 (the real and imaginary parts of L(h_eff) each against
-itself), and it changes what the image check judges.
+itself), and it changes what the image check judges. R6-1 to R6-7 come from a
+review of the plan as changed at commit 1f42b01 (B sources in the full model,
+Gear integration, far-end resistors, the transient stop time and the SPEF) by
+one reviewer given the specification, the plan and the changes, with figures
+from its own ngspice decks, numpy ladders and Magic runs.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -198,3 +202,38 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - serious
      - L(f) and R(f) are judged apart. R(f) of a self pair is judged against the kernel's substrate R' plus the line's R_DC per unit length at the corner, and a pair's mutual R' against sqrt(R_ii R_jj). The row's figure is the largest of the L(f) error, the R(f) error and the earlier figure, so it is never looser than before, and it runs at every corner. The range study gives the drop of L' and the substrate R' each against itself, and every case report gives the substrate R' of its line widths against the kernel with the loss's share of R.
      - Row image_l (benches/image_l.py); tests/test_imagecheck.py (a point just past 5 % in R only and in L only, the pair scale in both orders, the substrate R' at 10 S/m from the small-argument tanh by hand, a garbled kernel result, a pair without its self row); tests/test_cli.py (section Substrate loss and ``substrate_loss`` of case.json); reports/image_range.md
+   * - R6-1
+     - Gear integration at a 0.1 ps step damps a growing mode above about 0.5 THz that the trapezoidal rule shows (a weakly coupled tank of negative resistance gave a clean 1.8 V edge with Gear and 1e35 V with the trapezoidal rule), and the segment modes of m4_sig8 lie near 0.2 to 1 THz. AC analysis sees no instability, and the positive-definiteness check runs on the matrices before they are written, so a written windowed netlist that differed from them could pass both window rows.
+     - serious
+     - The written windowed netlist is read back before every transient and in every ``fern run``: R and K rebuilt from its self terms and gains must be symmetric to 1e-9 and positive definite. A branch network v = R i + L di/dt with R and L = K^-1 symmetric and positive definite and capacitance at the nodes is passive, so it has no growing mode. An eigenvalue check of the written network and a trapezoidal run of m4_sig8 at halved steps were not done.
+     - fern/netlist.py check_written_windowed; tests/test_netlist.py (read back against the model, a gain of the wrong sign, an indefinite K, a garbled card, a wrong segment count)
+   * - R6-2
+     - At ff the kit gives m4_long 192 ohm, and a 40-section ladder of it (C 151.79 fF, L' 1.504 nH/mm) has a maximum of abs(Z) at 9.9 GHz with the far end shorted; at tt it has none, with 2.4 % of margin in R.
+     - minor
+     - None; the reviewer rated it serious, and it is minor here because no gate can pass or stop on it. The window_z rows run at tt, as the specification names no corner for them, and FERN's own full model at tt has no maximum below 34.75 GHz. At another corner the bench sweeps that corner's model and stops with the port and the resonance named, so it cannot pass with the far end on a peak.
+     - Rows window_z_CASE (benches/window_z.py, ResonanceError)
+   * - R6-3
+     - A far-end resistor near sqrt(L/C) makes window_z less sensitive: on a line like those of m4_sig8, a +10 % error in L moves the port impedance by 3.7 % at 10 GHz and 6.9 % at 20 GHz through 150 ohm, against 10.6 % and 35 % shorted, so a window error of up to about 7 % in L could pass window_z_m4_sig8.
+     - minor
+     - Open. The shorted far end could also be judged below half the first resonance, and a planted patch that drops the sideways reach could be required to fail window_z_m4_sig8; neither is built.
+     - Named in the closing note of the transient work; no test
+   * - R6-4
+     - Element counts named the terms of E and H sources, and the full model now writes its mutual resistance as B sources; without their terms the full m4_sig8 count would fall from 24,640 to 8,384.
+     - minor
+     - The counts hold one term per product term of a B source.
+     - fern/netlist.py element_count; tests/test_netlist.py (counts of the full form)
+   * - R6-5
+     - The kit has two resistor sections for each of high (hh, hl) and low (ll, lh), which give m4_long 574 and 659 ohm at 100 C and 192 and 169 ohm at -40 C, and the technology LEFs min, nom and max differ only in sheet resistance.
+     - minor
+     - FERN maps high to hh and low to ll, as the sign-off corners pair them with cap high and low, and every stack table names the section. The capacitance is the same at every corner, and each case report says so.
+     - fern/tech.py; tests/test_tech.py; section Capacitance of the case report
+   * - R6-6
+     - Under the kit's start-up file Magic names the substrate VSUBS, and without one SUB, so a reader fixed on SUB refuses the first.
+     - minor
+     - The substrate name is read from the .ext file's substrate line, and a missing or doubled one is an error.
+     - tests/test_capacitance.py (VSUBS and SUB, a missing substrate line, a missing .ext)
+   * - R6-7
+     - The architecture's budget gives about 100 s for a windowed m4_sig8 transient of 150 ps, and the windowed m4_sig8 sig0 run takes about 500 s; with all eight lines at three corners the window_tran bench of m4_sig8 alone would take about 90 core-minutes.
+     - minor
+     - The window_tran rows run at tt only. In CI the m4_sig8 bench drives the edge line sig0 alone, with the cut in the pending list and beside the row, while ``fern run`` drives every line.
+     - Row window_tran_m4_sig8 and pending row todo:window_tran_m4_sig8_lines

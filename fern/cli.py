@@ -496,7 +496,8 @@ def transient_record(result) -> dict:
 
 
 def _run(args, run, log, stack, cases, misses, command):
-    from fern.netlist import FORMS, rc_model, subckt_name, write_full, write_rc, write_windowed
+    from fern.netlist import (FORMS, check_written_windowed, rc_model, subckt_name, write_full, write_rc,
+                              write_windowed)
     from fern.imagecheck import loss_summary
     from fern.parasitics.capacitance import extract as extract_capacitance
     from fern.parasitics.spef import PATH_KINDS, write_design
@@ -542,6 +543,12 @@ def _run(args, run, log, stack, cases, misses, command):
                 if model is not None:
                     name = f"{subckt_name(model, form)}.sp"
                     written[form] = (model, writer(model, folder / name), name)
+            if window is not None:
+                try:
+                    check_written_windowed(folder / written["window"][2], len(window.segments),
+                                           f"case {case.name} at {freq / 1e9:g} GHz")
+                except ValueError as error:
+                    raise JobError(str(error)) from error
             done[case.name, freq] = written
             losses.setdefault(case.name, []).extend(loss)
             log.stamped(f"{case.name} {freq / 1e9:g} GHz: {' and '.join(FORMS[form] for form in written)} "

@@ -351,3 +351,57 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
 def element_count(counts: dict) -> int:
     """R, L and K lines and the controlled terms of every E and B source."""
     return counts["R"] + counts["L"] + counts["K"] + counts["E terms"] + counts["B terms"]
+
+
+WINDOWED_CARD = re.compile(r"(R|L|ER|EK)(\d+)(?:_(\d+))?\s+\S+\s+\S+(?:\s+\S+\s+\S+)?\s+(\S+)\s*\Z")
+
+
+def read_windowed(path, count: int) -> tuple[np.ndarray, np.ndarray]:
+    """R and K of a written windowed netlist, rebuilt from its self terms and
+    gains: K_ii = 1 / L_i, K_ij = -gain_ij K_ii, R_ij = gain_ij R_jj."""
+    self_r, self_l, resistance_gains, reluctance_gains = {}, {}, {}, {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        card = line.strip()
+        if not card or card[0] in "*." or card[0] == "C":
+            continue
+        match = WINDOWED_CARD.match(card)
+        if not match:
+            raise ValueError(f"{path}, line {number}: {card[:60]!r} is not a card of a windowed netlist")
+        kind, first, second, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: value {value!r} is not a number") from None
+        i = int(first)
+        if kind in ("R", "L"):
+            (self_r if kind == "R" else self_l)[i] = value
+        else:
+            (resistance_gains if kind == "ER" else reluctance_gains)[i, int(second)] = value
+    if sorted(self_r) != list(range(count)) or sorted(self_l) != list(range(count)):
+        raise ValueError(f"{path}: the netlist does not hold one R and one L for each of {count} segments")
+    resistance = np.diag([self_r[i] for i in range(count)])
+    reluctance = np.diag([1.0 / self_l[i] for i in range(count)])
+    for (i, j), gain in resistance_gains.items():
+        resistance[i, j] = gain * self_r[j]
+    for (i, j), gain in reluctance_gains.items():
+        reluctance[i, j] = -gain * reluctance[i, i]
+    return resistance, reluctance
+
+
+def check_written_windowed(path, count: int, what: str = "") -> None:
+    """The R and K that a written windowed netlist realises must be symmetric
+    and positive definite, as the matrices it was written from were checked to be."""
+    for name, matrix in zip(("resistance", "reluctance"), read_windowed(path, count)):
+        diagonal = np.diag(matrix)
+        scale = np.sqrt(np.outer(diagonal, diagonal))
+        asymmetry = np.abs(matrix - matrix.T) / scale
+        i, j = np.unravel_index(np.argmax(asymmetry), asymmetry.shape)
+        if asymmetry[i, j] > SYMMETRY:
+            raise ValueError(f"{what or path}: the written {name} is not symmetric between segments {i} and {j} "
+                             f"({_number(matrix[i, j])} against {_number(matrix[j, i])})")
+        try:
+            np.linalg.cholesky((matrix + matrix.T) / 2)
+        except np.linalg.LinAlgError:
+            least = np.linalg.eigvalsh((matrix + matrix.T) / 2)[0]
+            raise ValueError(f"{what or path}: the written {name} is not positive definite (smallest eigenvalue "
+                             f"{_number(least)})") from None

@@ -106,8 +106,9 @@ def capacitance_section(extraction) -> list[str]:
         rows.append((net, f"{ground * 1e15:.5g}", partners, f"{extraction.total(net) * 1e15:.5g}"))
     lines = ["## Capacitance", "",
              f"Magic {extraction.magic} extracted the case GDS with the technology file `{extraction.tech}` "
-             "(`extract all`, `ext2spice cthresh 0`). Magic's substrate node SUB is node 0, so the capacitance to "
-             "the lossy substrate is taken to ground with no substrate resistance under it. Each net's ground "
+             "(`extract all`, `ext2spice cthresh 0`). Magic's substrate node is node 0, so the capacitance to "
+             "the lossy substrate is taken to ground with no substrate resistance under it. Magic has one "
+             "technology file, so the capacitance is the same at every corner. Each net's ground "
              "capacitance and each pair's coupling capacitance are split over the segments by length, half of a "
              "segment's share at each of its nodes, in the full, the windowed and the RC-limit netlists.", ""]
     return lines + table(("net", "ground (fF)", "coupling (fF)", "total (fF)"), rows) + [""]

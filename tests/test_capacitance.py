@@ -8,7 +8,8 @@ from fern.geometry import load_cases
 from fern.mesh import build_mesh
 from fern.model import SegmentModel
 from fern.parasitics.capacitance import (CapacitanceError, Extraction, extract, farads, hand_difference,
-                                         isolated_line, lef_capacitance, parse_spice, read_lef_capacitance, split)
+                                         isolated_line, lef_capacitance, parse_spice, read_lef_capacitance, split,
+                                         substrate_name)
 from fern.tech import TechError, load_stack
 
 NETS = ("sig0", "sig1", "sig2")
@@ -176,3 +177,21 @@ def test_a_net_of_another_case_fails(tmp_path):
     two = replace(case, lines=case.lines[:2])
     with pytest.raises(CapacitanceError, match="net sig2 is not a net of the case"):
         extract(two, CASES_FILE.parent / "m4_sig3.gds", tmp_path)
+
+
+def test_substrate_name_follows_the_ext_file(tmp_path):
+    # the kit's start-up file names the substrate VSUBS, a bare start SUB
+    text = "C0 sig0 VSUBS 0.15179p **FLOATING\n"
+    assert parse_spice(text, ("sig0",), "kit start", substrate="VSUBS")[0] == {"sig0": pytest.approx(151.79e-15)}
+    with pytest.raises(CapacitanceError, match="net VSUBS is not a net of the case"):
+        parse_spice(text, ("sig0",), "bare start")
+    with pytest.raises(CapacitanceError, match="has the name of a net"):
+        parse_spice(text, ("sig0", "SUB"), "clash")
+    ext = tmp_path / "m4_long.ext"
+    ext.write_text('tech sky130A\nsubstrate "VSUBS" 0 0 -1 -1 space\n')
+    assert substrate_name(ext, tmp_path) == "VSUBS"
+    ext.write_text("tech sky130A\n")
+    with pytest.raises(CapacitanceError, match="names 0 substrate nodes"):
+        substrate_name(ext, tmp_path)
+    with pytest.raises(CapacitanceError, match="magic wrote no absent.ext"):
+        substrate_name(tmp_path / "absent.ext", tmp_path)

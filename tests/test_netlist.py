@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from fern.model import Segment, SegmentModel
-from fern.netlist import subckt_name, write_full
+from fern.window import WindowModel
+from fern.netlist import check_written_windowed, read_windowed, subckt_name, write_full, write_windowed
 from fern.provenance import fern_version
 
 SEGMENT_LENGTH = 50e-6
@@ -201,3 +202,42 @@ def test_untraceable_model_is_refused(tmp_path, key):
     with pytest.raises(ValueError, match=f"does not give its {key}|corner None"):
         write_full(model, tmp_path / "model.sp")
     assert not (tmp_path / "model.sp").exists()
+
+
+def dense_window(model, reluctance=None):
+    reluctance = np.linalg.inv(model.inductance) if reluctance is None else reluctance
+    return WindowModel(case=model.case, freq=model.freq, segments=model.segments, reluctance=reluctance,
+                       resistance=model.resistance.copy(), wef=0.5, level=99, info=dict(model.info))
+
+
+def test_written_windowed_network_reads_back(tmp_path):
+    window = dense_window(synthetic_model())
+    path = tmp_path / "window.sp"
+    write_windowed(window, path)
+    resistance, reluctance = read_windowed(path, len(window.segments))
+    assert np.allclose(resistance, window.resistance, rtol=1e-10, atol=0)
+    assert np.allclose(reluctance, window.reluctance, rtol=1e-10, atol=0)
+    check_written_windowed(path, len(window.segments))
+
+    # one reluctance gain of the wrong sign breaks the symmetry of the written K
+    text = path.read_text()
+    card = next(line for line in text.splitlines() if line.startswith("EK0_1 "))
+    fields = card.split()
+    flipped = " ".join(fields[:-1] + [f"{-float(fields[-1]):.12g}"])
+    (tmp_path / "flipped.sp").write_text(text.replace(card, flipped))
+    with pytest.raises(ValueError, match="written reluctance is not symmetric between segments"):
+        check_written_windowed(tmp_path / "flipped.sp", len(window.segments))
+
+    # a symmetric K with a mutual term above its self terms is not positive definite
+    reluctance = np.array(window.reluctance)
+    reluctance[0, 1] = reluctance[1, 0] = 1.5 * np.sqrt(reluctance[0, 0] * reluctance[1, 1])
+    write_windowed(dense_window(synthetic_model(), reluctance), tmp_path / "indefinite.sp")
+    with pytest.raises(ValueError, match="written reluctance is not positive definite"):
+        check_written_windowed(tmp_path / "indefinite.sp", len(window.segments))
+
+    card = next(line for line in text.splitlines() if line.startswith("L3 "))
+    (tmp_path / "garbled.sp").write_text(text.replace(card, "L3 a b"))
+    with pytest.raises(ValueError, match="is not a card of a windowed netlist"):
+        check_written_windowed(tmp_path / "garbled.sp", len(window.segments))
+    with pytest.raises(ValueError, match="one R and one L for each of 9 segments"):
+        check_written_windowed(path, len(window.segments) + 1)

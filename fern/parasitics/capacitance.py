@@ -83,9 +83,13 @@ def farads(text: str) -> float:
     return value
 
 
-def parse_spice(text: str, nets, where: str) -> tuple[dict, dict]:
-    """Ground and coupling capacitance from Magic's ext2spice output of a flat cell."""
+def parse_spice(text: str, nets, where: str, substrate: str = SUBSTRATE) -> tuple[dict, dict]:
+    """Ground and coupling capacitance from Magic's ext2spice output of a flat
+    cell, the substrate node (SUB, or VSUBS under the kit's start-up file)
+    taken as ground."""
     nets = tuple(nets)
+    if substrate in nets:
+        raise CapacitanceError(f"{where}: the substrate node {substrate} has the name of a net of the case")
     ground = {}
     coupling = {}
     seen = set()
@@ -105,13 +109,13 @@ def parse_spice(text: str, nets, where: str) -> tuple[dict, dict]:
         except ValueError as error:
             raise CapacitanceError(f"{where}, line {number}: {error}") from None
         for net in (first, second):
-            if net != SUBSTRATE and net not in nets:
+            if net != substrate and net not in nets:
                 raise CapacitanceError(f"{where}, line {number}: net {net} is not a net of the case "
                                        f"({', '.join(nets)})")
         if first == second:
             raise CapacitanceError(f"{where}, line {number}: capacitor from {first} to itself")
-        if SUBSTRATE in (first, second):
-            net = second if first == SUBSTRATE else first
+        if substrate in (first, second):
+            net = second if first == substrate else first
             ground[net] = ground.get(net, 0.0) + value
             seen.add(net)
         else:
@@ -167,9 +171,22 @@ def extract(case, gds, run_dir, kit: str = "sky130A", pdk_root: str | None = Non
         raise CapacitanceError(f"magic wrote no {spice.name}, run folder {run_dir}, see magic.log")
 
     nets = [line.net for line in case.lines]
-    ground, coupling = parse_spice(spice.read_text(), nets, f"{spice} (run folder {run_dir})")
+    substrate = substrate_name(run_dir / f"{case.name}.ext", run_dir)
+    ground, coupling = parse_spice(spice.read_text(), nets, f"{spice} (run folder {run_dir})", substrate)
     return Extraction(case=case.name, ground=ground, coupling=coupling,
                       magic=f"{version.group(1)}.{version.group(2)}", tech=tech, folder=str(run_dir))
+
+
+def substrate_name(ext, run_dir) -> str:
+    """Name of the substrate node in Magic's .ext file, which the start-up
+    file decides."""
+    ext = Path(ext)
+    if not ext.is_file():
+        raise CapacitanceError(f"magic wrote no {ext.name}, run folder {run_dir}, see magic.log")
+    names = re.findall(r'^substrate "([^"]+)"', ext.read_text(errors="replace"), re.MULTILINE)
+    if len(names) != 1:
+        raise CapacitanceError(f"{ext.name} names {len(names)} substrate nodes, one is needed, run folder {run_dir}")
+    return names[0]
 
 
 def split(extraction: Extraction, model) -> NodeCapacitance:

@@ -152,7 +152,7 @@ def worst(rows):
 def run_line(case, stack, driven, run_dir, extraction, mesh, wef=None, level=None, forms=("full", "window")):
     """RC limit first, for the near-end rise time and f_sig, then the full and
     windowed models extracted at f_sig, each driven at the near end of one line."""
-    from fern.netlist import rc_model, subckt_name, write_full, write_rc, write_windowed
+    from fern.netlist import check_written_windowed, rc_model, subckt_name, write_full, write_rc, write_windowed
     from fern.parasitics.capacitance import split
     from fern.paths.waveform import delay, elmore, settled, slew
     from fern.peec import full_model
@@ -171,6 +171,9 @@ def run_line(case, stack, driven, run_dir, extraction, mesh, wef=None, level=Non
         folder.mkdir(parents=True, exist_ok=True)
         subckt = subckt_name(model, form)
         writer(model, folder / f"{subckt}.sp", subckt)
+        if form == "window":
+            # Gear integration would damp a growing mode, so the written network is checked first
+            check_written_windowed(folder / f"{subckt}.sp", len(model.segments), f"run folder {folder}")
         started = time.perf_counter()
         deck = line_deck(case, driven, f"{subckt}.sp", subckt, model.nets, stop,
                          title=f"{case.name} {driven} driven, {form} model")
