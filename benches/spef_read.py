@@ -7,7 +7,7 @@ from pathlib import Path
 # benches run inside the tree that signoff copied, so fern comes from here
 sys.path.insert(0, str(Path.cwd()))
 
-from fern.cli import CASES_FILE, signoff_stack, single_thread_blas  # noqa: E402
+from fern.cli import CASES_FILE, run_bench, signoff_stack, single_thread_blas  # noqa: E402
 
 single_thread_blas()
 
@@ -68,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
-        sys.exit(f"spef_read: {named}{error}")
+    run_bench("spef_read", main)

@@ -6,7 +6,8 @@ from pathlib import Path
 # benches run inside the tree that signoff copied, so fern comes from here
 sys.path.insert(0, str(Path.cwd()))
 
-from fern.cli import AC_FREQUENCIES, CASES_FILE, committed_case, signoff_stack, single_thread_blas  # noqa: E402
+from fern.cli import (AC_FREQUENCIES, CASES_FILE, committed_case, run_bench, signoff_stack,  # noqa: E402
+                      single_thread_blas)
 
 single_thread_blas()
 
@@ -99,8 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
-        sys.exit(f"window_tran: {named}{error}")
+    run_bench("window_tran", main)

@@ -25,6 +25,20 @@ TERMINATED = 143
 PR_SET_PDEATHSIG = 1
 
 
+def error_text(error) -> str:
+    """An error as one line, with the exception's type where it is not FERN's own."""
+    named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
+    return f"{named}{error}"
+
+
+def run_bench(name, main) -> None:
+    """A bench's main, ending with one line and a non-zero status on any error."""
+    try:
+        main()
+    except Exception as error:
+        sys.exit(f"{name}: {error_text(error)}")
+
+
 def single_thread_blas():
     # BLAS reads these when numpy loads, so call this before the first numpy
     # import; this module therefore imports numpy only inside functions
@@ -43,10 +57,12 @@ def signoff_stack():
 
 
 def committed_case(name, cases_file=CASES_FILE, sigma_si=None, h_si=None):
-    from fern.geometry import case_from_gds, load_cases
+    from fern.geometry import GeometryError, case_from_gds, load_cases
 
-    case = load_cases(cases_file)[name]
-    case = case_from_gds(case, Path(cases_file).parent / f"{name}.gds")
+    cases = load_cases(cases_file)
+    if name not in cases:
+        raise GeometryError(f"no case {name!r} in {cases_file}, the cases are {', '.join(cases)}")
+    case = case_from_gds(cases[name], Path(cases_file).parent / f"{name}.gds")
     if sigma_si is not None:
         case = replace(case, sigma_si=sigma_si)
     if h_si is not None:
@@ -310,8 +326,7 @@ def extract(job, progress):
             window.capacitance = full.capacitance
             progress(f"{name}: window groups in {window.info['seconds']:.1f} s, {window.info['solves']} solves")
     except Exception as error:
-        named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
-        raise JobError(f"case {case.name} at {freq / 1e9:g} GHz: {named}{error}") from error
+        raise JobError(f"case {case.name} at {freq / 1e9:g} GHz: {error_text(error)}") from error
     return full, window, loss, time.perf_counter() - started
 
 
@@ -328,8 +343,7 @@ def transient(job, progress):
         forms = ("full", "window") if windowed else ("full",)
         result = run_line(case, stack, line, folder, extraction, mesh, wef=wef, level=level, forms=forms)
     except Exception as error:
-        named = "" if type(error).__module__.startswith("fern") else f"{type(error).__name__}: "
-        raise JobError(f"case {case.name}, line {line} driven: {named}{error}") from error
+        raise JobError(f"case {case.name}, line {line} driven: {error_text(error)}") from error
     progress(f"{case.name} {line}: far-end transient at f_sig {result.f_sig / 1e9:.4g} GHz in "
              f"{time.perf_counter() - started:.1f} s")
     return result

@@ -99,6 +99,15 @@ def opening(model, form: str, subckt: str | None, layout: str) -> tuple[str, lis
     return subckt, lines
 
 
+def most_asymmetric(matrix) -> tuple:
+    """Segments of the largest asymmetry relative to their self terms, or
+    (None, None) when every pair is symmetric within SYMMETRY."""
+    diagonal = np.diag(matrix)
+    asymmetry = np.abs(matrix - matrix.T) / np.sqrt(np.outer(diagonal, diagonal))
+    i, j = np.unravel_index(np.argmax(asymmetry), asymmetry.shape)
+    return (int(i), int(j)) if asymmetry[i, j] > SYMMETRY else (None, None)
+
+
 def check_matrices(model: SegmentModel) -> None:
     count = len(model.segments)
     if sorted(segment.index for segment in model.segments) != list(range(count)):
@@ -121,10 +130,8 @@ def check_matrices(model: SegmentModel) -> None:
             raise ValueError(f"{where} has self term {_number(diagonal[i])} at segment "
                              f"{_label(model, i)}, it must be positive")
 
-        scale = np.sqrt(np.outer(diagonal, diagonal))
-        asymmetry = np.abs(matrix - matrix.T) / scale
-        i, j = np.unravel_index(np.argmax(asymmetry), asymmetry.shape)
-        if asymmetry[i, j] > SYMMETRY:
+        i, j = most_asymmetric(matrix)
+        if i is not None:
             raise ValueError(f"{where} is not symmetric between segments {_label(model, i)} and "
                              f"{_label(model, j)} ({_number(matrix[i, j])} against {_number(matrix[j, i])})")
 
@@ -392,11 +399,8 @@ def check_written_windowed(path, count: int, what: str = "") -> None:
     """The R and K that a written windowed netlist realises must be symmetric
     and positive definite, as the matrices it was written from were checked to be."""
     for name, matrix in zip(("resistance", "reluctance"), read_windowed(path, count)):
-        diagonal = np.diag(matrix)
-        scale = np.sqrt(np.outer(diagonal, diagonal))
-        asymmetry = np.abs(matrix - matrix.T) / scale
-        i, j = np.unravel_index(np.argmax(asymmetry), asymmetry.shape)
-        if asymmetry[i, j] > SYMMETRY:
+        i, j = most_asymmetric(matrix)
+        if i is not None:
             raise ValueError(f"{what or path}: the written {name} is not symmetric between segments {i} and {j} "
                              f"({_number(matrix[i, j])} against {_number(matrix[j, i])})")
         try:

@@ -629,3 +629,11 @@ def test_importing_the_command_line_loads_no_numpy():
     code = "import sys; import fern.cli; sys.exit('numpy' in sys.modules)"
     root = Path(__file__).resolve().parent.parent
     assert subprocess.run([sys.executable, "-c", code], cwd=root).returncode == 0
+
+
+def test_a_bench_names_an_unknown_case(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    result = subprocess.run([sys.executable, "benches/window_tran.py", "nokit"], cwd=root, capture_output=True,
+                            text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0
+    assert result.stderr.strip().splitlines()[-1].startswith("window_tran: no case 'nokit' in ")
