@@ -15,8 +15,9 @@ ELMORE_CASE = "m4_long"
 
 # lines driven where driving every line with a ground port would break the CI budget
 SAMPLE = {
-    "m4_sig8": (("sig0",), "the windowed model of 32,000 E terms takes about 8 minutes a line on one core, so "
-                           "only the edge line, whose window is cut on one side, is driven"),
+    "m4_sig8": (("sig7",), "the windowed model of 32,000 E terms takes about 8 minutes a line on one core, so "
+                           "only the edge line sig7 is driven, the line with the largest difference of the eight "
+                           "in fern run at commit 1f42b01 (0.230 ps in slew)"),
 }
 
 

@@ -235,5 +235,5 @@ pending list (key ``todo:``) that stands for the part until it is built.
    * - R6-7
      - The architecture's budget gives about 100 s for a windowed m4_sig8 transient of 150 ps, and the windowed m4_sig8 sig0 run takes about 500 s; with all eight lines at three corners the window_tran bench of m4_sig8 alone would take about 90 core-minutes.
      - minor
-     - The window_tran rows run at tt only. In CI the m4_sig8 bench drives the edge line sig0 alone, with the cut in the pending list and beside the row, while ``fern run`` drives every line.
+     - The window_tran rows run at tt only. In CI the m4_sig8 bench drives the edge line sig7 alone, the line with the largest difference of the eight in ``fern run`` at commit 1f42b01, with the cut in the pending list and beside the row, while ``fern run`` drives every line.
      - Row window_tran_m4_sig8 and pending row todo:window_tran_m4_sig8_lines

@@ -143,8 +143,9 @@ ohm). m4_long keeps its far end shorted, because its line resistance damps the q
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
 image_l, images_dropped must fail window_z_m4_sig3, vcvs_sign window_z_m5_bus_pair and double_l
 (the windowed writer's inductance doubled) window_tran_m4_long. In CI the window_tran bench of
-m4_sig8 drives only the edge line sig0, because its windowed model takes about 8 minutes a line
-on one core; `fern run` drives every line, and `signoff/pending` lists the cut. The patch
+m4_sig8 drives only the edge line sig7, the line with the largest difference of the eight in a
+`fern run` at commit 1f42b01, because its windowed model takes about 8 minutes a line on one
+core; `fern run` drives every line, and `signoff/pending` lists the cut. The patch
 level_shift, which drops from each group the segments of level k beyond the sideways image reach,
 moves window_z_m5_ring_bus by less than 0.1 %, so it is no fault entry and stands in
 `signoff/pending` as a miss with its figures.
