@@ -1,5 +1,6 @@
 import argparse
 import sys
+import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
@@ -27,7 +28,10 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
     case = committed_case(name)
     extraction = None
     if capacitance:
-        extraction = extract(case, CASES_FILE.parent / f"{name}.gds", Path(run_root) / name / "magic")
+        # workers of one bench share run_root, so each extraction gets a folder of its own
+        folder = Path(run_root) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        extraction = extract(case, CASES_FILE.parent / f"{name}.gds", tempfile.mkdtemp(prefix="magic_", dir=folder))
     mesh = build_mesh(case, stack, max(freqs))
     l_free = free_space(mesh)
     rows = []

@@ -48,3 +48,23 @@ def test_every_case_has_a_gating_window_row_or_a_listed_miss():
         else:
             assert not spec.get("stretch", False), f"{name} gates nothing but is not listed as a miss"
     assert set(misses) <= set(load_cases())
+
+
+def test_each_comparison_extracts_in_a_folder_of_its_own(tmp_path, monkeypatch):
+    # the window_z bench runs one comparison per frequency in parallel with one run root
+    from fern.parasitics import capacitance
+    from fern.tech import load_stack
+    from fern.windowcheck import compare_case
+
+    folders = []
+
+    def recording(case, gds, run_dir):
+        folders.append(run_dir)
+        raise capacitance.CapacitanceError("stopped after the folder was chosen")
+
+    monkeypatch.setattr(capacitance, "extract", recording)
+    for freq in (1e9, 20e9):
+        with pytest.raises(capacitance.CapacitanceError, match="stopped"):
+            compare_case("m4_sig3", load_stack("tt"), freqs=[freq], run_root=tmp_path)
+    assert len(folders) == 2 and folders[0] != folders[1]
+    assert all(Path(folder).parent == tmp_path / "m4_sig3" for folder in folders)
