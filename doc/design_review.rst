@@ -215,8 +215,8 @@ pending list (key ``todo:``) that stands for the part until it is built.
    * - R6-3
      - A far-end resistor near sqrt(L/C) makes window_z less sensitive: on a line like those of m4_sig8, a +10 % error in L moves the port impedance by 3.7 % at 10 GHz and 6.9 % at 20 GHz through 150 ohm, against 10.6 % and 35 % shorted, so a window error of up to about 7 % in L could pass window_z_m4_sig8.
      - minor
-     - Open. The shorted far end could also be judged below half the first resonance, and a planted patch that drops the sideways reach could be required to fail window_z_m4_sig8; neither is built.
-     - Named in the closing note of the transient work; no test
+     - A port with a far-end resistor is also compared with its far end shorted at every analysis frequency below half its lowest shorted resonance (1, 2 and 5 GHz on m4_sig8, m5_pg_sig and m5_bus_pair). At 10 and 20 GHz the terminated port alone is judged. A planted patch that drops the sideways reach and must fail window_z_m4_sig8 is not built.
+     - Rows window_z_m4_sig8, window_z_m5_pg_sig, window_z_m5_bus_pair (ports PORT_shorted, at most 0.019 % in benches/window_z.py on the working tree of 51b5e18 with this change); tests/test_windowcheck.py (the shorted ports chosen just below and above half the resonance)
    * - R6-4
      - Element counts named the terms of E and H sources, and the full model now writes its mutual resistance as B sources; without their terms the full m4_sig8 count would fall from 24,640 to 8,384.
      - minor

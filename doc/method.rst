@@ -245,7 +245,9 @@ shorted gets a far-end resistor to its return, the same in both models, given in
 as ``far_end_ohms``. A value near the line's characteristic impedance sqrt(L/C) damps the peak,
 and the value chosen is one that leaves no maximum with the models of 1 and 20 GHz. The bench
 fails if a port as compared still resonates, and prints the shorted resonance as the reason
-beside each resistor.
+beside each resistor. A resistor near sqrt(L/C) lowers the port's sensitivity to the model, so
+at every analysis frequency below half the lowest shorted resonance the port is compared with its
+far end shorted as well.
 
 Capacitance
 -----------

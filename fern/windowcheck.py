@@ -48,9 +48,20 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
         z_full = spice_ports(full, case, folder / "full", writer=counting(write_full, full_counts))
         z_window = spice_ports(windowed, case, folder / "window", writer=counting(write_windowed, window_counts),
                                form="window")
-        for port, error in compare(z_window, z_full):
+        compared = compare(z_window, z_full)
+
+        # a far-end resistor damps the port, so well below its resonance it is judged shorted as well
+        below = shorted_below(case, shorted_peaks, freq)
+        if below.ports:
+            full_shorted = spice_ports(full, below, folder / "full_shorted")
+            window_shorted = spice_ports(windowed, below, folder / "window_shorted", writer=write_windowed,
+                                         form="window")
+            compared += compare(window_shorted, full_shorted)
+            z_full, z_window = {**z_full, **full_shorted}, {**z_window, **window_shorted}
+        far = {port.name: port.far_end_ohms for port in case.ports + below.ports}
+        for port, error in compared:
             rows.append({"case": name, "freq": freq, "port": port, "error": error,
-                         "far_end_ohms": case.port(port).far_end_ohms, "shorted_resonances": shorted_peaks.get(port, []),
+                         "far_end_ohms": far[port], "shorted_resonances": shorted_peaks.get(port, []),
                          "z_full": z_full[port], "z_window": z_window[port],
                          "full_elements": element_count(full_counts),
                          "window_elements": element_count(window_counts),
@@ -62,6 +73,18 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
 
 class ResonanceError(ValueError):
     pass
+
+
+SHORTED_SHARE = 0.5
+
+
+def shorted_below(case, shorted_peaks, freq):
+    """The ports with a far-end resistor whose shorted resonance lies above
+    freq by more than a factor 1 / SHORTED_SHARE, shorted and renamed."""
+    chosen = [replace(port, name=f"{port.name}_shorted", far_end_ohms=None) for port in case.ports
+              if port.far_end_ohms is not None and shorted_peaks.get(port.name)
+              and freq < SHORTED_SHARE * min(shorted_peaks[port.name])]
+    return replace(case, ports=tuple(chosen))
 
 
 def band_resonances(full, case, low=AC_FREQUENCIES[0], high=AC_FREQUENCIES[-1]):

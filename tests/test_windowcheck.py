@@ -68,3 +68,22 @@ def test_each_comparison_extracts_in_a_folder_of_its_own(tmp_path, monkeypatch):
             compare_case("m4_sig3", load_stack("tt"), freqs=[freq], run_root=tmp_path)
     assert len(folders) == 2 and folders[0] != folders[1]
     assert all(Path(folder).parent == tmp_path / "m4_sig3" for folder in folders)
+
+
+def test_shorted_comparison_below_half_the_resonance():
+    from dataclasses import replace
+
+    from fern.cli import committed_case
+    from fern.windowcheck import shorted_below
+
+    case = committed_case("m5_pg_sig")
+    peaks = {"sig0_vss": [18.4e9], "sig0_vdd": [19.3e9, 30e9], "sig0_gnd": [12e9]}
+    chosen = shorted_below(case, peaks, 9.1e9)
+    assert [port.name for port in chosen.ports] == ["sig0_vss_shorted", "sig0_vdd_shorted"]
+    assert all(port.far_end_ohms is None for port in chosen.ports)
+    # sig0_vss: 9.3 GHz is past half of 18.4 GHz; sig0_vdd: the lowest peak counts
+    assert [port.name for port in shorted_below(case, peaks, 9.3e9).ports] == ["sig0_vdd_shorted"]
+    assert shorted_below(case, peaks, 9.7e9).ports == ()
+    # a port with no resistor or no resonance found is never added
+    assert shorted_below(replace(case, ports=case.ports[:3]), peaks, 1e9).ports == ()
+    assert shorted_below(case, {}, 1e9).ports == ()

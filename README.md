@@ -138,7 +138,10 @@ maximum of abs(Z) between 1 and 20 GHz, the port's far end goes to its return th
 that the case table gives (`far_end_ohms`), the same in both models, and window_z fails when a port
 as compared still resonates there. The window_z bench prints the shorted resonance beside each such
 port: the m4_sig8 ports (150 ohm), the loop ports of m5_pg_sig (130 ohm) and of m5_bus_pair (75
-ohm). m4_long keeps its far end shorted, because its line resistance damps the quarter wave.
+ohm). A resistor makes a port less sensitive to the model, so such a port is also compared with
+its far end shorted at every analysis frequency below half its shorted resonance (port name
+`PORT_shorted`). m4_long keeps its far end shorted, because its line resistance damps the quarter
+wave.
 
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
 image_l, images_dropped must fail window_z_m4_sig3, vcvs_sign window_z_m5_bus_pair and double_l
