@@ -305,3 +305,18 @@ slew from the full model's, over the driven lines, as a share of its bound, the 
 the full model's figure and 2 ps; the bench prints both figures per line. A patch that doubles
 the windowed writer's inductance must fail window_tran_m4_long. On the short lines a 200 ohm
 source hides a factor 2 in L, so the patch is planted on m4_long alone.
+
+ESD substitute of the gpiov2
+----------------------------
+
+The gpiov2 runs as a whole cell from the kit's fd_io SPICE netlist with the combined library. Its
+input path's local ESD nfet (esd_nfet_g5v0d10v5, drawn 5.4 um wide and 0.6 um long) lies below
+that library's only bin of the model, which starts at 17.495 um, and ngspice stops with 'could
+not find a valid modelname'. Every run therefore copies the netlist into its run folder and
+replaces that card with the same model at w = 17.495 um and m = 5.4/17.495, so that m w, and
+with it the device's current and capacitance per drawn width, keeps the drawn 5.4 um. The second
+choice, the plain nfet_g5v0d10v5 of the same oxide at the drawn size, moves the PAD-to-IN delay
+by under 0.1 ps (reports/esd_substitute.md). With VTRIP_SEL low the input buffer is a CMOS
+receiver on vddio, so PAD swings 0 to 3.3 V at tt and IN 0 to 1.8 V. The run folder also holds a
+copy of the combined library's start-up file as .spiceinit, which selects the compatibility mode
+the models need.

@@ -12,8 +12,10 @@ from spicelib import RawRead
 # output is searched for these words.
 FAILURE = re.compile(r"error|abort|interrupted|ignored|not positive definite", re.IGNORECASE)
 
-# the option listing prints this heading, which is not a fault
-BENIGN = re.compile(r"truncation error", re.IGNORECASE)
+# the option listing prints this heading, which is not a fault; the kit's
+# res_generic cards carry tref, which ngspice-45 ignores (pending row
+# miss:r_dc_ngspice_tref)
+BENIGN = re.compile(r"truncation error|^unrecognized parameter \(tref\) - ignored$", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -78,7 +80,7 @@ def run(deck_text: str, run_dir, name: str = "run", timeout: int = 600) -> Path:
     log.write_text(result.stdout)
 
     faults = [line.strip() for line in result.stdout.splitlines()
-              if FAILURE.search(line) and not BENIGN.search(line)]
+              if FAILURE.search(line) and not BENIGN.search(line.strip())]
     if result.returncode != 0:
         said = f": {faults[0]}" if faults else ""
         raise NgspiceError(f"ngspice exited with {result.returncode}, run folder {run_dir}, "

@@ -314,3 +314,28 @@ def test_elmore_check_catches_a_doubled_capacitance(tmp_path):
     raw = ladder_raw(tmp_path, "rise")
     doubled = dict(LADDER, capacitances=[2 * value for value in LADDER["capacitances"]])
     assert not elmore_check(**doubled, raw=raw, far="n4", source="src").passed
+
+
+def test_delay_to_an_inverted_far_end_on_its_own_swing(tmp_path):
+    # PAD 0 to 3.3 V crosses 1.65 V at 125 ps; the far end falls 1.8 to 0 V and crosses 0.9 V at 325 ps
+    raw = pwl_raw(tmp_path, {"pad": [(0, 0), (100 * PS, 0), (150 * PS, 3.3)],
+                             "out": [(0, 1.8), (300 * PS, 1.8), (350 * PS, 0)]})
+    figure = delay(raw, "pad", "out", "rise", 0.0, 3.3, far_swing=(0.0, 1.8), far_edge="fall")
+    assert figure.value == pytest.approx(200 * PS, rel=1e-6, abs=0)
+    assert figure.edge == "fall" and "own swing of 0 to 1.8 V" in figure.method
+    # the same far end judged on the source's swing crosses 1.65 V instead, 20.8 ps earlier
+    same = delay(raw, "pad", "out", "rise", 0.0, 3.3, far_edge="fall")
+    assert same.value == pytest.approx((300 + 50 * (1.8 - 1.65) / 1.8 - 125) * PS, rel=1e-6, abs=0)
+    with pytest.raises(WaveformError, match="so it is no rising edge"):
+        delay(raw, "pad", "out", "rise", 0.0, 3.3, far_swing=(0.0, 1.8))
+
+
+def test_delay_of_the_second_edge_of_a_run(tmp_path):
+    up_down = [(0, 0), (100 * PS, 0), (150 * PS, 1.8), (400 * PS, 1.8), (450 * PS, 0)]
+    late = [(0, 0), (200 * PS, 0), (250 * PS, 1.8), (520 * PS, 1.8), (570 * PS, 0)]
+    raw = pwl_raw(tmp_path, {"src": up_down, "far": late})
+    assert delay(raw, "src", "far", "rise").value == pytest.approx(100 * PS, rel=1e-6, abs=0)
+    second = delay(raw, "src", "far", "fall", after=350 * PS)
+    assert second.value == pytest.approx(120 * PS, rel=1e-6, abs=0) and "from 350 ps on" in second.method
+    with pytest.raises(WaveformError, match="ends before"):
+        delay(raw, "src", "far", "fall", after=700 * PS)

@@ -166,18 +166,35 @@ def _check_start(raw, volts, node, edge, low, high):
                          f"so it is no falling edge")
 
 
-def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5) -> Figure:
-    """Time from the source's crossing of fraction of the swing to the far end's.
-    Both nodes must make the same edge."""
+def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5, far_swing=None, far_edge=None,
+          after=None) -> Figure:
+    """Time from the source's crossing of fraction of its swing to the far
+    end's crossing of fraction of its own. The far end makes the same edge
+    as the source unless far_edge says otherwise (an inverting path), and
+    swings from low to high unless far_swing gives its own (low, high).
+    With after, only crossings from that time on count, for the second edge
+    of a run."""
+    far_low, far_high = (low, high) if far_swing is None else far_swing
+    far_edge = edge if far_edge is None else far_edge
     _check_swing(raw, edge, low, high)
+    _check_swing(raw, far_edge, far_low, far_high)
     _check_fractions(raw, [fraction])
     time, (source_volts, far_volts) = read_traces(raw, [source, far])
+    if after is not None:
+        kept = time >= after
+        if np.count_nonzero(kept) < 2:
+            raise _fail(raw, f"the run ends before {after * 1e12:.4g} ps, where the measured edge starts")
+        time, source_volts, far_volts = time[kept], source_volts[kept], far_volts[kept]
     _check_start(raw, source_volts, source, edge, low, high)
-    _check_start(raw, far_volts, far, edge, low, high)
+    _check_start(raw, far_volts, far, far_edge, far_low, far_high)
     start, source_again = _first_crossing(raw, time, source_volts, source, edge, low, high, fraction)
-    end, far_again = _first_crossing(raw, time, far_volts, far, edge, low, high, fraction)
+    end, far_again = _first_crossing(raw, time, far_volts, far, far_edge, far_low, far_high, fraction)
     method = f"first {100 * fraction:g} % crossing of source and far end, {INTERPOLATION}"
-    return Figure("delay", end - start, method, (fraction,), (low, high), far, Path(raw), edge,
+    if far_swing is not None:
+        method += f", far end on its own swing of {far_low:g} to {far_high:g} V"
+    if after is not None:
+        method += f", from {after * 1e12:.4g} ps on"
+    return Figure("delay", end - start, method, (fraction,), (low, high), far, Path(raw), far_edge,
                   source_again or far_again, reference=source)
 
 

@@ -189,5 +189,13 @@ metal 7 to 5 that a one-layer bundle cannot repeat, took 5.4 s for 3,632 element
 windowed elements here are mutual-resistance terms, because on this bundle the resistance span
 of a segment holds the same segments as its reluctance group.
 
+## Cell-level paths
+
+Only the input mode of the gpiov2 is built so far. `python -m fern.paths.gpio esd` runs the whole
+cell from PAD to IN at tt with each substitute for the input path's ESD nfet, which the combined
+library cannot bin, and writes `reports/esd_substitute.md`. FERN uses the same model at its
+smallest legal width with m chosen to keep the drawn width; the second choice moves the delay by
+under 0.1 ps. The four path kinds are not built yet.
+
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
