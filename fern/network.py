@@ -190,18 +190,12 @@ def port_deck(case, freq: float, raw_name: str) -> str:
     return ngspice.fill(DECK, circuits=circuits, freq=f"{freq:.12g}", raw=raw_name)
 
 
-def _capacitor_stamps(model, nets, names, unknown) -> list[tuple[int, int, float]]:
+def _capacitor_stamps(model, nodes) -> list[tuple[int, int, float]]:
     """Capacitors of the model as (node, node, farad) on the unknowns of one
-    port network, -1 for ground."""
+    port network, -1 for ground; nodes maps each segment node to its unknown."""
     capacitance = getattr(model, "capacitance", None)
     if capacitance is None:
         return []
-    nodes = {}
-    for net in nets:
-        count = len(model.line_segments(net))
-        for k in range(count + 1):
-            label = names[(net, "near")] if k == 0 else names[(net, "far")] if k == count else ("inner", net, k)
-            nodes[f"{net}_{k}"] = unknown(label)
     stamps = [(nodes[node], -1, value) for node, value in capacitance.ground.items()]
     stamps += [(nodes[first], nodes[second], value) for (first, second), value in capacitance.coupling.items()]
     return stamps
@@ -244,17 +238,20 @@ def port_systems(model, case) -> list[PortSystem]:
 
         near = np.empty(count, dtype=int)
         far = np.empty(count, dtype=int)
+        nodes = {}
         for net in nets:
             segments = model.line_segments(net)
             labels = ([names[(net, "near")]] + [("inner", net, k) for k in range(1, len(segments))]
                       + [names[(net, "far")]])
+            for k, label in enumerate(labels):
+                nodes[f"{net}_{k}"] = unknown(label)
             for k, segment in enumerate(segments):
-                near[segment.index] = unknown(labels[k])
-                far[segment.index] = unknown(labels[k + 1])
+                near[segment.index] = nodes[f"{net}_{k}"]
+                far[segment.index] = nodes[f"{net}_{k + 1}"]
         resistors = [(unknown(names[(net, side)]), unknown(names[other]) if other else -1, 1.0 / ohms)
                      for net, side, ohms, other in _resistors(network)]
         drive = unknown(port_node(port.name))
-        capacitors = _capacitor_stamps(model, nets, names, unknown)
+        capacitors = _capacitor_stamps(model, nodes)
         size = len(index)
 
         # branch incidence, +1 at the near node and -1 at the far node
@@ -270,22 +267,23 @@ def port_systems(model, case) -> list[PortSystem]:
     return systems
 
 
-def _branch_impedance(model, freq) -> np.ndarray:
+def branch_relation(model, freq):
+    """The branches at freq: the windowed model's K and K R + j omega, or the
+    dense impedance of the full model and the RC limit."""
+    if isinstance(model, WindowModel):
+        return model.branch_equations(freq)
     if isinstance(model, RCModel):
         return model.impedance()
     return model.resistance + 2j * np.pi * freq * model.inductance
 
 
-def _solve(model, system: PortSystem, freq: float) -> complex:
-    omega = 2 * np.pi * freq
+def _solve(model, system: PortSystem, freq: float, branches) -> complex:
     count, size = system.incidence.shape
-    shunt = system.conductance + 1j * omega * system.capacitance
+    shunt = system.conductance + 2j * np.pi * freq * system.capacitance
     source = np.zeros(size + count, dtype=complex)
     source[system.drive] = 1.0
     if isinstance(model, WindowModel):
-        # K v = (K R + j omega) i
-        left = sparse.csr_array(model.reluctance)
-        right = left @ sparse.csr_array(model.resistance) + 1j * omega * sparse.eye_array(count)
+        left, right = branches
         matrix = sparse.block_array([[shunt, system.incidence.T], [left @ system.incidence, -right]], format="csc")
         solution = spsolve(matrix, source)
     else:
@@ -294,7 +292,7 @@ def _solve(model, system: PortSystem, freq: float) -> complex:
         matrix[:size, :size] = shunt.toarray()
         matrix[:size, size:] = system.incidence.T.toarray()
         matrix[size:, :size] = system.incidence.toarray()
-        matrix[size:, size:] = -_branch_impedance(model, freq)
+        matrix[size:, size:] = -branches
         solution = np.linalg.solve(matrix, source)
     return complex(solution[system.drive])
 
@@ -305,7 +303,8 @@ def solve_ports(model, case, freq: float | None = None) -> dict[str, complex]:
     Capacitance at segment nodes, when the model carries it, is in the node
     admittance. The RC limit has no frequency of its own, so freq gives it one."""
     freq = model.freq if freq is None else freq
-    return {system.port: _solve(model, system, freq) for system in port_systems(model, case)}
+    branches = branch_relation(model, freq)
+    return {system.port: _solve(model, system, freq, branches) for system in port_systems(model, case)}
 
 
 def spice_ports(model, case, run_dir, writer=write_full, form: str = "full",
@@ -367,9 +366,10 @@ def resonances(model, case, low: float, high: float, step: float = RESONANCE_STE
         raise ValueError(f"resonance search from {low} to {high} Hz in steps of {step} Hz")
     # one step beyond each end, so that a maximum at an end is found
     freqs = np.arange(low - step, high + 1.5 * step, step)
+    branches = [branch_relation(model, float(freq)) for freq in freqs]
     found = {}
     for system in port_systems(model, case):
-        values = np.array([abs(_solve(model, system, float(freq))) for freq in freqs])
+        values = np.array([abs(_solve(model, system, float(freq), branch)) for freq, branch in zip(freqs, branches)])
         port = system.port
         peaks = np.flatnonzero((values[1:-1] > values[:-2]) & (values[1:-1] > values[2:])) + 1
         found[port] = [float(freqs[k]) for k in peaks if low <= freqs[k] <= high]

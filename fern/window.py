@@ -32,9 +32,10 @@ class WindowModel(SegmentSet):
     info: dict = field(default_factory=dict)
     capacitance: object = None
 
-    def branch_equations(self):
-        """Branch voltage v and current i obey K v = (K R + j omega) i."""
-        omega = 2 * np.pi * self.freq
+    def branch_equations(self, freq: float | None = None):
+        """Branch voltage v and current i obey K v = (K R + j omega) i, at the
+        model's own frequency unless freq is given."""
+        omega = 2 * np.pi * (self.freq if freq is None else freq)
         reluctance = sparse.csr_array(self.reluctance)
         right = reluctance @ sparse.csr_array(self.resistance) + 1j * omega * sparse.eye_array(len(self.segments))
         return reluctance, sparse.csr_array(right)

@@ -39,10 +39,10 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
         started = time.perf_counter()
         full = full_model(case, stack, [freq], mesh=mesh, l_free=l_free)[0]
         windowed = window_model(case, stack, freq, wef=wef, level=level, mesh=mesh, span=span or span_of)
-        resonant = shorted_peaks = {}
+        shorted_peaks = {}
         if extraction is not None:
             full.capacitance = windowed.capacitance = split(extraction, full)
-            resonant, shorted_peaks = band_resonances(full, case)
+            shorted_peaks = band_resonances(full, case)
         folder = Path(run_root) / name / f"k{windowed.level}_wef{windowed.wef:g}" / f"{freq / 1e9:g}ghz"
         full_counts, window_counts = {}, {}
         z_full = spice_ports(full, case, folder / "full", writer=counting(write_full, full_counts))
@@ -90,7 +90,8 @@ def shorted_below(case, shorted_peaks, freq):
 def band_resonances(full, case, low=AC_FREQUENCIES[0], high=AC_FREQUENCIES[-1]):
     """Resonances of the full model with C in the band of the impedance check.
     A port network as compared must have none, and a port with a far-end
-    resistor is swept again shorted, to give the reason for its resistor."""
+    resistor is swept again shorted, to give the reason for its resistor;
+    those shorted resonances are returned by port."""
     from fern.network import resonances, shorted
 
     found = resonances(full, case, low, high)
@@ -104,11 +105,9 @@ def band_resonances(full, case, low=AC_FREQUENCIES[0], high=AC_FREQUENCIES[-1]):
                              f"{low / 1e9:g} to {high / 1e9:g} GHz; give it a far-end resistor in the case table "
                              f"that leaves no resonance there (ports resonating: {', '.join(resonant)})")
     terminated = [port for port in case.ports if port.far_end_ohms is not None]
-    shorted_peaks = {}
-    if terminated:
-        alone = replace(case, ports=tuple(terminated))
-        shorted_peaks = resonances(full, shorted(alone), low, high)
-    return resonant, shorted_peaks
+    if not terminated:
+        return {}
+    return resonances(full, shorted(replace(case, ports=tuple(terminated))), low, high)
 
 
 def worst_row(rows):

@@ -282,15 +282,20 @@ def hand_difference(extracted: float, hand: float, bound: float = HAND_BOUND) ->
     return difference
 
 
+def rc_limit(case, stack, segments, extraction):
+    """RC limit of a case on its segments, with the extraction split over them."""
+    from fern.netlist import rc_model
+
+    model = rc_model(case, stack, segments, None)
+    model.capacitance = split(extraction, model)
+    return model
+
+
 def case_rc(case, stack, gds, run_dir):
     """RC limit of a case at the stack's corner with Magic's capacitance, and
     the extraction it came from."""
     from fern.mesh import build_mesh
-    from fern.netlist import rc_model
 
     extraction = extract(case, gds, run_dir)
     # the segments do not depend on the frequency that sizes the filaments
-    segments = build_mesh(case, stack, 1e9).segments
-    model = rc_model(case, stack, segments, None)
-    model.capacitance = split(extraction, model)
-    return model, extraction
+    return rc_limit(case, stack, build_mesh(case, stack, 1e9).segments, extraction), extraction

@@ -16,7 +16,6 @@ RAMP = 50e-12
 START = 10e-12
 MAX_STEP = 0.1e-12
 SETTLING = 0.01
-QUIET_SIGNAL_OHMS = 50.0
 
 # stop time in Elmore delays of the line after the ramp; the settling check
 # on the waveform decides whether it was long enough. The RC limit runs
@@ -35,6 +34,8 @@ def line_pins(case, driven: str, nets) -> tuple[str, list[str]]:
     """Subcircuit pins of a run that drives one line at its near end, and the
     terminations of the other lines: a quiet signal line has 50 ohm to ground
     at its near end and is open at its far end, a power bus is grounded at both."""
+    from fern.network import QUIET_SIGNAL_OHMS
+
     kinds = {line.net: line.kind for line in case.lines}
     if driven not in kinds:
         raise ValueError(f"case {case.name}: line {driven!r} is not a line of the case ({', '.join(kinds)})")
@@ -152,16 +153,15 @@ def worst(rows):
 def run_line(case, stack, driven, run_dir, extraction, mesh, wef=None, level=None, forms=("full", "window")):
     """RC limit first, for the near-end rise time and f_sig, then the full and
     windowed models extracted at f_sig, each driven at the near end of one line."""
-    from fern.netlist import check_written_windowed, rc_model, subckt_name, write_full, write_rc, write_windowed
-    from fern.parasitics.capacitance import split
+    from fern.netlist import check_written_windowed, subckt_name, write_full, write_rc, write_windowed
+    from fern.parasitics.capacitance import rc_limit
     from fern.paths.waveform import delay, elmore, settled, slew
     from fern.peec import full_model
     from fern.window import window_model
 
     run_dir = Path(run_dir)
     result = LineRun(case.name, driven)
-    limit = rc_model(case, stack, mesh.segments, None)
-    limit.capacitance = split(extraction, limit)
+    limit = rc_limit(case, stack, mesh.segments, extraction)
     resistances, capacitances = ladder(limit, driven)
     result.elmore = elmore(resistances, capacitances, DRIVER_OHMS, LOAD_FARADS)
     result.stop = START + RAMP + STOP_ELMORES * result.elmore
