@@ -1,6 +1,6 @@
 # ESD substitute of the gpiov2 input path
 
-Made by `python -m fern.paths.gpio esd` at commit 5c58155, tt, 25 C, vdd 1.8 V, vddio 3.3 V, the combined library's tt section. The input path's local ESD nfet esd_nfet_g5v0d10v5 is drawn 5.4 um wide, below the model's only bin (from 17.495 um), so ngspice refuses the kit's netlist. Each run replaces that card in a copy of the netlist. PAD ramps 0 to 3.3 V in 1 ns and back, IN is loaded with 5 fF, and the maximum step is 10 ps. Delay runs from PAD's 50 % point (1.65 V) to IN's (0.9 V).
+Made by `python -m fern.paths.gpio esd` at commit 7f49489, tt, 25 C, vdd 1.8 V, vddio 3.3 V, the combined library's tt section. The input path's local ESD nfet esd_nfet_g5v0d10v5 is drawn 5.4 um wide, below the model's only bin (from 17.495 um), so ngspice refuses the kit's netlist. Each run replaces that card in a copy of the netlist. PAD ramps 0 to 3.3 V in 1 ns and back, IN is loaded with 5 fF, and the maximum step is 10 ps. Delay runs from PAD's 50 % point (1.65 V) to IN's (0.9 V).
 
 | substitute | device | PAD to IN rise (ps) | PAD to IN fall (ps) |
 |---|---|---|---|
@@ -9,7 +9,7 @@ Made by `python -m fern.paths.gpio esd` at commit 5c58155, tt, 25 C, vdd 1.8 V, 
 
 FERN uses `wmin`. Against it, `nfet` moves the rising delay by -0.085 ps and the falling one by -0.088 ps.
 
-- wmin rise: delay 947.3 ps, rise at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, a later crossing existed, raw file /tmp/esd_report/wmin/gpio.raw
-- wmin fall: delay 1055 ps, fall at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, from 1.1e+04 ps on, raw file /tmp/esd_report/wmin/gpio.raw
-- nfet rise: delay 947.2 ps, rise at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, a later crossing existed, raw file /tmp/esd_report/nfet/gpio.raw
-- nfet fall: delay 1055 ps, fall at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, from 1.1e+04 ps on, raw file /tmp/esd_report/nfet/gpio.raw
+- wmin rise: delay 947.3 ps, rise at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, a later crossing existed, raw file build/esd_substitute/wmin/gpio.raw
+- wmin fall: delay 1055 ps, fall at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, from 1.1e+04 ps on, raw file build/esd_substitute/wmin/gpio.raw
+- nfet rise: delay 947.2 ps, rise at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, a later crossing existed, raw file build/esd_substitute/nfet/gpio.raw
+- nfet fall: delay 1055 ps, fall at pad to in, 50 % of 0 to 3.3 V, first 50 % crossing of source and far end, linear interpolation between the two raw samples that bracket the crossing (numpy), far end on its own swing of 0 to 1.8 V, from 1.1e+04 ps on, raw file build/esd_substitute/nfet/gpio.raw
