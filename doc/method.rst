@@ -320,3 +320,95 @@ by under 0.1 ps (reports/esd_substitute.md). With VTRIP_SEL low the input buffer
 receiver on vddio, so PAD swings 0 to 3.3 V at tt and IN 0 to 1.8 V. The run folder also holds a
 copy of the combined library's start-up file as .spiceinit, which selects the compatibility mode
 the models need.
+
+Cell paths
+----------
+
+Each signal line of a case is played back between kit cells at transistor level, one path kind
+at a time, with every other line quiet and terminated as in the far-end transient.
+
+========  ==================================  ============================  ====================
+path      driver                              load                          whole path ends at
+========  ==================================  ============================  ====================
+in_clk    gpiov2, PAD to IN                   clkbuf_8 A                    X
+in_inv    gpiov2, PAD to IN                   inv_4 A                       Y
+in_dff    gpiov2, PAD to IN                   dfxtp_1 D (CLK held low)      the D pin
+out_pad   buf_16, A to X                      gpiov2 OUT                    PAD
+========  ==================================  ============================  ====================
+
+The line's node 0, its near end, is the driver pin, and its last node the load pin, as in the
+SPEF. The gpiov2 pins follow the pin table of the architecture, from the same table as the
+Verilog harness (fern/parasitics/spef.py): DM 001, OE_N high and INP_DIS low in the input paths,
+DM 110, OE_N low and INP_DIS high in out_pad, ENABLE_VDDIO at vccd in both, and ENABLE_VDDA_H and
+ENABLE_VSWITCH_H low. The analog buses AMUXBUS_A and AMUXBUS_B have 1 Mohm to ground so that they
+have a DC path. The supplies come from the signoff corner (vccd at vdd; vddio, vddio_q, vswitch and
+vdda at vddio). PAD takes a straight 1 ns ramp from 0 to vddio at 0.2 ns and back at 3 ns, with
+5.5 ns in all; buf_16 A takes a 100 ps ramp to vdd at 0.2 ns and back at 6 ns, with 12 ns in all,
+because the pad driver needs about 3 ns to swing PAD's 5 pF. X, Y and Q carry 5 fF. Before each
+falling edge and at the end of the run every measured node must lie within 2 % of its swing from
+its rail over the last tenth of the half period, or the run fails.
+
+Each path runs with the RC limit first. The driver pin's 10 to 90 % time of the faster edge gives
+f_sig = 0.35 / t_r, and the windowed model, and in the playback bench also the full model, are
+extracted at that f_sig with the same capacitance. The decks use Gear integration, KLU,
+``reltol=1e-4``, one thread and a 10 ps maximum step. With a coarser step the RC limit's run
+alone takes steps too long for its edges: on m4_sig3 sig1 in_clk the RC limit's load-pin slew
+read 78.76, 79.26, 81.08 and 81.10 ps at maximum steps of 5, 10, 20 and 50 ps, while the windowed
+and full models stayed within 0.5 ps of each other at every step.
+
+Two solver settings differ from the far-end transient. The current tolerance ``abstol`` is 1 nA
+instead of 1 pA, because with KLU the windowed m5_ring_bus model, whose buses are grounded at
+both ends, needed 18 Newton iterations a time point after the input edge instead of about 3, and
+a path run did not finish in 20 minutes. With 1 nA it took 26 s, and on m4_sig3 sig1 in_clk
+every figure moved by at most 0.03 ps. The operating point takes up to 500 iterations and 100
+steps of gmin and source stepping (``itl1``, ``gminsteps``, ``srcsteps``), because with the
+defaults the gpiov2 in output mode with the full m4_sig3 model failed all three and fell back to
+a transient operating point that did not end.
+
+Delays run between the 50 % points of each node's own swing (PAD 0 to vddio, IN, X, Y and the
+core nodes 0 to vdd), and slews are 20 to 80 % times, the thresholds of the hd and gpiov2 Liberty
+files, found from the raw files as in the far-end transient. Every figure is named by the edge of
+the path's source, and in_inv's output makes the opposite edge.
+
+========================  ==============================================================
+figure                    span
+========================  ==============================================================
+load_delay                source (PAD or A) to the load pin
+load_slew                 20 to 80 % at the load pin
+net_delay                 driver pin to load pin
+driver_slew               10 to 90 % at the driver pin, which sets f_sig
+total_delay, total_slew   source to the end of the whole path, and the slew there
+========================  ==============================================================
+
+Cells
+~~~~~
+
+``fern run`` simulates the kit's plain netlists, the four hd cells from the hd SPICE library and
+the gpiov2's own subcircuit tree from the fd_io SPICE netlist, under the combined library's
+section of the corner. The playback bench takes its cells from signoff: the hd cells as the kit's
+layout extracted with C (``parasitics = "c"``, the netlists from which the kit's tables were
+made) and the gpiov2 from the fd_io SPICE netlist, because signoff extracts no layout of it. In
+both, the gpiov2's ESD nfet is replaced as described in the section before.
+
+Playback
+~~~~~~~~
+
+Neither OpenSTA nor Yosys reads the RLC subcircuits, so the bench path_window plays them back in
+ngspice. It runs each path kind through one named line of each case with a signal line
+(m4_sig3 sig1, m5_pg_sig sig0, m4_sig8 sig7, m4_long sig0, m5_ring_bus sig0) with the windowed and
+the full model. The row path_window holds the worst difference of load-pin delay and slew as a
+share of its bound, the larger of 5 % of the full model's figure and 2 ps, and path_window_total
+the worst difference of the whole-path delay, within 10 % of the full model's. A path whose
+windowed model misses stands in the pending list as ``miss:path:CASE/LINE/KIND`` with its
+measured error. The bench still runs and prints it, judges every other path, fails when none is
+left, and fails when a listed path meets its bounds again. ``fern run`` then writes no windowed
+model for it.
+
+RLC against the RC limit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``fern run`` runs every path kind through every signal line with the RC limit and the windowed
+model, and writes paths.md and paths.png beside its index. The table gives, per case, line, path
+kind and edge, each figure with both models and the difference in ps and percent, and the
+histogram bins the net-delay and load-pin slew differences, RLC minus RC, with the bin counts in
+the Markdown.

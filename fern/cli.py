@@ -168,6 +168,22 @@ extension_factor = positive_number("the window extension factor must be a finite
 shielding_level = counting_number("the conductor shielding level must be a whole number of 1 or more")
 worker_count = counting_number("the number of worker processes must be a whole number of 1 or more")
 
+PATH_KIND_NAMES = ("in_clk", "in_inv", "in_dff", "out_pad")
+
+
+def path_kinds(text):
+    """Comma-separated path kinds, or none."""
+    if text == "none":
+        return ()
+    kinds = text.split(",")
+    for kind in kinds:
+        if kind not in PATH_KIND_NAMES:
+            raise argparse.ArgumentTypeError(f"path kind {kind!r} is not known, the path kinds are "
+                                             f"{', '.join(PATH_KIND_NAMES)}, or none")
+    if len(set(kinds)) != len(kinds):
+        raise argparse.ArgumentTypeError(f"path kinds {text!r} name one kind twice")
+    return tuple(kinds)
+
 
 class Version(argparse.Action):
     def __init__(self, option_strings, dest, **kwargs):
@@ -213,6 +229,9 @@ def build_parser():
     run.add_argument("--jobs", type=worker_count, default=None, metavar="N",
                      help="worker processes, one case and frequency each (default: one per core that "
                           "this process may run on)")
+    run.add_argument("--paths", type=path_kinds, default=PATH_KIND_NAMES, metavar="KINDS",
+                     help="cell path kinds run through every signal line, comma-separated, or none "
+                          f"(default: {','.join(PATH_KIND_NAMES)})")
     run.add_argument("--sigma-si", type=conductivity, default=None, metavar="S_PER_M",
                      help="substrate conductivity in S/m for every case run, in place of the table's")
     run.add_argument("--h-si", type=thickness, default=None, metavar="LENGTH",
@@ -349,6 +368,26 @@ def transient(job, progress):
     return result
 
 
+def cell_path(job, progress):
+    """One path kind through one signal line between the kit's cells: the RC
+    limit, then the windowed model at the path's own f_sig."""
+    from fern.mesh import build_mesh
+    from fern.paths.cellpath import run_path
+
+    case, stack, line, kind, folder, extraction, f_max, wef, level, windowed, cells, corner = job
+    started = time.perf_counter()
+    try:
+        mesh = build_mesh(case, stack, f_max)
+        forms = ("rc", "window") if windowed else ("rc",)
+        result = run_path(case, stack, line, kind, folder, extraction, mesh, cells, corner, forms=forms, wef=wef,
+                          level=level)
+    except Exception as error:
+        raise JobError(f"case {case.name}, line {line}, path {kind}: {error_text(error)}") from error
+    progress(f"{case.name} {line} {kind}: cell path at f_sig {result.f_sig / 1e9:.4g} GHz in "
+             f"{time.perf_counter() - started:.1f} s")
+    return result
+
+
 class PipeProgress:
     """Progress of a worker as lines on a pipe to the main process. A write of
     one short line is atomic, so lines of several workers never mix."""
@@ -457,7 +496,7 @@ def chosen_cases(args):
 
 
 def command_run(args, argv):
-    from fern.pending import window_misses
+    from fern.pending import path_misses, window_misses
     from fern.results import RunFolder
     from fern.tech import load_stack
 
@@ -465,13 +504,14 @@ def command_run(args, argv):
     names = chosen_cases(args)
     stack = load_stack(args.corner)
     misses = window_misses(args.pending)
+    path_left_out = path_misses(args.pending)
     cases = {name: committed_case(name, args.table, args.sigma_si, args.h_si) for name in names}
     command = "fern " + " ".join(argv)
 
     with RunFolder(args.out, args.corner) as run:
         log = RunLog(run.folder / "fern.log")
         try:
-            status = _run(args, run, log, stack, cases, misses, command)
+            status = _run(args, run, log, stack, cases, misses, path_left_out, command)
         except (KeyboardInterrupt, Terminated) as stop:
             word, status = stopped(stop)
             log.say(f"{word} after {log.elapsed():.1f} s", quiet=True)
@@ -509,7 +549,13 @@ def transient_record(result) -> dict:
                for quantity in ("delay", "slew")}}
 
 
-def _run(args, run, log, stack, cases, misses, command):
+def path_record(result) -> dict:
+    return {"line": result.line, "kind": result.kind, "f_sig_ghz": round(result.f_sig / 1e9, 6),
+            "ps": {form: {edge: {name: round(figure.value * 1e12, 6) for name, figure in figures.items()}
+                          for edge, figures in edges.items()} for form, edges in result.figures.items()}}
+
+
+def _run(args, run, log, stack, cases, misses, path_left_out, command):
     from fern.netlist import (FORMS, check_written_windowed, rc_model, subckt_name, write_full, write_rc,
                               write_windowed)
     from fern.imagecheck import loss_summary
@@ -601,6 +647,36 @@ def _run(args, run, log, stack, cases, misses, command):
             raise JobError(f"OpenSTA did not read the SPEF of {worst.design} cleanly ({said}), "
                            f"run folder {run.folder / name / 'sta'}")
 
+    # every path kind through every signal line, between the kit's cells
+    from fern.paths.cellpath import corner_values, signal_lines
+    from fern.paths.cells import kit_cells
+    from fern.paths.gpio import DEFAULT_SUBSTITUTE
+    from fern.paths.pathreport import histogram_png, markdown, rlc_rc_rows
+
+    corner = corner_values(stack.corner)
+    cells = kit_cells(run.folder / "cells", stack.corner, corner.temp, DEFAULT_SUBSTITUTE) if args.paths else None
+    path_jobs = [(case, stack, line, kind, run.folder / name / "paths" / line / kind, extractions[name], f_max, wef,
+                  level, name not in misses and (name, line, kind) not in path_left_out, cells, corner)
+                 for name, case in cases.items() for line in signal_lines(case) for kind in args.paths]
+    # the widest case first, because its windowed runs take longest
+    path_jobs.sort(key=lambda job: -len(job[0].lines))
+    paths = {name: [] for name in cases}
+    if path_jobs:
+        with completed(cell_path, path_jobs, min(workers, len(path_jobs)), log.stamped) as finished:
+            for (case, *_), result in finished:
+                paths[case.name].append(result)
+        order = {(line, kind): index for index, (line, kind) in enumerate(
+            (line, kind) for case in cases.values() for line in signal_lines(case) for kind in args.paths)}
+        for name in paths:
+            paths[name].sort(key=lambda result: order[result.line, result.kind])
+        compared = [result for name in cases for result in paths[name] if "window" in result.figures]
+        if compared:
+            rows = rlc_rc_rows(compared)
+            histogram_png(rows, run.folder / "paths.png", f"RLC against RC limit, corner {stack.corner}")
+            (run.folder / "paths.md").write_text("\n".join(
+                [f"# FERN cell paths, corner {stack.corner}", "", f"Made by `{command}` (FERN {fern_version()}, "
+                 f"commit {fern_commit()}). Cells: {cells.source}.", ""] + markdown(rows, "paths.png")) + "\n")
+
     finished_at = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     results = {}
     for name, case in cases.items():
@@ -616,6 +692,7 @@ def _run(args, run, log, stack, cases, misses, command):
                   "limit": limit,
                   "designs": designs.get(name, []),
                   "reading": readings.get(name),
+                  "paths": paths[name],
                   "transients": [transients[name][line] for line in sorted(
                       transients[name], key=[line.net for line in case.lines].index)],
                   "files": [(entry[form][2], form, freq) for form in ("full", "window")
@@ -631,10 +708,12 @@ def _run(args, run, log, stack, cases, misses, command):
                                                         key=lambda row: (row["width_um"], row["freq_ghz"]))),
                   "capacitance": capacitance_record(extractions[name]),
                   "transient": [transient_record(item) for item in result["transients"]],
+                  "paths": [path_record(item) for item in result["paths"]],
                   "files": [item[0] for item in result["files"]]
                            + [path.name for design in designs.get(name, []) for path in (design.verilog, design.spef)]}
         folder = run.folder / name
-        write_case_report(folder / "report.md", stack, result, record, misses.get(name))
+        write_case_report(folder / "report.md", stack, result, record, misses.get(name),
+                          {key[1:]: reason for key, reason in path_left_out.items() if key[0] == name})
         write_record(folder, record)
 
     carried, dropped = run.carry(set(cases))
@@ -644,6 +723,8 @@ def _run(args, run, log, stack, cases, misses, command):
               f"its log is fern.log.")
     if carried:
         latest += f" {', '.join(carried)} {'was' if len(carried) == 1 else 'were'} kept from earlier runs."
+    if (run.folder / "paths.md").is_file():
+        latest += " Its cell paths, RLC against the RC limit, are in [paths.md](paths.md) with the histogram paths.png."
     write_index(run.folder / "report.md", stack.corner, read_records(run.folder), latest)
 
     netlists = sum(len(result["files"]) for result in results.values())
@@ -659,6 +740,8 @@ def _run(args, run, log, stack, cases, misses, command):
             log.say(f"    {run.link / name / file_name}", quiet=True)
     if carried:
         log.say(f"  kept from earlier runs: {', '.join(carried)}")
+    if (run.folder / "paths.md").is_file():
+        log.say(f"  {run.link / 'paths.md'} and paths.png")
     log.say(f"  {run.link / 'report.md'}")
     log.say(f"  {run.link / 'fern.log'}")
     run.publish()

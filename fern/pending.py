@@ -6,7 +6,7 @@ from pathlib import Path
 
 # spec rows that are accuracy gates: they fail CI when missed and may never be pending
 ACCURACY = ("writer_z", "neumann", "image_l", "table_offgrid", "window_z_*", "window_tran_*",
-            "sta_nets", "sta_paths")
+            "path_window", "path_window_total", "sta_nets", "sta_paths")
 ROW = re.compile(r"^(\S+)\s{2,}(\S.*)$")
 
 
@@ -33,6 +33,21 @@ def window_misses(path="signoff/pending") -> dict[str, str]:
     """Cases whose windowed model misses and is not written, with the reason."""
     prefix = "miss:window_z_"
     return {key[len(prefix):]: reason for key, reason in read_rows(path) if key.startswith(prefix)}
+
+
+def path_misses(path="signoff/pending") -> dict[tuple[str, str, str], str]:
+    """Paths (case, line, path kind) whose windowed model misses, keyed
+    miss:path:CASE/LINE/KIND, with the measured error as the reason."""
+    prefix = "miss:path:"
+    found = {}
+    for key, reason in read_rows(path):
+        if not key.startswith(prefix):
+            continue
+        parts = key[len(prefix):].split("/")
+        if len(parts) != 3 or not all(parts):
+            raise PendingError(f"{path}: row {key} must name a path as miss:path:CASE/LINE/KIND")
+        found[tuple(parts)] = reason
+    return found
 
 
 def spec_rows(config) -> list[str]:

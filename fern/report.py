@@ -179,7 +179,48 @@ def files_section(files) -> list[str]:
     return ["## Files", ""] + table(("netlist", "model", "GHz"), rows) + [""]
 
 
-def write_case_report(path, stack, result, record, miss=None) -> None:
+def path_section(paths, left_out) -> list[str]:
+    from fern.paths.cellpath import MAX_STEP, OUT_LOAD, PAD_LOAD, STIMULUS
+
+    lines = ["## Cell paths", ""]
+    if not paths:
+        return lines + ["The case has no signal line, so no cell path runs through it.", ""]
+    given, taken = STIMULUS["input"], STIMULUS["output"]
+    lines += [f"Each path kind runs through each signal line between the kit's cells ({paths[0].cells}). PAD takes a "
+              f"{given.ramp * 1e9:g} ns ramp to vddio and back, buf_16 A a {taken.ramp * 1e12:g} ps ramp to vdd, "
+              f"PAD is loaded with {PAD_LOAD * 1e12:g} pF and X, Y and Q with {OUT_LOAD * 1e15:g} fF, and the "
+              f"maximum step is {MAX_STEP * 1e12:g} ps. The RC limit runs first, and the driver pin's faster 10 to "
+              "90 % time t_r gives f_sig = 0.35 / t_r, at which the windowed model is extracted. Delays run between "
+              "50 % points of each node's own swing, and slews are 20 to 80 % times, the thresholds of the hd and "
+              "gpiov2 Liberty files. The load-pin delay runs from the path's source (PAD or A), the net delay from "
+              "the driver pin, and the whole-path delay to X, Y or PAD (to the D pin for in_dff, whose clock is held "
+              "low).", ""]
+    rows = []
+    for result in paths:
+        for edge in ("rise", "fall"):
+            for name, label in (("net_delay", "net delay"), ("load_delay", "load-pin delay"),
+                                ("load_slew", "load-pin slew"), ("total_delay", "whole-path delay")):
+                limit = result.value("rc", edge, name)
+                row = [result.line, result.kind, edge, f"{result.f_sig / 1e9:.4g}", label, f"{limit * 1e12:.3f}"]
+                if "window" in result.figures:
+                    rlc = result.value("window", edge, name)
+                    row += [f"{rlc * 1e12:.3f}", f"{(rlc - limit) * 1e12:+.3f}", f"{100 * (rlc - limit) / limit:+.3f}"]
+                else:
+                    row += ["not written", "", ""]
+                rows.append(row)
+    lines += table(("line", "path", "edge", "f_sig (GHz)", "figure", "RC limit (ps)", "RLC (ps)",
+                    "RLC against RC (ps)", "(%)"), rows) + [""]
+    for (line, kind), reason in sorted(left_out.items()):
+        lines += [f"The windowed model of {line} {kind} is left out, because it misses: {reason}", ""]
+    lines += ["Each figure was measured as follows.", ""]
+    for result in paths:
+        for form, edges in result.figures.items():
+            for figures in edges.values():
+                lines += [f"- {result.line} {result.kind} {form}: {figure.describe()}" for figure in figures.values()]
+    return lines + [""]
+
+
+def write_case_report(path, stack, result, record, miss=None, path_left_out=None) -> None:
     case = result["case"]
     lines = [f"# FERN case {case.name}, corner {stack.corner}", "",
              f"Made by `{record['command']}` (FERN {record['version']}, commit {record['commit']}), "
@@ -193,6 +234,7 @@ def write_case_report(path, stack, result, record, miss=None) -> None:
     lines += capacitance_section(result["extraction"])
     lines += sta_section(result["designs"], result["reading"])
     lines += transient_section(result["transients"])
+    lines += path_section(result.get("paths", []), path_left_out or {})
     lines += files_section(result["files"])
     Path(path).write_text("\n".join(lines))
 

@@ -82,7 +82,7 @@ def table(tmp_path):
 
 
 def run(table, out, *arguments):
-    return main(["run", "--cases", str(table), "--out", str(out), "--jobs", "1", *arguments])
+    return main(["run", "--cases", str(table), "--out", str(out), "--jobs", "1", "--paths", "none", *arguments])
 
 
 def snapshot(folder):
@@ -125,6 +125,9 @@ def one_line(capsys):
     ("--sigma-si", "abc", "argument --sigma-si: 'abc' is not a number"),
     ("--sigma-si", "1e7", "argument --sigma-si: 1e7 S/m is not allowed"),
     ("--jobs", "0", "argument --jobs: 0 is not allowed"),
+    ("--paths", "in_nand", "argument --paths: path kind 'in_nand' is not known"),
+    ("--paths", "in_clk,in_clk", "argument --paths: path kinds 'in_clk,in_clk' name one kind twice"),
+    ("--paths", "", "argument --paths: path kind '' is not known"),
     ("--corner", "nokit", "argument --corner: invalid choice: 'nokit'"),
     ("--out", "", "argument --out: '' is not allowed, the folder must be a path"),
     ("--out", " ", "argument --out: ' ' is not allowed"),
@@ -196,7 +199,7 @@ def test_garbled_table_missing_kit_and_pending_list(tmp_path, capsys, monkeypatc
 
 def test_run_from_another_folder_finds_the_project(tmp_path, capsys, monkeypatch, table):
     monkeypatch.chdir(tmp_path)
-    assert main(["run", "--cases", str(table), "--jobs", "1", "pair"]) == 0
+    assert main(["run", "--cases", str(table), "--jobs", "1", "--paths", "none", "pair"]) == 0
     assert (tmp_path / "build" / "run" / "tt" / "pair" / "case.json").is_file()
     assert cli.PENDING_FILE.is_absolute() and cli.PENDING_FILE.is_file()
     assert cli.CASES_FILE.is_absolute() and cli.CASES_FILE.is_file()
@@ -435,7 +438,7 @@ def test_interrupt_stops_the_workers(tmp_path, table):
 
     # ^C reaches every process of the group, as from a terminal
     command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", "2",
-               "pair", "slow"]
+               "--paths", "none", "pair", "slow"]
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True,
                                preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
@@ -521,7 +524,8 @@ def group_members(group):
 
 def started_run(table, out, *cases):
     """fern run in a session of its own, returned once its first job has made a progress line."""
-    command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", "2", *cases]
+    command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", "2",
+               "--paths", "none", *cases]
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True)
     for line in process.stdout:
@@ -586,7 +590,7 @@ def test_workers_of_a_normal_run_exit_with_status_zero(tmp_path, monkeypatch, ta
 def test_default_worker_count_follows_the_cpu_affinity(tmp_path, capsys, monkeypatch, table):
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 2, 5})
     capsys.readouterr()
-    assert main(["run", "--cases", str(table), "--out", str(tmp_path / "out"), "pair"]) == 0
+    assert main(["run", "--cases", str(table), "--out", str(tmp_path / "out"), "--paths", "none", "pair"]) == 0
     assert ", 3 workers, FERN " in capsys.readouterr().out.splitlines()[0]
 
 
@@ -637,3 +641,28 @@ def test_a_bench_names_an_unknown_case(tmp_path):
                             text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode != 0
     assert result.stderr.strip().splitlines()[-1].startswith("window_tran: no case 'nokit' in ")
+
+
+def test_path_kind_names_follow_the_harness():
+    from fern.parasitics.spef import PATH_KINDS
+
+    assert cli.PATH_KIND_NAMES == tuple(PATH_KINDS)
+
+
+def test_run_plays_back_a_cell_path(tmp_path, capsys, table):
+    out = tmp_path / "out"
+    capsys.readouterr()
+    assert main(["run", "--cases", str(table), "--out", str(out), "--jobs", "1", "--paths", "in_clk", "single"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert sum(bool(re.fullmatch(r"\[ *\d+\.\d s\] single sig0 in_clk: cell path at f_sig \S+ GHz in \d+\.\d s", line))
+               for line in printed) == 1
+    link = out / "tt"
+    record = json.loads((link / "single" / "case.json").read_text())
+    assert [(path["line"], path["kind"], sorted(path["ps"])) for path in record["paths"]] == [
+        ("sig0", "in_clk", ["rc", "window"])]
+    report = (link / "single" / "report.md").read_text()
+    assert "## Cell paths" in report and "| sig0 | in_clk | rise |" in report
+    summary = (link / "paths.md").read_text()
+    assert "paths.png" in summary and "| total |  | 2 |" in summary
+    assert (link / "paths.png").read_bytes().startswith(b"\x89PNG")
+    assert "[paths.md](paths.md)" in (link / "report.md").read_text()

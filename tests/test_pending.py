@@ -1,6 +1,6 @@
 import pytest
 
-from fern.pending import PendingError, accuracy_keys, main, read_rows, spec_rows
+from fern.pending import PendingError, accuracy_keys, accuracy_rows, main, path_misses, read_rows, spec_rows
 
 NAMES = ["writer_z", "window_z_m4_sig3", "element_ratio"]
 
@@ -48,3 +48,32 @@ def test_main_fails_on_an_accuracy_row(tmp_path, capsys):
     pending.write_text("todo:neumann  not built\nfern:spec:writer_z  missed\n")
     assert main([str(pending), str(config)]) == 1
     assert main([str(tmp_path / "absent"), str(config)]) == 2
+
+
+# path rows
+
+def test_path_window_rows_are_accuracy_rows():
+    assert {"path_window", "path_window_total"} <= set(accuracy_rows(NAMES))
+    for key in ("fern:spec:path_window", "fern:spec:path_window_total", "fern:spec:path_window/m4_sig3"):
+        assert accuracy_keys(rows(key), "fern", NAMES) == [key]
+    assert accuracy_keys(rows("miss:path:m4_sig3/sig1/in_clk"), "fern", NAMES) == []
+
+
+def test_path_misses_are_keyed_by_case_line_and_kind(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("miss:path:m4_sig3/sig1/in_clk  load delay 6.1 % of the bound\n"
+                       "miss:window_z_m4_sig3  not written\ntodo:neumann  not built\n")
+    assert path_misses(pending) == {("m4_sig3", "sig1", "in_clk"): "load delay 6.1 % of the bound"}
+    pending.write_text("todo:neumann  not built\n")
+    assert path_misses(pending) == {}
+    with pytest.raises(PendingError, match="no pending list"):
+        path_misses(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("key", ["miss:path:m4_sig3/sig1", "miss:path:m4_sig3//in_clk", "miss:path:",
+                                 "miss:path:m4_sig3/sig1/in_clk/tt"])
+def test_a_path_row_with_a_part_missing_fails(tmp_path, key):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{key}  error\n")
+    with pytest.raises(PendingError, match=f"row {key} must name a path as miss:path:CASE/LINE/KIND"):
+        path_misses(pending)

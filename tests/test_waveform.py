@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from fern import ngspice
-from fern.paths.waveform import (Figure, WaveformError, crossings, delay, elmore, first_moment, read_trace,
+from fern.paths.waveform import (Figure, WaveformError, crossings, delay, elmore, first_moment, holds, read_trace,
                            settled, slew)
 from fern.paths.waveformcheck import (BOUND, RC_FARADS, RC_OHMS, RC_RAMP, Judged, elmore_check, rc_step_check,
                                 rc_step_deck, within)
@@ -339,3 +339,46 @@ def test_delay_of_the_second_edge_of_a_run(tmp_path):
     assert second.value == pytest.approx(120 * PS, rel=1e-6, abs=0) and "from 350 ps on" in second.method
     with pytest.raises(WaveformError, match="ends before"):
         delay(raw, "src", "far", "fall", after=700 * PS)
+
+
+def test_slew_of_the_second_edge_of_a_run(tmp_path):
+    up_down = [(0, 0), (100 * PS, 0), (150 * PS, 1.8), (400 * PS, 1.8), (500 * PS, 0)]
+    raw = pwl_raw(tmp_path, {"far": up_down})
+    assert slew(raw, "far", "rise").value == pytest.approx(40 * PS, rel=1e-6, abs=0)
+    second = slew(raw, "far", "fall", after=350 * PS)
+    assert second.value == pytest.approx(80 * PS, rel=1e-6, abs=0) and "from 350 ps on" in second.method
+    with pytest.raises(WaveformError, match=folder_of(raw) + ".*no falling edge"):
+        slew(raw, "far", "fall")
+    with pytest.raises(WaveformError, match=folder_of(raw) + ".*the run ends before 601 ps"):
+        slew(raw, "far", "fall", after=601 * PS)
+
+
+# holding a level
+
+@pytest.mark.parametrize("offset, passes", [(0.0199, True), (-0.0199, True), (0.0201, False), (-0.0201, False)])
+def test_holds_just_inside_and_past_the_tolerance(tmp_path, offset, passes):
+    level = 1.8 * (1 + offset)
+    raw = pwl_raw(tmp_path, {"far": [(0, 0), (100 * PS, 0), (150 * PS, level)]})
+    if passes:
+        assert holds(raw, "far", 1.8, 0.0, 1.8, 400 * PS, 600 * PS) == pytest.approx(0.0199, rel=1e-6, abs=0)
+    else:
+        with pytest.raises(WaveformError, match=folder_of(raw) + ".*node far does not hold 1.8 V from 400 to 600"):
+            holds(raw, "far", 1.8, 0.0, 1.8, 400 * PS, 600 * PS)
+
+
+def test_holds_looks_only_at_its_span(tmp_path):
+    raw = pwl_raw(tmp_path, {"far": [(0, 0), (100 * PS, 0), (150 * PS, 1.8)]})
+    assert holds(raw, "far", 0.0, 0.0, 1.8, 0.0, 100 * PS, tolerance=1e-9) == 0.0
+    assert holds(raw, "far", 1.8, 0.0, 1.8, 150 * PS, 600 * PS, tolerance=1e-9) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(WaveformError, match="does not hold 0 V"):
+        holds(raw, "far", 0.0, 0.0, 1.8, 0.0, 110 * PS)
+
+
+def test_holds_without_a_sample_or_with_a_bad_swing_fails(tmp_path):
+    raw = pwl_raw(tmp_path, {"far": [(0, 0), (100 * PS, 0), (150 * PS, 1.8)]})
+    with pytest.raises(WaveformError, match=folder_of(raw) + ".*no sample of node far from 601 to 700 ps"):
+        holds(raw, "far", 1.8, 0.0, 1.8, 601 * PS, 700 * PS)
+    with pytest.raises(WaveformError, match=folder_of(raw) + ".*no sample of node far from 50.5 to 50.6 ps"):
+        holds(raw, "far", 0.0, 0.0, 1.8, 50.5 * PS, 50.6 * PS)
+    with pytest.raises(WaveformError, match=folder_of(raw) + ".*swing 1.8 to 0 V must rise"):
+        holds(raw, "far", 0.0, 1.8, 0.0, 0.0, 100 * PS)

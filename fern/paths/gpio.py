@@ -16,8 +16,7 @@ SPICEINIT = "{kit}/libs.tech/combined/spinit"
 # the input path's local ESD nfet, 5.4 um wide, lies below the combined
 # library's only bin of esd_nfet_g5v0d10v5 (w from 17.495 um), and ngspice
 # stops with 'could not find a valid modelname'
-ESD_CARD = ("XI1 IN GATE VGND NBODY sky130_fd_pr__esd_nfet_g5v0d10v5 m=1 w=5.4 l=0.6 mult=1\n"
-            "+ sa=0.0 sb=0.0 sd=0.0 topography=normal area=0.048 perim=0.94\n")
+ESD_MODEL = "sky130_fd_pr__esd_nfet_g5v0d10v5"
 ESD_WIDTH = 5.4
 ESD_WMIN = 17.495
 
@@ -26,17 +25,23 @@ ESD_WMIN = 17.495
 class Substitute:
     name: str
     text: str
-    card: str
+    model: str
+    width: float
+
+    def card(self, name, nodes, fields) -> str:
+        """Instance card in place of the drawn one, with its name and nodes."""
+        drawn = float(fields["w"]) * float(fields.get("m", "1"))
+        multiplier = drawn / self.width
+        return (f"{name} {' '.join(nodes)} {self.model} m={multiplier:.9g} w={self.width:g} l={fields['l']} "
+                f"mult=1 sa=0.0 sb=0.0 sd=0.0\n")
 
 
 SUBSTITUTES = {substitute.name: substitute for substitute in (
     Substitute("wmin", f"esd_nfet_g5v0d10v5 at the bin's smallest width w = {ESD_WMIN:g} um with "
                f"m = {ESD_WIDTH:g}/{ESD_WMIN:g}, so that m w keeps the drawn {ESD_WIDTH:g} um",
-               f"XI1 IN GATE VGND NBODY sky130_fd_pr__esd_nfet_g5v0d10v5 m={ESD_WIDTH / ESD_WMIN:.9g} "
-               f"w={ESD_WMIN:g} l=0.6 mult=1\n+ sa=0.0 sb=0.0 sd=0.0\n"),
+               ESD_MODEL, ESD_WMIN),
     Substitute("nfet", f"the plain nfet_g5v0d10v5 of the same oxide at the drawn w = {ESD_WIDTH:g} um and "
-               "l = 0.6 um", "XI1 IN GATE VGND NBODY sky130_fd_pr__nfet_g5v0d10v5 m=1 w=5.4 l=0.6 mult=1\n"
-               "+ sa=0.0 sb=0.0 sd=0.0\n"),
+               "l = 0.6 um", "sky130_fd_pr__nfet_g5v0d10v5", ESD_WIDTH),
 )}
 DEFAULT_SUBSTITUTE = "wmin"
 
@@ -53,22 +58,58 @@ def kit_path(pattern, kit="sky130A", pdk_root=None) -> str:
     return _kit_file(_kit_root(kit, pdk_root), pattern.format(kit=kit))
 
 
-def gpio_netlist(run_dir, substitute=DEFAULT_SUBSTITUTE, kit="sky130A", pdk_root=None) -> Path:
-    """The kit's fd_io netlist with the input path's ESD nfet replaced, copied
-    into run_dir, because the kit's own file stays as it is."""
+def _fields(words) -> dict:
+    return dict(word.lower().split("=", 1) for word in words if "=" in word)
+
+
+def substitute_esd(text, substitute, where) -> str:
+    """Text of a netlist with the one esd_nfet_g5v0d10v5 instance narrower
+    than the model's bin replaced by the substitute, whether its card is one
+    line or continued over several."""
+    from fern.paths.cells import statements
+
     if substitute not in SUBSTITUTES:
         raise ValueError(f"ESD substitute {substitute!r} is not known, the substitutes are "
                          f"{', '.join(SUBSTITUTES)}")
-    source = kit_path(NETLIST, kit, pdk_root)
-    text = Path(source).read_text()
-    found = text.count(ESD_CARD)
-    if found != 1:
-        raise TechError(f"{source}: the input path's ESD nfet card appears {found} times, once was expected")
+    narrow = []
+    for first, after, joined in statements(text):
+        words = joined.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() != ESD_MODEL:
+            continue
+        fields = _fields(words[6:])
+        try:
+            width = float(fields["w"])
+            float(fields["l"])
+        except (KeyError, ValueError):
+            raise TechError(f"{where}: the {ESD_MODEL} card {words[0]} has no readable w and l") from None
+        if width < ESD_WMIN:
+            narrow.append((first, after, words, fields))
+    if len(narrow) != 1:
+        raise TechError(f"{where}: the input path's ESD nfet (an {ESD_MODEL} narrower than {ESD_WMIN:g} um) "
+                        f"appears {len(narrow)} times, once was expected")
+    first, after, words, fields = narrow[0]
     chosen = SUBSTITUTES[substitute]
+    lines = text.splitlines(keepends=True)
+    replaced = f"* FERN substitute {substitute}: {chosen.text}\n" + chosen.card(words[0], words[1:5], fields)
+    return "".join(lines[:first]) + replaced + "".join(lines[after:])
+
+
+def gpio_netlist(run_dir, substitute=DEFAULT_SUBSTITUTE, kit="sky130A", pdk_root=None) -> Path:
+    """The gpiov2's subcircuits from the kit's fd_io netlist with the input
+    path's ESD nfet replaced, copied into run_dir, because the kit's own file
+    stays as it is."""
+    if substitute not in SUBSTITUTES:
+        raise ValueError(f"ESD substitute {substitute!r} is not known, the substitutes are "
+                         f"{', '.join(SUBSTITUTES)}")
+    from fern.paths.cells import subckt_tree
+    from fern.parasitics.spef import GPIO
+
+    source = kit_path(NETLIST, kit, pdk_root)
+    text = substitute_esd(subckt_tree(Path(source).read_text(), GPIO, source), substitute, source)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     target = run_dir / f"sky130_fd_io_{substitute}.spice"
-    target.write_text(text.replace(ESD_CARD, f"* FERN substitute {substitute}: {chosen.text}\n{chosen.card}"))
+    target.write_text(text)
     return target
 
 

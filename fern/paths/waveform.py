@@ -180,11 +180,7 @@ def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5, far_sw
     _check_swing(raw, far_edge, far_low, far_high)
     _check_fractions(raw, [fraction])
     time, (source_volts, far_volts) = read_traces(raw, [source, far])
-    if after is not None:
-        kept = time >= after
-        if np.count_nonzero(kept) < 2:
-            raise _fail(raw, f"the run ends before {after * 1e12:.4g} ps, where the measured edge starts")
-        time, source_volts, far_volts = time[kept], source_volts[kept], far_volts[kept]
+    time, source_volts, far_volts = _from(raw, after, time, source_volts, far_volts)
     _check_start(raw, source_volts, source, edge, low, high)
     _check_start(raw, far_volts, far, far_edge, far_low, far_high)
     start, source_again = _first_crossing(raw, time, source_volts, source, edge, low, high, fraction)
@@ -198,19 +194,31 @@ def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5, far_sw
                   source_again or far_again, reference=source)
 
 
-def slew(raw, node, edge="rise", low=0.0, high=1.8, thresholds=(0.1, 0.9)) -> Figure:
-    """Transition time of node between the lower and upper threshold."""
+def _from(raw, after, time, *traces):
+    if after is None:
+        return (time, *traces)
+    kept = time >= after
+    if np.count_nonzero(kept) < 2:
+        raise _fail(raw, f"the run ends before {after * 1e12:.4g} ps, where the measured edge starts")
+    return (time[kept], *(trace[kept] for trace in traces))
+
+
+def slew(raw, node, edge="rise", low=0.0, high=1.8, thresholds=(0.1, 0.9), after=None) -> Figure:
+    """Transition time of node between the lower and upper threshold, from
+    the time after on when it is given."""
     _check_swing(raw, edge, low, high)
     _check_fractions(raw, thresholds)
     lower, upper = thresholds
     if not lower < upper:
         raise _fail(raw, f"slew thresholds {lower:g} and {upper:g} must be in rising order")
-    time, volts = read_trace(raw, node)
+    time, volts = _from(raw, after, *read_trace(raw, node))
     _check_start(raw, volts, node, edge, low, high)
     first, second = (lower, upper) if edge == "rise" else (upper, lower)
     start, start_again = _first_crossing(raw, time, volts, node, edge, low, high, first)
     end, end_again = _first_crossing(raw, time, volts, node, edge, low, high, second)
     method = f"first {100 * lower:g} % and first {100 * upper:g} % crossings, {INTERPOLATION}"
+    if after is not None:
+        method += f", from {after * 1e12:.4g} ps on"
     return Figure("slew", end - start, method, (lower, upper), (low, high), node, Path(raw), edge,
                   start_again or end_again)
 
@@ -265,6 +273,24 @@ def settled(raw, node, edge="rise", low=0.0, high=1.8, tolerance=0.01, tail=0.1)
         raise _fail(raw, f"node {node} has not settled: from {since * 1e12:.4g} ps to the end of the run at "
                          f"{time[-1] * 1e12:.4g} ps it lies up to {100 * worst:.3g} % of the swing from its "
                          f"final {final:g} V, allowed {100 * tolerance:g} %; lengthen the stop time")
+    return worst
+
+
+def holds(raw, node, level, low, high, start, end, tolerance=0.02) -> float:
+    """Largest distance of node from level between start and end, as a
+    fraction of the low to high swing. Raises when it is above tolerance or
+    when the run has no sample in that span."""
+    if not (math.isfinite(low) and math.isfinite(high) and high > low):
+        raise _fail(raw, f"swing {low:g} to {high:g} V must rise and be finite")
+    time, volts = read_trace(raw, node)
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise _fail(raw, f"the run has no sample of node {node} from {start * 1e12:.4g} to {end * 1e12:.4g} ps")
+    worst = float(np.max(np.abs(volts[inside] - level)) / (high - low))
+    if not worst <= tolerance:
+        raise _fail(raw, f"node {node} does not hold {level:g} V from {start * 1e12:.4g} to {end * 1e12:.4g} ps: "
+                         f"it lies up to {100 * worst:.3g} % of the {low:g} to {high:g} V swing away, allowed "
+                         f"{100 * tolerance:g} %")
     return worst
 
 

@@ -1,0 +1,19 @@
+FERN cell path: {title}
+* {driver} drives line {line} of case {case} into {load}, the other lines
+* quiet and terminated as in use, one edge each way at the path's source
+{models}
+.include "{cells}"
+.include "{model}"
+.options klu reltol=1e-4 abstol=1e-9 method=gear itl1=500 gminsteps=100 srcsteps=100
+{supplies}
+vsrc src 0 pwl(0 0 {rise_start} 0 {rise_end} {source_high} {fall_start} {source_high} {fall_end} 0)
+{instances}
+{terminations}
+{loads}
+.control
+set num_threads=1
+tran {max_step} {stop} 0 {max_step}
+write {raw} {nodes}
+quit
+.endc
+.end

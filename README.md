@@ -111,7 +111,7 @@ Both studies are in `reports/`. Values that no silicon die has are refused: h_si
 |---|---|
 | `fern/` | stack reader, cases and GDS, mesh, inductance, image, full model, window, netlists, ngspice runner, command line and run folders |
 | `fern/parasitics/` | capacitance from Magic and its split over segments, Verilog harness and SPEF |
-| `fern/paths/` | far-end transient deck, delay and slew from raw files and their own checks |
+| `fern/paths/` | far-end transient, cell paths between kit cells, the ESD substitute, delay and slew from raw files and their own checks, the RLC-versus-RC table and histogram |
 | `fern/timing/` | OpenSTA runner and its read check |
 | `sta/` | OpenSTA Tcl templates |
 | `decks/` | ngspice deck templates |
@@ -191,11 +191,32 @@ of a segment holds the same segments as its reluctance group.
 
 ## Cell-level paths
 
-Only the input mode of the gpiov2 is built so far. `python -m fern.paths.gpio esd` runs the whole
-cell from PAD to IN at tt with each substitute for the input path's ESD nfet, which the combined
-library cannot bin, and writes `reports/esd_substitute.md`. FERN uses the same model at its
-smallest legal width with m chosen to keep the drawn width; the second choice moves the delay by
-under 0.1 ps. The four path kinds are not built yet.
+Each signal line is also played back between the kit's cells at transistor level: the gpiov2
+input path (PAD to IN) into clkbuf_8 A (in_clk), inv_4 A (in_inv) and the dfxtp_1 D pin (in_dff),
+and buf_16 A to X into the gpiov2 OUT with the pad driver on (out_pad). The deck is
+`decks/cell_path.sp`, filled by `fern/paths/cellpath.py`, and doc/method.rst (Cell paths) gives
+the pin table, the stimulus, the loads and the figures. The RC limit runs first, its driver-pin
+edge gives the path's own f_sig, and the windowed model is extracted there. The input path's ESD
+nfet lies below the combined library's bin, so every netlist of the gpiov2 carries a substitute:
+`python -m fern.paths.gpio esd` runs the whole cell with each choice and writes
+`reports/esd_substitute.md`.
+
+`fern run` runs every path kind through every signal line with the RC limit and the windowed
+model (folder `CASE/paths/LINE/KIND/`), on the kit's plain netlists, one thread per ngspice run and
+`--jobs` workers. Each case's `report.md` gives the figures of every path and edge with their
+methods and raw files, and `paths.md` beside the index gives the RLC-versus-RC table, the bin
+counts and the histogram `paths.png`.
+
+| row | figure | bound |
+|---|---|---|
+| path_window | windowed against full load-pin delay and 20 to 80 % slew between the kit's cells, both edges, four path kinds through one named line of each case with a signal line, at tt; the figure is the worst difference as a share of its bound | 100 % of the larger of 5 % and 2 ps |
+| path_window_total | the same sample, delay from the path's source to X, Y or PAD (the D pin for in_dff) | 10 % |
+
+The bench takes its cells from signoff: the hd cells extracted with C from the kit's layout, as
+the kit's tables were made, and the gpiov2 from its SPICE netlist. In CI it plays back in_clk
+alone through m4_sig8, whose windowed model takes minutes a path; `signoff/pending` lists the cut.
+A path listed as `miss:path:CASE/LINE/KIND` in `signoff/pending` gets no windowed model from
+`fern run`.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
