@@ -26,7 +26,9 @@ itself), and it changes what the image check judges. R6-1 to R6-7 come from a
 review of the plan as changed at commit 1f42b01 (B sources in the full model,
 Gear integration, far-end resistors, the transient stop time and the SPEF) by
 one reviewer given the specification, the plan and the changes, with figures
-from its own ngspice decks, numpy ladders and Magic runs.
+from its own ngspice decks, numpy ladders and Magic runs. R7-1 to R7-5 come
+from building the cell paths (probe runs and unit tests of that code), and
+they change the deck settings and checks of the paths, not the plan.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -86,7 +88,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - With DM = 001 and OE_N high the pad driver stays off, so PAD never crosses a threshold in out_pad. Without ENABLE_VDDIO high, IN is X in the input paths.
      - serious
      - A pin table per mode (out_pad: DM = 110, OE_N low, INP_DIS high) with ENABLE_VDDIO high in every mode (FERN architecture, Cell-level paths).
-     - todo:path_out_pad, todo:path_in_clk, todo:path_in_inv, todo:path_in_dff
+     - Row path_window (benches/path_window.py): out_pad runs through one line of each case with a signal line, and PAD follows buf_16 A in 2.94 to 3.09 ns into 5 pF (CI at commit 96836f6); tests/test_cellpath.py (the pin table of each mode in the deck)
    * - DR10
      - Edge filaments of delta_c/2 doubling to 5.3 um in a 20 um bus leave R 5.1 % high at 5 GHz and L 4.1 % high at 1 GHz in the m5_bus_pair odd mode. Both models share the mesh, so no gate sees it.
      - minor
@@ -111,7 +113,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - ngspice on the whole gpiov2 stops with 'could not find a valid modelname' at the input path's esd_nfet_g5v0d10v5 (w = 5.4 um), below the model's smallest bin of 17.495 um.
      - serious
      - The bench substitutes a documented equivalent and the report states it. With a legal width the whole-cell input transient ran in about 20 s.
-     - todo:path_in_clk, todo:path_in_inv, todo:path_in_dff, todo:path_out_pad
+     - fern/paths/gpio.py (substitute_esd) with tests/test_gpio.py; reports/esd_substitute.md (the second substitute moves PAD to IN by under 0.1 ps); row path_window, whose RC-limit path runs with the whole gpiov2 took 14 to 40 s on one core
    * - DR15
      - The smallest abs(2 h_eff) from 1 to 20 GHz is 57 um (met4) and 59 um (met5) at 1e4 S/m, while the committed bundles were 0.3 to 42 um wide. Once every line within abs(2 h_eff) joins every group, the level changes no group on any of them, WEF matters only above 1.14 (1e4 S/m) or 12.2 (10 S/m), and an off-by-one in the shielding search passes every window row.
      - serious
@@ -237,3 +239,28 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - The window_tran rows run at tt only. In CI the m4_sig8 bench drives the edge line sig7 alone, the line with the largest difference of the eight in ``fern run`` at commit 1f42b01, with the cut in the pending list and beside the row, while ``fern run`` drives every line.
      - Row window_tran_m4_sig8 and pending row todo:window_tran_m4_sig8_lines
+   * - R7-1
+     - With KLU the windowed m5_ring_bus model, its buses grounded at both ends, needed about 18 Newton iterations a time point after the input edge of a path (8,095 for 458 points up to 2.4 ns) against about 3 for its RC limit, and the path run did not finish in 20 minutes.
+     - serious
+     - The path deck's current tolerance ``abstol`` is 1 nA. The same run up to 2.4 ns then took 316 time points and 971 iterations, and on m4_sig3 sig1 in_clk every figure moved by at most 0.03 ps.
+     - decks/cell_path.sp; row path_window (m5_ring_bus sig0, all four path kinds)
+   * - R7-2
+     - With ngspice's default operating-point settings, the gpiov2 in output mode with the full m4_sig3 model failed gmin and source stepping and fell back to a transient operating point that did not end.
+     - serious
+     - The path deck allows 500 operating-point iterations and 100 steps of gmin and source stepping.
+     - decks/cell_path.sp; row path_window (m4_sig3 sig1 out_pad)
+   * - R7-3
+     - At a 50 ps maximum step the RC limit's load-pin slew on m4_sig3 sig1 in_clk read 81.10 ps against 78.76 ps at 5 ps, a 2.3 ps error of the step alone, larger than the RLC-versus-RC difference it is compared with.
+     - minor
+     - The path decks take a 10 ps maximum step, where the same slew reads 79.26 ps.
+     - doc/method.rst (Cell paths) gives the study; decks/cell_path.sp
+   * - R7-4
+     - The kit's fd_io netlist holds a second esd_nfet_g5v0d10v5 below the bin, in an SIO cell, so a replacement over the whole file finds two cards.
+     - minor
+     - The substitute is placed within the gpiov2's own subcircuit tree, which the path decks include alone, and any other count than one is an error.
+     - tests/test_gpio.py and tests/test_cells.py
+   * - R7-5
+     - A path deck took its supplies from one corner and its device models from the cells of another without notice.
+     - minor
+     - The cells carry their corner, and a deck with cells of another corner is refused.
+     - tests/test_cellpath.py

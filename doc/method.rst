@@ -368,7 +368,9 @@ a transient operating point that did not end.
 Delays run between the 50 % points of each node's own swing (PAD 0 to vddio, IN, X, Y and the
 core nodes 0 to vdd), and slews are 20 to 80 % times, the thresholds of the hd and gpiov2 Liberty
 files, found from the raw files as in the far-end transient. Every figure is named by the edge of
-the path's source, and in_inv's output makes the opposite edge.
+the path's source, and in_inv's output makes the opposite edge. The rising edge is measured up to
+the start of the source's fall and the falling edge from there on, so a later crossing recorded
+with a figure lies within its own half of the run.
 
 ========================  ==============================================================
 figure                    span

@@ -551,6 +551,7 @@ def transient_record(result) -> dict:
 
 def path_record(result) -> dict:
     return {"line": result.line, "kind": result.kind, "f_sig_ghz": round(result.f_sig / 1e9, 6),
+            "seconds": {form: round(seconds, 3) for form, seconds in result.seconds.items()},
             "ps": {form: {edge: {name: round(figure.value * 1e12, 6) for name, figure in figures.items()}
                           for edge, figures in edges.items()} for form, edges in result.figures.items()}}
 

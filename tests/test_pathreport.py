@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -185,3 +186,36 @@ def test_markdown_counts_every_path_and_edge():
     # the first net delay of the table, 46 ps against 46.53 ps
     first = next(line for line in lines if line.startswith("| m4_sig3 | sig1 | in_inv | rise |"))
     assert "| 46.000 | 46.530 | +0.530 (+1.15 %) |" in first
+
+
+def test_summary_from_records_leaves_out_each_path(tmp_path):
+    from fern.paths.pathreport import rows_from_records, summary
+
+    runs = three_runs()
+    records = {}
+    for run in runs:
+        record = records.setdefault(run.case, {"case": run.case, "command": "fern run", "commit": "abc1234",
+                                               "finished": "", "sigma_si": 1e4, "h_si_um": 300, "windowed": True,
+                                               "wef": 0.5, "level": 2, "files": [], "paths": []})
+        record["paths"].append({"line": run.line, "kind": run.kind, "ps": {
+            form: {edge: {name: figure.value / PS for name, figure in figures.items()}
+                   for edge, figures in edges.items()} for form, edges in run.figures.items()}})
+    assert [row.name for row in rows_from_records(records.values())] == [row.name for row in rlc_rc_rows(runs)]
+
+    folder = tmp_path / "run"
+    for name, record in records.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "case.json").write_text(json.dumps(record))
+    (folder / "fern.log").write_text("[   12.0 s] m4_sig3 sig1 in_inv: cell path at f_sig 2.7 GHz in 41.5 s\n")
+    out = tmp_path / "cell_paths.md"
+    summary(folder, out)
+    text = out.read_text()
+    assert "| m4_sig3 | in_inv | 1 | 41.5 | 41.5 | 41.5 |" in text
+    assert "RC (ps)" not in text and (tmp_path / "cell_paths.png").read_bytes().startswith(b"\x89PNG")
+
+
+def test_summary_of_a_run_without_paths_fails(tmp_path):
+    from fern.paths.pathreport import main
+
+    (tmp_path / "run").mkdir()
+    assert main([str(tmp_path / "run"), "--out", str(tmp_path / "x.md")]) == 1

@@ -353,6 +353,23 @@ def test_slew_of_the_second_edge_of_a_run(tmp_path):
         slew(raw, "far", "fall", after=601 * PS)
 
 
+def test_first_edge_ends_before_the_second(tmp_path):
+    up_down = [(0, 0), (100 * PS, 0), (150 * PS, 1.8), (400 * PS, 1.8), (450 * PS, 0)]
+    late = [(0, 0), (200 * PS, 0), (250 * PS, 1.8), (520 * PS, 1.8), (570 * PS, 0)]
+    raw = pwl_raw(tmp_path, {"src": up_down, "far": late})
+    first = delay(raw, "src", "far", "rise", until=350 * PS)
+    assert first.value == pytest.approx(100 * PS, rel=1e-6, abs=0)
+    assert not first.later_crossing and "up to 350 ps" in first.method
+    assert delay(raw, "src", "far", "rise").later_crossing
+    rise = slew(raw, "far", "rise", until=350 * PS)
+    assert rise.value == pytest.approx(40 * PS, rel=1e-6, abs=0) and not rise.later_crossing
+    # the far end has not risen by 220 ps
+    with pytest.raises(WaveformError, match=folder_of(raw) + ".*never crosses"):
+        delay(raw, "src", "far", "rise", until=220 * PS)
+    with pytest.raises(WaveformError, match="fewer than two samples up to 0 ps"):
+        slew(raw, "far", "rise", until=0.0)
+
+
 # holding a level
 
 @pytest.mark.parametrize("offset, passes", [(0.0199, True), (-0.0199, True), (0.0201, False), (-0.0201, False)])

@@ -188,16 +188,16 @@ def measure(raw, kind, corner) -> dict:
             holds(raw, node, low if output_low else high, low, high, settle, end, HOLD)
 
     figures = {}
-    for edge, after in (("rise", None), ("fall", stimulus.fall_start)):
+    for edge, span in (("rise", {"until": stimulus.fall_start}), ("fall", {"after": stimulus.fall_start})):
         output_edge = ("fall" if edge == "rise" else "rise") if sense.inverting else edge
         figures[edge] = {
-            "load_delay": delay(raw, "src", "far", edge, *sense.source, far_swing=core, after=after),
-            "load_slew": slew(raw, "far", edge, *core, thresholds=SLEW, after=after),
-            "net_delay": delay(raw, "near", "far", edge, *core, after=after),
-            "driver_slew": slew(raw, "near", edge, *core, thresholds=KNEE_SLEW, after=after),
+            "load_delay": delay(raw, "src", "far", edge, *sense.source, far_swing=core, **span),
+            "load_slew": slew(raw, "far", edge, *core, thresholds=SLEW, **span),
+            "net_delay": delay(raw, "near", "far", edge, *core, **span),
+            "driver_slew": slew(raw, "near", edge, *core, thresholds=KNEE_SLEW, **span),
             "total_delay": delay(raw, "src", sense.output_node, edge, *sense.source, far_swing=sense.output,
-                                 far_edge=output_edge, after=after),
-            "total_slew": slew(raw, sense.output_node, output_edge, *sense.output, thresholds=SLEW, after=after),
+                                 far_edge=output_edge, **span),
+            "total_slew": slew(raw, sense.output_node, output_edge, *sense.output, thresholds=SLEW, **span),
         }
     return figures
 

@@ -1,4 +1,6 @@
 import math
+import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -204,13 +206,15 @@ def edge_text(value, decimals) -> str:
     return f"{round(value / PS, decimals) + 0.0:.{decimals}f}"
 
 
-def markdown(rows, png_name) -> list[str]:
+def markdown(rows, png_name, each_path=True) -> list[str]:
     chosen = panels(rows)
     lines = ["## RLC against RC", "",
              "Each path is run between the same cells with the RC limit of its line and with the windowed "
              "RLC model extracted at the path's f_sig. Differences are RLC minus RC, in ps and as a "
              "percentage of the RC value.", ""]
 
+    if not each_path:
+        return lines + rows_free(chosen, rows, png_name)
     header = ["case", "line", "kind", "edge"]
     for _, name in COLUMNS:
         header += [f"{name} RC (ps)", f"{name} RLC (ps)", f"{name} RLC - RC (ps, %)"]
@@ -222,8 +226,12 @@ def markdown(rows, png_name) -> list[str]:
             cells += [picoseconds(compared.rc), picoseconds(compared.rlc), shift(compared)]
         body.append(cells)
     lines += table(header, body) + [""]
+    return lines + rows_free(chosen, rows, png_name)
 
-    lines += [f"![RLC minus RC histograms]({png_name})", ""]
+
+def rows_free(chosen, rows, png_name) -> list[str]:
+    """Histogram, bin counts and spreads, without the table of each path."""
+    lines = [f"![RLC minus RC histograms]({png_name})", ""]
     for name, differences, width in chosen:
         edges, counts = bins(differences, width)
         decimals = max(0, -math.floor(math.log10(width / PS) + SNAP))
@@ -261,3 +269,86 @@ def markdown(rows, png_name) -> list[str]:
     lines += table(("case", "kind", "lines", "net delay min (ps)", "net delay median (ps)", "net delay max (ps)",
                     "load-pin delay min (ps)", "load-pin delay median (ps)", "load-pin delay max (ps)"), body)
     return lines + [""]
+
+
+def rows_from_records(records) -> list[RlcRcRow]:
+    """Rows from the path records of fern run's case.json files, whose
+    figures are in ps."""
+    rows = []
+    for record in records:
+        for path in record.get("paths", []):
+            name = f"{record['case']} {path['line']} {path['kind']}"
+            if not {"rc", "window"} <= set(path["ps"]):
+                continue
+            for edge in EDGES:
+                try:
+                    compared = {figure: Compared(path["ps"]["rc"][edge][figure] * PS,
+                                                 path["ps"]["window"][edge][figure] * PS) for figure in FIGURES}
+                except (KeyError, TypeError):
+                    raise ValueError(f"case.json of {record['case']}: path {name} lacks a figure of the "
+                                     f"{edge} edge") from None
+                rows.append(RlcRcRow(record["case"], path["line"], path["kind"], edge, **compared))
+    return rows
+
+
+TIMING = re.compile(r"^\[ *[\d.]+ s\] (\S+) (\S+) (\S+): cell path at f_sig \S+ GHz in ([\d.]+) s$")
+
+
+def path_seconds(log) -> dict:
+    """Seconds of each path job, RC limit and windowed model, from fern.log."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = TIMING.match(line)
+        if match:
+            case, line_name, kind, seconds = match.groups()
+            found[case, line_name, kind] = float(seconds)
+    return found
+
+
+def summary(run_folder, out) -> None:
+    from fern.results import read_records
+
+    run_folder, out = Path(run_folder), Path(out)
+    records = read_records(run_folder)
+    rows = rows_from_records(records)
+    if not rows:
+        raise ValueError(f"{run_folder}: no case record holds a path with both the RC limit and the windowed model")
+    seconds = path_seconds(run_folder / "fern.log")
+    commands = sorted({f"`{record['command']}` at commit {record['commit']}" for record in records})
+    png = out.with_suffix(".png")
+    histogram_png(rows, png, "RLC against RC limit, corner tt")
+    lines = ["# Cell paths, RLC against the RC limit", "",
+             f"Made by `python -m fern.paths.pathreport {run_folder} --out {out}` from the results of "
+             f"{' and '.join(commands)}. The full table per path and edge is paths.md of that run.", ""]
+    lines += markdown(rows, png.name, each_path=False)
+    by_kind = {}
+    for (case, line, kind), value in seconds.items():
+        by_kind.setdefault((case, kind), []).append(value)
+    lines += ["### Time per path", "",
+              "Seconds of one path job on one core (extraction of the windowed model, the RC-limit run and the "
+              "windowed run), from fern.log.", ""]
+    lines += table(("case", "kind", "paths", "min (s)", "median (s)", "max (s)"),
+                   [(case, kind, len(values), f"{min(values):.1f}", f"{float(np.median(values)):.1f}",
+                     f"{max(values):.1f}") for (case, kind), values in by_kind.items()]) + [""]
+    out.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None) -> int:
+    import argparse
+
+    from fern.results import ResultsError
+
+    parser = argparse.ArgumentParser(prog="python -m fern.paths.pathreport")
+    parser.add_argument("run_folder", type=Path)
+    parser.add_argument("--out", type=Path, default=Path("reports/cell_paths.md"))
+    args = parser.parse_args(argv)
+    try:
+        summary(args.run_folder, args.out)
+    except (OSError, ValueError, KeyError, ResultsError) as error:
+        print(f"pathreport: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -167,20 +167,20 @@ def _check_start(raw, volts, node, edge, low, high):
 
 
 def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5, far_swing=None, far_edge=None,
-          after=None) -> Figure:
+          after=None, until=None) -> Figure:
     """Time from the source's crossing of fraction of its swing to the far
     end's crossing of fraction of its own. The far end makes the same edge
     as the source unless far_edge says otherwise (an inverting path), and
     swings from low to high unless far_swing gives its own (low, high).
     With after, only crossings from that time on count, for the second edge
-    of a run."""
+    of a run, and with until only those up to that time, for the first."""
     far_low, far_high = (low, high) if far_swing is None else far_swing
     far_edge = edge if far_edge is None else far_edge
     _check_swing(raw, edge, low, high)
     _check_swing(raw, far_edge, far_low, far_high)
     _check_fractions(raw, [fraction])
     time, (source_volts, far_volts) = read_traces(raw, [source, far])
-    time, source_volts, far_volts = _from(raw, after, time, source_volts, far_volts)
+    time, source_volts, far_volts = _from(raw, after, until, time, source_volts, far_volts)
     _check_start(raw, source_volts, source, edge, low, high)
     _check_start(raw, far_volts, far, far_edge, far_low, far_high)
     start, source_again = _first_crossing(raw, time, source_volts, source, edge, low, high, fraction)
@@ -188,37 +188,48 @@ def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5, far_sw
     method = f"first {100 * fraction:g} % crossing of source and far end, {INTERPOLATION}"
     if far_swing is not None:
         method += f", far end on its own swing of {far_low:g} to {far_high:g} V"
-    if after is not None:
-        method += f", from {after * 1e12:.4g} ps on"
+    method += _span(after, until)
     return Figure("delay", end - start, method, (fraction,), (low, high), far, Path(raw), far_edge,
                   source_again or far_again, reference=source)
 
 
-def _from(raw, after, time, *traces):
-    if after is None:
-        return (time, *traces)
-    kept = time >= after
-    if np.count_nonzero(kept) < 2:
-        raise _fail(raw, f"the run ends before {after * 1e12:.4g} ps, where the measured edge starts")
+def _from(raw, after, until, time, *traces):
+    kept = np.ones(time.shape, dtype=bool)
+    if after is not None:
+        kept &= time >= after
+        if np.count_nonzero(kept) < 2:
+            raise _fail(raw, f"the run ends before {after * 1e12:.4g} ps, where the measured edge starts")
+    if until is not None:
+        kept &= time <= until
+        if np.count_nonzero(kept) < 2:
+            raise _fail(raw, f"the run has fewer than two samples up to {until * 1e12:.4g} ps, where the measured "
+                             "edge must end")
     return (time[kept], *(trace[kept] for trace in traces))
 
 
-def slew(raw, node, edge="rise", low=0.0, high=1.8, thresholds=(0.1, 0.9), after=None) -> Figure:
-    """Transition time of node between the lower and upper threshold, from
-    the time after on when it is given."""
+def _span(after, until) -> str:
+    parts = []
+    if after is not None:
+        parts.append(f"from {after * 1e12:.4g} ps on")
+    if until is not None:
+        parts.append(f"up to {until * 1e12:.4g} ps")
+    return "".join(f", {part}" for part in parts)
+
+
+def slew(raw, node, edge="rise", low=0.0, high=1.8, thresholds=(0.1, 0.9), after=None, until=None) -> Figure:
+    """Transition time of node between the lower and upper threshold, within
+    the span from after to until where they are given."""
     _check_swing(raw, edge, low, high)
     _check_fractions(raw, thresholds)
     lower, upper = thresholds
     if not lower < upper:
         raise _fail(raw, f"slew thresholds {lower:g} and {upper:g} must be in rising order")
-    time, volts = _from(raw, after, *read_trace(raw, node))
+    time, volts = _from(raw, after, until, *read_trace(raw, node))
     _check_start(raw, volts, node, edge, low, high)
     first, second = (lower, upper) if edge == "rise" else (upper, lower)
     start, start_again = _first_crossing(raw, time, volts, node, edge, low, high, first)
     end, end_again = _first_crossing(raw, time, volts, node, edge, low, high, second)
-    method = f"first {100 * lower:g} % and first {100 * upper:g} % crossings, {INTERPOLATION}"
-    if after is not None:
-        method += f", from {after * 1e12:.4g} ps on"
+    method = f"first {100 * lower:g} % and first {100 * upper:g} % crossings, {INTERPOLATION}" + _span(after, until)
     return Figure("slew", end - start, method, (lower, upper), (low, high), node, Path(raw), edge,
                   start_again or end_again)
 
