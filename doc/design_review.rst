@@ -245,9 +245,9 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - The path deck's current tolerance ``abstol`` is 1 nA. The same run up to 2.4 ns then took 316 time points and 971 iterations, and on m4_sig3 sig1 in_clk every figure moved by at most 0.03 ps.
      - decks/cell_path.sp; row path_window (m5_ring_bus sig0, all four path kinds)
    * - R7-2
-     - With ngspice's default operating-point settings, the gpiov2 in output mode with the full m4_sig3 model failed gmin and source stepping and fell back to a transient operating point that did not end.
+     - With ngspice's default operating-point settings, the gpiov2 in output mode with the full m4_sig3 model failed gmin and source stepping and fell back to a transient operating point that did not end. With 500 iterations and 100 stepping steps, the input mode with the windowed model of m4_sig3 sig0 still did.
      - serious
-     - The path deck allows 500 operating-point iterations and 100 steps of gmin and source stepping.
+     - The path deck puts 1 Gohm from every node to ground (``rshunt``) and allows 500 operating-point iterations and 100 steps of gmin and source stepping. Both operating points then converged at once. The shunt moves the PAD-to-load-pin delay of m4_sig3 sig1 in_clk by +1.1 ps of 1003 ps, alike for every model.
      - decks/cell_path.sp; row path_window (m4_sig3 sig1 out_pad)
    * - R7-3
      - At a 50 ps maximum step the RC limit's load-pin slew on m4_sig3 sig1 in_clk read 81.10 ps against 78.76 ps at 5 ps, a 2.3 ps error of the step alone, larger than the RLC-versus-RC difference it is compared with.

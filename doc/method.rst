@@ -360,10 +360,15 @@ Two solver settings differ from the far-end transient. The current tolerance ``a
 instead of 1 pA, because with KLU the windowed m5_ring_bus model, whose buses are grounded at
 both ends, needed 18 Newton iterations a time point after the input edge instead of about 3, and
 a path run did not finish in 20 minutes. With 1 nA it took 26 s, and on m4_sig3 sig1 in_clk
-every figure moved by at most 0.03 ps. The operating point takes up to 500 iterations and 100
-steps of gmin and source stepping (``itl1``, ``gminsteps``, ``srcsteps``), because with the
-defaults the gpiov2 in output mode with the full m4_sig3 model failed all three and fell back to
-a transient operating point that did not end.
+every figure moved by at most 0.03 ps. Every node also has 1 Gohm to ground (``rshunt``), and
+the operating point takes up to 500 iterations and 100 steps of gmin and source stepping
+(``itl1``, ``gminsteps``, ``srcsteps``). Without the shunt the gpiov2's operating point failed
+gmin and source stepping on some paths (the output mode with the full m4_sig3 model, the input
+mode with the windowed model of m4_sig3 sig0) and fell back to a transient operating point that
+did not end. With it the operating point converged at once. On m4_sig3 sig1 in_clk the shunt
+moved the load-pin delay from PAD by +1.1 ps and -0.3 ps (of 1003 and 1131 ps) and the net delay
+and the slews by at most 0.14 ps, alike with every model, so the RLC-versus-RC difference keeps
+its size.
 
 Delays run between the 50 % points of each node's own swing (PAD 0 to vddio, IN, X, Y and the
 core nodes 0 to vdd), and slews are 20 to 80 % times, the thresholds of the hd and gpiov2 Liberty

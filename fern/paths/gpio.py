@@ -132,7 +132,7 @@ def pad_to_in(run_dir, substitute=DEFAULT_SUBSTITUTE, corner="tt", temp=25.0, vd
     shutil.copyfile(kit_path(SPICEINIT), run_dir / ".spiceinit")
     deck = input_deck(netlist.name, kit_path(LIBRARY), corner, temp, vdd, vddio, f"ESD substitute {substitute}")
     raw = ngspice.run(deck, run_dir, "gpio", timeout=1800)
-    return {"rise": delay(raw, "pad", "in", "rise", 0.0, vddio, far_swing=(0.0, vdd)),
+    return {"rise": delay(raw, "pad", "in", "rise", 0.0, vddio, far_swing=(0.0, vdd), until=FALL_START - PAD_EDGE),
             "fall": delay(raw, "pad", "in", "fall", 0.0, vddio, far_swing=(0.0, vdd), after=FALL_START - PAD_EDGE)}
 
 
