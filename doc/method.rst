@@ -418,4 +418,10 @@ RLC against the RC limit
 model, and writes paths.md and paths.png beside its index. The table gives, per case, line, path
 kind and edge, each figure with both models and the difference in ps and percent, and the
 histogram bins the net-delay and load-pin slew differences, RLC minus RC, with the bin counts in
-the Markdown.
+the Markdown. ``python -m fern.paths.pathreport RUN_FOLDER`` writes the short summary
+reports/cell_paths.md and its histogram from a run's records. In ``fern run --jobs 6`` at commit
+bee190b, over the 56 paths of the 14 signal lines and both edges, the net delay of the windowed
+model lies within -0.83 and +1.16 ps of the RC limit's and the load-pin slew within -7.0 and +1.0
+ps. The largest differences are on m4_long driven by buf_16 (out_pad, falling): +1.16 ps of
+27.5 ps in net delay and -7.0 ps of 68.3 ps (-10.3 %) in load-pin slew. Through the gpiov2's
+input path the load-pin delay from PAD changes by -1.2 to +0.06 ps of about 1.0 to 1.4 ns.

@@ -111,7 +111,7 @@ def roles(kind, corner) -> Roles:
 
 
 def gpio_connections(mode, signals) -> dict:
-    connections = {**{pin: net for pin, net in GPIO_SUPPLY_PINS.items()}, **GPIO_TIES}
+    connections = {**GPIO_SUPPLY_PINS, **GPIO_TIES}
     for pin, net in GPIO_MODES[mode].items():
         if isinstance(net, tuple):
             connections.update({f"{pin}[{len(net) - 1 - bit}]": value for bit, value in enumerate(net)})

@@ -329,7 +329,7 @@ def summary(run_folder, out) -> None:
               "windowed run), from fern.log.", ""]
     lines += table(("case", "kind", "paths", "min (s)", "median (s)", "max (s)"),
                    [(case, kind, len(values), f"{min(values):.1f}", f"{float(np.median(values)):.1f}",
-                     f"{max(values):.1f}") for (case, kind), values in by_kind.items()]) + [""]
+                     f"{max(values):.1f}") for (case, kind), values in sorted(by_kind.items())]) + [""]
     out.write_text("\n".join(lines) + "\n")
 
 

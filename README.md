@@ -205,7 +205,9 @@ nfet lies below the combined library's bin, so every netlist of the gpiov2 carri
 model (folder `CASE/paths/LINE/KIND/`), on the kit's plain netlists, one thread per ngspice run and
 `--jobs` workers. Each case's `report.md` gives the figures of every path and edge with their
 methods and raw files, and `paths.md` beside the index gives the RLC-versus-RC table, the bin
-counts and the histogram `paths.png`.
+counts and the histogram `paths.png`. `reports/cell_paths.md` is the summary of such a run at
+commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin slew by at most
+7.0 ps (m4_long driven by buf_16, 10 % of its RC-limit slew) from the RC limit.
 
 | row | figure | bound |
 |---|---|---|
