@@ -4,7 +4,8 @@ FERN cell path: {title}
 {models}
 .include "{cells}"
 .include "{model}"
-.options klu reltol=1e-4 abstol=1e-9 method=gear itl1=500 gminsteps=100 srcsteps=100 rshunt=1e9
+{nodeset}
+.options klu reltol=1e-4 abstol=1e-9 method=gear itl1=500 gminsteps=100 srcsteps=100
 {supplies}
 vsrc src 0 pwl(0 0 {rise_start} 0 {rise_end} {source_high} {fall_start} {source_high} {fall_end} 0)
 {instances}
@@ -12,6 +13,7 @@ vsrc src 0 pwl(0 0 {rise_start} 0 {rise_end} {source_high} {fall_start} {source_
 {loads}
 .control
 set num_threads=1
+{operating_point}
 tran {max_step} {stop} 0 {max_step}
 write {raw} {nodes}
 quit

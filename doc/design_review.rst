@@ -247,7 +247,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
    * - R7-2
      - With ngspice's default operating-point settings, the gpiov2 in output mode with the full m4_sig3 model failed gmin and source stepping and fell back to a transient operating point that did not end. With 500 iterations and 100 stepping steps, the input mode with the windowed model of m4_sig3 sig0 still did.
      - serious
-     - The path deck puts 1 Gohm from every node to ground (``rshunt``) and allows 500 operating-point iterations and 100 steps of gmin and source stepping. Both operating points then converged at once. The shunt moves the PAD-to-load-pin delay of m4_sig3 sig1 in_clk by +1.1 ps of 1003 ps, alike for every model.
+     - The path deck allows 500 operating-point iterations and 100 steps of gmin and source stepping, and the windowed and full models start Newton from the RC-limit run's operating point through ``.nodeset`` cards, because the line carries no DC current. A shunt of 1 Gohm on every node (commit bee190b) cured these two and failed the input mode with the full m4_sig3 model in CI; the start from the RC limit converged at once on all three and on out_pad with the windowed m4_sig3 model. The RC-limit run keeps its own gmin stepping, and no path has failed there.
      - decks/cell_path.sp; row path_window (m4_sig3 sig1 out_pad)
    * - R7-3
      - At a 50 ps maximum step the RC limit's load-pin slew on m4_sig3 sig1 in_clk read 81.10 ps against 78.76 ps at 5 ps, a 2.3 ps error of the step alone, larger than the RLC-versus-RC difference it is compared with.

@@ -360,15 +360,17 @@ Two solver settings differ from the far-end transient. The current tolerance ``a
 instead of 1 pA, because with KLU the windowed m5_ring_bus model, whose buses are grounded at
 both ends, needed 18 Newton iterations a time point after the input edge instead of about 3, and
 a path run did not finish in 20 minutes. With 1 nA it took 26 s, and on m4_sig3 sig1 in_clk
-every figure moved by at most 0.03 ps. Every node also has 1 Gohm to ground (``rshunt``), and
-the operating point takes up to 500 iterations and 100 steps of gmin and source stepping
-(``itl1``, ``gminsteps``, ``srcsteps``). Without the shunt the gpiov2's operating point failed
-gmin and source stepping on some paths (the output mode with the full m4_sig3 model, the input
-mode with the windowed model of m4_sig3 sig0) and fell back to a transient operating point that
-did not end. With it the operating point converged at once. On m4_sig3 sig1 in_clk the shunt
-moved the load-pin delay from PAD by +1.1 ps and -0.3 ps (of 1003 and 1131 ps) and the net delay
-and the slews by at most 0.14 ps, alike with every model, so the RLC-versus-RC difference keeps
-its size.
+every figure moved by at most 0.03 ps. The operating point takes up to 500 iterations and 100
+steps of gmin and source stepping (``itl1``, ``gminsteps``, ``srcsteps``), and the windowed and
+full models start Newton from the RC limit's operating point, which the RC-limit run writes
+(op.raw) and which holds for them too, because the line carries no DC current. Each of their
+decks holds a ``.nodeset`` card for every node outside the line model and the devices. Without
+this, the gpiov2's operating point failed gmin and source stepping on some paths and fell back to
+a transient operating point that did not end (the output mode with the full m4_sig3 model, the
+input mode with the windowed model of m4_sig3 sig0, and at commit bee190b, whose decks put
+1 Gohm from every node to ground instead, the input mode with the full m4_sig3 model). With it
+those runs converged at once. The shunt of bee190b moved the load-pin delay from PAD of m4_sig3
+sig1 in_clk by +1.1 ps and -0.3 ps (of 1003 and 1131 ps), alike with every model.
 
 Delays run between the 50 % points of each node's own swing (PAD 0 to vddio, IN, X, Y and the
 core nodes 0 to vdd), and slews are 20 to 80 % times, the thresholds of the hd and gpiov2 Liberty
@@ -420,7 +422,7 @@ kind and edge, each figure with both models and the difference in ps and percent
 histogram bins the net-delay and load-pin slew differences, RLC minus RC, with the bin counts in
 the Markdown. ``python -m fern.paths.pathreport RUN_FOLDER`` writes the short summary
 reports/cell_paths.md and its histogram from a run's records. In ``fern run --jobs 6`` at commit
-bee190b, over the 56 paths of the 14 signal lines and both edges, the net delay of the windowed
+bee190b (with the shunt above), over the 56 paths of the 14 signal lines and both edges, the net delay of the windowed
 model lies within -0.83 and +1.16 ps of the RC limit's and the load-pin slew within -7.0 and +1.0
 ps. The largest differences are on m4_long driven by buf_16 (out_pad, falling): +1.16 ps of
 27.5 ps in net delay and -7.0 ps of 68.3 ps (-10.3 %) in load-pin slew. Through the gpiov2's

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -359,3 +360,33 @@ def test_worst_picks_the_largest_share_in_either_order():
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError, match="no path was judged"):
         worst([])
+
+
+# operating point handed on
+
+def test_nodeset_cards_leave_out_the_line_model(tmp_path):
+    from fern.paths.cellpath import nodeset_text
+
+    deck = ("op handed on\n.options klu\nv1 a 0 1.5\nr1 a b 1k\nxline b c sub\nrload c 0 1k\n"
+            ".subckt sub p q\nr1 p m 1k\nr2 m q 1k\n.ends\n"
+            ".control\nop\nwrite op.raw all\nquit\n.endc\n.end\n")
+    (tmp_path / "op.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, check=True)
+    cards = nodeset_text(tmp_path / "op.raw").splitlines()
+    assert sorted(cards) == [".nodeset v(a)=1.5", ".nodeset v(b)=1.125", ".nodeset v(c)=0.375"]
+
+
+def test_nodeset_of_a_missing_operating_point_fails(tmp_path):
+    from fern.ngspice import NgspiceError
+    from fern.paths.cellpath import nodeset_text
+
+    with pytest.raises(NgspiceError, match="op.raw does not exist"):
+        nodeset_text(tmp_path / "op.raw")
+
+
+def test_a_deck_with_a_nodeset_skips_the_operating_point_file(case, cells):
+    first = path_deck(case, "sig1", "in_clk", cells, "model.sp", "model", NETS, SS).splitlines()
+    second = path_deck(case, "sig1", "in_clk", cells, "model.sp", "model", NETS, SS,
+                       nodeset="nodeset.spice").splitlines()
+    assert "write op.raw all" in first and '.include "nodeset.spice"' not in first
+    assert "write op.raw all" not in second and '.include "nodeset.spice"' in second

@@ -150,7 +150,32 @@ def supplies(corner) -> list[str]:
     return [f"v{node} {node} 0 {values[value] if value else 0:g}" for node, value in SUPPLY_VALUES.items()]
 
 
-def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="path.raw", title="") -> str:
+def nodeset_text(raw) -> str:
+    """.nodeset cards from the operating point of a path run, for every node
+    outside the line model and outside the devices."""
+    from fern.ngspice import read_raw
+
+    cards = []
+    operating_point = read_raw(raw)
+    for name in operating_point.get_trace_names():
+        if not (name.lower().startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" in node or node.lower().startswith("xline."):
+            continue
+        value = float(operating_point.get_trace(name).get_wave()[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{raw}: node {node} has no finite operating point ({value!r} V)")
+        cards.append(f".nodeset v({node})={value:.9g}")
+    if not cards:
+        raise ValueError(f"{raw}: no node voltage in the operating point")
+    return "\n".join(cards) + "\n"
+
+
+def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="path.raw", title="",
+              nodeset=None) -> str:
+    """Deck of one path run. Without nodeset the run writes its operating
+    point to op.raw; with it (a file of .nodeset cards) Newton starts there."""
     kind = path_kind(kind)
     if cells.corner != corner.name:
         raise ValueError(f"the cells' models are of corner {cells.corner} and the supplies of corner "
@@ -167,7 +192,9 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
                         fall_start=f"{stimulus.fall_start:.12g}", fall_end=f"{stimulus.fall_start + stimulus.ramp:.12g}",
                         instances="\n".join(cards + [f"xline {pins} {subckt}"]), terminations="\n".join(terminations),
                         loads="\n".join(loads), max_step=f"{MAX_STEP:.12g}", stop=f"{stimulus.stop:.12g}", raw=raw,
-                        nodes="v(src) v(near) v(far) v(out)")
+                        nodes="v(src) v(near) v(far) v(out)",
+                        nodeset=f'.include "{nodeset}"' if nodeset else "",
+                        operating_point="" if nodeset else "op\nwrite op.raw all")
 
 
 def measure(raw, kind, corner) -> dict:
@@ -241,16 +268,22 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
     run_dir = Path(run_dir)
     result = PathRun(case.name, line, kind, corner.name, cells.source)
 
+    # the gpiov2's operating point is hard to find, so the other models start
+    # Newton from the RC limit's, which has the same DC network
     def simulate(form, model, writer):
         folder = run_dir / form
         prepare(folder)
+        nodeset = None
+        if form != "rc":
+            nodeset = "nodeset.spice"
+            (folder / nodeset).write_text(nodeset_text(run_dir / "rc" / "op.raw"))
         subckt = subckt_name(model, form)
         writer(model, folder / f"{subckt}.sp", subckt)
         if form == "window":
             check_written_windowed(folder / f"{subckt}.sp", len(model.segments), f"run folder {folder}")
         started = time.perf_counter()
         deck = path_deck(case, line, kind, cells, f"{subckt}.sp", subckt, model.nets, corner,
-                         title=f"{case.name} {line} {kind}, {form} model, corner {corner.name}")
+                         title=f"{case.name} {line} {kind}, {form} model, corner {corner.name}", nodeset=nodeset)
         raw = ngspice.run(deck, folder, "path", timeout=3600)
         result.seconds[form] = time.perf_counter() - started
         result.figures[form] = measure(raw, kind, corner)
