@@ -181,6 +181,7 @@ def files_section(files) -> list[str]:
 
 def path_section(paths, left_out) -> list[str]:
     from fern.paths.cellpath import MAX_STEP, OUT_LOAD, PAD_LOAD, STIMULUS
+    from fern.paths.pathreport import COLUMNS
 
     lines = ["## Cell paths", ""]
     if not paths:
@@ -198,8 +199,7 @@ def path_section(paths, left_out) -> list[str]:
     rows = []
     for result in paths:
         for edge in ("rise", "fall"):
-            for name, label in (("net_delay", "net delay"), ("load_delay", "load-pin delay"),
-                                ("load_slew", "load-pin slew"), ("total_delay", "whole-path delay")):
+            for name, label in COLUMNS:
                 limit = result.value("rc", edge, name)
                 row = [result.line, result.kind, edge, f"{result.f_sig / 1e9:.4g}", label, f"{limit * 1e12:.3f}"]
                 if "window" in result.figures:

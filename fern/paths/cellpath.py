@@ -10,12 +10,12 @@ from fern.parasitics.spef import (GPIO, GPIO_MODES, GPIO_SUPPLY_PINS, GPIO_TIES,
                                   path_kind)
 from fern.paths.cells import instance, prepare
 from fern.paths.transient import line_pins
+from fern.paths.waveform import EDGES
 from fern.provenance import project_file
 
 DECK = project_file("decks/cell_path.sp")
 LIMITS = project_file("signoff/fern.limits.toml")
 
-EDGES = ("rise", "fall")
 FORMS = ("rc", "window", "full")
 
 
@@ -270,13 +270,15 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
 
     # the gpiov2's operating point is hard to find, so the other models start
     # Newton from the RC limit's, which has the same DC network
+    start = None
+
     def simulate(form, model, writer):
         folder = run_dir / form
         prepare(folder)
         nodeset = None
-        if form != "rc":
+        if start is not None:
             nodeset = "nodeset.spice"
-            (folder / nodeset).write_text(nodeset_text(run_dir / "rc" / "op.raw"))
+            (folder / nodeset).write_text(start)
         subckt = subckt_name(model, form)
         writer(model, folder / f"{subckt}.sp", subckt)
         if form == "window":
@@ -295,6 +297,8 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
         raise ValueError(f"run folder {run_dir / 'rc'}: the driver pin's 10 to 90 % times "
                          f"{', '.join(map(repr, slews))} s give no f_sig")
     result.f_sig = KNEE / min(slews)
+    if len(forms) > 1:
+        start = nodeset_text(run_dir / "rc" / "op.raw")
 
     if "window" in forms:
         window = window_model(case, stack, result.f_sig, wef=wef, level=level, mesh=mesh)

@@ -98,9 +98,6 @@ def gpio_netlist(run_dir, substitute=DEFAULT_SUBSTITUTE, kit="sky130A", pdk_root
     """The gpiov2's subcircuits from the kit's fd_io netlist with the input
     path's ESD nfet replaced, copied into run_dir, because the kit's own file
     stays as it is."""
-    if substitute not in SUBSTITUTES:
-        raise ValueError(f"ESD substitute {substitute!r} is not known, the substitutes are "
-                         f"{', '.join(SUBSTITUTES)}")
     from fern.paths.cells import subckt_tree
     from fern.parasitics.spef import GPIO
 
