@@ -13,13 +13,6 @@ single_thread_blas()
 
 ELMORE_CASE = "m4_long"
 
-# lines driven where driving every line with a ground port would break the CI budget
-SAMPLE = {
-    "m4_sig8": (("sig7",), "the windowed model of 32,000 E terms takes about 8 minutes a line on one core, so "
-                           "only the edge line sig7 is driven, the line with the largest difference of the eight "
-                           "in fern run at commit 1f42b01 (0.230 ps in slew)"),
-}
-
 
 def one_line(name, line, run_root):
     from fern.mesh import build_mesh
@@ -47,7 +40,8 @@ def elmore_check(result, run_root):
 
 
 def main():
-    from fern.paths.transient import BOUND_FLOOR, allowed, comparisons, worst
+    from fern.paths.transient import (BOUND_FLOOR, allowed, comparisons, mirror_differences, mirror_pairs, widest,
+                                      worst)
 
     if len(sys.argv) != 2:
         sys.exit("usage: window_tran.py CASE")
@@ -56,14 +50,6 @@ def main():
     lines = [port.line for port in case.ports if port.ret == "0"]
     if not lines:
         sys.exit(f"window_tran: case {name} has no ground port, so no line is driven")
-    if name in SAMPLE:
-        chosen, reason = SAMPLE[name]
-        unknown = [line for line in chosen if line not in lines]
-        if unknown:
-            sys.exit(f"window_tran: case {name} has no ground port on {', '.join(unknown)}")
-        left = [line for line in lines if line not in chosen]
-        print(f"# {name}: driven {', '.join(chosen)}; not driven {', '.join(left)}, because {reason}")
-        lines = list(chosen)
     run_root = Path(os.environ.get("SIGNOFF_DIR", "build/bench/window_tran")).resolve() / "runs" / name
     workers = max(1, min(2, len(lines), os.cpu_count() or 1))
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -93,6 +79,14 @@ def main():
         chosen = max((row for row in rows if row[1] == kind), key=lambda row: abs(row[3] - row[2]))
         print(f"{kind}_diff_ps = {(chosen[3] - chosen[2]) * 1e12:.6g}")
         print(f"{kind}_error_pct = {100 * (chosen[3] - chosen[2]) / chosen[2]:.6g}")
+    pairs = mirror_pairs(case)
+    if pairs:
+        for form in ("rc", "full", "window"):
+            for line, image, quantity, difference in mirror_differences(results, pairs, form):
+                print(f"# mirror {form} {line} and {image} {quantity}: {difference * 1e12:+.3e} ps")
+        line, image, quantity, difference = widest(mirror_differences(results, pairs))
+        print(f"# mirror images differ most at {line} and {image} {quantity}, windowed model")
+        print(f"mirror_ps = {abs(difference) * 1e12:.6g}")
     if name == ELMORE_CASE:
         judged = elmore_check(results[0], run_root)
         print(f"# {judged.describe()}")

@@ -42,12 +42,16 @@ def main():
               f"{AC_FREQUENCIES[-1] / 1e9:g} GHz ({found}); with the resistor it has no resonance there")
     for row in rows:
         print(f"# {name} {row['freq'] / 1e9:g} GHz {row['port']}: |Z| full {abs(row['z_full']):.6g} ohm, "
-              f"difference {100 * row['error']:.4g} %, {row['solves']} group solves in "
+              f"difference {100 * row['error']:.4g} %, K-element against chain form {1e6 * row['form_error']:.4g} "
+              f"ppm, {row['solves']} group solves in "
               f"{row['solve_seconds']:.1f} s, level changed {row['level_cuts']} of {row['groups']} groups, "
               f"{row['seconds']:.1f} s in all")
     where, error = worst_row(rows)
     print(f"# worst at {where}")
     print(f"z_error_pct = {100 * error:.6g}")
+    where, error = worst_row(rows, "form_error")
+    print(f"# K-element against chain form, worst at {where}")
+    print(f"k_element_ppm = {1e6 * error:.6g}")
 
 
 if __name__ == "__main__":

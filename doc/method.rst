@@ -249,6 +249,65 @@ beside each resistor. A resistor near sqrt(L/C) lowers the port's sensitivity to
 at every analysis frequency below half the lowest shorted resonance the port is compared with its
 far end shorted as well.
 
+K-element form
+~~~~~~~~~~~~~~
+
+Every transient (far end and cell paths) simulates the windowed model in a second form of the
+same R and K. The chain form gives each E term a node and a branch current of its own, which
+makes ngspice's matrix many times larger than the full model's (reports/element_count.md gives
+the unknowns per case and form). In transient the chain form of m4_sig8 ran several times longer
+than the full model and its far end drifted from the full model's by millivolts, while the same
+matrices in the K-element form ran as fast as the full model and stayed within 0.03 mV of it. The
+chain form stays the written reference of the branch equations, and ``fern run`` writes it in
+every case folder.
+
+=========================  ===============================================================
+part of branch i           element
+=========================  ===============================================================
+self resistance            R_ii
+mutual resistance          one B source, the sum over j of R_ij V(x_j) / s_x
+branch current             a G from the integrator node, I_i = V(x_i) / s_x
+integrator                 C_x and a leak resistor from x_i to ground
+reluctance                 one G per nonzero K_ij into x_i, gain K_ij C_x s_x, controlled by
+                           the inductive voltage of branch j (across its current G)
+=========================  ===============================================================
+
+Node x_i then obeys C_x dV(x_i)/dt = C_x s_x sum_j K_ij V_j - V(x_i) / R_leak, which is
+dI/dt = K V with a leak of time constant R_leak C_x. The values are fixed in fern/netlist.py.
+
+=========================  =======================  ================================================
+quantity                   value                    reason
+=========================  =======================  ================================================
+s_x                        1e3 V per A              a coupling current of 1 uA gives 1 mV, a thousand
+                                                    times ngspice's vntol
+C_x                        1e-14 F                  C_x s_x = 10 pH lies near a segment's self
+                                                    inductance, so the time-step control treats the
+                                                    integrator's charge as it treats an inductor's flux
+R_leak                     1e12 ohm                 time constant 10 ms
+=========================  =======================  ================================================
+
+With C_x = 1 pF the path deck of m5_ring_bus sig0 in_clk took 951 accepted and 235 rejected time
+points against 625 and 64 for the full model, and with 1e-14 F it took 607 and 49 (``rusage`` of
+one probe run each, the same netlist rescaled). The gains K_ij C_x s_x stay under 1 S on every
+committed case. The leak ties every integrator node to ground, so the operating point is not
+singular, and it puts L/tau in series with each branch, at most 2e-6 of R_ii on the committed
+cases and 1/(2 pi f tau) = 1.6e-8 of the inductive impedance at 1 GHz. Each netlist header states
+the integrator values, the largest leak share and the range of gains.
+
+The netlist reader reads both forms back (K_ij = g_ij / (C_x s_x), R_ij from the B terms times
+s_x), and the symmetry and positive-definite check of every written windowed netlist applies to
+both. Row k_element_ac_CASE holds the K-element form equal to the chain form in ngspice AC on
+every port and frequency of window_z, to 1 ppm, and a unit test drives one segment of the
+K-element form with a 1 V ramp and compares its current with R and L alone (tests/test_kelement.py).
+Every committed case of more than one line is mirror-symmetric about the middle of its bundle, so
+the rows mirror_CASE hold each driven line's windowed far-end delay and slew to its mirror
+image's within 0.01 ps.
+
+The port circuits of the AC checks set KLU's pivot threshold (``pivrel``) to 0.1. At its default
+of 1e-3 the chain form of m5_bus_pair at 1 GHz (port vdd_vss) lay 1.2e-6 from a dense numpy solve
+of its own read-back matrices, and with 0.1 within 1e-11, while the K-element form lay within 7e-9
+at either threshold (probe runs before the form was committed).
+
 Capacitance
 -----------
 
@@ -285,8 +344,8 @@ the driven line after the ramp (twelve for the RC limit, whose step response is 
 and the far end must lie within 1 % of the swing of its final value over the last tenth of the
 run, or the run fails.
 
-The decks integrate with Gear's method. With the trapezoidal rule the windowed m4_sig8 model
-rings numerically once the edge reaches it, and ngspice's time step falls from 0.1 ps to about
+The decks integrate with Gear's method. With the trapezoidal rule the windowed m4_sig8 model in
+the chain form rings numerically once the edge reaches it, and ngspice's time step falls from 0.1 ps to about
 0.04 ps: 28 ps of the sig0 run took ten minutes. On m4_long the two methods agree to 0.005 ps in
 delay and 0.0001 ps in slew.
 
@@ -300,10 +359,11 @@ measurement to hand calculations: a single-pole RC step gives ln 2 RC and ln 9 R
 RC limit equals the Elmore delay summed over the written ladder within 1 % (row
 elmore_m4_long).
 
-The row window_tran_CASE holds the worst difference of the windowed model's far-end delay and
-slew from the full model's, over the driven lines, as a share of its bound, the larger of 5 % of
-the full model's figure and 2 ps; the bench prints both figures per line. A patch that doubles
-the windowed writer's inductance must fail window_tran_m4_long. On the short lines a 200 ohm
+The windowed model runs in its K-element form (Windowed netlist). The row window_tran_CASE holds
+the worst difference of the windowed model's far-end delay and slew from the full model's, over
+the driven lines, as a share of its bound, the larger of 5 % of the full model's figure and 2 ps;
+the bench prints both figures per line, and each figure's method names the netlist form that was
+simulated. A patch that doubles the K-element writer's inductance must fail window_tran_m4_long. On the short lines a 200 ohm
 source hides a factor 2 in L, so the patch is planted on m4_long alone.
 
 ESD substitute of the gpiov2
@@ -350,7 +410,7 @@ its rail over the last tenth of the half period, or the run fails.
 
 Each path runs with the RC limit first. The driver pin's 10 to 90 % time of the faster edge gives
 f_sig = 0.35 / t_r, and the windowed model, and in the playback bench also the full model, are
-extracted at that f_sig with the same capacitance. The decks use Gear integration, KLU,
+extracted at that f_sig with the same capacitance. The windowed model runs in its K-element form. The decks use Gear integration, KLU,
 ``reltol=1e-4``, one thread and a 10 ps maximum step. With a coarser step the RC limit's run
 alone takes steps too long for its edges: on m4_sig3 sig1 in_clk the RC limit's load-pin slew
 read 78.76, 79.26, 81.08 and 81.10 ps at maximum steps of 5, 10, 20 and 50 ps, while the windowed

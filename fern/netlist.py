@@ -9,8 +9,10 @@ from fern.model import ORIGIN, SegmentModel, SegmentSet, origin
 from fern.provenance import fern_commit, fern_version
 
 SYMMETRY = 1e-9
-FORMS = {"full": "full", "window": "windowed", "rc": "RC-limit"}
-COUNTED = ("R", "L", "K", "E", "B", "V", "C", "E terms", "B terms", "ER terms", "EK terms")
+FORMS = {"full": "full", "window": "windowed", "window_k": "windowed (K-element form)", "rc": "RC-limit"}
+WINDOWED = ("window", "window_k")
+COUNTED = ("R", "L", "K", "E", "B", "V", "C", "G", "E terms", "B terms", "ER terms", "EK terms", "G terms",
+           "integrators")
 TERMS_PER_LINE = 8
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
@@ -73,7 +75,7 @@ def opening(model, form: str, subckt: str | None, layout: str) -> tuple[str, lis
         raise ValueError(f"case {model.case}: the model does not give its {', '.join(missing)}, "
                          "so its netlist could not be traced")
     info = model.info
-    if form == "window":
+    if form in WINDOWED:
         wef, level = f"{model.wef:g}", f"{model.level}"
     elif form == "rc":
         wef = level = "none (RC limit, no inductance)"
@@ -282,13 +284,11 @@ def reluctance_gains(reluctance) -> sparse.csr_array:
     return gains
 
 
-def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[str, int]:
-    """Windowed model as the branch equations of the reluctance form: R_ii with an
-    E chain for mutual resistance, then 1/K_ii with an E chain for mutual reluctance."""
-    subckt, text = opening(model, "window", subckt, "R_ii and 1/K_ii per segment, E chains for mutual "
-                           "resistance and mutual reluctance")
+def windowed_matrices(model) -> tuple[sparse.csr_array, sparse.csr_array]:
+    """R and K of a windowed model as CSR, each square over the segments,
+    finite and with positive self terms."""
     count = len(model.segments)
-    matrices = {}
+    matrices = []
     for name in ("resistance", "reluctance"):
         matrix = getattr(model, name)
         shape = getattr(matrix, "shape", ())
@@ -299,27 +299,42 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
             raise ValueError(f"case {model.case}: windowed {name} matrix is not {count} square and finite")
         if np.any(matrix.diagonal() <= 0):
             raise ValueError(f"case {model.case}: windowed {name} matrix has a self term that is not positive")
-        matrices[name] = matrix
-    resistance, reluctance = matrices["resistance"], matrices["reluctance"]
-    gains = reluctance_gains(reluctance) if gains is None else _rows(gains)
-    self_resistance = resistance.diagonal()
-    self_reluctance = reluctance.diagonal()
+        matrices.append(matrix)
+    return tuple(matrices)
+
+
+def _row(matrix, i):
+    start, stop = matrix.indptr[i], matrix.indptr[i + 1]
+    return matrix.indices[start:stop], matrix.data[start:stop]
+
+
+def segment_ends(model) -> dict[int, tuple[str, str]]:
     nodes = line_nodes(model)
-
-    def name_of(index, suffix):
-        return f"s{index}_{suffix}"
-
-    def row(matrix, i):
-        start, stop = matrix.indptr[i], matrix.indptr[i + 1]
-        return matrix.indices[start:stop], matrix.data[start:stop]
-
     ends = {}
     for net in model.nets:
         for k, segment in enumerate(model.line_segments(net)):
             ends[segment.index] = (nodes[net][k], nodes[net][k + 1])
+    return ends
+
+
+def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[str, int]:
+    """Windowed model as the branch equations of the reluctance form: R_ii with an
+    E chain for mutual resistance, then 1/K_ii with an E chain for mutual reluctance."""
+    subckt, text = opening(model, "window", subckt, "R_ii and 1/K_ii per segment, E chains for mutual "
+                           "resistance and mutual reluctance")
+    count = len(model.segments)
+    resistance, reluctance = windowed_matrices(model)
+    gains = reluctance_gains(reluctance) if gains is None else _rows(gains)
+    self_resistance = resistance.diagonal()
+    self_reluctance = reluctance.diagonal()
+
+    def name_of(index, suffix):
+        return f"s{index}_{suffix}"
+
+    ends = segment_ends(model)
     mutual = []
     for i in range(count):
-        columns, values = row(resistance, i)
+        columns, values = _row(resistance, i)
         mutual.append([(int(j), value) for j, value in zip(columns, values) if j != i])
     after_r = [name_of(i, "r") for i in range(count)]
     inductive = [name_of(i, "m") if mutual[i] else after_r[i] for i in range(count)]
@@ -343,7 +358,7 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
             counts["ER terms"] += len(mutual[i])
 
             # mutual reluctance, gain -K_ij/K_ii on the inductive voltage of branch j
-            columns, values = row(gains, i)
+            columns, values = _row(gains, i)
             for j, gain in zip(columns, values):
                 following = name_of(i, f"k{j}")
                 text.append(f"EK{i}_{j} {node} {following} {inductive[j]} {ends[j][1]} {_number(gain)}")
@@ -355,17 +370,117 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
     return _close(model, text, subckt, counts, path)
 
 
+# integrator of the K-element form: V(x_i) is SCALE volts per ampere of branch i,
+# so that a 1 uA coupling current lies a thousand times above vntol
+SCALE = 1e3
+INTEGRATOR_FARADS = 1e-14
+LEAK_OHMS = 1e12
+
+
+def leak_time() -> float:
+    return LEAK_OHMS * INTEGRATOR_FARADS
+
+
+def write_kelement(model, path, subckt: str | None = None) -> dict[str, int]:
+    """Windowed model in the K-element form: per branch R_ii, one B source
+    for the mutual resistance sum R_ij I_j, and a G source that carries the
+    branch current I_i = V(x_i) / SCALE. The integrator node x_i holds a
+    capacitor and a leak resistor to ground and takes one G per nonzero K_ij,
+    so that dI_i/dt = sum_j K_ij V_j over the inductive voltages V_j."""
+    resistance, reluctance = windowed_matrices(model)
+    count = len(model.segments)
+    self_resistance = resistance.diagonal()
+
+    # the leak puts L/tau in series with each branch, so its share of R_ii is stated
+    inductance = np.linalg.inv(reluctance.toarray())
+    leak_share = float(np.max(np.diag(inductance) / leak_time() / self_resistance))
+    gain_scale = INTEGRATOR_FARADS * SCALE
+    subckt, text = opening(model, "window_k", subckt, "R_ii per segment, one B source for mutual "
+                           "resistance, branch currents from integrator nodes that sum K_ij V_j")
+    text[-1:-1] = [f"* integrator {_number(INTEGRATOR_FARADS)} F and {_number(LEAK_OHMS)} ohm per branch, "
+                   f"{_number(SCALE)} V per A of branch current",
+                   f"* leak       time constant {_number(leak_time())} s, so L_ii/tau is at most "
+                   f"{leak_share:.3g} of R_ii",
+                   f"* G gains    K_ij C_x s_x from {_number(np.min(np.abs(reluctance.data)) * gain_scale)} "
+                   f"to {_number(np.max(np.abs(reluctance.data)) * gain_scale)} S"]
+
+    ends = segment_ends(model)
+    inductive, integrator = [], []
+    for i in range(count):
+        columns, _ = _row(resistance, i)
+        inductive.append(f"s{i}_m" if np.any(columns != i) else f"s{i}_r")
+        integrator.append(f"s{i}_x")
+
+    counts = dict.fromkeys(COUNTED, 0)
+    for net in model.nets:
+        text.append(f"* line {net}")
+        for segment in model.line_segments(net):
+            i = segment.index
+            start, end = ends[i]
+            text.append(f"R{i} {start} s{i}_r {_number(self_resistance[i])}")
+            counts["R"] += 1
+
+            # mutual resistance, R_ij I_j with I_j read from its integrator
+            columns, values = _row(resistance, i)
+            terms = [f"{value / SCALE:+.12g}*v({integrator[j]})" for j, value in zip(columns, values) if j != i]
+            if terms:
+                text.append(f"BR{i} s{i}_r {inductive[i]} V=" + "".join(terms[:TERMS_PER_LINE]))
+                text += ["+ " + "".join(terms[first:first + TERMS_PER_LINE])
+                         for first in range(TERMS_PER_LINE, len(terms), TERMS_PER_LINE)]
+                counts["B"] += 1
+                counts["B terms"] += len(terms)
+
+            text.append(f"GL{i} {inductive[i]} {end} {integrator[i]} 0 {_number(1.0 / SCALE)}")
+            text.append(f"CX{i} {integrator[i]} 0 {_number(INTEGRATOR_FARADS)}")
+            text.append(f"RX{i} {integrator[i]} 0 {_number(LEAK_OHMS)}")
+            counts["G"] += 1
+            counts["G terms"] += 1
+            counts["integrators"] += 1
+
+            # self and mutual reluctance into the integrator
+            columns, values = _row(reluctance, i)
+            for j, value in zip(columns, values):
+                text.append(f"GK{i}_{j} 0 {integrator[i]} {inductive[j]} {ends[j][1]} {_number(value * gain_scale)}")
+            counts["G"] += len(columns)
+            counts["G terms"] += len(columns)
+    return _close(model, text, subckt, counts, path)
+
+
 def element_count(counts: dict) -> int:
-    """R, L and K lines and the controlled terms of every E and B source."""
-    return counts["R"] + counts["L"] + counts["K"] + counts["E terms"] + counts["B terms"]
+    """R, L and K lines, the controlled terms of every E, B and G source, and
+    the capacitor and leak resistor of each integrator."""
+    return (counts["R"] + counts["L"] + counts["K"] + counts["E terms"] + counts["B terms"] + counts["G terms"]
+            + 2 * counts.get("integrators", 0))
 
 
 WINDOWED_CARD = re.compile(r"(R|L|ER|EK)(\d+)(?:_(\d+))?\s+\S+\s+\S+(?:\s+\S+\s+\S+)?\s+(\S+)\s*\Z")
+MODEL_LINE = re.compile(r"\*\s*model\s+(\S+)\s*\Z")
+
+
+def written_form(path) -> str:
+    """The model form that a written netlist's header names."""
+    for line in Path(path).read_text().splitlines():
+        match = MODEL_LINE.match(line.strip())
+        if match:
+            return match.group(1)
+        if line.lower().startswith(".subckt"):
+            break
+    raise ValueError(f"{path}: the header names no model form")
 
 
 def read_windowed(path, count: int) -> tuple[np.ndarray, np.ndarray]:
-    """R and K of a written windowed netlist, rebuilt from its self terms and
-    gains: K_ii = 1 / L_i, K_ij = -gain_ij K_ii, R_ij = gain_ij R_jj."""
+    """R and K of a written windowed netlist in either form."""
+    form = written_form(path)
+    if form == "window":
+        return read_chain(path, count)
+    if form == "window_k":
+        return read_kelement(path, count)
+    raise ValueError(f"{path}: model {form!r} is not a windowed form ({', '.join(WINDOWED)})")
+
+
+def read_chain(path, count: int) -> tuple[np.ndarray, np.ndarray]:
+    """R and K of the chain form, rebuilt from its self terms and gains:
+    K_ii = 1 / L_i, K_ij = -gain_ij K_ii, R_ij = gain_ij R_jj."""
     self_r, self_l, resistance_gains, reluctance_gains = {}, {}, {}, {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         card = line.strip()
@@ -392,6 +507,88 @@ def read_windowed(path, count: int) -> tuple[np.ndarray, np.ndarray]:
         resistance[i, j] = gain * self_r[j]
     for (i, j), gain in reluctance_gains.items():
         reluctance[i, j] = -gain * reluctance[i, i]
+    return resistance, reluctance
+
+
+K_CARD = re.compile(r"(R|BR|GL|CX|RX|GK)(\d+)(?:_(\d+))?\Z")
+B_TERM = re.compile(r"([-+][^*+]+(?:[eE][-+]?\d+)?)\*v\((\S+?)\)")
+
+
+def _cards(path):
+    """Element cards with their first line number, continuation lines joined."""
+    cards = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        card = line.strip()
+        if card.startswith("+") and cards:
+            cards[-1][1] += " " + card[1:].strip()
+        elif card and card[0] not in "*.":
+            cards.append([number, card])
+    return cards
+
+
+def read_kelement(path, count: int) -> tuple[np.ndarray, np.ndarray]:
+    """R and K of the K-element form: R_ii from its resistor, R_ij = b_ij s_j
+    from the B terms on v(x_j), and K_ij = g_ij / (C_i s_i) from the G into
+    x_i, with s_i from the G that carries the branch current. Every
+    integrator must have its leak to ground and every G its own nodes."""
+    parts = {kind: {} for kind in ("R", "BR", "GL", "CX", "RX", "GK")}
+    for number, card in _cards(path):
+        fields = card.split()
+        if re.fullmatch(r"C\d+", fields[0]):
+            continue
+        match = K_CARD.match(fields[0])
+        if not match or (match.group(1) == "BR") != (len(fields) >= 4 and fields[3].startswith("V=")):
+            raise ValueError(f"{path}, line {number}: {card[:60]!r} is not a card of a K-element netlist")
+        kind, first, second = match.groups()
+        if (kind == "GK") != (second is not None):
+            raise ValueError(f"{path}, line {number}: {card[:60]!r} is not a card of a K-element netlist")
+        key = int(first) if second is None else (int(first), int(second))
+        if kind == "BR":
+            text = fields[3][2:] + "".join(fields[4:])
+            terms = B_TERM.findall(text)
+            if "".join(f"{value}*v({node})" for value, node in terms) != text:
+                raise ValueError(f"{path}, line {number}: B source {fields[0]} is not a sum of gains times "
+                                 "integrator voltages")
+            parts[kind][key] = (fields[1:3], terms)
+            continue
+        wanted = 6 if kind in ("GL", "GK") else 4
+        if len(fields) != wanted:
+            raise ValueError(f"{path}, line {number}: {card[:60]!r} is not a card of a K-element netlist")
+        try:
+            value = float(fields[-1])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: value {fields[-1]!r} is not a number") from None
+        parts[kind][key] = (fields[1:-1], value)
+
+    for kind in ("R", "GL", "CX", "RX"):
+        if sorted(parts[kind]) != list(range(count)):
+            raise ValueError(f"{path}: the netlist does not hold one {kind} card for each of {count} segments")
+    integrator = {i: parts["CX"][i][0][0] for i in range(count)}
+    for i in range(count):
+        for kind in ("CX", "RX"):
+            nodes, value = parts[kind][i]
+            if nodes != [integrator[i], "0"] or not value > 0:
+                raise ValueError(f"{path}: {kind}{i} must tie integrator node {integrator[i]} to ground with a "
+                                 f"positive value")
+        if parts["GL"][i][0][2:] != [integrator[i], "0"] or not parts["GL"][i][1] > 0:
+            raise ValueError(f"{path}: GL{i} must carry a positive share of the voltage of {integrator[i]}")
+    scale = np.array([1.0 / parts["GL"][i][1] for i in range(count)])
+    farads = np.array([parts["CX"][i][1] for i in range(count)])
+    by_node = {node: i for i, node in integrator.items()}
+
+    resistance = np.diag([parts["R"][i][1] for i in range(count)])
+    for i, (_, terms) in parts["BR"].items():
+        for value, node in terms:
+            if node not in by_node:
+                raise ValueError(f"{path}: BR{i} reads v({node}), which is no integrator node")
+            resistance[i, by_node[node]] = float(value) * scale[by_node[node]]
+    reluctance = np.zeros((count, count))
+    for (i, j), (nodes, gain) in parts["GK"].items():
+        if i >= count or j >= count:
+            raise ValueError(f"{path}: GK{i}_{j} names a segment beyond the {count} of the netlist")
+        if nodes[:2] != ["0", integrator[i]] or nodes[2:] != parts["GL"][j][0][:2]:
+            raise ValueError(f"{path}: GK{i}_{j} must feed {integrator[i]} from the inductive voltage of branch {j}")
+        reluctance[i, j] = gain / (farads[i] * scale[i])
     return resistance, reluctance
 
 

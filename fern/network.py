@@ -13,6 +13,7 @@ from fern.window import WindowModel
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "ac_ports.sp"
 QUIET_SIGNAL_OHMS = 50.0
+PIVOT_THRESHOLD = 0.1
 SIDES = ("near", "far")
 RESONANCE_STEP = 0.1e9
 
@@ -169,10 +170,12 @@ def port_circuits(case, model_path, subckt: str, nets=None) -> dict[str, str]:
         pins = " ".join(f"{names[(net, 'near')]} {names[(net, 'far')]}" for net in nets)
         ret = "node 0" if port.ret == "0" else f"bus {port.ret}"
 
-        # klu runs the dense model about 1.5 times faster than the default sparse 1.3
+        # klu runs the dense model about 1.5 times faster than the default sparse 1.3;
+        # its default pivot threshold of 1e-3 put 1.2e-6 of error into the windowed
+        # chain form of m5_bus_pair at 1 GHz, against 1e-11 at a threshold of 0.1
         lines = [f"FERN port {port.name} of {subckt}, {port.line} driven, return through {ret}",
                  f'.include "{model_path}"',
-                 ".options klu",
+                 f".options klu pivrel={PIVOT_THRESHOLD:g}",
                  f"I{port.name} 0 {node} DC 0 AC 1",
                  f"X{port.name} {pins} {subckt}"]
         for net, side, ohms, other in _resistors(network):

@@ -144,7 +144,8 @@ def transient_section(transients) -> list[str]:
              f"Each line with a ground port is driven in turn by a 0 to {SWING:g} V ramp of {RAMP * 1e12:g} ps "
              f"through {DRIVER_OHMS:g} ohm at its near end, with {LOAD_FARADS * 1e15:g} fF at its far end and the "
              "other lines terminated as in use. The RC limit runs first, its near-end 10 to 90 % rise time t_r "
-             "gives f_sig = 0.35 / t_r, and the full and windowed models are extracted at f_sig. Delay runs from "
+             "gives f_sig = 0.35 / t_r, and the full and windowed models are extracted at f_sig. The windowed "
+             "model runs in its K-element form, the same R and K as its netlists in this folder. Delay runs from "
              "the source ramp's 50 % point to the far end's, and slew is the far end's 10 to 90 % time.", ""]
     if not transients:
         return lines + ["The case has no ground port, so no line is driven.", ""]
@@ -191,7 +192,8 @@ def path_section(paths, left_out) -> list[str]:
               f"{given.ramp * 1e9:g} ns ramp to vddio and back, buf_16 A a {taken.ramp * 1e12:g} ps ramp to vdd, "
               f"PAD is loaded with {PAD_LOAD * 1e12:g} pF and X, Y and Q with {OUT_LOAD * 1e15:g} fF, and the "
               f"maximum step is {MAX_STEP * 1e12:g} ps. The RC limit runs first, and the driver pin's faster 10 to "
-              "90 % time t_r gives f_sig = 0.35 / t_r, at which the windowed model is extracted. Delays run between "
+              "90 % time t_r gives f_sig = 0.35 / t_r, at which the windowed model is extracted and then simulated in "
+              "its K-element form. Delays run between "
               "50 % points of each node's own swing, and slews are 20 to 80 % times, the thresholds of the hd and "
               "gpiov2 Liberty files. The load-pin delay runs from the path's source (PAD or A), the net delay from "
               "the driver pin, and the whole-path delay to X, Y or PAD (to the D pin for in_dff, whose clock is held "

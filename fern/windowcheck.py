@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 import tempfile
 import time
@@ -7,6 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from fern.cli import AC_FREQUENCIES, CASES_FILE, committed_case, single_thread_blas
+from fern.provenance import project_file
 
 
 def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_root="build/window_z", span=None,
@@ -15,7 +17,7 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
     both models with the capacitance that Magic extracts unless capacitance is False."""
     from fern.parasitics.capacitance import extract, split
     from fern.mesh import build_mesh
-    from fern.netlist import element_count, write_full, write_windowed
+    from fern.netlist import element_count, write_full, write_kelement, write_windowed
     from fern.network import compare, spice_ports
     from fern.peec import free_space, full_model
     from fern.window import span_of, window_model
@@ -48,7 +50,9 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
         z_full = spice_ports(full, case, folder / "full", writer=counting(write_full, full_counts))
         z_window = spice_ports(windowed, case, folder / "window", writer=counting(write_windowed, window_counts),
                                form="window")
+        z_kelement = spice_ports(windowed, case, folder / "window_k", writer=write_kelement, form="window_k")
         compared = compare(z_window, z_full)
+        forms = dict(compare(z_kelement, z_window))
 
         # a far-end resistor damps the port, so well below its resonance it is judged shorted as well
         below = shorted_below(case, shorted_peaks, freq)
@@ -56,11 +60,14 @@ def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_ro
             full_shorted = spice_ports(full, below, folder / "full_shorted")
             window_shorted = spice_ports(windowed, below, folder / "window_shorted", writer=write_windowed,
                                          form="window")
+            kelement_shorted = spice_ports(windowed, below, folder / "window_k_shorted", writer=write_kelement,
+                                           form="window_k")
             compared += compare(window_shorted, full_shorted)
+            forms.update(compare(kelement_shorted, window_shorted))
             z_full, z_window = {**z_full, **full_shorted}, {**z_window, **window_shorted}
         far = {port.name: port.far_end_ohms for port in case.ports + below.ports}
         for port, error in compared:
-            rows.append({"case": name, "freq": freq, "port": port, "error": error,
+            rows.append({"case": name, "freq": freq, "port": port, "error": error, "form_error": forms[port],
                          "far_end_ohms": far[port], "shorted_resonances": shorted_peaks.get(port, []),
                          "z_full": z_full[port], "z_window": z_window[port],
                          "full_elements": element_count(full_counts),
@@ -110,30 +117,56 @@ def band_resonances(full, case, low=AC_FREQUENCIES[0], high=AC_FREQUENCIES[-1]):
     return resonances(full, shorted(replace(case, ports=tuple(terminated))), low, high)
 
 
-def worst_row(rows):
+def worst_row(rows, key="error"):
     from fern.network import worst
 
-    where, error = worst([(f"{row['port']}@{row['freq'] / 1e9:g}GHz", row["error"]) for row in rows])
+    where, error = worst([(f"{row['port']}@{row['freq'] / 1e9:g}GHz", row[key]) for row in rows])
     return where, error
 
 
+UNKNOWNS_DECK = project_file("decks/unknowns.sp")
+EQUATIONS = re.compile(r"^Circuit Equations = (\d+)\s*$", re.MULTILINE)
+
+
+def unknowns(model_path, subckt, pins, run_dir) -> int:
+    """Node voltages and branch currents that ngspice solves for one
+    subcircuit, its pins tied to ground through resistors. ngspice counts
+    the ground row among its circuit equations, so one is taken off."""
+    from fern import ngspice
+
+    ties = [f"rtie{number} {pin} 0 1" for number, pin in enumerate(pins)]
+    deck = ngspice.fill(UNKNOWNS_DECK, title=subckt, model=Path(model_path).resolve(), ties="\n".join(ties),
+                        pins=" ".join(pins), subckt=subckt, raw="unknowns.raw", node=f"v({pins[0]})")
+    ngspice.run(deck, run_dir, "unknowns", timeout=3600)
+    log = (Path(run_dir) / "unknowns.log").read_text()
+    found = EQUATIONS.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"run folder {run_dir}: ngspice printed {len(found)} circuit equation counts, not one")
+    return int(found[0]) - 1
+
+
 def element_counts(name, stack, freq, wef=None, level=None, folder="build/element_count"):
-    from fern.netlist import write_full, write_windowed
+    """Elements and unknowns of the full model and of both windowed forms."""
+    from fern.netlist import pins, write_full, write_kelement, write_windowed
     from fern.peec import full_model
     from fern.window import window_model
 
     case = committed_case(name)
-    folder = Path(folder) / name
+    folder = Path(folder) / name / f"{freq / 1e9:g}ghz"
     folder.mkdir(parents=True, exist_ok=True)
     # the mesh is sized for the highest frequency of a run, as in fern run
     f_max = AC_FREQUENCIES[-1]
     full = full_model(case, stack, [freq], f_max=f_max)[0]
     windowed = window_model(case, stack, freq, wef=wef, level=level, f_max=f_max)
-    full_counts = write_full(full, folder / f"full_{freq / 1e9:g}ghz.sp")
-    window_counts = write_windowed(windowed, folder / f"window_{freq / 1e9:g}ghz.sp")
-    return {"case": name, "freq": freq, "full": full_counts, "window": window_counts,
-            "solves": windowed.info["solves"], "solve_seconds": windowed.info["solve_seconds"],
-            "group_sizes": windowed.info["group_sizes"], "level_cuts": windowed.info["level_cuts"]}
+    found = {"case": name, "freq": freq, "solves": windowed.info["solves"],
+             "solve_seconds": windowed.info["solve_seconds"], "group_sizes": windowed.info["group_sizes"],
+             "level_cuts": windowed.info["level_cuts"]}
+    for form, model, writer in (("full", full, write_full), ("window", windowed, write_windowed),
+                                ("window_k", windowed, write_kelement)):
+        path = folder / f"{form}.sp"
+        counts = writer(model, path, form)
+        found[form] = {**counts, "unknowns": unknowns(path, form, pins(model), folder / f"{form}_unknowns")}
+    return found
 
 
 def _counts_job(arguments):
@@ -141,6 +174,46 @@ def _counts_job(arguments):
     from fern.tech import load_stack
 
     return element_counts(name, load_stack("tt"), freq)
+
+
+TIMED_CASE, TIMED_LINE = "m4_sig8", "sig7"
+
+
+def timed_transients(folder="build/element_count/timed"):
+    """One far-end transient of each form on TIMED_CASE, driven at
+    TIMED_LINE, one after another on one core: the RC limit gives f_sig,
+    then the full model and the windowed model in the K-element and the
+    chain form, extracted there."""
+    from fern import ngspice
+    from fern.mesh import build_mesh
+    from fern.netlist import write_windowed
+    from fern.parasitics.capacitance import extract, split
+    from fern.paths.transient import SWING, line_deck, run_line
+    from fern.paths.waveform import delay, slew
+    from fern.tech import load_stack
+    from fern.window import window_model
+
+    stack = load_stack("tt")
+    case = committed_case(TIMED_CASE)
+    folder = Path(folder).resolve()
+    extraction = extract(case, CASES_FILE.parent / f"{TIMED_CASE}.gds", folder / "magic")
+    mesh = build_mesh(case, stack, AC_FREQUENCIES[-1])
+    result = run_line(case, stack, TIMED_LINE, folder, extraction, mesh)
+    runs = {"full": (result.seconds["full"], result.figures["full"]),
+            "window_k": (result.seconds["window"], result.figures["window"])}
+
+    window = window_model(case, stack, result.f_sig, mesh=mesh)
+    window.capacitance = split(extraction, window)
+    chain = folder / "window_chain"
+    chain.mkdir(parents=True, exist_ok=True)
+    write_windowed(window, chain / "chain.sp", "chain")
+    started = time.perf_counter()
+    raw = ngspice.run(line_deck(case, TIMED_LINE, "chain.sp", "chain", window.nets, result.stop,
+                                title=f"{TIMED_CASE} {TIMED_LINE} driven, windowed model in the chain form"),
+                      chain, "tran", timeout=7200)
+    runs["window"] = (time.perf_counter() - started, {"delay": delay(raw, "src", "far", "rise", 0.0, SWING),
+                                                      "slew": slew(raw, "far", "rise", 0.0, SWING)})
+    return result, runs
 
 
 SWEEP_CASE = "m5_ring_bus"
@@ -170,24 +243,42 @@ def report_counts(out, jobs):
         results = list(pool.map(_counts_job, work))
     rows = []
     for result in results:
-        full, window = result["full"], result["window"]
+        full, chain, kelement = result["full"], result["window"], result["window_k"]
         rows.append((result["case"], f"{result['freq'] / 1e9:g}",
                      f"R {full['R']} L {full['L']} K {full['K']} B {full['B terms']}", element_count(full),
-                     f"R {window['R']} L {window['L']} E {window['E terms']}", element_count(window),
-                     window["EK terms"], window["ER terms"], f"{element_count(window) / element_count(full):.3f}",
+                     full["unknowns"],
+                     f"R {chain['R']} L {chain['L']} E {chain['EK terms']} + {chain['ER terms']}",
+                     element_count(chain), chain["unknowns"],
+                     f"R {kelement['R']} B {kelement['B terms']} G {kelement['G terms']} X {kelement['integrators']}",
+                     element_count(kelement), kelement["unknowns"],
+                     f"{element_count(chain) / element_count(full):.3f}",
                      f"{max(result['group_sizes'])}", f"{result['level_cuts']} of {len(result['group_sizes'])}",
                      result["solves"], f"{result['solve_seconds']:.1f}"))
+
+    result, runs = timed_transients()
     lines = ["# Element count", "",
              f"Made by `python -m fern.windowcheck counts` at commit {commit_of()}, corner tt, window level 2 "
-             "and WEF 0.5. An element is one R, L or K line of the written netlist or one controlled term of an "
-             "E or B source (the full model writes the mutual resistance of a branch as one B source, the windowed "
-             f"model one E line per term); the zero-volt sense sources of the full model are not counted. "
-             "The windowed E terms are split into those of mutual reluctance and those of mutual resistance. "
-             f"{LEVEL_CUTS} Solves are the distinct group and span filament solves of one frequency, and their "
-             "time is on one core.", ""]
-    lines += table(("case", "GHz", "full", "full elements", "windowed", "windowed elements",
-                    "reluctance terms", "resistance terms", "ratio",
+             "and WEF 0.5. An element is one R, L or K line of the written netlist, one controlled term of an "
+             "E, B or G source, or the capacitor or leak resistor of an integrator. The full model writes the "
+             "mutual resistance of a branch as one B source; its zero-volt sense sources are not counted. The "
+             "windowed chain form writes one E line per term, of mutual reluctance and then of mutual resistance. "
+             "The K-element form writes one B source per branch for mutual resistance, a G per nonzero K_ij and "
+             "one for the branch current, and an integrator (X) per branch. Unknowns are the node voltages and "
+             "branch currents that ngspice solves for the subcircuit alone, as its `rusage equations` reports them "
+             f"less the ground row. {LEVEL_CUTS} Solves are the distinct group and span filament solves of one "
+             "frequency, and their time is on one core. The ratio is that of the chain form's elements to the "
+             "full model's.", ""]
+    lines += table(("case", "GHz", "full", "full elements", "full unknowns", "chain form", "chain elements",
+                    "chain unknowns", "K-element form", "K-element elements", "K-element unknowns", "ratio",
                     "largest group", "groups changed by the level", "solves", "solve s"), rows)
+    lines += ["", f"One far-end transient of each form on {TIMED_CASE}, {TIMED_LINE} driven (the deck of the "
+              f"far-end transient, stop at {result.stop * 1e12:.4g} ps), with the models extracted at f_sig = "
+              f"{result.f_sig / 1e9:.4g} GHz. The runs followed each other on one core after the counts above.", ""]
+    lines += table(("form", "ngspice s", "far-end delay (ps)", "far-end slew (ps)"),
+                   [(label, f"{runs[form][0]:.1f}", f"{runs[form][1]['delay'].value * 1e12:.4f}",
+                     f"{runs[form][1]['slew'].value * 1e12:.4f}")
+                    for form, label in (("full", "full"), ("window_k", "windowed, K-element form"),
+                                        ("window", "windowed, chain form"))])
     _write(out, lines)
 
 

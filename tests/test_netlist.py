@@ -54,8 +54,8 @@ def test_counts_and_values(tmp_path):
     path = tmp_path / "pair_full.sp"
     counts = write_full(model, path)
     assert counts == {"R": size, "L": size, "K": size * (size - 1) // 2, "E": 0,
-                      "B": size, "V": size, "C": 0, "E terms": 0, "B terms": size * (size - 1),
-                      "ER terms": 0, "EK terms": 0}
+                      "B": size, "V": size, "C": 0, "G": 0, "E terms": 0, "B terms": size * (size - 1),
+                      "ER terms": 0, "EK terms": 0, "G terms": 0, "integrators": 0}
 
     written = elements(path)
     for kind in "RLKEBV":

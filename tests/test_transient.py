@@ -6,7 +6,7 @@ from fern.cli import CASES_FILE, committed_case
 from fern.netlist import write_rc
 from fern.parasitics.capacitance import case_rc
 from fern.paths.transient import (BOUND_FLOOR, RAMP, START, allowed, comparisons, ladder, line_deck, line_pins,
-                                  worst, written_ladder)
+                                  mirror_differences, mirror_pairs, widest, worst, written_ladder)
 from fern.paths.waveform import elmore
 from fern.tech import load_stack
 
@@ -23,7 +23,7 @@ def test_terminations_of_a_driven_line():
 def test_deck_sets_the_step_and_refuses_a_short_stop():
     case = committed_case("m4_sig3")
     deck = line_deck(case, "sig1", "model.sp", "model", ["sig0", "sig1", "sig2"], 200e-12)
-    assert ".options klu reltol=1e-4 method=gear" in deck
+    assert ".options klu pivrel=0.1 reltol=1e-4 method=gear" in deck
     assert "tran 1e-13 2e-10 0 1e-13" in deck
     assert "rdrive src near 200" in deck and "cload far 0 5e-15" in deck
     assert "xline quiet_sig0_near quiet_sig0_far near far quiet_sig2_near quiet_sig2_far model" in deck
@@ -65,6 +65,45 @@ def test_worst_share_in_either_order():
     assert (line, quantity) == ("sig0", "delay") and share == pytest.approx(1.05, rel=1e-9, abs=0)
     with pytest.raises(ValueError, match="no line was compared"):
         worst([])
+
+
+def test_mirror_pairs_of_the_committed_cases():
+    assert mirror_pairs(committed_case("m4_sig8")) == [("sig0", "sig7"), ("sig1", "sig6"), ("sig2", "sig5"),
+                                                       ("sig3", "sig4")]
+    assert mirror_pairs(committed_case("m4_sig3")) == [("sig0", "sig2")]
+    assert mirror_pairs(committed_case("m5_pg_sig")) == [("vss", "vdd")]
+    assert mirror_pairs(committed_case("m5_bus_pair")) == [("vdd", "vss")]
+    assert mirror_pairs(committed_case("m5_ring_bus")) == [("vssio", "vssd"), ("vddio", "vccd")]
+    assert mirror_pairs(committed_case("m4_long")) == []
+
+
+def test_no_mirror_pairs_when_one_line_differs():
+    from dataclasses import replace
+
+    case = committed_case("m4_sig3")
+    lines = list(case.lines)
+    lines[2] = replace(lines[2], width=lines[2].width + 2e-9)
+    assert mirror_pairs(replace(case, lines=tuple(lines))) == []
+    lines = list(case.lines)
+    lines[0] = replace(lines[0], kind="power")
+    assert mirror_pairs(replace(case, lines=tuple(lines))) == []
+
+
+def test_widest_mirror_difference_in_either_order():
+    results = [run("sig0", (30e-12, 30.001e-12), (100e-12, 100e-12)),
+               run("sig2", (30e-12, 30.004e-12), (100e-12, 99.998e-12)),
+               run("sig1", (30e-12, 30e-12), (100e-12, 100e-12))]
+    rows = mirror_differences(results, [("sig0", "sig2")])
+    assert [row[:3] for row in rows] == [("sig0", "sig2", "delay"), ("sig0", "sig2", "slew")]
+    for ordered in (rows, rows[::-1]):
+        line, image, quantity, difference = widest(ordered)
+        assert quantity == "delay" and difference == pytest.approx(0.003e-12, rel=1e-6, abs=0)
+    line, image, quantity, difference = widest(mirror_differences(results, [("sig0", "sig2")], form="full"))
+    assert difference == 0.0
+    # a pair with a line that was not driven is passed over, and nothing left is an error
+    assert mirror_differences(results, [("sig0", "sig5")]) == []
+    with pytest.raises(ValueError, match="no mirror pair was driven"):
+        widest(mirror_differences(results, [("sig0", "sig5")]))
 
 
 def test_written_ladder_equals_the_model_and_sums_by_hand(tmp_path):

@@ -87,3 +87,40 @@ def test_shorted_comparison_below_half_the_resonance():
     # a port with no resistor or no resonance found is never added
     assert shorted_below(replace(case, ports=case.ports[:3]), peaks, 1e9).ports == ()
     assert shorted_below(case, {}, 1e9).ports == ()
+
+
+def test_worst_form_difference_in_both_orders():
+    first, second = row("sig0_gnd", 1e9, 0.5), row("sig1_gnd", 2e10, 0.1)
+    first["form_error"], second["form_error"] = 2e-8, 3e-7
+    assert worst_row([first, second], "form_error") == ("sig1_gnd@20GHz", 3e-7)
+    assert worst_row([second, first], "form_error") == ("sig1_gnd@20GHz", 3e-7)
+
+
+def test_unknowns_match_a_hand_count(tmp_path):
+    from fern import ngspice
+    from fern.netlist import pins, write_full, write_kelement, write_windowed
+    from fern.windowcheck import unknowns
+    from test_netlist import dense_window, synthetic_model
+
+    # two lines of four segments: ten line nodes
+    model = synthetic_model()
+    window = dense_window(model)
+    window.reluctance[0, 5] = window.reluctance[5, 0] = 0.0
+    window.resistance[0, 5] = window.resistance[5, 0] = 0.0
+
+    # full: nodes r, h and v of each branch, currents of its B, V and L
+    write_full(model, tmp_path / "full.sp", "full")
+    assert unknowns(tmp_path / "full.sp", "full", pins(model), tmp_path / "full") == 10 + 3 * 8 + 3 * 8
+
+    # K-element: nodes r, m and x of each branch, the current of its B
+    write_kelement(window, tmp_path / "k.sp", "k")
+    assert unknowns(tmp_path / "k.sp", "k", pins(window), tmp_path / "k") == 10 + 3 * 8 + 8
+
+    # chain: each E term adds a node and a current; each L adds a current;
+    # 8 x 7 mutual R terms and 8 x 7 K terms, one of each pair of 0 and 5 dropped twice
+    write_windowed(window, tmp_path / "chain.sp", "chain")
+    terms = 2 * (8 * 7 - 2)
+    assert unknowns(tmp_path / "chain.sp", "chain", pins(window), tmp_path / "chain") == 10 + 8 + 2 * terms + 8
+
+    with pytest.raises(ngspice.NgspiceError):
+        unknowns(tmp_path / "missing.sp", "k", pins(window), tmp_path / "missing")

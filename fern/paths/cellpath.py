@@ -9,7 +9,7 @@ from fern import ngspice
 from fern.parasitics.spef import (GPIO, GPIO_MODES, GPIO_SUPPLY_PINS, GPIO_TIES, HD_SUPPLY_PINS, PATH_KINDS,
                                   path_kind)
 from fern.paths.cells import instance, prepare
-from fern.paths.transient import line_pins
+from fern.paths.transient import line_pins, named, write_simulated
 from fern.paths.waveform import EDGES
 from fern.provenance import project_file
 
@@ -255,7 +255,6 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
     """RC limit first, for the driver pin's rise and fall times and so f_sig,
     then the windowed and full models extracted at f_sig, each between the
     path's cells."""
-    from fern.netlist import check_written_windowed, subckt_name, write_full, write_rc, write_windowed
     from fern.parasitics.capacitance import rc_limit
     from fern.peec import full_model
     from fern.window import window_model
@@ -272,26 +271,23 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
     # Newton from the RC limit's, which has the same DC network
     start = None
 
-    def simulate(form, model, writer):
+    def simulate(form, model):
         folder = run_dir / form
         prepare(folder)
         nodeset = None
         if start is not None:
             nodeset = "nodeset.spice"
             (folder / nodeset).write_text(start)
-        subckt = subckt_name(model, form)
-        writer(model, folder / f"{subckt}.sp", subckt)
-        if form == "window":
-            check_written_windowed(folder / f"{subckt}.sp", len(model.segments), f"run folder {folder}")
+        subckt = write_simulated(model, form, folder)
         started = time.perf_counter()
         deck = path_deck(case, line, kind, cells, f"{subckt}.sp", subckt, model.nets, corner,
                          title=f"{case.name} {line} {kind}, {form} model, corner {corner.name}", nodeset=nodeset)
         raw = ngspice.run(deck, folder, "path", timeout=3600)
         result.seconds[form] = time.perf_counter() - started
-        result.figures[form] = measure(raw, kind, corner)
+        result.figures[form] = named(measure(raw, kind, corner), form)
 
     limit = rc_limit(case, stack, mesh.segments, extraction)
-    simulate("rc", limit, write_rc)
+    simulate("rc", limit)
     slews = [result.value("rc", edge, "driver_slew") for edge in EDGES]
     if not all(math.isfinite(value) and value > 0 for value in slews):
         raise ValueError(f"run folder {run_dir / 'rc'}: the driver pin's 10 to 90 % times "
@@ -303,11 +299,11 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
     if "window" in forms:
         window = window_model(case, stack, result.f_sig, wef=wef, level=level, mesh=mesh)
         window.capacitance = limit.capacitance
-        simulate("window", window, write_windowed)
+        simulate("window", window)
     if "full" in forms:
         full = full_model(case, stack, [result.f_sig], mesh=mesh)[0]
         full.capacitance = limit.capacitance
-        simulate("full", full, write_full)
+        simulate("full", full)
     return result
 
 

@@ -1,7 +1,7 @@
 import math
 import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from fern import ngspice
@@ -28,6 +28,38 @@ KNEE = 0.35
 
 BOUND_SHARE = 0.05
 BOUND_FLOOR = 2e-12
+
+
+# the netlist form that a transient simulates for each model: the windowed
+# model's chain form puts a node and a branch current on every E term, so its
+# transients run the K-element form of the same R and K
+SIMULATED = {"rc": "rc", "full": "full", "window": "window_k"}
+
+
+def write_simulated(model, form, folder) -> str:
+    """Write the netlist that a transient of the model simulates into folder,
+    and give its subcircuit name."""
+    from fern.netlist import check_written_windowed, subckt_name, write_full, write_kelement, write_rc
+
+    written = SIMULATED[form]
+    writer = {"rc": write_rc, "full": write_full, "window_k": write_kelement}[written]
+    subckt = subckt_name(model, written)
+    path = Path(folder) / f"{subckt}.sp"
+    writer(model, path, subckt)
+    if written == "window_k":
+        # Gear integration would damp a growing mode, so the written network is checked first
+        check_written_windowed(path, len(model.segments), f"run folder {folder}")
+    return subckt
+
+
+def named(figures, form):
+    """Figures with the simulated netlist's form added to each method."""
+    from fern.netlist import FORMS
+
+    text = f"{FORMS[SIMULATED[form]]} netlist"
+    if isinstance(figures, dict):
+        return {key: named(value, form) for key, value in figures.items()}
+    return replace(figures, method=f"{figures.method}, {text}")
 
 
 def line_pins(case, driven: str, nets) -> tuple[str, list[str]]:
@@ -150,10 +182,55 @@ def worst(rows):
     return max(rows, key=lambda row: row[4])
 
 
+# lines closer than this to each other's mirror image count as images, in m
+MIRROR_TOLERANCE = 1e-9
+
+
+def mirror_pairs(case) -> list[tuple[str, str]]:
+    """Pairs of lines that the mirror image of the case about the middle of
+    its bundle maps onto each other, each pair once; none when some line has
+    no image of the same layer, kind, width and ends."""
+    low = min(line.y - line.width / 2 for line in case.lines)
+    high = max(line.y + line.width / 2 for line in case.lines)
+    pairs = []
+    for line in case.lines:
+        images = [other for other in case.lines
+                  if abs(low + high - line.y - other.y) < MIRROR_TOLERANCE
+                  and abs(other.width - line.width) < MIRROR_TOLERANCE
+                  and abs(other.x0 - line.x0) < MIRROR_TOLERANCE and abs(other.x1 - line.x1) < MIRROR_TOLERANCE
+                  and (other.kind, other.layer) == (line.kind, line.layer)]
+        if len(images) != 1:
+            return []
+        image = images[0].net
+        if image != line.net and (image, line.net) not in pairs:
+            pairs.append((line.net, image))
+    return pairs
+
+
+def mirror_differences(results, pairs, form="window") -> list[tuple[str, str, str, float]]:
+    """(line, its image, quantity, difference in s) of one model's far-end
+    delay and slew for every pair whose lines were both driven."""
+    driven = {result.line: result for result in results}
+    rows = []
+    for line, image in pairs:
+        if line not in driven or image not in driven:
+            continue
+        for quantity in ("delay", "slew"):
+            first, second = (driven[name].figures[form][quantity].value for name in (line, image))
+            rows.append((line, image, quantity, second - first))
+    return rows
+
+
+def widest(rows):
+    """The row of the largest difference in magnitude; the first of equal ones."""
+    if not rows:
+        raise ValueError("no mirror pair was driven, so there is no mirror difference")
+    return max(rows, key=lambda row: abs(row[3]))
+
+
 def run_line(case, stack, driven, run_dir, extraction, mesh, wef=None, level=None, forms=("full", "window")):
     """RC limit first, for the near-end rise time and f_sig, then the full and
     windowed models extracted at f_sig, each driven at the near end of one line."""
-    from fern.netlist import check_written_windowed, subckt_name, write_full, write_rc, write_windowed
     from fern.parasitics.capacitance import rc_limit
     from fern.paths.waveform import delay, elmore, settled, slew
     from fern.peec import full_model
@@ -166,34 +243,30 @@ def run_line(case, stack, driven, run_dir, extraction, mesh, wef=None, level=Non
     result.elmore = elmore(resistances, capacitances, DRIVER_OHMS, LOAD_FARADS)
     result.stop = START + RAMP + STOP_ELMORES * result.elmore
 
-    def simulate(form, model, writer, stop=result.stop):
+    def simulate(form, model, stop=result.stop):
         folder = run_dir / form
         folder.mkdir(parents=True, exist_ok=True)
-        subckt = subckt_name(model, form)
-        writer(model, folder / f"{subckt}.sp", subckt)
-        if form == "window":
-            # Gear integration would damp a growing mode, so the written network is checked first
-            check_written_windowed(folder / f"{subckt}.sp", len(model.segments), f"run folder {folder}")
+        subckt = write_simulated(model, form, folder)
         started = time.perf_counter()
         deck = line_deck(case, driven, f"{subckt}.sp", subckt, model.nets, stop,
                          title=f"{case.name} {driven} driven, {form} model")
         raw = ngspice.run(deck, folder, "tran", timeout=3600)
         result.seconds[form] = time.perf_counter() - started
         settled(raw, "far", "rise", 0.0, SWING, tolerance=SETTLING)
-        result.figures[form] = {"delay": delay(raw, "src", "far", "rise", 0.0, SWING),
-                                "slew": slew(raw, "far", "rise", 0.0, SWING)}
+        result.figures[form] = named({"delay": delay(raw, "src", "far", "rise", 0.0, SWING),
+                                      "slew": slew(raw, "far", "rise", 0.0, SWING)}, form)
         return raw
 
-    raw = simulate("rc", limit, write_rc, START + RAMP + RC_STOP_ELMORES * result.elmore)
-    result.rise = slew(raw, "near", "rise", 0.0, SWING)
+    raw = simulate("rc", limit, START + RAMP + RC_STOP_ELMORES * result.elmore)
+    result.rise = named(slew(raw, "near", "rise", 0.0, SWING), "rc")
     result.f_sig = KNEE / result.rise.value
 
     if "full" in forms:
         full = full_model(case, stack, [result.f_sig], mesh=mesh)[0]
         full.capacitance = limit.capacitance
-        simulate("full", full, write_full)
+        simulate("full", full)
     if "window" in forms:
         window = window_model(case, stack, result.f_sig, wef=wef, level=level, mesh=mesh)
         window.capacitance = limit.capacitance
-        simulate("window", window, write_windowed)
+        simulate("window", window)
     return result

@@ -70,8 +70,9 @@ fails if OpenSTA prints a warning or error after the Liberty or leaves a line ne
 annotated; the report lists the warnings OpenSTA printed while it read the kit's Liberty. Last,
 every line with a ground port is driven in turn by a 50 ps ramp through 200 ohm into a 5 fF far
 end (folder `tran/LINE/`), with the RC limit and with the full and windowed models extracted at
-the line's f_sig = 0.35 / t_r, and the report gives f_sig and the far-end delay and slew of each
-model with the method of each figure. Both give where the case lies against the checked range below, and the
+the line's f_sig = 0.35 / t_r, the windowed model in its K-element form (below), and the report
+gives f_sig and the far-end delay and slew of each model with the method of each figure, which
+names the netlist form that was simulated. Both give where the case lies against the checked range below, and the
 substrate R' of each line width against the Eq. 3 kernel at the case's own sigma_si, h_si and
 frequencies, with the share of the line's R that the loss makes. A case whose substrate R' misses
 5 % is marked `outside the range where the substrate R' holds 5 %` (m5_pg_sig, m4_sig8 and m4_long
@@ -130,6 +131,8 @@ Both studies are in `reports/`. Values that no silicon die has are refused: h_si
 | table_offgrid | R and L per unit length interpolated off grid in frequency and height against direct extraction | 5 % |
 | window_z_CASE | windowed against full port impedance in ngspice AC with Magic's capacitance, every port, 1 to 20 GHz, one row per case (m4_sig3, m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus) | 5 % |
 | window_tran_CASE | windowed against full far-end delay and slew in ngspice transient (0 to 1.8 V ramp of 50 ps through 200 ohm, 5 fF far-end load, models extracted at f_sig = 0.35 / t_r of the RC limit), every line with a ground port in turn, one row per case; the figure is the worst difference as a share of its bound | 100 % of the larger of 5 % and 2 ps |
+| k_element_ac_CASE | the windowed model in the K-element form against the chain form in ngspice AC, every port and frequency of window_z_CASE, one row per case | 1 ppm |
+| mirror_CASE | windowed far-end delay and slew of each driven line against its mirror image, on every case of more than one line (each is mirror-symmetric) | 0.01 ps |
 | elmore_m4_long | first moment of the far-end step response of m4_long's RC limit in ngspice against the Elmore delay summed over the written ladder | 1 % |
 | spef_read | warnings and errors that OpenSTA prints after the Liberty, line nets not fully annotated and lines whose wire capacitance differs from FERN's, over the harness and SPEF of every case with a signal line and every path kind, at every corner | 0 |
 
@@ -144,11 +147,9 @@ its far end shorted at every analysis frequency below half its shorted resonance
 wave.
 
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
-image_l, images_dropped must fail window_z_m4_sig3, vcvs_sign window_z_m5_bus_pair and double_l
-(the windowed writer's inductance doubled) window_tran_m4_long. In CI the window_tran bench of
-m4_sig8 drives only the edge line sig7, the line with the largest difference of the eight in a
-`fern run` at commit 1f42b01, because its windowed model takes about 8 minutes a line on one
-core; `fern run` drives every line, and `signoff/pending` lists the cut. The patch
+image_l, images_dropped must fail window_z_m4_sig3, vcvs_sign (in the chain form, which window_z
+simulates) window_z_m5_bus_pair, and double_l (the K-element writer's inductance doubled, the form
+that the transient simulates) window_tran_m4_long. The patch
 level_shift, which drops from each group the segments of level k beyond the sideways image reach,
 moves window_z_m5_ring_bus by less than 0.1 %, so it is no fault entry and stands in
 `signoff/pending` as a miss with its figures.
@@ -196,7 +197,8 @@ input path (PAD to IN) into clkbuf_8 A (in_clk), inv_4 A (in_inv) and the dfxtp_
 and buf_16 A to X into the gpiov2 OUT with the pad driver on (out_pad). The deck is
 `decks/cell_path.sp`, filled by `fern/paths/cellpath.py`, and doc/method.rst (Cell paths) gives
 the pin table, the stimulus, the loads and the figures. The RC limit runs first, its driver-pin
-edge gives the path's own f_sig, and the windowed model is extracted there. The input path's ESD
+edge gives the path's own f_sig, and the windowed model is extracted there and simulated in its
+K-element form. The input path's ESD
 nfet lies below the combined library's bin, so every netlist of the gpiov2 carries a substitute:
 `python -m fern.paths.gpio esd` runs the whole cell with each choice and writes
 `reports/esd_substitute.md`.
@@ -215,9 +217,7 @@ commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin
 | path_window_total | the same sample, delay from the path's source to X, Y or PAD (the D pin for in_dff) | 10 % |
 
 The bench takes its cells from signoff: the hd cells extracted with C from the kit's layout, as
-the kit's tables were made, and the gpiov2 from its SPICE netlist. In CI it plays back in_clk
-alone through m4_sig8, whose windowed model takes minutes a path; `signoff/pending` lists the cut.
-A path listed as `miss:path:CASE/LINE/KIND` in `signoff/pending` gets no windowed model from
+the kit's tables were made, and the gpiov2 from its SPICE netlist. A path listed as `miss:path:CASE/LINE/KIND` in `signoff/pending` gets no windowed model from
 `fern run`.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
