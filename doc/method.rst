@@ -253,13 +253,12 @@ K-element form
 ~~~~~~~~~~~~~~
 
 Every transient (far end and cell paths) simulates the windowed model in a second form of the
-same R and K. The chain form gives each E term a node and a branch current of its own, which
-makes ngspice's matrix many times larger than the full model's (reports/element_count.md gives
-the unknowns per case and form). In transient the chain form of m4_sig8 ran several times longer
-than the full model and its far end drifted from the full model's by millivolts, while the same
-matrices in the K-element form ran as fast as the full model and stayed within 0.03 mV of it. The
-chain form stays the written reference of the branch equations, and ``fern run`` writes it in
-every case folder.
+same R and K. The chain form gives each E term a node and a branch current of its own, so on
+m4_sig8 ngspice solves 64,392 unknowns for it against 904 for the full model and 648 for the
+K-element form. One far-end transient of m4_sig8 (sig7 driven) took 137 s in the chain form,
+74 s in the full model and 50 s in the K-element form, and the three far ends agreed to 0.003 ps
+in delay and slew (reports/element_count.md, commit 660f9b9). The chain form stays the written
+reference of the branch equations, and ``fern run`` writes it in every case folder.
 
 =========================  ===============================================================
 part of branch i           element
@@ -303,10 +302,16 @@ Every committed case of more than one line is mirror-symmetric about the middle 
 the rows mirror_CASE hold each driven line's windowed far-end delay and slew to its mirror
 image's within 0.01 ps.
 
-The port circuits of the AC checks set KLU's pivot threshold (``pivrel``) to 0.1. At its default
-of 1e-3 the chain form of m5_bus_pair at 1 GHz (port vdd_vss) lay 1.2e-6 from a dense numpy solve
-of its own read-back matrices, and with 0.1 within 1e-11, while the K-element form lay within 7e-9
-at either threshold (probe runs before the form was committed).
+Every deck that holds a line model sets KLU's pivot threshold (``pivrel``) to 0.1. At its
+default of 1e-3 the chain form of m5_bus_pair at 1 GHz (port vdd_vss) lay 1.2e-6 from a dense
+numpy solve of its own read-back matrices, and with 0.1 within 1e-11, while the K-element form
+lay within 7e-9 at either threshold. In transient the K-element form of m4_sig3 sig1 out_pad
+stopped on a time step too small at 4.5 ns with the default and ran through with 0.1, and the
+RC-limit run of that path moved by at most 0.2 ps. These are probe runs before the form was
+committed. The threshold also cures the chain form's own transient error. In probe runs of the
+far-end deck at commit 660f9b9 (m4_sig8 at 5 GHz, sig7 driven, 100 ps) the chain form's far end
+lay 5.8 mV from the full model's at 1e-3 and 0.020 mV at 0.1, and its run took 230 s and 92 s,
+while the K-element form lay 0.021 mV from the full model at either threshold.
 
 Capacitance
 -----------

@@ -213,6 +213,13 @@ def write_rc(model: RCModel, path, subckt: str | None = None) -> dict[str, int]:
     return _close(model, text, subckt, counts, path)
 
 
+def voltage_source(name, first, second, terms) -> list[str]:
+    """A B source whose voltage is the sum of terms, TERMS_PER_LINE a line."""
+    return ([f"{name} {first} {second} V=" + "".join(terms[:TERMS_PER_LINE])]
+            + ["+ " + "".join(terms[start:start + TERMS_PER_LINE])
+               for start in range(TERMS_PER_LINE, len(terms), TERMS_PER_LINE)])
+
+
 def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str, int]:
     check_matrices(model)
     subckt, text = opening(model, "full", subckt, "self R and L per segment, K for mutual inductance, "
@@ -243,9 +250,7 @@ def write_full(model: SegmentModel, path, subckt: str | None = None) -> dict[str
             mutual = [j for j in np.flatnonzero(resistance[i]) if j != i]
             if mutual:
                 terms = [f"{resistance[i, j]:+.12g}*i(V{j})" for j in mutual]
-                text.append(f"B{i} {node} {inner[i]}h V=" + "".join(terms[:TERMS_PER_LINE]))
-                text += ["+ " + "".join(terms[start:start + TERMS_PER_LINE])
-                         for start in range(TERMS_PER_LINE, len(terms), TERMS_PER_LINE)]
+                text += voltage_source(f"B{i}", node, f"{inner[i]}h", terms)
                 counts["B"] += 1
                 counts["B terms"] += len(mutual)
                 node = f"{inner[i]}h"
@@ -317,6 +322,16 @@ def segment_ends(model) -> dict[int, tuple[str, str]]:
     return ends
 
 
+def _branches(model, text):
+    """Segment index and end nodes of every branch, line by line, with a
+    comment in text before the branches of each line."""
+    ends = segment_ends(model)
+    for net in model.nets:
+        text.append(f"* line {net}")
+        for segment in model.line_segments(net):
+            yield segment.index, *ends[segment.index]
+
+
 def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[str, int]:
     """Windowed model as the branch equations of the reluctance form: R_ii with an
     E chain for mutual resistance, then 1/K_ii with an E chain for mutual reluctance."""
@@ -340,32 +355,28 @@ def write_windowed(model, path, subckt: str | None = None, gains=None) -> dict[s
     inductive = [name_of(i, "m") if mutual[i] else after_r[i] for i in range(count)]
 
     counts = dict.fromkeys(COUNTED, 0)
-    for net in model.nets:
-        text.append(f"* line {net}")
-        for segment in model.line_segments(net):
-            i = segment.index
-            start, end = ends[i]
-            text.append(f"R{i} {start} {after_r[i]} {_number(self_resistance[i])}")
-            counts["R"] += 1
-            node = after_r[i]
+    for i, start, end in _branches(model, text):
+        text.append(f"R{i} {start} {after_r[i]} {_number(self_resistance[i])}")
+        counts["R"] += 1
+        node = after_r[i]
 
-            # mutual resistance, gain R_ij/R_jj on the voltage across R_jj
-            for number, (j, value) in enumerate(mutual[i]):
-                following = inductive[i] if number == len(mutual[i]) - 1 else name_of(i, f"r{j}")
-                gain = value / self_resistance[j]
-                text.append(f"ER{i}_{j} {node} {following} {ends[j][0]} {after_r[j]} {_number(gain)}")
-                node = following
-            counts["ER terms"] += len(mutual[i])
+        # mutual resistance, gain R_ij/R_jj on the voltage across R_jj
+        for number, (j, value) in enumerate(mutual[i]):
+            following = inductive[i] if number == len(mutual[i]) - 1 else name_of(i, f"r{j}")
+            gain = value / self_resistance[j]
+            text.append(f"ER{i}_{j} {node} {following} {ends[j][0]} {after_r[j]} {_number(gain)}")
+            node = following
+        counts["ER terms"] += len(mutual[i])
 
-            # mutual reluctance, gain -K_ij/K_ii on the inductive voltage of branch j
-            columns, values = _row(gains, i)
-            for j, gain in zip(columns, values):
-                following = name_of(i, f"k{j}")
-                text.append(f"EK{i}_{j} {node} {following} {inductive[j]} {ends[j][1]} {_number(gain)}")
-                node = following
-            counts["EK terms"] += len(columns)
-            text.append(f"L{i} {node} {end} {_number(1.0 / self_reluctance[i])}")
-            counts["L"] += 1
+        # mutual reluctance, gain -K_ij/K_ii on the inductive voltage of branch j
+        columns, values = _row(gains, i)
+        for j, gain in zip(columns, values):
+            following = name_of(i, f"k{j}")
+            text.append(f"EK{i}_{j} {node} {following} {inductive[j]} {ends[j][1]} {_number(gain)}")
+            node = following
+        counts["EK terms"] += len(columns)
+        text.append(f"L{i} {node} {end} {_number(1.0 / self_reluctance[i])}")
+        counts["L"] += 1
     counts["E"] = counts["E terms"] = counts["ER terms"] + counts["EK terms"]
     return _close(model, text, subckt, counts, path)
 
@@ -412,37 +423,31 @@ def write_kelement(model, path, subckt: str | None = None) -> dict[str, int]:
         integrator.append(f"s{i}_x")
 
     counts = dict.fromkeys(COUNTED, 0)
-    for net in model.nets:
-        text.append(f"* line {net}")
-        for segment in model.line_segments(net):
-            i = segment.index
-            start, end = ends[i]
-            text.append(f"R{i} {start} s{i}_r {_number(self_resistance[i])}")
-            counts["R"] += 1
+    for i, start, end in _branches(model, text):
+        text.append(f"R{i} {start} s{i}_r {_number(self_resistance[i])}")
+        counts["R"] += 1
 
-            # mutual resistance, R_ij I_j with I_j read from its integrator
-            columns, values = _row(resistance, i)
-            terms = [f"{value / SCALE:+.12g}*v({integrator[j]})" for j, value in zip(columns, values) if j != i]
-            if terms:
-                text.append(f"BR{i} s{i}_r {inductive[i]} V=" + "".join(terms[:TERMS_PER_LINE]))
-                text += ["+ " + "".join(terms[first:first + TERMS_PER_LINE])
-                         for first in range(TERMS_PER_LINE, len(terms), TERMS_PER_LINE)]
-                counts["B"] += 1
-                counts["B terms"] += len(terms)
+        # mutual resistance, R_ij I_j with I_j read from its integrator
+        columns, values = _row(resistance, i)
+        terms = [f"{value / SCALE:+.12g}*v({integrator[j]})" for j, value in zip(columns, values) if j != i]
+        if terms:
+            text += voltage_source(f"BR{i}", f"s{i}_r", inductive[i], terms)
+            counts["B"] += 1
+            counts["B terms"] += len(terms)
 
-            text.append(f"GL{i} {inductive[i]} {end} {integrator[i]} 0 {_number(1.0 / SCALE)}")
-            text.append(f"CX{i} {integrator[i]} 0 {_number(INTEGRATOR_FARADS)}")
-            text.append(f"RX{i} {integrator[i]} 0 {_number(LEAK_OHMS)}")
-            counts["G"] += 1
-            counts["G terms"] += 1
-            counts["integrators"] += 1
+        text.append(f"GL{i} {inductive[i]} {end} {integrator[i]} 0 {_number(1.0 / SCALE)}")
+        text.append(f"CX{i} {integrator[i]} 0 {_number(INTEGRATOR_FARADS)}")
+        text.append(f"RX{i} {integrator[i]} 0 {_number(LEAK_OHMS)}")
+        counts["G"] += 1
+        counts["G terms"] += 1
+        counts["integrators"] += 1
 
-            # self and mutual reluctance into the integrator
-            columns, values = _row(reluctance, i)
-            for j, value in zip(columns, values):
-                text.append(f"GK{i}_{j} 0 {integrator[i]} {inductive[j]} {ends[j][1]} {_number(value * gain_scale)}")
-            counts["G"] += len(columns)
-            counts["G terms"] += len(columns)
+        # self and mutual reluctance into the integrator
+        columns, values = _row(reluctance, i)
+        for j, value in zip(columns, values):
+            text.append(f"GK{i}_{j} 0 {integrator[i]} {inductive[j]} {ends[j][1]} {_number(value * gain_scale)}")
+        counts["G"] += len(columns)
+        counts["G terms"] += len(columns)
     return _close(model, text, subckt, counts, path)
 
 

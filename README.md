@@ -158,9 +158,9 @@ A case listed as `miss:window_z_CASE` in `signoff/pending` gets no windowed mode
 
 ## Window size
 
-The windowed netlist against the full one, in elements (one R, L or K line, or one controlled term
-of an E source or of the full model's mutual-resistance source), at level 2 and WEF 0.5 from `python -m fern.windowcheck counts` at commit
-dc71355 (reports/element_count.md):
+The windowed netlist in its chain form against the full one, in elements (one R, L or K line, or
+one controlled term of an E source or of the full model's mutual-resistance source), at level 2
+and WEF 0.5 from `python -m fern.windowcheck counts` at commit 660f9b9 (reports/element_count.md):
 
 | case | ratio at 1 GHz | ratio at 20 GHz |
 |---|---|---|
@@ -176,6 +176,12 @@ reluctance term in each), the full form three (one K line and a mutual-resistanc
 branch), so with nothing cut the ratio approaches 4/3. That is the case on m4_sig8 and m5_pg_sig
 at 10 S/m and on m4_sig3 at 1 GHz, where every line lies within abs(2 h_eff) of every other and
 the image reach spans the whole length.
+
+The chain form gives every E term a node and a branch current of its own, so on m4_sig8 ngspice
+solves 64,392 unknowns for it, against 904 for the full model. Transients therefore simulate the
+same R and K in the K-element form (doc/method.rst, Windowed netlist), which has 648 unknowns
+there. One far-end run of m4_sig8 with sig7 driven took 137 s in the chain form, 74 s in the full
+model and 50 s in the K-element form, on one core in the same report.
 
 The scale study `python benches/scale.py` (reports/scale.md, commit dc71355) models ten met5
 lines of 2 um at 2 um gaps over 1e4 S/m from 100 to 2,000 segments. It is not part of CI.
