@@ -82,7 +82,9 @@ def test_no_mirror_pairs_when_one_line_differs():
 
     case = committed_case("m4_sig3")
     lines = list(case.lines)
-    lines[2] = replace(lines[2], width=lines[2].width + 2e-9)
+    lines[2] = replace(lines[2], width=lines[2].width + 0.5e-9)
+    assert mirror_pairs(replace(case, lines=tuple(lines))) == [("sig0", "sig2")]
+    lines[2] = replace(lines[2], width=lines[2].width + 1.5e-9)
     assert mirror_pairs(replace(case, lines=tuple(lines))) == []
     lines = list(case.lines)
     lines[0] = replace(lines[0], kind="power")

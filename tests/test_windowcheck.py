@@ -124,3 +124,22 @@ def test_unknowns_match_a_hand_count(tmp_path):
 
     with pytest.raises(ngspice.NgspiceError):
         unknowns(tmp_path / "missing.sp", "k", pins(window), tmp_path / "missing")
+
+
+def test_unknowns_need_the_count_in_the_log(tmp_path, monkeypatch):
+    from fern import ngspice
+    from fern.netlist import pins, write_kelement
+    from fern.windowcheck import unknowns
+    from test_netlist import dense_window, synthetic_model
+
+    window = dense_window(synthetic_model())
+    write_kelement(window, tmp_path / "k.sp", "k")
+
+    def garbled(deck, run_dir, name, timeout):
+        (Path(run_dir) / f"{name}.log").write_text("Circuit Equations = many\n")
+        return Path(run_dir) / f"{name}.raw"
+
+    (tmp_path / "run").mkdir()
+    monkeypatch.setattr(ngspice, "run", garbled)
+    with pytest.raises(ValueError, match="printed 0 circuit equation counts"):
+        unknowns(tmp_path / "k.sp", "k", pins(window), tmp_path / "run")
