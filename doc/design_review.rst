@@ -143,7 +143,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
    * - DR20
      - The windowed m4_sig8 at 5 GHz holds 32,000 E terms in series chains, each with a node and a branch current of its own. A far-end transient of the chain form ran several times longer than the full model, and its far end drifted from the full model's by millivolts, while the same R and K in a K-element network stayed within 0.02 mV. This set the transient budget cuts on m4_sig8 and the disagreement of its mirror lines sig0 and sig7.
      - serious
-     - The chain form stays the written reference and the form of the AC checks. Every transient simulates the K-element form of the same matrices (doc/method.rst, Windowed netlist), which is held equal to the chain form in AC. Every deck with a line model sets KLU's pivot threshold to 0.1. At the default of 1e-3 the chain form of m5_bus_pair carried 1.2e-6 of solver error in AC, the chain form of m4_sig8 drifted 5.8 mV from the full model in transient, and the K-element form of one out_pad path stopped on a time step too small; at 0.1 the chain form of m4_sig8 lay 0.020 mV from the full model and still took twice as long as the K-element form.
+     - The chain form stays the written reference and the form of the AC checks. Every transient simulates the K-element form of the same matrices (doc/method.rst, Windowed netlist), which is held equal to the chain form in AC. The AC port circuits and the transient decks set KLU's pivot threshold to 0.1. At the default of 1e-3 the chain form of m5_bus_pair carried 1.2e-6 of solver error in AC, the chain form of m4_sig8 drifted 5.8 mV from the full model in transient, and the K-element form of one out_pad path stopped on a time step too small; at 0.1 the chain form of m4_sig8 lay 0.020 mV from the full model and still took twice as long as the K-element form.
      - Rows k_element_ac_CASE (every port and frequency of window_z, 1 ppm), mirror_CASE (0.01 ps) and window_tran_CASE with every line of m4_sig8 driven; path_window with every path kind through m4_sig8 sig7; tests/test_kelement.py (read-back of both forms, broken netlists, a one-segment RL step against R and L alone); reports/element_count.md (unknowns per form and one timed run of each form)
    * - R2-1
      - If a change doubled every \*RES value in the SPEF, each net and path that then missed 10 % would be left out and listed, and sta_nets and sta_paths would judge only the rest, so neither gate could fail.

@@ -287,11 +287,12 @@ R_leak                     1e12 ohm                 time constant 10 ms
 
 With C_x = 1 pF the path deck of m5_ring_bus sig0 in_clk took 951 accepted and 235 rejected time
 points against 625 and 64 for the full model, and with 1e-14 F it took 607 and 49 (``rusage`` of
-one probe run each, the same netlist rescaled). The gains K_ij C_x s_x stay under 1 S on every
-committed case. The leak ties every integrator node to ground, so the operating point is not
-singular, and it puts L/tau in series with each branch, at most 2e-6 of R_ii on the committed
-cases and 1/(2 pi f tau) = 1.6e-8 of the inductive impedance at 1 GHz. Each netlist header states
-the integrator values, the largest leak share and the range of gains.
+one probe run each, the same netlist rescaled). On the committed cases at 1 and 20 GHz the gains
+K_ij C_x s_x are at most 0.99 S (netlists of reports/element_count.md). The leak ties every
+integrator node to ground, so the operating point is not singular, and it puts L/tau in series
+with each branch, there at most 2.7e-8 of R_ii, and 1/(2 pi f tau) = 1.6e-8 of the inductive
+impedance at 1 GHz. Each netlist header states the integrator values, the largest leak share and
+the range of gains.
 
 The netlist reader reads both forms back (K_ij = g_ij / (C_x s_x), R_ij from the B terms times
 s_x), and the symmetry and positive-definite check of every written windowed netlist applies to
@@ -302,8 +303,8 @@ Every committed case of more than one line is mirror-symmetric about the middle 
 the rows mirror_CASE hold each driven line's windowed far-end delay and slew to its mirror
 image's within 0.01 ps.
 
-Every deck that holds a line model sets KLU's pivot threshold (``pivrel``) to 0.1. At its
-default of 1e-3 the chain form of m5_bus_pair at 1 GHz (port vdd_vss) lay 1.2e-6 from a dense
+The AC port circuits and the transient decks set KLU's pivot threshold (``pivrel``) to 0.1. At
+its default of 1e-3 the chain form of m5_bus_pair at 1 GHz (port vdd_vss) lay 1.2e-6 from a dense
 numpy solve of its own read-back matrices, and with 0.1 within 1e-11, while the K-element form
 lay within 7e-9 at either threshold. In transient the K-element form of m4_sig3 sig1 out_pad
 stopped on a time step too small at 4.5 ns with the default and ran through with 0.1, and the
