@@ -15,6 +15,14 @@ single_thread_blas()
 # one named line of each case that has a signal line
 SAMPLE = {"m4_sig3": "sig1", "m5_pg_sig": "sig0", "m4_sig8": "sig7", "m4_long": "sig0", "m5_ring_bus": "sig0"}
 
+# path kinds left out of CI where running all four would break its budget
+LEFT_OUT = {
+    "m4_sig8": (("in_clk", "in_inv", "in_dff"),
+                "with every path kind played back .ci/run took 3162 s on two cores at commit c5c0c8e, over its 40 "
+                "minutes, so CI plays back out_pad, the kind of the largest difference there; python "
+                "benches/path_window.py --all under signoff sim runs the rest"),
+}
+
 
 def one_path(job):
     from fern.mesh import build_mesh
@@ -37,6 +45,7 @@ def main():
     from fern.pending import path_misses
 
     parser = argparse.ArgumentParser(prog="path_window.py")
+    parser.add_argument("--all", action="store_true", help="also the path kinds that CI leaves out")
     parser.add_argument("--case", choices=list(SAMPLE), help="only this case's line, for a study outside CI")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args()
@@ -57,8 +66,13 @@ def main():
         if args.case and name != args.case:
             continue
         case = committed_case(name)
+        kinds = list(KINDS)
+        if name in LEFT_OUT and not args.all:
+            left, reason = LEFT_OUT[name]
+            kinds = [kind for kind in kinds if kind not in left]
+            print(f"# {name} {line}: played back {', '.join(kinds)}; not {', '.join(left)}, because {reason}")
         extraction = extract(case, CASES_FILE.parent / f"{name}.gds", run_root / name / "magic")
-        jobs += [(name, line, kind, extraction, cells, corner, run_root) for kind in KINDS]
+        jobs += [(name, line, kind, extraction, cells, corner, run_root) for kind in kinds]
     # the largest case first, so that it does not finish last
     jobs.sort(key=lambda job: job[0] != "m4_sig8")
 

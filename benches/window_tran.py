@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -12,6 +13,13 @@ from fern.cli import (AC_FREQUENCIES, CASES_FILE, committed_case, run_bench, sig
 single_thread_blas()
 
 ELMORE_CASE = "m4_long"
+
+# lines driven in CI where driving every line with a ground port would break its budget
+SAMPLE = {
+    "m4_sig8": (("sig0", "sig7"), "with every line driven .ci/run took 3162 s on two cores at commit c5c0c8e, over "
+                                  "its 40 minutes, so CI drives the mirror pair of edge lines; python "
+                                  "benches/window_tran.py m4_sig8 --all drives every line"),
+}
 
 
 def one_line(name, line, run_root):
@@ -43,13 +51,23 @@ def main():
     from fern.paths.transient import (BOUND_FLOOR, allowed, comparisons, mirror_differences, mirror_pairs, widest,
                                       worst)
 
-    if len(sys.argv) != 2:
-        sys.exit("usage: window_tran.py CASE")
-    name = sys.argv[1]
+    parser = argparse.ArgumentParser(prog="window_tran.py")
+    parser.add_argument("case")
+    parser.add_argument("--all", action="store_true", help="also the lines that CI leaves out")
+    args = parser.parse_args()
+    name = args.case
     case = committed_case(name)
     lines = [port.line for port in case.ports if port.ret == "0"]
     if not lines:
         sys.exit(f"window_tran: case {name} has no ground port, so no line is driven")
+    if name in SAMPLE and not args.all:
+        chosen, reason = SAMPLE[name]
+        unknown = [line for line in chosen if line not in lines]
+        if unknown:
+            sys.exit(f"window_tran: case {name} has no ground port on {', '.join(unknown)}")
+        left = [line for line in lines if line not in chosen]
+        print(f"# {name}: driven {', '.join(chosen)}; not driven {', '.join(left)}, because {reason}")
+        lines = list(chosen)
     run_root = Path(os.environ.get("SIGNOFF_DIR", "build/bench/window_tran")).resolve() / "runs" / name
     workers = max(1, min(2, len(lines), os.cpu_count() or 1))
     with ProcessPoolExecutor(max_workers=workers) as pool:

@@ -369,7 +369,7 @@ The windowed model runs in its K-element form (Windowed netlist). The row window
 the worst difference of the windowed model's far-end delay and slew from the full model's, over
 the driven lines, as a share of its bound, the larger of 5 % of the full model's figure and 2 ps;
 the bench prints both figures per line, and each figure's method names the netlist form that was
-simulated. A patch that doubles the K-element writer's inductance must fail window_tran_m4_long. On the short lines a 200 ohm
+simulated. In CI the bench of m4_sig8 drives sig0 and sig7 alone, for the budget (pending list). A patch that doubles the K-element writer's inductance must fail window_tran_m4_long. On the short lines a 200 ohm
 source hides a factor 2 in L, so the patch is planted on m4_long alone.
 
 ESD substitute of the gpiov2
@@ -471,7 +471,7 @@ Playback
 Neither OpenSTA nor Yosys reads the RLC subcircuits, so the bench path_window plays them back in
 ngspice. It runs each path kind through one named line of each case with a signal line
 (m4_sig3 sig1, m5_pg_sig sig0, m4_sig8 sig7, m4_long sig0, m5_ring_bus sig0) with the windowed and
-the full model. The row path_window holds the worst difference of load-pin delay and slew as a
+the full model. In CI it runs out_pad alone through m4_sig8, for the budget (pending list). The row path_window holds the worst difference of load-pin delay and slew as a
 share of its bound, the larger of 5 % of the full model's figure and 2 ps, and path_window_total
 the worst difference of the whole-path delay, within 10 % of the full model's. A path whose
 windowed model misses stands in the pending list as ``miss:path:CASE/LINE/KIND`` with its

@@ -149,7 +149,10 @@ wave.
 The faults image_added, coth_depth and sigma_1000 are patches under `tests/faults/` that must fail
 image_l, images_dropped must fail window_z_m4_sig3, vcvs_sign (in the chain form, which window_z
 simulates) window_z_m5_bus_pair, and double_l (the K-element writer's inductance doubled, the form
-that the transient simulates) window_tran_m4_long. The patch
+that the transient simulates) window_tran_m4_long. In CI the window_tran bench of m4_sig8 drives
+the mirror pair of edge lines sig0 and sig7 alone, because with every line driven `.ci/run` took
+53 minutes on two cores at commit c5c0c8e; `fern run` and `benches/window_tran.py m4_sig8 --all`
+drive every line, and `signoff/pending` lists the cut with the figures of all eight. The patch
 level_shift, which drops from each group the segments of level k beyond the sideways image reach,
 moves window_z_m5_ring_bus by less than 0.1 %, so it is no fault entry and stands in
 `signoff/pending` as a miss with its figures.
@@ -223,7 +226,9 @@ commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin
 | path_window_total | the same sample, delay from the path's source to X, Y or PAD (the D pin for in_dff) | 10 % |
 
 The bench takes its cells from signoff: the hd cells extracted with C from the kit's layout, as
-the kit's tables were made, and the gpiov2 from its SPICE netlist. A path listed as `miss:path:CASE/LINE/KIND` in `signoff/pending` gets no windowed model from
+the kit's tables were made, and the gpiov2 from its SPICE netlist. In CI it plays back out_pad
+alone through m4_sig8, the kind of the largest difference of the four there, for the same budget;
+`signoff/pending` lists the cut with the figures of all four. A path listed as `miss:path:CASE/LINE/KIND` in `signoff/pending` gets no windowed model from
 `fern run`.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
