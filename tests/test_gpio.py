@@ -1,12 +1,19 @@
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from fern.parasitics.spef import GPIO
+from fern.paths import gpio
+from fern.paths.cellpath import Corner, corner_values
 from fern.paths.cells import subckt_tree
 from fern.paths.gpio import (ESD_MODEL, ESD_WMIN, NETLIST, SUBSTITUTES, gpio_netlist, input_deck, kit_path,
                              substitute_esd)
+from fern.provenance import project_file
 from fern.tech import TechError
+
+REPORT = project_file("reports/esd_substitute.md")
 
 BEFORE = ".subckt local in gate vgnd nbody\nr1 in gate 10\n"
 AFTER = "r2 gate vgnd 10\n.ends\n"
@@ -120,3 +127,105 @@ def test_input_deck_drives_pad_to_vddio():
     assert ".options klu reltol=1e-4" in deck and ".lib \"/kit/sky130.lib.spice\" tt" in deck
     assert "vpad pad 0 pwl(0 0 2e-09 0 3e-09 3.3 1.2e-08 3.3 1.3e-08 0)" in deck
     assert "vdm0 dm0 0 1.8" in deck and "voen oe_n 0 1.8" in deck and "vinpdis inp_dis 0 0" in deck
+
+
+# the ESD study's own deck
+
+def sources(deck):
+    """Node and value of every DC voltage source to ground."""
+    values = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("v") and words[2] == "0":
+            values[words[1]] = float(words[3])
+    return values
+
+
+def pad_levels(deck):
+    card = next(line for line in deck.splitlines() if line.lower().startswith("vpad "))
+    numbers = [float(value) for value in re.fullmatch(r"vpad pad 0 pwl\((.*)\)", card).group(1).split()]
+    return numbers[0::2], numbers[1::2]
+
+
+def stated(text, pattern):
+    found = re.search(pattern, text)
+    assert found, f"the ESD substitute report has no {pattern!r}"
+    return found.group(1)
+
+
+@pytest.fixture
+def study(tmp_path, monkeypatch):
+    """The ESD study as its command runs it, with the pool run in this process
+    and ngspice and the delay measurement replaced by recorders."""
+    import concurrent.futures
+
+    import fern.paths.waveform
+
+    decks, delays = {}, []
+
+    class InProcess:
+        def __init__(self, max_workers):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+        def map(self, function, *arguments):
+            return [function(*values) for values in zip(*arguments)]
+
+    def run(deck, folder, name, timeout):
+        decks[Path(folder).name] = deck
+        return Path(folder) / f"{name}.raw"
+
+    def delay(raw, source, far, edge, low, high, far_swing=None, **span):
+        delays.append((Path(raw).parent.name, source, far, edge, (low, high), far_swing))
+        return SimpleNamespace(value=1e-9, describe=lambda: f"{edge} delay")
+
+    monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", InProcess)
+    monkeypatch.setattr(gpio.ngspice, "run", run)
+    monkeypatch.setattr(fern.paths.waveform, "delay", delay)
+    gpio.report_esd(tmp_path / "esd.md", tmp_path / "runs")
+    return decks, delays
+
+
+def test_the_esd_study_deck_drives_what_its_report_states(study):
+    decks, delays = study
+    report = REPORT.read_text()
+    corner = stated(report, r"commit \w+, (\w+), ")
+    temp = float(stated(report, r", (\S+) C, vdd "))
+    vdd = float(stated(report, r"vdd (\S+) V, vddio "))
+    vddio = float(stated(report, r"vddio (\S+) V, the combined library"))
+    swing = float(stated(report, r"PAD ramps 0 to (\S+) V in "))
+    ramp = float(stated(report, r"V in (\S+) ns and back"))
+    assert stated(report, r"the combined library's (\w+) section") == corner
+    assert swing == vddio
+
+    # the report's conditions are the limits file's corner
+    assert corner_values(corner) == Corner(corner, vdd, vddio, temp)
+
+    assert sorted(decks) == sorted(SUBSTITUTES)
+    for name, deck in decks.items():
+        assert re.search(rf'^\.lib "[^"]+" {corner}$', deck, re.M), name
+        assert re.search(r"^\.temp (\S+)$", deck, re.M).group(1) == f"{temp:g}"
+        supplies = sources(deck)
+        assert {node: supplies[node] for node in ("vccd", "vcchib")} == {"vccd": vdd, "vcchib": vdd}
+        assert {node: supplies[node] for node in ("vddio", "vddio_q", "vdda", "vswitch")} == {
+            "vddio": vddio, "vddio_q": vddio, "vdda": vddio, "vswitch": vddio}
+        times, levels = pad_levels(deck)
+        assert (min(levels), max(levels)) == (0.0, swing)
+        assert times[2] - times[1] == pytest.approx(ramp * 1e-9, rel=1e-9, abs=0)
+        assert times[4] - times[3] == pytest.approx(ramp * 1e-9, rel=1e-9, abs=0)
+
+    # the 50 % points the report names lie on these swings
+    source_mid = float(stated(report, r"PAD's 50 % point \((\S+) V\)"))
+    far_mid = float(stated(report, r"to IN's \((\S+) V\)"))
+    assert sorted((folder, edge) for folder, _, _, edge, _, _ in delays) == sorted(
+        (name, edge) for name in SUBSTITUTES for edge in ("rise", "fall"))
+    for _, source, far, _, source_swing, far_swing in delays:
+        assert (source, far) == ("pad", "in")
+        assert source_swing == (0.0, swing) and far_swing == (0.0, vdd)
+        assert sum(source_swing) / 2 == pytest.approx(source_mid) and sum(far_swing) / 2 == pytest.approx(far_mid)
+
