@@ -6,9 +6,8 @@ import pytest
 from fern.geometry import Case, Line, Port
 from fern.image import image_depth
 from fern.imagecheck import (LENGTH, LOCKED_LAYERS, WIDTHS, Judged, Point, Row, case_loss, error, evaluate,
-                             fern_inductance, holding_spans, holds, judge, line_resistance,
-                             locked_points, loss_summary, main, pair_scale, range_points, region_rows, run_grid,
-                             worst)
+                             fern_inductance, holding_spans, holds, judge, line_resistance, locked_points,
+                             loss_lines, loss_summary, main, pair_scale, range_points, region_rows, run_grid, worst)
 from fern.inductance import MU0
 from fern.tech import load_stack
 
@@ -248,3 +247,53 @@ def test_case_loss_takes_each_line_width_once():
                                                  / (row["kernel_ohm_per_m"] + stack.r_dc("met5", row["width_um"] * UM, 1.0)))
     # a wider line has less R_DC, so the loss is a larger part of its R
     assert rows[1]["share_pct"] > rows[0]["share_pct"]
+
+
+# substrate loss section of the range study
+
+def loss_item(h_si, loss_error, sigma_si, layer, freq, pair="self"):
+    exact = 1.0e-6 - 1e-9j
+    fern = complex(exact.real, exact.imag * (1 + loss_error))
+    return Judged(Row(point(freq, sigma_si, h_si, layer, pair), fern, exact, 1.1e-6, 1.1e-6), 1000.0)
+
+
+# substrate R' error by h_si, sigma_si and layer; every thickness gets its own values
+LOSS_ERRORS = {
+    (300 * UM, 10.0): {"met4": -0.130, "met5": -0.128},
+    (100 * UM, 10.0): {"met4": -0.119, "met5": -0.114},
+    (500 * UM, 10.0): {"met4": -0.140, "met5": -0.135},
+    (300 * UM, 1e3): {"met4": 0.010, "met5": 0.020},
+    (100 * UM, 1e3): {"met4": -0.050, "met5": -0.040},
+    (500 * UM, 1e3): {"met4": 0.060, "met5": 0.070},
+}
+
+
+def loss_items():
+    items = [loss_item(h_si, errors[layer], sigma_si, layer, freq)
+             for (h_si, sigma_si), errors in LOSS_ERRORS.items() for layer in errors for freq in (1e9, 20e9)]
+    # outside the section: a pair, a frequency above 20 GHz and another conductivity
+    items += [loss_item(300 * UM, 0.3, 10.0, "met4", 1e9, "20 um pair"), loss_item(300 * UM, 0.3, 10.0, "met4", 50e9),
+              loss_item(300 * UM, 0.3, 1e4, "met4", 1e9)]
+    return items
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_loss_lines_take_only_the_300_um_points(reverse):
+    items = loss_items()
+    lines = loss_lines(items[::-1] if reverse else items)
+    text = lines[0]
+    assert "At 10 S/m, FERN's substrate R' lies -13.0 to -12.8 % from the kernel's" in text
+    assert "At 1000 S/m, FERN's substrate R' lies +1.0 to +2.0 % from the kernel's" in text
+    assert text.count("(300 um of silicon, 1 to 20 GHz)") == 2
+
+    body = [line.strip("|").split("|") for line in lines[3:] if line.startswith("| ")]
+    rows = [tuple(cell.strip() for cell in cells) for cells in body]
+    assert [(sigma, layer, ghz, error) for sigma, layer, ghz, _, _, error, _ in rows] == [
+        (f"{sigma:g}", layer, ghz, f"{100 * LOSS_ERRORS[300 * UM, sigma][layer]:+.2f}")
+        for sigma in (10.0, 1e3) for layer in ("met4", "met5") for ghz in ("1", "20")]
+
+
+def test_loss_lines_without_300_um_points_fail():
+    items = [item for item in loss_items() if item.point.h_si != 300 * UM]
+    with pytest.raises(ValueError):
+        loss_lines(items)
