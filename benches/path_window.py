@@ -36,6 +36,23 @@ def one_path(job):
                     forms=("rc", "window", "full"))
 
 
+def run_lines(run) -> list[str]:
+    lines = [f"# {run.name}: f_sig {run.f_sig / 1e9:.4g} GHz, ngspice "
+             + ", ".join(f"{form} {seconds:.1f} s" for form, seconds in run.seconds.items())]
+    for form, edges in run.figures.items():
+        for figures in edges.values():
+            lines += [f"#   {form}: {figure.describe()}" for figure in figures.values()]
+    return lines
+
+
+def difference_line(difference) -> str:
+    change = difference.window - difference.full
+    return (f"# {difference.path} {difference.edge} {difference.figure}: full {difference.full * 1e12:.4f} ps, "
+            f"windowed {difference.window * 1e12:.4f} ps, {change * 1e12:+.4f} ps "
+            f"({100 * change / difference.full:+.4f} %), bound {difference.bound * 1e12:.3f} ps, "
+            f"{100 * difference.share:.2f} % of it")
+
+
 def main():
     from fern.parasitics.capacitance import extract
     from fern.paths.cellpath import (KINDS, LOAD_FIGURES, TOTAL_FIGURES, differences, load_bound, signoff_corner,
@@ -81,12 +98,7 @@ def main():
 
     listed = path_misses(PENDING_FILE)
     for run in runs:
-        print(f"# {run.name}: f_sig {run.f_sig / 1e9:.4g} GHz, ngspice "
-              + ", ".join(f"{form} {seconds:.1f} s" for form, seconds in run.seconds.items()))
-        for form, edges in run.figures.items():
-            for figures in edges.values():
-                for figure in figures.values():
-                    print(f"#   {form}: {figure.describe()}")
+        print("\n".join(run_lines(run)))
 
     judged = [run for run in runs if (run.case, run.line, run.kind) not in listed]
     excused = [run for run in runs if (run.case, run.line, run.kind) in listed]
@@ -95,11 +107,7 @@ def main():
     load = differences(judged, LOAD_FIGURES, load_bound)
     total = differences(judged, TOTAL_FIGURES, total_bound)
     for difference in load + total:
-        change = difference.window - difference.full
-        print(f"# {difference.path} {difference.edge} {difference.figure}: full {difference.full * 1e12:.4f} ps, "
-              f"windowed {difference.window * 1e12:.4f} ps, {change * 1e12:+.4f} ps "
-              f"({100 * change / difference.full:+.4f} %), bound {difference.bound * 1e12:.3f} ps, "
-              f"{100 * difference.share:.2f} % of it")
+        print(difference_line(difference))
     for run in excused:
         found = worst(differences([run], LOAD_FIGURES, load_bound) + differences([run], TOTAL_FIGURES, total_bound))
         print(f"# listed miss {run.name} ({listed[run.case, run.line, run.kind]}): now "
