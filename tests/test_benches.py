@@ -1,4 +1,7 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -125,3 +128,29 @@ def test_path_report_rows_take_the_windowed_model(path_run):
     assert [row[4:6] + row[7:10] for row in cells] == [
         ["10.000", "12.000", "90.000", "104.000", "+14.000 (+15.56 %)"],
         ["10.000", "12.000", "92.000", "95.000", "+3.000 (+3.26 %)"]]
+
+
+# image bench
+
+@pytest.mark.parametrize("words, mode", [(["range"], "range"), (["nomode"], "nomode"),
+                                         (["locked", "range"], "locked range")])
+def test_image_bench_refuses_a_wrong_mode_at_once(tmp_path, words, mode):
+    # run from a scratch folder with a time-out, because a bench that ran the
+    # range study would take minutes and write its report into the folder
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "image_l.py"), *words], cwd=tmp_path,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.splitlines() == [f"image_l: mode {mode!r} is not allowed, the bench runs locked"]
+
+
+def test_image_bench_runs_the_locked_grid_alone(monkeypatch):
+    import fern.imagecheck
+
+    calls = []
+    monkeypatch.setattr(fern.imagecheck, "main", lambda argv: calls.append(argv) or 0)
+    image = bench("image_l")
+    assert image.main([]) == 0 and image.main(["locked"]) == 0
+    assert calls == [["--jobs", "1", "locked"]] * 2
+    with pytest.raises(SystemExit, match="^image_l: mode 'range' is not allowed, the bench runs locked$"):
+        image.main(["range"])
+    assert len(calls) == 2

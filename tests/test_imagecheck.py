@@ -205,6 +205,22 @@ def test_command_rejects_no_jobs():
         main(["--jobs", "0", "locked"])
 
 
+@pytest.mark.parametrize("argv, command", [
+    (["locked"], "locked"), (["--jobs", "1", "locked"], "locked"), (["range", "--out", "range.md"], "range"),
+])
+def test_command_runs_its_own_mode_alone(monkeypatch, argv, command):
+    import fern.imagecheck
+
+    calls = []
+    monkeypatch.setattr(fern.imagecheck, "command_locked", lambda args: calls.append("locked") or 0)
+    monkeypatch.setattr(fern.imagecheck, "command_range", lambda args: calls.append("range") or 0)
+    assert main(argv) == 0
+    assert calls == [command]
+    with pytest.raises(SystemExit):
+        main(["nomode"])
+    assert calls == [command]
+
+
 def loss_row(error_pct, share_pct, freq_ghz=20.0, width_um=2.0):
     return {"layer": "met5", "width_um": width_um, "freq_ghz": freq_ghz, "fern_ohm_per_m": 1.0,
             "kernel_ohm_per_m": 1.0, "error_pct": error_pct, "share_pct": share_pct}
