@@ -19,8 +19,9 @@ Two commands, each of which sets up a Python 3.11 virtual environment in `.venv`
 | main job: extract every committed case at tt and write its netlists and reports under `build/run/tt/` | `bash scripts/main` |
 | tests: pytest, then `signoff run signoff/fern.toml` | `bash scripts/test` |
 
-The machine must provide Python 3.11, ngspice, Magic, OpenSTA (`sta`), `$PDK_ROOT` with the sky130A
-kit, and `signoff`.
+The machine must provide Python 3.11, ngspice, Magic (`magic`), OpenSTA (`sta`), `$PDK_ROOT` with
+the sky130A kit, and `signoff`. `scripts/setup`, which both commands call, looks for each of them
+before it builds the environment and stops with one line naming the first that is missing.
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
 Every Python package FERN imports (numpy, scipy, spicelib, networkx, pytest, klayout) is served by
 PyPI; `requirements.txt` pins the versions used.
