@@ -76,6 +76,20 @@ def test_delay_and_slew_of_rising_ramps(ramps):
     assert "slew" in transition.describe() and str(ramps) in transition.describe()
 
 
+def test_net_delay_names_the_driver_output_pin_and_the_load_input_pin(tmp_path):
+    raw = pwl_raw(tmp_path, {"src": RISING_SOURCE, "near": [(0, 0), (120 * PS, 0), (200 * PS, 1.8)],
+                             "far": [(0, 0), (150 * PS, 0), (350 * PS, 1.8)]})
+    net = delay(raw, "near", "far")
+    assert net.value == pytest.approx(90 * PS, abs=1e-4 * PS)
+    assert net.method.startswith("first 50 % crossing of driver output pin and load input pin, linear ")
+    assert "rise at near to far" in net.describe()
+    assert "load input pin on its own swing of 0 to 1.8 V" in delay(raw, "near", "far", far_swing=(0.0, 1.8)).method
+
+    # from the path's source the far end keeps its words
+    assert delay(raw, "src", "far").method.startswith("first 50 % crossing of source and far end, linear ")
+    assert delay(raw, "src", "near").method.startswith("first 50 % crossing of source and far end, linear ")
+
+
 def test_delay_and_slew_of_falling_ramps(tmp_path):
     raw = pwl_raw(tmp_path, {"src": FALLING_SOURCE, "far": [(0, 1.8), (150 * PS, 1.8), (350 * PS, 0)]})
     assert delay(raw, "src", "far", edge="fall").value == pytest.approx(125 * PS, abs=1e-4 * PS)

@@ -11,6 +11,10 @@ EDGES = ("rise", "fall")
 
 INTERPOLATION = "linear interpolation between the two raw samples that bracket the crossing (numpy)"
 
+# the path deck's line runs from node near to node far, and in every other
+# deck delay runs from a source to a far end
+ENDS = {("near", "far"): ("driver output pin", "load input pin")}
+
 
 class WaveformError(Exception):
     pass
@@ -185,9 +189,10 @@ def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5, far_sw
     _check_start(raw, far_volts, far, far_edge, far_low, far_high)
     start, source_again = _first_crossing(raw, time, source_volts, source, edge, low, high, fraction)
     end, far_again = _first_crossing(raw, time, far_volts, far, far_edge, far_low, far_high, fraction)
-    method = f"first {100 * fraction:g} % crossing of source and far end, {INTERPOLATION}"
+    reference, measured = ENDS.get((source, far), ("source", "far end"))
+    method = f"first {100 * fraction:g} % crossing of {reference} and {measured}, {INTERPOLATION}"
     if far_swing is not None:
-        method += f", far end on its own swing of {far_low:g} to {far_high:g} V"
+        method += f", {measured} on its own swing of {far_low:g} to {far_high:g} V"
     method += _span(after, until)
     return Figure("delay", end - start, method, (fraction,), (low, high), far, Path(raw), far_edge,
                   source_again or far_again, reference=source)
