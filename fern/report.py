@@ -180,13 +180,26 @@ def files_section(files) -> list[str]:
     return ["## Files", ""] + table(("netlist", "model", "GHz"), rows) + [""]
 
 
-def path_section(paths, left_out) -> list[str]:
-    from fern.paths.cellpath import MAX_STEP, OUT_LOAD, PAD_LOAD, STIMULUS
-    from fern.paths.pathreport import COLUMNS
+def path_section(case, stack, paths, left_out, kinds_asked=None) -> list[str]:
+    """Without kinds_asked, a case with signal lines and no path results is
+    taken as a run that asked for no path kind."""
+    from fern.paths.cellpath import MAX_STEP, OUT_LOAD, PAD_LOAD, STIMULUS, corner_values, signal_lines
+    from fern.paths.pathreport import COLUMNS, corner_sentence
 
     lines = ["## Cell paths", ""]
     if not paths:
-        return lines + ["The case has no signal line, so no cell path runs through it.", ""]
+        signals = signal_lines(case)
+        if not signals:
+            return lines + ["The case has no signal line, so no cell path runs through it.", ""]
+        if kinds_asked:
+            raise ValueError(f"case {case.name}: path kinds {', '.join(kinds_asked)} were asked for, but no path "
+                             "result was given for its report")
+        return lines + [f"No path kind was asked for in this run (`--paths none`), so no cell path runs through "
+                        f"the signal line{'s' if len(signals) > 1 else ''} {', '.join(signals)}.", ""]
+    stray = sorted({result.corner for result in paths} - {stack.corner})
+    if stray:
+        raise ValueError(f"case {case.name}: cell paths of corner {', '.join(stray)} given for a report of corner "
+                         f"{stack.corner}")
     given, taken = STIMULUS["input"], STIMULUS["output"]
     lines += [f"Each path kind runs through each signal line between the kit's cells ({paths[0].cells}). PAD takes a "
               f"{given.ramp * 1e9:g} ns ramp to vddio and back, buf_16 A a {taken.ramp * 1e12:g} ps ramp to vdd, "
@@ -197,7 +210,7 @@ def path_section(paths, left_out) -> list[str]:
               "50 % points of each node's own swing, and slews are 20 to 80 % times, the thresholds of the hd and "
               "gpiov2 Liberty files. The load-pin delay runs from the path's source (PAD or A), the net delay from "
               "the driver pin, and the whole-path delay to X, Y or PAD (to the D pin for in_dff, whose clock is held "
-              "low).", ""]
+              "low).", "", corner_sentence(stack, corner_values(stack.corner)), ""]
     rows = []
     for result in paths:
         for edge in ("rise", "fall"):
@@ -222,7 +235,7 @@ def path_section(paths, left_out) -> list[str]:
     return lines + [""]
 
 
-def write_case_report(path, stack, result, record, miss=None, path_left_out=None) -> None:
+def write_case_report(path, stack, result, record, miss=None, path_left_out=None, kinds_asked=None) -> None:
     case = result["case"]
     lines = [f"# FERN case {case.name}, corner {stack.corner}", "",
              f"Made by `{record['command']}` (FERN {record['version']}, commit {record['commit']}), "
@@ -236,7 +249,7 @@ def write_case_report(path, stack, result, record, miss=None, path_left_out=None
     lines += capacitance_section(result["extraction"])
     lines += sta_section(result["designs"], result["reading"])
     lines += transient_section(result["transients"])
-    lines += path_section(result.get("paths", []), path_left_out or {})
+    lines += path_section(case, stack, result.get("paths", []), path_left_out or {}, kinds_asked)
     lines += files_section(result["files"])
     Path(path).write_text("\n".join(lines))
 

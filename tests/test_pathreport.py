@@ -1,14 +1,17 @@
 import json
 import math
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fern.paths.cellpath import PathRun
-from fern.paths.pathreport import (Compared, RlcRcRow, bin_width, bins, histogram_png, markdown, rlc_rc_rows,
-                                   spread_by, spread_by_kind)
+from fern.paths.cellpath import LIMITS, PathRun, corner_values
+from fern.paths.pathreport import (Compared, RlcRcRow, bin_width, bins, corner_sentence, histogram_png, markdown,
+                                   rlc_rc_rows, spread_by, spread_by_kind)
 from fern.paths.waveform import Figure
+from fern.tech import load_stack
 
 PS = 1e-12
 WIDTH = 0.05 * PS
@@ -219,3 +222,43 @@ def test_summary_of_a_run_without_paths_fails(tmp_path):
 
     (tmp_path / "run").mkdir()
     assert main([str(tmp_path / "run"), "--out", str(tmp_path / "x.md")]) == 1
+
+
+# the corner of the cell paths
+
+CORNER = re.compile(r"Corner (\w+) runs the cells at (\S+) C with the core supply \(vccd\) at (\S+) V and the pad "
+                    r"supplies \(vddio, vdda\) at (\S+) V\. The wires (?:are at (\S+) C and )?use resistor setting "
+                    r"(\w+)\.")
+
+
+def limits_entry(name):
+    with open(LIMITS, "rb") as handle:
+        return next(entry for entry in tomllib.load(handle)["corner"] if entry["name"] == name)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_corner_sentence_gives_the_limits_file_values(name):
+    entry = limits_entry(name)
+    text = corner_sentence(load_stack(name), corner_values(name))
+    shown = CORNER.fullmatch(text)
+    assert shown, text
+    corner, temp, vdd, vddio, wire_temp, setting = shown.groups()
+    assert corner == name and wire_temp is None
+    assert (float(temp), float(vdd), float(vddio)) == (entry["temp"], entry["vdd"], entry["params"]["vddio"])
+    # tt names no resistor setting in the limits file, so it runs at nom
+    assert setting == entry.get("res", "nom")
+
+
+def test_corner_sentences_differ():
+    assert len({corner_sentence(load_stack(name), corner_values(name)) for name in ("tt", "ss", "ff")}) == 3
+
+
+def test_corner_sentence_gives_a_wire_temperature_of_its_own():
+    text = corner_sentence(load_stack("ss", temp=27), corner_values("ss"))
+    corner, temp, _, _, wire_temp, setting = CORNER.fullmatch(text).groups()
+    assert (corner, temp, wire_temp, setting) == ("ss", "100", "27", "high")
+
+
+def test_corner_sentence_of_two_corners_fails():
+    with pytest.raises(ValueError, match="stack is of corner tt and the supplies of corner ss"):
+        corner_sentence(load_stack("tt"), corner_values("ss"))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fern.paths.cellpath import EDGES
+from fern.paths.cellpath import EDGES, SUPPLY_VALUES
 from fern.report import table
 
 PS = 1e-12
@@ -188,6 +188,20 @@ def histogram_png(rows, path, title) -> Path:
     finally:
         plt.close(figure)
     return Path(path)
+
+
+def corner_sentence(stack, corner) -> str:
+    """Supplies, temperature and resistor setting of the corner that the
+    paths ran at, from the stack and corner_values of one corner."""
+    if stack.corner != corner.name:
+        raise ValueError(f"the stack is of corner {stack.corner} and the supplies of corner {corner.name}, "
+                         "both must be one corner")
+    core = ", ".join(node for node, value in SUPPLY_VALUES.items() if value == "vdd")
+    pad = ", ".join(node for node, value in SUPPLY_VALUES.items() if value == "vddio")
+    wires = "" if stack.temp == corner.temp else f"are at {stack.temp:g} C and "
+    return (f"Corner {corner.name} runs the cells at {corner.temp:g} C with the core supply ({core}) at "
+            f"{corner.vdd:g} V and the pad supplies ({pad}) at {corner.vddio:g} V. The wires {wires}use resistor "
+            f"setting {stack.res_setting}.")
 
 
 def picoseconds(value) -> str:
