@@ -4,7 +4,7 @@ from pathlib import Path
 # benches run inside the tree that signoff copied, so fern comes from here
 sys.path.insert(0, str(Path.cwd()))
 
-from fern.cli import single_thread_blas  # noqa: E402
+from fern.common import single_thread_blas  # noqa: E402
 
 single_thread_blas()
 

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fern.cli import single_thread_blas  # noqa: E402
+from fern.common import single_thread_blas  # noqa: E402
 
 
 def main():

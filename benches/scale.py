@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fern.cli import single_thread_blas  # noqa: E402
+from fern.common import single_thread_blas  # noqa: E402
 
 single_thread_blas()
 
@@ -74,7 +74,7 @@ def full_elements(count: int) -> int:
 
 def run_window(arguments):
     cases_file, name, freq, folder = arguments
-    from fern.cli import committed_case
+    from fern.common import committed_case
     from fern.mesh import build_mesh
     from fern.netlist import element_count, write_windowed
     from fern.network import solve_ports
@@ -102,7 +102,7 @@ def run_window(arguments):
 
 def run_full(arguments):
     cases_file, name, freq, _ = arguments
-    from fern.cli import committed_case
+    from fern.common import committed_case
     from fern.mesh import build_mesh
     from fern.network import solve_ports
     from fern.peec import full_model
@@ -137,8 +137,8 @@ def exponent(sizes, values) -> str:
 
 
 def main(argv=None):
+    from fern.markdown import table
     from fern.provenance import commit_of
-    from fern.report import table
 
     parser = argparse.ArgumentParser(prog="python benches/scale.py")
     parser.add_argument("--scratch", default="build/scale")

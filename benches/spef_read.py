@@ -7,14 +7,16 @@ from pathlib import Path
 # benches run inside the tree that signoff copied, so fern comes from here
 sys.path.insert(0, str(Path.cwd()))
 
-from fern.cli import CASES_FILE, run_bench, signoff_stack, single_thread_blas  # noqa: E402
+from fern.common import run_bench, single_thread_blas  # noqa: E402
+from fern.provenance import CASES_FILE  # noqa: E402
+from fern.tech import signoff_stack  # noqa: E402
 
 single_thread_blas()
 
 
 def case_designs(name, run_root):
     from fern.parasitics.capacitance import case_rc
-    from fern.cli import committed_case
+    from fern.common import committed_case
     from fern.parasitics.spef import PATH_KINDS, write_design
 
     case = committed_case(name)

@@ -6,7 +6,8 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fern.cli import signoff_stack, single_thread_blas  # noqa: E402
+from fern.common import single_thread_blas  # noqa: E402
+from fern.tech import signoff_stack  # noqa: E402
 
 UM = 1e-6
 LENGTH = 500 * UM

@@ -7,8 +7,9 @@ from pathlib import Path
 # benches run inside the tree that signoff copied, so fern comes from here
 sys.path.insert(0, str(Path.cwd()))
 
-from fern.cli import (AC_FREQUENCIES, CASES_FILE, committed_case, run_bench, signoff_stack,  # noqa: E402
-                      single_thread_blas)
+from fern.common import AC_FREQUENCIES, committed_case, run_bench, single_thread_blas  # noqa: E402
+from fern.provenance import CASES_FILE  # noqa: E402
+from fern.tech import signoff_stack  # noqa: E402
 
 single_thread_blas()
 

@@ -6,7 +6,8 @@ from pathlib import Path
 # benches run inside the tree that signoff copied, so fern comes from here
 sys.path.insert(0, str(Path.cwd()))
 
-from fern.cli import AC_FREQUENCIES, signoff_stack, single_thread_blas  # noqa: E402
+from fern.common import AC_FREQUENCIES, single_thread_blas  # noqa: E402
+from fern.tech import signoff_stack  # noqa: E402
 
 single_thread_blas()
 

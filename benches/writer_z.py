@@ -8,7 +8,9 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from fern.cli import AC_FREQUENCIES, CASES_FILE, committed_case, signoff_stack, single_thread_blas  # noqa: E402
+from fern.common import AC_FREQUENCIES, committed_case, single_thread_blas  # noqa: E402
+from fern.provenance import CASES_FILE  # noqa: E402
+from fern.tech import signoff_stack  # noqa: E402
 
 single_thread_blas()
 

@@ -307,7 +307,7 @@ def describe(item):
 
 
 def command_locked(args):
-    from fern.cli import signoff_stack
+    from fern.tech import signoff_stack
 
     stack = signoff_stack()
     judged = judge(run_grid(locked_points(stack), workers=args.jobs), line_resistance(stack, LOCKED_LAYERS))
@@ -424,7 +424,7 @@ def drop_line(items, tolerance=1e-8) -> str:
 
 def sigma_table(items, figure, signed, key, values, label, bound_pct) -> list[str]:
     """Error of largest size per conductivity against one other axis of the grid."""
-    from fern.report import table
+    from fern.markdown import table
 
     body = []
     for sigma in RANGE_SIGMAS:
@@ -439,7 +439,7 @@ def sigma_table(items, figure, signed, key, values, label, bound_pct) -> list[st
 
 def loss_lines(items) -> list[str]:
     """Substrate R' against itself at 10 and 1000 S/m, with its share of R."""
-    from fern.report import table
+    from fern.markdown import table
 
     chosen = [item for item in items if item.point.pair == "self" and item.point.layer in LOSS_LAYERS
               and item.point.h_si == LOSS_THICKNESS
@@ -491,7 +491,7 @@ def range_lines(items, bound_pct, seconds, workers, stack):
              f"lines of {widths} at corner {stack.corner} ({stack.temp:g} C). "
              f"{count} points took {seconds:.0f} s on {workers} processes.", ""]
 
-    from fern.report import table
+    from fern.markdown import table
 
     lines += ["## Range", "",
               f"The table gives, for each error and kind of pair, the points within {bound_pct:g} %, the f sigma_si "

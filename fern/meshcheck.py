@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from fern.cli import committed_case
+from fern.common import committed_case
+from fern.markdown import table
 from fern.mesh import build_mesh, halve
 from fern.peec import full_model
 from fern.provenance import commit_of
-from fern.report import table
 from fern.tech import load_stack
 
 FREQUENCIES = (1e9, 5e9, 20e9)

@@ -48,3 +48,7 @@ def project_file(relative: str) -> Path:
     relative to the working folder outside a checkout."""
     root = project_root()
     return root / relative if root is not None else Path(relative)
+
+
+CASES_FILE = project_file("tests/cases/cases.toml")
+PENDING_FILE = project_file("signoff/pending")

@@ -1,15 +1,10 @@
 from pathlib import Path
 
+from fern.markdown import table
 from fern.netlist import element_count
 
 LEVEL_CUTS = ("A group is changed by the level when the level leaves out at least one segment of the "
               "aggressor's window that the sideways image reach did not already take in.")
-
-
-def table(header, rows) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return lines
 
 
 def stack_section(stack) -> list[str]:

@@ -679,3 +679,11 @@ def load_stack(corner: str = "tt", kit: str = "sky130A", pdk_root: str | None = 
     layers = _load_layers(root, kit, sources)
     resistors = _load_resistors(root, kit, setting, sources, metals)
     return Stack(kit, corner, temp, setting, layers, resistors, tuple(sources))
+
+
+def signoff_stack() -> Stack:
+    """Stack of the corner that signoff runs a bench at, tt outside signoff."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    res = os.environ.get("SIGNOFF_RES")
+    return load_stack(corner, temp=float(temp) if temp else None, res_setting=res or None)

@@ -7,8 +7,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from fern.cli import AC_FREQUENCIES, CASES_FILE, committed_case, single_thread_blas
-from fern.provenance import project_file
+from fern.common import AC_FREQUENCIES, committed_case, single_thread_blas
+from fern.provenance import CASES_FILE, project_file
 
 
 def compare_case(name, stack, freqs=AC_FREQUENCIES, wef=None, level=None, run_root="build/window_z", span=None,
@@ -233,9 +233,10 @@ def _sweep_job(arguments):
 
 def report_counts(out, jobs):
     from fern.geometry import load_cases
+    from fern.markdown import table
     from fern.netlist import element_count
     from fern.provenance import commit_of
-    from fern.report import LEVEL_CUTS, table
+    from fern.report import LEVEL_CUTS
 
     names = list(load_cases())
     work = [(name, freq) for name in names for freq in (AC_FREQUENCIES[0], AC_FREQUENCIES[-1])]
@@ -284,9 +285,10 @@ def report_counts(out, jobs):
 
 def report_sweep(out, jobs):
     from fern.image import image_depth
+    from fern.markdown import table
     from fern.mesh import build_mesh
     from fern.provenance import commit_of
-    from fern.report import LEVEL_CUTS, table
+    from fern.report import LEVEL_CUTS
     from fern.tech import load_stack
     from fern.window import SegmentIndex, image_reach, shielding_levels
 
@@ -379,8 +381,8 @@ def _span_job(arguments):
 
 
 def report_span(out, jobs):
+    from fern.markdown import table
     from fern.provenance import commit_of
-    from fern.report import table
 
     work = [(name, corner, freq, narrowed) for name, corner in SPAN_RUNS for freq in AC_FREQUENCIES
             for narrowed in (False, True)]

@@ -3,13 +3,14 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from fern.cli import CASES_FILE, committed_case
+from fern.common import committed_case
 from fern.geometry import load_cases
 from fern.mesh import build_mesh
 from fern.model import SegmentModel
 from fern.parasitics.capacitance import (CapacitanceError, Extraction, extract, farads, hand_difference,
                                          isolated_line, lef_capacitance, parse_spice, read_lef_capacitance, split,
                                          substrate_name)
+from fern.provenance import CASES_FILE
 from fern.tech import TechError, load_stack
 
 NETS = ("sig0", "sig1", "sig2")

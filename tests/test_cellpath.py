@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from fern import ngspice
-from fern.cli import committed_case
+from fern.common import committed_case
 from fern.parasitics.spef import GPIO
 from fern.paths import cellpath
 from fern.paths.cellpath import (AMUX_LEAK, KNEE, LOAD_FLOOR, MAX_STEP, STIMULUS, Corner, Difference, PathRun,

@@ -3,9 +3,9 @@ from pathlib import Path
 import pytest
 
 from fern.parasitics.spef import GPIO
-from fern.paths.cells import (HD_CELLS, instance, kit_cells, prepare, signoff_cells, statements, subckt_ports,
-                              subckt_tree)
+from fern.paths.cells import HD_CELLS, instance, kit_cells, prepare, signoff_cells, subckt_ports
 from fern.paths.gpio import ESD_MODEL, LIBRARY, SPICEINIT, kit_path
+from fern.paths.spicetext import statements, subckt_tree
 from fern.tech import TechError
 
 TREE = """* top of a made-up netlist

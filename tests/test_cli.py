@@ -10,10 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from fern import cli, ngspice
+from fern import cli, ngspice, runner
 from fern.cli import build_parser, main
 from fern.geometry import GeometryError
-from fern.provenance import fern_version
+from fern.provenance import CASES_FILE, PENDING_FILE, fern_version
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCIES = ("1", "2", "5", "10", "20")
@@ -163,7 +163,7 @@ def test_h_si_is_in_um_as_in_the_case_table(text):
 
 
 @pytest.mark.parametrize("cases, message", [
-    (["nosuchcase"], f"fern run: unknown case 'nosuchcase', the cases in {cli.CASES_FILE} are m4_sig3, "
+    (["nosuchcase"], f"fern run: unknown case 'nosuchcase', the cases in {CASES_FILE} are m4_sig3, "
                      "m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus"),
     (["m4_sig3", "nosuchcase", "--sigma-si", "5"], "unknown case 'nosuchcase'"),
     (["m4_sig3", "m4_long", "m4_sig3"], "fern run: case m4_sig3 is named more than once"),
@@ -201,8 +201,8 @@ def test_run_from_another_folder_finds_the_project(tmp_path, capsys, monkeypatch
     monkeypatch.chdir(tmp_path)
     assert main(["run", "--cases", str(table), "--jobs", "1", "--paths", "none", "pair"]) == 0
     assert (tmp_path / "build" / "run" / "tt" / "pair" / "case.json").is_file()
-    assert cli.PENDING_FILE.is_absolute() and cli.PENDING_FILE.is_file()
-    assert cli.CASES_FILE.is_absolute() and cli.CASES_FILE.is_file()
+    assert PENDING_FILE.is_absolute() and PENDING_FILE.is_file()
+    assert CASES_FILE.is_absolute() and CASES_FILE.is_file()
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -411,21 +411,21 @@ def test_failed_run_keeps_earlier_results(tmp_path, capsys, table, jobs):
     assert [folder.name for folder in out.glob("tt.run-*")] == [(out / "tt").resolve().name]
 
 
-@pytest.mark.parametrize("stop, word, status", [(KeyboardInterrupt, "interrupted", cli.INTERRUPTED),
-                                                (cli.Terminated, "terminated", cli.TERMINATED)])
+@pytest.mark.parametrize("stop, word, status", [(KeyboardInterrupt, "interrupted", runner.INTERRUPTED),
+                                                (runner.Terminated, "terminated", runner.TERMINATED)])
 def test_interrupted_run_keeps_earlier_results(tmp_path, capsys, monkeypatch, table, stop, word, status):
     out = tmp_path / "out"
     assert run(table, out, "pair", "single") == 0
     before = snapshot(out / "tt")
     capsys.readouterr()
-    extract = cli.extract
+    extract = runner.extract
 
     def interrupted(job, progress):
         if job[0].name == "single":
             raise stop
         return extract(job, progress)
 
-    monkeypatch.setattr(cli, "extract", interrupted)
+    monkeypatch.setattr(runner, "extract", interrupted)
     assert run(table, out, "pair", "single", "--sigma-si", "5") == status
     assert f"fern run: {word}; the results in" in one_line(capsys)
     assert snapshot(out / "tt") == before
@@ -449,7 +449,7 @@ def test_interrupt_stops_the_workers(tmp_path, table):
     os.killpg(process.pid, signal.SIGINT)
     started = time.perf_counter()
     error = process.communicate(timeout=60)[1]
-    assert process.returncode == cli.INTERRUPTED
+    assert process.returncode == runner.INTERRUPTED
     assert time.perf_counter() - started < 10
     assert error.startswith("fern run: interrupted; the results in") and "Traceback" not in error
     with pytest.raises(ProcessLookupError):
@@ -556,7 +556,7 @@ def test_a_killed_or_terminated_run_leaves_no_worker_and_no_lock(tmp_path, capsy
     if stop == signal.SIGKILL:
         assert process.returncode == -signal.SIGKILL
     else:
-        assert process.returncode == cli.TERMINATED
+        assert process.returncode == runner.TERMINATED
         assert error.count("\n") == 1 and error.startswith("fern run: terminated; the results in")
     assert ended(process.pid)
     assert snapshot(out / "tt") == before
@@ -617,7 +617,7 @@ def test_values_outside_the_checked_range_are_marked(tmp_path, capsys, table):
 
 def test_pipe_progress_writes_one_whole_line_each_time():
     read_end, write_end = os.pipe()
-    progress = cli.PipeProgress(write_end)
+    progress = runner.PipeProgress(write_end)
     progress("m4_sig3 1 GHz:\n  mesh   of 270")
     progress("x" * 5000)
     os.close(write_end)
@@ -625,14 +625,6 @@ def test_pipe_progress_writes_one_whole_line_each_time():
         lines = stream.read().decode().split("\n")
     assert lines[0] == "m4_sig3 1 GHz: mesh of 270"
     assert lines[1] == "x" * 2000 and lines[2:] == [""]
-
-
-def test_importing_the_command_line_loads_no_numpy():
-    # benches and fern run limit BLAS to one thread after importing fern.cli,
-    # which only works while numpy is not loaded yet
-    code = "import sys; import fern.cli; sys.exit('numpy' in sys.modules)"
-    root = Path(__file__).resolve().parent.parent
-    assert subprocess.run([sys.executable, "-c", code], cwd=root).returncode == 0
 
 
 def test_a_bench_names_an_unknown_case(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fern.cli import committed_case
+from fern.common import committed_case
 from fern.netlist import reluctance_gains, write_windowed
 from fern.network import compare, shorted, solve_ports, spice_ports, worst
 from fern.peec import full_model

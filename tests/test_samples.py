@@ -1,10 +1,11 @@
 import re
 from pathlib import Path
 
-from fern.cli import CASES_FILE, committed_case
+from fern.common import committed_case
 from fern.netlist import write_rc
 from fern.parasitics.capacitance import case_rc
 from fern.parasitics.spef import write_spef
+from fern.provenance import CASES_FILE
 from fern.tech import load_stack
 
 SAMPLES = Path(__file__).resolve().parent.parent / "doc" / "samples"

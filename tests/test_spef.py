@@ -4,13 +4,13 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from fern.parasitics.capacitance import NodeCapacitance
-from fern.cli import CASES_FILE
 from fern.geometry import load_cases
 from fern.model import Segment
 from fern.netlist import RCModel, line_nodes
+from fern.parasitics.capacitance import NodeCapacitance
 from fern.parasitics.spef import (PATH_KINDS, harness_text, line_capacitance, spef_text, write_design, write_harness,
                        write_spef)
+from fern.provenance import CASES_FILE
 
 ORIGIN = {"kit": "sky130A", "corner": "tt", "temp": 25.0, "res_setting": "nom", "sigma_si": 1e4, "h_si": 300e-6}
 SEGMENTS = 4

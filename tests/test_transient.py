@@ -2,12 +2,13 @@ from dataclasses import dataclass, field
 
 import pytest
 
-from fern.cli import CASES_FILE, committed_case
+from fern.common import committed_case
 from fern.netlist import write_rc
 from fern.parasitics.capacitance import case_rc
 from fern.paths.transient import (BOUND_FLOOR, RAMP, START, allowed, comparisons, ladder, line_deck, line_pins,
                                   mirror_differences, mirror_pairs, widest, worst, written_ladder)
 from fern.paths.waveform import elmore
+from fern.provenance import CASES_FILE
 from fern.tech import load_stack
 
 

@@ -6,7 +6,7 @@ import pytest
 from scipy import sparse
 from scipy.sparse.linalg import ArpackNoConvergence
 
-from fern.cli import committed_case
+from fern.common import committed_case
 from fern.geometry import Case, Line, Port
 from fern.image import combine, image_depth, image_matrix
 from fern.mesh import build_mesh

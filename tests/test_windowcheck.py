@@ -73,7 +73,7 @@ def test_each_comparison_extracts_in_a_folder_of_its_own(tmp_path, monkeypatch):
 def test_shorted_comparison_below_half_the_resonance():
     from dataclasses import replace
 
-    from fern.cli import committed_case
+    from fern.common import committed_case
     from fern.windowcheck import shorted_below
 
     case = committed_case("m5_pg_sig")

@@ -66,7 +66,7 @@ def substitute_esd(text, substitute, where) -> str:
     """Text of a netlist with the one esd_nfet_g5v0d10v5 instance narrower
     than the model's bin replaced by the substitute, whether its card is one
     line or continued over several."""
-    from fern.paths.cells import statements
+    from fern.paths.spicetext import statements
 
     if substitute not in SUBSTITUTES:
         raise ValueError(f"ESD substitute {substitute!r} is not known, the substitutes are "
@@ -98,7 +98,7 @@ def gpio_netlist(run_dir, substitute=DEFAULT_SUBSTITUTE, kit="sky130A", pdk_root
     """The gpiov2's subcircuits from the kit's fd_io netlist with the input
     path's ESD nfet replaced, copied into run_dir, because the kit's own file
     stays as it is."""
-    from fern.paths.cells import subckt_tree
+    from fern.paths.spicetext import subckt_tree
     from fern.parasitics.spef import GPIO
 
     source = kit_path(NETLIST, kit, pdk_root)
@@ -136,8 +136,8 @@ def pad_to_in(run_dir, substitute=DEFAULT_SUBSTITUTE, corner="tt", temp=25.0, vd
 def report_esd(out, run_root):
     from concurrent.futures import ProcessPoolExecutor
 
+    from fern.markdown import table
     from fern.provenance import commit_of
-    from fern.report import table
 
     names = list(SUBSTITUTES)
     with ProcessPoolExecutor(max_workers=2) as pool:
@@ -166,7 +166,7 @@ def report_esd(out, run_root):
 
 
 def main(argv=None):
-    from fern.cli import single_thread_blas
+    from fern.common import single_thread_blas
 
     single_thread_blas()
     parser = argparse.ArgumentParser(prog="python -m fern.paths.gpio")

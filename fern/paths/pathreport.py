@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fern.markdown import table
 from fern.paths.cellpath import EDGES
-from fern.report import table
 
 PS = 1e-12
 
