@@ -1,11 +1,17 @@
+import ctypes
 import os
+import signal
 import sys
 from dataclasses import replace
+from functools import cache
 from pathlib import Path
 
 from fern.provenance import CASES_FILE
 
 AC_FREQUENCIES = (1e9, 2e9, 5e9, 10e9, 20e9)
+
+# prctl option of Linux that sends a signal to a process when its parent ends
+PR_SET_PDEATHSIG = 1
 
 
 def error_text(error) -> str:
@@ -41,3 +47,28 @@ def committed_case(name, cases_file=CASES_FILE, sigma_si=None, h_si=None):
     if h_si is not None:
         case = replace(case, h_si=h_si)
     return case
+
+
+@cache
+def _libc():
+    return ctypes.CDLL(None, use_errno=True)
+
+
+def end_with_parent(parent: int) -> None:
+    """Have Linux kill this process when its parent ends, and end now if the
+    parent is already gone."""
+    if _libc().prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def tool_start():
+    """preexec_fn of every ngspice, Magic and OpenSTA process that FERN starts."""
+    # A parent-death signal ends a tool with the worker or main process that
+    # started it, also when that process is killed outright, which no group
+    # kill by the main process could answer. Linux sends it when the starting
+    # thread ends, so a tool must be started by the thread that waits for it.
+    parent = os.getpid()
+    _libc()
+    return lambda: end_with_parent(parent)

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from fern.common import tool_start
+
 # ngspice keeps going after many faults (a dropped element line, an aborted
 # analysis, a singular inductance system) and still exits with 0, so its
 # output is searched for these words.
@@ -70,7 +72,7 @@ def run(deck_text: str, run_dir, name: str = "run", timeout: int = 600) -> Path:
     try:
         result = subprocess.run([program, "-b", deck.name], cwd=run_dir, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, errors="replace", timeout=timeout)
+                                text=True, errors="replace", timeout=timeout, preexec_fn=tool_start())
     except subprocess.TimeoutExpired as timeout_error:
         output = timeout_error.stdout or ""
         if isinstance(output, bytes):

@@ -1,4 +1,3 @@
-import ctypes
 import multiprocessing
 import os
 import signal
@@ -8,13 +7,10 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 
-from fern.common import AC_FREQUENCIES, committed_case, error_text
+from fern.common import AC_FREQUENCIES, committed_case, end_with_parent, error_text
 
 INTERRUPTED = 130
 TERMINATED = 143
-
-# prctl option of Linux that sends a signal to a process when its parent ends
-PR_SET_PDEATHSIG = 1
 
 
 class JobError(Exception):
@@ -132,11 +128,7 @@ def _worker_start(parent: int, read_end: int) -> None:
     os.close(read_end)
 
     # a worker ends with its main process, however that ends
-    libc = ctypes.CDLL(None, use_errno=True)
-    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
-        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
-    if os.getppid() != parent:
-        os._exit(1)
+    end_with_parent(parent)
 
 
 def _relay(read_end: int, progress) -> None:

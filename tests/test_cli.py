@@ -572,6 +572,97 @@ def test_a_killed_or_terminated_run_leaves_no_worker_and_no_lock(tmp_path, capsy
     assert "single" in snapshot(out / "tt") or (out / "tt" / "single").is_dir()
 
 
+def processes() -> dict[int, tuple[int, str]]:
+    """Parent pid and command name of every process that has not ended."""
+    found = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name, fields = text[text.index("(") + 1:text.rindex(")")], text.rsplit(")", 1)[1].split()
+        if fields[0] != "Z":
+            found[int(stat.parent.name)] = (int(fields[1]), name)
+    return found
+
+
+def descendants(pid, table) -> list[int]:
+    found, queue = [], [pid]
+    while queue:
+        children = [child for child, (parent, _) in table.items() if parent == queue[-1]]
+        queue.pop()
+        found += children
+        queue += children
+    return found
+
+
+def in_folder(folder) -> list[int]:
+    """Processes that work in folder or name it on their command line."""
+    folder = str(Path(folder).resolve())
+    found = []
+    for pid in processes():
+        try:
+            cwd = os.readlink(f"/proc/{pid}/cwd")
+            command = Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
+        except OSError:
+            continue
+        if cwd.startswith(folder) or folder in command:
+            found.append(pid)
+    return found
+
+
+def path_ngspice(run, tries=1200):
+    """An ngspice of a cell path below the run, waited for."""
+    for _ in range(tries):
+        table = processes()
+        for pid in descendants(run, table):
+            try:
+                cwd = os.readlink(f"/proc/{pid}/cwd")
+            except OSError:
+                continue
+            if table[pid][1] == "ngspice" and "/paths/" in cwd:
+                return pid, table[pid][0]
+        time.sleep(0.1)
+    pytest.fail("no cell path's ngspice started")
+
+
+@pytest.mark.parametrize("jobs, stop, status", [("2", signal.SIGTERM, runner.TERMINATED),
+                                                ("2", signal.SIGINT, runner.INTERRUPTED),
+                                                ("2", signal.SIGKILL, -signal.SIGKILL),
+                                                ("1", signal.SIGTERM, runner.TERMINATED)])
+def test_a_stopped_run_leaves_no_ngspice(tmp_path, capsys, table, jobs, stop, status):
+    out = tmp_path / "out"
+    command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", jobs,
+               "--paths", "in_clk", "pair"]
+    process = subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    try:
+        # two path jobs, so with two workers each ngspice runs in a worker
+        ngspice, parent = path_ngspice(process.pid)
+        assert (parent != process.pid) == (jobs == "2")
+        os.kill(process.pid, stop)
+        error = process.communicate(timeout=60)[1]
+        assert process.returncode == status
+        if stop != signal.SIGKILL:
+            assert error.count("\n") == 1 and error.startswith("fern run: ")
+        for _ in range(100):
+            left = sorted(set(group_members(process.pid)) | set(in_folder(tmp_path)))
+            if not left:
+                break
+            time.sleep(0.05)
+        assert left == [] and ngspice not in processes()
+    finally:
+        for pid in [*group_members(process.pid), *in_folder(tmp_path)]:
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+    capsys.readouterr()
+    assert run(table, out, "single") == 0
+    assert (out / "tt" / "single" / "case.json").is_file()
+
+
 def test_workers_of_a_normal_run_exit_with_status_zero(tmp_path, monkeypatch, table):
     started = []
     start = multiprocessing.process.BaseProcess.start

@@ -6,6 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from fern.common import tool_start
 from fern.tech import TechError, _kit_file, _kit_root, _magic_path
 
 SUBSTRATE = "SUB"
@@ -154,7 +155,7 @@ def extract(case, gds, run_dir, kit: str = "sky130A", pdk_root: str | None = Non
     try:
         result = subprocess.run(command, cwd=run_dir, env=environment, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                errors="replace", timeout=MAGIC_TIMEOUT)
+                                errors="replace", timeout=MAGIC_TIMEOUT, preexec_fn=tool_start())
     except subprocess.TimeoutExpired:
         raise CapacitanceError(f"magic did not finish in {MAGIC_TIMEOUT} s, run folder {run_dir}") from None
     (run_dir / "magic.log").write_text(result.stdout)

@@ -5,6 +5,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from fern.common import tool_start
 from fern.provenance import project_file
 from fern.tech import _kit_file, _kit_root
 
@@ -142,7 +143,7 @@ def run(liberty, harnesses, run_dir, timeout=STA_TIMEOUT) -> ReadCheck:
     try:
         result = subprocess.run(command, cwd=run_dir, env=environment, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                errors="replace", timeout=timeout)
+                                errors="replace", timeout=timeout, preexec_fn=tool_start())
     except subprocess.TimeoutExpired as expired:
         output = expired.stdout or ""
         log.write_text(output.decode(errors="replace") if isinstance(output, bytes) else output)

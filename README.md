@@ -55,8 +55,9 @@ into a folder of its own, `build/run/tt.run-*`, and `build/run/tt` becomes a lin
 only after every case has been written, so a failed, interrupted or terminated run leaves the
 earlier results as they were. Its own folder then stays, with its log, until the next run of that
 corner. Only the main process holds the corner's lock, and the workers end with it however it
-ends, so a killed run never locks its corner. A run refused because another holds the lock names
-that run's process. Cases that a run does not name are copied over from the earlier results. Each
+ends, so a killed run never locks its corner. Each ngspice, Magic and OpenSTA process ends with the
+worker or main process that started it, so a stopped run leaves no tool running. A run refused
+because another holds the lock names that run's process. Cases that a run does not name are copied over from the earlier results. Each
 case folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, the RC-limit netlist
 (`m4_sig3_rc_tt.sp`, R_DC per segment at the corner and the capacitance, nothing inductive), for a
 case with a signal line a Verilog harness and a SPEF for each path kind (in_clk, in_inv, in_dff,
