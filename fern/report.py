@@ -242,7 +242,7 @@ def write_index(path, corner, records, latest) -> None:
         window = f"level {record['level']}, WEF {record['wef']:g}" if record["windowed"] else "none"
         rows.append((f"[{record['case']}]({record['case']}/report.md)", f"`{record['command']}`", record["commit"],
                      record["finished"], f"{record['sigma_si']:.6g}", f"{record['h_si_um']:.6g}", window,
-                     len(record["files"])))
+                     sum(name.endswith(".sp") for name in record["files"])))
     lines = [f"# FERN results, corner {corner}", "",
              "Each folder beside this report holds the netlists of one case and a report of its own. "
              "The table gives the run that made each folder.", ""]

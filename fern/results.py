@@ -9,6 +9,9 @@ from pathlib import Path
 
 RECORD = "case.json"
 
+# folder of the kit's cells that a run with cell paths writes beside its cases
+CELLS = "cells"
+
 # keys of a case record that the index of a corner reads
 RECORD_KEYS = ("case", "command", "commit", "finished", "sigma_si", "h_si_um", "windowed", "wef", "level", "files")
 
@@ -86,7 +89,7 @@ class RunFolder:
         if current is None:
             return carried, dropped
         for folder in sorted(path for path in current.iterdir() if path.is_dir()):
-            if folder.name in redone:
+            if folder.name in redone or folder.name == CELLS:
                 continue
             try:
                 read_record(folder)
@@ -94,8 +97,17 @@ class RunFolder:
                 dropped.append(str(error))
                 continue
             shutil.copytree(folder, self.folder / folder.name)
+            self._repoint(self.folder / folder.name / "report.md", current)
             carried.append(folder.name)
         return carried, dropped
+
+    def _repoint(self, report, earlier) -> None:
+        """Name the carried copies of the raw files in a carried report, in
+        place of the earlier run folder, which publish() removes."""
+        if not (report.is_file() and earlier.name.startswith(f"{self.corner}.run-")):
+            return
+        text = report.read_text()
+        report.write_text(text.replace(f"{earlier.name}/", f"{self.folder.name}/"))
 
     def publish(self) -> None:
         previous = self.current()

@@ -198,7 +198,6 @@ class RunLog:
         self.handle.close()
 
 
-
 def run_corner(args, names, command):
     """One corner of fern run, of the cases named, into a run folder that
     becomes the corner's results only when every case has been written."""
@@ -260,7 +259,38 @@ def path_record(result) -> dict:
                           for edge, figures in edges.items()} for form, edges in result.figures.items()}}
 
 
+def write_paths(folder, corner, command, order, carried=()) -> bool:
+    """paths.md and paths.png from the path records of every case in the run
+    folder, carried cases included, in the order of the case table. False
+    when no path has both the RC limit and the windowed model."""
+    from fern.paths.pathreport import histogram_png, markdown, rows_from_records
+    from fern.provenance import fern_commit, fern_version
+    from fern.results import read_records
+
+    rank = {name: index for index, name in enumerate(order)}
+    records = sorted(read_records(folder), key=lambda record: (rank.get(record["case"], len(rank)), record["case"]))
+    try:
+        rows = rows_from_records(records)
+    except ValueError as error:
+        raise JobError(f"{folder}: {error}") from None
+    if not rows:
+        return False
+    shown = [record for record in records if any(row.case == record["case"] for row in rows)]
+    sources = list(dict.fromkeys(record["path_cells"] for record in shown if record.get("path_cells")))
+    earlier = [record["case"] for record in shown if record["case"] in carried]
+    lines = [f"# FERN cell paths, corner {corner}", "",
+             f"Made by `{command}` (FERN {fern_version()}, commit {fern_commit()}) from the path records of every "
+             f"case in this folder. Cells: {' and '.join(sources) or 'not recorded'}."]
+    if earlier:
+        lines[-1] += (f" The paths of {', '.join(earlier)} were run by earlier runs, which their reports and "
+                      "case.json name.")
+    histogram_png(rows, folder / "paths.png", f"RLC against RC limit, corner {corner}")
+    (folder / "paths.md").write_text("\n".join(lines + [""] + markdown(rows, "paths.png")) + "\n")
+    return True
+
+
 def _run(args, run, log, stack, cases, misses, path_left_out, command):
+    from fern.geometry import load_cases
     from fern.netlist import (FORMS, check_written_windowed, rc_model, subckt_name, write_full, write_rc,
                               write_windowed)
     from fern.imagecheck import loss_summary
@@ -270,7 +300,7 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
     from fern.provenance import fern_commit, fern_version
     from fern.ranges import describe, outside_checked
     from fern.report import write_case_report, write_index
-    from fern.results import RECORD, read_records, write_record
+    from fern.results import CELLS, RECORD, read_records, write_record
     from fern.window import DEFAULT_LEVEL, DEFAULT_WEF
 
     wef = DEFAULT_WEF if args.wef is None else args.wef
@@ -356,10 +386,9 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
     from fern.paths.cellpath import corner_values, signal_lines
     from fern.paths.cells import kit_cells
     from fern.paths.gpio import DEFAULT_SUBSTITUTE
-    from fern.paths.pathreport import histogram_png, markdown, rlc_rc_rows
 
     corner = corner_values(stack.corner)
-    cells = kit_cells(run.folder / "cells", stack.corner, corner.temp, DEFAULT_SUBSTITUTE) if args.paths else None
+    cells = kit_cells(run.folder / CELLS, stack.corner, corner.temp, DEFAULT_SUBSTITUTE) if args.paths else None
     path_jobs = [(case, stack, line, kind, run.folder / name / "paths" / line / kind, extractions[name], f_max, wef,
                   level, name not in misses and (name, line, kind) not in path_left_out, cells, corner)
                  for name, case in cases.items() for line in signal_lines(case) for kind in args.paths]
@@ -374,13 +403,6 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
             (line, kind) for case in cases.values() for line in signal_lines(case) for kind in args.paths)}
         for name in paths:
             paths[name].sort(key=lambda result: order[result.line, result.kind])
-        compared = [result for name in cases for result in paths[name] if "window" in result.figures]
-        if compared:
-            rows = rlc_rc_rows(compared)
-            histogram_png(rows, run.folder / "paths.png", f"RLC against RC limit, corner {stack.corner}")
-            (run.folder / "paths.md").write_text("\n".join(
-                [f"# FERN cell paths, corner {stack.corner}", "", f"Made by `{command}` (FERN {fern_version()}, "
-                 f"commit {fern_commit()}). Cells: {cells.source}.", ""] + markdown(rows, "paths.png")) + "\n")
 
     finished_at = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     results = {}
@@ -413,6 +435,7 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
                                                         key=lambda row: (row["width_um"], row["freq_ghz"]))),
                   "capacitance": capacitance_record(extractions[name]),
                   "transient": [transient_record(item) for item in result["transients"]],
+                  "paths_asked": list(args.paths), "path_cells": cells.source if cells else None,
                   "paths": [path_record(item) for item in result["paths"]],
                   "files": [item[0] for item in result["files"]]
                            + [path.name for design in designs.get(name, []) for path in (design.verilog, design.spef)]}
@@ -428,8 +451,9 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
               f"its log is fern.log.")
     if carried:
         latest += f" {', '.join(carried)} {'was' if len(carried) == 1 else 'were'} kept from earlier runs."
-    if (run.folder / "paths.md").is_file():
-        latest += " Its cell paths, RLC against the RC limit, are in [paths.md](paths.md) with the histogram paths.png."
+    if write_paths(run.folder, stack.corner, command, list(load_cases(args.table)), carried):
+        latest += (" The cell paths of every case here, RLC against the RC limit, are in [paths.md](paths.md) with "
+                   "the histogram paths.png.")
     write_index(run.folder / "report.md", stack.corner, read_records(run.folder), latest)
 
     netlists = sum(len(result["files"]) for result in results.values())

@@ -310,6 +310,9 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
     assert sorted(path.name for path in link.iterdir()) == ["fern.log", "pair", "report.md", "single"]
     index = (link / "report.md").read_text()
     assert "[pair](pair/report.md)" in index and "[single](single/report.md)" in index
+    rows = [line.split(" | ") for line in index.splitlines() if line.startswith("| [")]
+    assert [(row[0], row[-1]) for row in rows] == [("| [pair](pair/report.md)", "11 |"),
+                                                   ("| [single](single/report.md)", "11 |")]
     subckts = set()
     for name, sigma in (("pair", "10000"), ("single", "10")):
         record = json.loads((link / name / "case.json").read_text())
@@ -460,9 +463,15 @@ def test_interrupt_stops_the_workers(tmp_path, table):
 def test_run_of_some_cases_keeps_the_others(tmp_path, capsys, table):
     out = tmp_path / "out"
     assert run(table, out, "pair", "single") == 0
-    pair = snapshot(out / "tt" / "pair")
+    pair, first = snapshot(out / "tt" / "pair"), (out / "tt").resolve().name
     assert run(table, out, "single", "--sigma-si", "5", "--h-si", "0.2mm") == 0
-    assert snapshot(out / "tt" / "pair") == pair
+
+    # the carried report names the raw files in their new folder, and is otherwise the same
+    carried = snapshot(out / "tt" / "pair")
+    report = pair.pop("report.md").decode()
+    assert first in report
+    assert carried.pop("report.md").decode() == report.replace(first, (out / "tt").resolve().name)
+    assert carried == pair
 
     record = json.loads((out / "tt" / "single" / "case.json").read_text())
     assert (record["sigma_si"], record["h_si_um"]) == (5, 200)
@@ -747,5 +756,23 @@ def test_run_plays_back_a_cell_path(tmp_path, capsys, table):
     assert "## Cell paths" in report and "| sig0 | in_clk | rise |" in report
     summary = (link / "paths.md").read_text()
     assert "paths.png" in summary and "| total |  | 2 |" in summary
+    assert (link / "paths.png").read_bytes().startswith(b"\x89PNG")
+    assert "[paths.md](paths.md)" in (link / "report.md").read_text()
+    assert record["paths_asked"] == ["in_clk"]
+    first = link.resolve()
+
+    # a run of another case without paths keeps single, its raw files and its paths
+    capsys.readouterr()
+    assert run(table, out, "pair") == 0
+    printed = capsys.readouterr().out
+    assert "not kept" not in printed and "cells" not in printed
+    assert json.loads((link / "pair" / "case.json").read_text())["paths_asked"] == []
+    report = (link / "single" / "report.md").read_text()
+    raws = re.findall(r"raw file (\S+\.raw)", report)
+    assert len(raws) > 10 and first.name not in report
+    assert all(Path(raw).resolve().is_relative_to(link.resolve()) and Path(raw).is_file() for raw in raws)
+    summary = (link / "paths.md").read_text()
+    assert "| total |  | 2 |" in summary and "The paths of single were run by earlier runs" in summary
+    assert "| single | sig0 | in_clk | rise |" in summary
     assert (link / "paths.png").read_bytes().startswith(b"\x89PNG")
     assert "[paths.md](paths.md)" in (link / "report.md").read_text()

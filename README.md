@@ -43,6 +43,7 @@ working folder unless `--out` names another.
 | `--pending` | pending list, whose `miss:window_z_CASE` rows withhold a windowed model | the project's `signoff/pending` |
 | `--out` | folder for the results of every corner, a non-empty path | `build/run` |
 | `--jobs` | worker processes, each running one case at one frequency | one per core that the CPU affinity allows |
+| `--paths` | cell path kinds run through every signal line, comma-separated from in_clk, in_inv, in_dff and out_pad, or `none` | every kind |
 | `--debug` | print the traceback of an error | off |
 
 Every value is checked before anything is written. The case table obeys the same substrate limits
@@ -57,7 +58,9 @@ earlier results as they were. Its own folder then stays, with its log, until the
 corner. Only the main process holds the corner's lock, and the workers end with it however it
 ends, so a killed run never locks its corner. Each ngspice, Magic and OpenSTA process ends with the
 worker or main process that started it, so a stopped run leaves no tool running. A run refused
-because another holds the lock names that run's process. Cases that a run does not name are copied over from the earlier results. Each
+because another holds the lock names that run's process. Cases that a run does not name are
+copied over from the earlier results with their raw files, and their reports are changed to name
+the copies. Each
 case folder holds the full and windowed netlists at 1, 2, 5, 10 and 20 GHz, the RC-limit netlist
 (`m4_sig3_rc_tt.sp`, R_DC per segment at the corner and the capacitance, nothing inductive), for a
 case with a signal line a Verilog harness and a SPEF for each path kind (in_clk, in_inv, in_dff,
@@ -217,7 +220,9 @@ nfet lies below the combined library's bin, so every netlist of the gpiov2 carri
 model (folder `CASE/paths/LINE/KIND/`), on the kit's plain netlists, one thread per ngspice run and
 `--jobs` workers. Each case's `report.md` gives the figures of every path and edge with their
 methods and raw files, and `paths.md` beside the index gives the RLC-versus-RC table, the bin
-counts and the histogram `paths.png`. `reports/cell_paths.md` is the summary of such a run at
+counts and the histogram `paths.png`, rebuilt by every run from the path records of every case in
+the folder, carried cases included. `paths_asked` in case.json lists the kinds that `--paths` asked
+for, and is empty after `--paths none`. `reports/cell_paths.md` is the summary of such a run at
 commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin slew by at most
 7.0 ps (m4_long driven by buf_16, 10 % of its RC-limit slew) from the RC limit.
 
