@@ -1,15 +1,10 @@
 from pathlib import Path
 
+from fern.markdown import table
 from fern.netlist import element_count
 
 LEVEL_CUTS = ("A group is changed by the level when the level leaves out at least one segment of the "
               "aggressor's window that the sideways image reach did not already take in.")
-
-
-def table(header, rows) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return lines
 
 
 def stack_section(stack) -> list[str]:
@@ -260,7 +255,7 @@ def write_index(path, corner, records, latest) -> None:
         window = f"level {record['level']}, WEF {record['wef']:g}" if record["windowed"] else "none"
         rows.append((f"[{record['case']}]({record['case']}/report.md)", f"`{record['command']}`", record["commit"],
                      record["finished"], f"{record['sigma_si']:.6g}", f"{record['h_si_um']:.6g}", window,
-                     len(record["files"])))
+                     sum(name.endswith(".sp") for name in record["files"])))
     lines = [f"# FERN results, corner {corner}", "",
              "Each folder beside this report holds the netlists of one case and a report of its own. "
              "The table gives the run that made each folder.", ""]

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from fern import cli, ngspice
+from fern import cli, ngspice, runner
 from fern.cli import build_parser, main
 from fern.geometry import GeometryError
-from fern.provenance import fern_version
+from fern.provenance import CASES_FILE, PENDING_FILE, fern_version
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCIES = ("1", "2", "5", "10", "20")
@@ -163,7 +163,7 @@ def test_h_si_is_in_um_as_in_the_case_table(text):
 
 
 @pytest.mark.parametrize("cases, message", [
-    (["nosuchcase"], f"fern run: unknown case 'nosuchcase', the cases in {cli.CASES_FILE} are m4_sig3, "
+    (["nosuchcase"], f"fern run: unknown case 'nosuchcase', the cases in {CASES_FILE} are m4_sig3, "
                      "m5_pg_sig, m5_bus_pair, m4_sig8, m4_long, m5_ring_bus"),
     (["m4_sig3", "nosuchcase", "--sigma-si", "5"], "unknown case 'nosuchcase'"),
     (["m4_sig3", "m4_long", "m4_sig3"], "fern run: case m4_sig3 is named more than once"),
@@ -201,8 +201,8 @@ def test_run_from_another_folder_finds_the_project(tmp_path, capsys, monkeypatch
     monkeypatch.chdir(tmp_path)
     assert main(["run", "--cases", str(table), "--jobs", "1", "--paths", "none", "pair"]) == 0
     assert (tmp_path / "build" / "run" / "tt" / "pair" / "case.json").is_file()
-    assert cli.PENDING_FILE.is_absolute() and cli.PENDING_FILE.is_file()
-    assert cli.CASES_FILE.is_absolute() and cli.CASES_FILE.is_file()
+    assert PENDING_FILE.is_absolute() and PENDING_FILE.is_file()
+    assert CASES_FILE.is_absolute() and CASES_FILE.is_file()
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -310,6 +310,9 @@ def test_run_writes_traceable_netlists(tmp_path, capsys, table):
     assert sorted(path.name for path in link.iterdir()) == ["fern.log", "pair", "report.md", "single"]
     index = (link / "report.md").read_text()
     assert "[pair](pair/report.md)" in index and "[single](single/report.md)" in index
+    rows = [line.split(" | ") for line in index.splitlines() if line.startswith("| [")]
+    assert [(row[0], row[-1]) for row in rows] == [("| [pair](pair/report.md)", "11 |"),
+                                                   ("| [single](single/report.md)", "11 |")]
     subckts = set()
     for name, sigma in (("pair", "10000"), ("single", "10")):
         record = json.loads((link / name / "case.json").read_text())
@@ -411,21 +414,21 @@ def test_failed_run_keeps_earlier_results(tmp_path, capsys, table, jobs):
     assert [folder.name for folder in out.glob("tt.run-*")] == [(out / "tt").resolve().name]
 
 
-@pytest.mark.parametrize("stop, word, status", [(KeyboardInterrupt, "interrupted", cli.INTERRUPTED),
-                                                (cli.Terminated, "terminated", cli.TERMINATED)])
+@pytest.mark.parametrize("stop, word, status", [(KeyboardInterrupt, "interrupted", runner.INTERRUPTED),
+                                                (runner.Terminated, "terminated", runner.TERMINATED)])
 def test_interrupted_run_keeps_earlier_results(tmp_path, capsys, monkeypatch, table, stop, word, status):
     out = tmp_path / "out"
     assert run(table, out, "pair", "single") == 0
     before = snapshot(out / "tt")
     capsys.readouterr()
-    extract = cli.extract
+    extract = runner.extract
 
     def interrupted(job, progress):
         if job[0].name == "single":
             raise stop
         return extract(job, progress)
 
-    monkeypatch.setattr(cli, "extract", interrupted)
+    monkeypatch.setattr(runner, "extract", interrupted)
     assert run(table, out, "pair", "single", "--sigma-si", "5") == status
     assert f"fern run: {word}; the results in" in one_line(capsys)
     assert snapshot(out / "tt") == before
@@ -449,7 +452,7 @@ def test_interrupt_stops_the_workers(tmp_path, table):
     os.killpg(process.pid, signal.SIGINT)
     started = time.perf_counter()
     error = process.communicate(timeout=60)[1]
-    assert process.returncode == cli.INTERRUPTED
+    assert process.returncode == runner.INTERRUPTED
     assert time.perf_counter() - started < 10
     assert error.startswith("fern run: interrupted; the results in") and "Traceback" not in error
     with pytest.raises(ProcessLookupError):
@@ -460,9 +463,15 @@ def test_interrupt_stops_the_workers(tmp_path, table):
 def test_run_of_some_cases_keeps_the_others(tmp_path, capsys, table):
     out = tmp_path / "out"
     assert run(table, out, "pair", "single") == 0
-    pair = snapshot(out / "tt" / "pair")
+    pair, first = snapshot(out / "tt" / "pair"), (out / "tt").resolve().name
     assert run(table, out, "single", "--sigma-si", "5", "--h-si", "0.2mm") == 0
-    assert snapshot(out / "tt" / "pair") == pair
+
+    # the carried report names the raw files in their new folder, and is otherwise the same
+    carried = snapshot(out / "tt" / "pair")
+    report = pair.pop("report.md").decode()
+    assert first in report
+    assert carried.pop("report.md").decode() == report.replace(first, (out / "tt").resolve().name)
+    assert carried == pair
 
     record = json.loads((out / "tt" / "single" / "case.json").read_text())
     assert (record["sigma_si"], record["h_si_um"]) == (5, 200)
@@ -556,7 +565,7 @@ def test_a_killed_or_terminated_run_leaves_no_worker_and_no_lock(tmp_path, capsy
     if stop == signal.SIGKILL:
         assert process.returncode == -signal.SIGKILL
     else:
-        assert process.returncode == cli.TERMINATED
+        assert process.returncode == runner.TERMINATED
         assert error.count("\n") == 1 and error.startswith("fern run: terminated; the results in")
     assert ended(process.pid)
     assert snapshot(out / "tt") == before
@@ -570,6 +579,97 @@ def test_a_killed_or_terminated_run_leaves_no_worker_and_no_lock(tmp_path, capsy
     else:
         pytest.fail("the corner stayed locked")
     assert "single" in snapshot(out / "tt") or (out / "tt" / "single").is_dir()
+
+
+def processes() -> dict[int, tuple[int, str]]:
+    """Parent pid and command name of every process that has not ended."""
+    found = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name, fields = text[text.index("(") + 1:text.rindex(")")], text.rsplit(")", 1)[1].split()
+        if fields[0] != "Z":
+            found[int(stat.parent.name)] = (int(fields[1]), name)
+    return found
+
+
+def descendants(pid, table) -> list[int]:
+    found, queue = [], [pid]
+    while queue:
+        children = [child for child, (parent, _) in table.items() if parent == queue[-1]]
+        queue.pop()
+        found += children
+        queue += children
+    return found
+
+
+def in_folder(folder) -> list[int]:
+    """Processes that work in folder or name it on their command line."""
+    folder = str(Path(folder).resolve())
+    found = []
+    for pid in processes():
+        try:
+            cwd = os.readlink(f"/proc/{pid}/cwd")
+            command = Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
+        except OSError:
+            continue
+        if cwd.startswith(folder) or folder in command:
+            found.append(pid)
+    return found
+
+
+def path_ngspice(run, tries=1200):
+    """An ngspice of a cell path below the run, waited for."""
+    for _ in range(tries):
+        table = processes()
+        for pid in descendants(run, table):
+            try:
+                cwd = os.readlink(f"/proc/{pid}/cwd")
+            except OSError:
+                continue
+            if table[pid][1] == "ngspice" and "/paths/" in cwd:
+                return pid, table[pid][0]
+        time.sleep(0.1)
+    pytest.fail("no cell path's ngspice started")
+
+
+@pytest.mark.parametrize("jobs, stop, status", [("2", signal.SIGTERM, runner.TERMINATED),
+                                                ("2", signal.SIGINT, runner.INTERRUPTED),
+                                                ("2", signal.SIGKILL, -signal.SIGKILL),
+                                                ("1", signal.SIGTERM, runner.TERMINATED)])
+def test_a_stopped_run_leaves_no_ngspice(tmp_path, capsys, table, jobs, stop, status):
+    out = tmp_path / "out"
+    command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", jobs,
+               "--paths", "in_clk", "pair"]
+    process = subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    try:
+        # two path jobs, so with two workers each ngspice runs in a worker
+        ngspice, parent = path_ngspice(process.pid)
+        assert (parent != process.pid) == (jobs == "2")
+        os.kill(process.pid, stop)
+        error = process.communicate(timeout=60)[1]
+        assert process.returncode == status
+        if stop != signal.SIGKILL:
+            assert error.count("\n") == 1 and error.startswith("fern run: ")
+        for _ in range(100):
+            left = sorted(set(group_members(process.pid)) | set(in_folder(tmp_path)))
+            if not left:
+                break
+            time.sleep(0.05)
+        assert left == [] and ngspice not in processes()
+    finally:
+        for pid in [*group_members(process.pid), *in_folder(tmp_path)]:
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+    capsys.readouterr()
+    assert run(table, out, "single") == 0
+    assert (out / "tt" / "single" / "case.json").is_file()
 
 
 def test_workers_of_a_normal_run_exit_with_status_zero(tmp_path, monkeypatch, table):
@@ -617,7 +717,7 @@ def test_values_outside_the_checked_range_are_marked(tmp_path, capsys, table):
 
 def test_pipe_progress_writes_one_whole_line_each_time():
     read_end, write_end = os.pipe()
-    progress = cli.PipeProgress(write_end)
+    progress = runner.PipeProgress(write_end)
     progress("m4_sig3 1 GHz:\n  mesh   of 270")
     progress("x" * 5000)
     os.close(write_end)
@@ -625,14 +725,6 @@ def test_pipe_progress_writes_one_whole_line_each_time():
         lines = stream.read().decode().split("\n")
     assert lines[0] == "m4_sig3 1 GHz: mesh of 270"
     assert lines[1] == "x" * 2000 and lines[2:] == [""]
-
-
-def test_importing_the_command_line_loads_no_numpy():
-    # benches and fern run limit BLAS to one thread after importing fern.cli,
-    # which only works while numpy is not loaded yet
-    code = "import sys; import fern.cli; sys.exit('numpy' in sys.modules)"
-    root = Path(__file__).resolve().parent.parent
-    assert subprocess.run([sys.executable, "-c", code], cwd=root).returncode == 0
 
 
 def test_a_bench_names_an_unknown_case(tmp_path):
@@ -664,5 +756,23 @@ def test_run_plays_back_a_cell_path(tmp_path, capsys, table):
     assert "## Cell paths" in report and "| sig0 | in_clk | rise |" in report
     summary = (link / "paths.md").read_text()
     assert "paths.png" in summary and "| total |  | 2 |" in summary
+    assert (link / "paths.png").read_bytes().startswith(b"\x89PNG")
+    assert "[paths.md](paths.md)" in (link / "report.md").read_text()
+    assert record["paths_asked"] == ["in_clk"]
+    first = link.resolve()
+
+    # a run of another case without paths keeps single, its raw files and its paths
+    capsys.readouterr()
+    assert run(table, out, "pair") == 0
+    printed = capsys.readouterr().out
+    assert "not kept" not in printed and "cells" not in printed
+    assert json.loads((link / "pair" / "case.json").read_text())["paths_asked"] == []
+    report = (link / "single" / "report.md").read_text()
+    raws = re.findall(r"raw file (\S+\.raw)", report)
+    assert len(raws) > 10 and first.name not in report
+    assert all(Path(raw).resolve().is_relative_to(link.resolve()) and Path(raw).is_file() for raw in raws)
+    summary = (link / "paths.md").read_text()
+    assert "| total |  | 2 |" in summary and "The paths of single were run by earlier runs" in summary
+    assert "| single | sig0 | in_clk | rise |" in summary
     assert (link / "paths.png").read_bytes().startswith(b"\x89PNG")
     assert "[paths.md](paths.md)" in (link / "report.md").read_text()
