@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -10,9 +11,10 @@ from fern import ngspice
 from fern.cli import committed_case
 from fern.parasitics.spef import GPIO
 from fern.paths import cellpath
-from fern.paths.cellpath import (AMUX_LEAK, KNEE, LOAD_FLOOR, MAX_STEP, STIMULUS, Corner, Difference, PathRun,
-                                 corner_values, differences, gpio_connections, instances, load_bound, measure,
-                                 path_deck, roles, run_path, signoff_corner, supplies, total_bound, worst)
+from fern.paths.cellpath import (AMUX_LEAK, HOLD, KNEE, LOAD_FLOOR, MAX_STEP, STIMULUS, TIMELINES, Corner,
+                                 Difference, PathRun, corner_values, differences, gpio_connections, instances,
+                                 load_bound, measure, path_deck, roles, run_path, signoff_corner, supplies, timeline,
+                                 total_bound, worst)
 from fern.paths.cells import kit_cells
 from fern.paths.waveform import Figure, WaveformError
 
@@ -20,6 +22,7 @@ PS = 1e-12
 NS = 1e-9
 TT = Corner("tt", 1.8, 3.3, 25.0)
 SS = Corner("ss", 1.6, 3.0, 100.0)
+FF = Corner("ff", 1.95, 5.5, -40.0)
 NETS = ["sig0", "sig1", "sig2"]
 
 
@@ -38,7 +41,7 @@ def cells(tmp_path_factory):
 def test_corners_of_the_limits_file():
     assert corner_values("tt") == TT
     assert corner_values("ss") == SS
-    assert corner_values("ff") == Corner("ff", 1.95, 5.5, -40.0)
+    assert corner_values("ff") == FF
 
 
 def limits(folder, corner):
@@ -96,6 +99,32 @@ def test_signoff_corner_that_is_not_a_number(monkeypatch, key, value):
     monkeypatch.setenv(key, value)
     with pytest.raises(ValueError, match="signoff gave a supply or temperature that is not a finite number"):
         signoff_corner()
+
+
+# timelines
+
+def test_every_corner_of_the_limits_file_has_a_timeline():
+    with open(cellpath.LIMITS, "rb") as handle:
+        names = [entry["name"] for entry in tomllib.load(handle)["corner"]]
+    assert sorted(TIMELINES) == sorted(names)
+    for name in names:
+        assert set(TIMELINES[name]) == {"input", "output"}
+
+
+def test_ss_takes_longer_halves_with_the_same_ramps():
+    for kind in ("in_clk", "out_pad"):
+        fast, slow = timeline(kind, TT), timeline(kind, SS)
+        assert timeline(kind, FF) == fast
+        assert slow.ramp == fast.ramp and slow.rise_start == fast.rise_start
+        assert slow.fall_start > fast.fall_start
+        assert slow.stop - slow.fall_start > fast.stop - fast.fall_start
+    assert timeline("in_inv", SS) == TIMELINES["ss"]["input"]
+    assert timeline("out_pad", SS) == TIMELINES["ss"]["output"]
+
+
+def test_a_corner_without_a_timeline_fails():
+    with pytest.raises(ValueError, match="corner 'fs' has no cell-path timeline, the corners with one are tt, ff, ss"):
+        timeline("in_clk", Corner("fs", 1.8, 3.3, 25.0))
 
 
 # roles and connections
@@ -160,7 +189,7 @@ def test_supplies_of_a_corner():
 def test_path_deck_of_each_kind(case, cells, kind, driver, load, high):
     deck = path_deck(case, "sig1", kind, cells, "model.sp", "model", NETS, SS)
     lines = deck.splitlines()
-    stimulus = STIMULUS["output" if kind == "out_pad" else "input"]
+    stimulus = TIMELINES["ss"]["output" if kind == "out_pad" else "input"]
     assert lines[0] == f"FERN cell path: m4_sig3 sig1 {kind}"
     assert ngspice.sets_klu(deck) and "set num_threads=1" in lines
     assert all(card in lines for card in supplies(SS))
@@ -240,6 +269,51 @@ def test_measure_needs_every_node_to_hold_before_the_falling_edge(tmp_path):
         measure(raw, "in_inv", TT)
 
 
+# ss holds its levels over the last tenth of its own halves: the rise half from 3.17 to 3.5 ns and
+# the fall half from 6.65 to 7.0 ns
+SLOW_SOURCE = [(0, 0), (0.2, 0), (1.2, 3.0), (3.5, 3.0), (4.5, 0)]
+SLOW_FAR = [(0, 0), (0.8, 0), (1.2, 1.6), (4.1, 1.6), (4.5, 0)]
+SLOW_OUT = [(0, 0), (1.3, 0), (1.4, 1.6), (4.3, 1.6), (4.6, 0)]
+
+
+def slow_raw(folder, near):
+    stimulus = timeline("in_clk", SS)
+    edges = [stimulus.rise_start, stimulus.rise_start + stimulus.ramp, stimulus.fall_start,
+             stimulus.fall_start + stimulus.ramp]
+    assert edges == pytest.approx([time * NS for time, _ in SLOW_SOURCE[1:]], rel=1e-12, abs=0)
+    deck = ["FERN measure test at ss", ".options klu", f"vsrc src 0 {pwl(SLOW_SOURCE)}", f"vnear near 0 {pwl(near)}",
+            f"vfar far 0 {pwl(SLOW_FAR)}", f"vout out 0 {pwl(SLOW_OUT)}", ".control", "set num_threads=1",
+            f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}",
+            "write path.raw v(src) v(near) v(far) v(out)", "quit", ".endc", ".end"]
+    return ngspice.run("\n".join(deck) + "\n", folder, "path")
+
+
+def slow_near(rise_tail, fall_tail):
+    """near of the ss failure, 0.1 V (6.25 % of 1.6 V) off its rail until each tail ends."""
+    return [(0, 0), (0.5, 0), (0.7, 1.5), (rise_tail, 1.5), (rise_tail + 0.005, 1.6), (3.9, 1.6), (4.2, 0.1),
+            (fall_tail, 0.1), (fall_tail + 0.005, 0)]
+
+
+def test_ss_measures_a_node_that_reaches_its_rail_just_before_the_last_tenth(tmp_path):
+    raw = slow_raw(tmp_path, slow_near(3.0, 6.6))
+    figures = measure(raw, "in_clk", SS)
+
+    # near crosses 0.8 V at 4.06 ns and far at 4.3 ns
+    assert figures["fall"]["net_delay"].value == pytest.approx(0.24 * NS, abs=1e-15)
+    assert "from 3500 ps on" in figures["fall"]["net_delay"].method
+    assert 0.1 / 1.6 > HOLD
+
+
+@pytest.mark.parametrize("rise_tail, fall_tail, held", [
+    (3.0, 6.7, "0 V from 6650 to 7000 ps"), (3.2, 6.6, "1.6 V from 3170 to 3500 ps"),
+])
+def test_ss_fails_a_node_off_its_rail_just_inside_the_last_tenth(tmp_path, rise_tail, fall_tail, held):
+    raw = slow_raw(tmp_path, slow_near(rise_tail, fall_tail))
+    with pytest.raises(WaveformError, match=f"node near does not hold {held}: it lies up to 6.25 % of the 0 to "
+                                            f"1.6 V swing away, allowed 2 %"):
+        measure(raw, "in_clk", SS)
+
+
 # path runs
 
 def figure(value, edge="rise"):
@@ -266,10 +340,16 @@ def quiet_run(monkeypatch):
     """run_path with no extraction and no ngspice, the driver slew per edge set by the test."""
     import fern.netlist
     import fern.parasitics.capacitance
+    import fern.peec
+    import fern.window
 
     slews = {}
     model = SimpleNamespace(nets=NETS, segments=[], capacitance=None)
     monkeypatch.setattr(fern.parasitics.capacitance, "rc_limit", lambda *args: model)
+    monkeypatch.setattr(fern.window, "window_model", lambda *args, **keywords: SimpleNamespace(**vars(model)))
+    monkeypatch.setattr(fern.peec, "full_model", lambda *args, **keywords: [SimpleNamespace(**vars(model))])
+    monkeypatch.setattr(cellpath, "write_simulated", lambda model, form, folder: f"m4_sig3_{form}")
+    monkeypatch.setattr(cellpath, "nodeset_text", lambda raw: ".nodeset v(near)=0\n")
     monkeypatch.setattr(fern.netlist, "subckt_name", lambda model, form: f"m4_sig3_{form}")
     monkeypatch.setattr(fern.netlist, "write_rc", lambda model, path, subckt: Path(path).write_text("*\n"))
     monkeypatch.setattr(cellpath, "path_deck", lambda *args, **keywords: "* deck\n")
@@ -277,11 +357,30 @@ def quiet_run(monkeypatch):
     monkeypatch.setattr(cellpath, "measure", lambda raw, kind, corner: {
         edge: {"driver_slew": figure(value, edge)} for edge, value in slews.items()})
 
-    def run(folder, rise, fall, forms=("rc",)):
+    def run(folder, rise, fall, forms=("rc",), progress=None):
         slews.update(rise=rise, fall=fall)
         return run_path(SimpleNamespace(name="m4_sig3"), None, "sig1", "in_clk", folder, None,
-                        SimpleNamespace(segments=[]), SimpleNamespace(source="kit"), TT, forms=forms)
+                        SimpleNamespace(segments=[]), SimpleNamespace(source="kit"), TT, forms=forms,
+                        progress=progress)
     return run
+
+
+@pytest.mark.parametrize("forms, stages", [
+    (("rc", "window", "full"), ["RC limit", "windowed", "full"]),
+    (("rc", "full"), ["RC limit", "full"]),
+    (("rc",), ["RC limit"]),
+])
+def test_run_path_reports_each_stage_in_order(tmp_path, quiet_run, forms, stages):
+    said = []
+    result = quiet_run(tmp_path, 100 * PS, 80 * PS, forms=forms, progress=said.append)
+    assert [re.fullmatch(r"m4_sig3 sig1 in_clk: (.+) in \d+\.\d s", line).group(1) for line in said] == stages
+    assert list(result.figures) == list(forms)
+    assert (tmp_path / forms[-1] / "nodeset.spice").is_file() == (len(forms) > 1)
+
+
+def test_run_path_says_nothing_without_progress(tmp_path, quiet_run, capsys):
+    quiet_run(tmp_path, 100 * PS, 80 * PS, forms=("rc", "window", "full"))
+    assert capsys.readouterr() == ("", "")
 
 
 @pytest.mark.parametrize("rise, fall", [(100 * PS, 80 * PS), (80 * PS, 100 * PS)])

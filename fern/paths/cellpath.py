@@ -29,10 +29,14 @@ class Stimulus:
     stop: float
 
 
-# PAD takes a 1 ns ramp; buf_16 A takes 100 ps, and the pad driver needs
-# about 3 ns to swing PAD_LOAD
+# PAD takes a 1 ns ramp and buf_16 A 100 ps at every corner
 STIMULUS = {"input": Stimulus(1e-9, 0.2e-9, 3.0e-9, 5.5e-9),
             "output": Stimulus(0.1e-9, 0.2e-9, 6.0e-9, 12e-9)}
+# On m4_long sig0 every node lay within HOLD of its rail 1.9 ns after the start of PAD's edge at tt
+# and 2.4 ns at ss, and PAD 4.5 and 6.2 ns after A's edge, so ss takes longer halves
+TIMELINES = {"tt": STIMULUS, "ff": STIMULUS,
+             "ss": {"input": Stimulus(1e-9, 0.2e-9, 3.5e-9, 7.0e-9),
+                    "output": Stimulus(0.1e-9, 0.2e-9, 8.0e-9, 16e-9)}}
 MAX_STEP = 10e-12
 OUT_LOAD = 5e-15
 PAD_LOAD = 5e-12
@@ -97,6 +101,14 @@ class Roles:
     output: tuple
     output_node: str
     inverting: bool
+
+
+def timeline(kind, corner) -> Stimulus:
+    kind = path_kind(kind)
+    if corner.name not in TIMELINES:
+        raise ValueError(f"corner {corner.name!r} has no cell-path timeline, the corners with one are "
+                         f"{', '.join(TIMELINES)}")
+    return TIMELINES[corner.name][kind.mode]
 
 
 def roles(kind, corner) -> Roles:
@@ -180,7 +192,7 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
     if cells.corner != corner.name:
         raise ValueError(f"the cells' models are of corner {cells.corner} and the supplies of corner "
                          f"{corner.name}, both must be one corner")
-    stimulus = STIMULUS[kind.mode]
+    stimulus = timeline(kind.name, corner)
     pins, terminations = line_pins(case, line, nets)
     cards, loads = instances(kind.name, cells.ports)
     high = roles(kind.name, corner).source[1]
@@ -203,7 +215,7 @@ def measure(raw, kind, corner) -> dict:
     from fern.paths.waveform import delay, holds, slew
 
     kind = path_kind(kind)
-    stimulus = STIMULUS[kind.mode]
+    stimulus = timeline(kind.name, corner)
     sense = roles(kind.name, corner)
     core = (0.0, corner.vdd)
     swings = {"src": sense.source, "near": core, "far": core, sense.output_node: sense.output}
@@ -251,10 +263,10 @@ class PathRun:
 
 
 def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, forms=("rc", "window"), wef=None,
-             level=None) -> PathRun:
+             level=None, progress=None) -> PathRun:
     """RC limit first, for the driver pin's rise and fall times and so f_sig,
     then the windowed and full models extracted at f_sig, each between the
-    path's cells."""
+    path's cells. progress, when given, takes a line after each model."""
     from fern.parasitics.capacitance import rc_limit
     from fern.peec import full_model
     from fern.window import window_model
@@ -286,6 +298,11 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
         result.seconds[form] = time.perf_counter() - started
         result.figures[form] = named(measure(raw, kind, corner), form)
 
+    def done(stage, started):
+        if progress is not None:
+            progress(f"{result.name}: {stage} in {time.perf_counter() - started:.1f} s")
+
+    started = time.perf_counter()
     limit = rc_limit(case, stack, mesh.segments, extraction)
     simulate("rc", limit)
     slews = [result.value("rc", edge, "driver_slew") for edge in EDGES]
@@ -295,15 +312,20 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
     result.f_sig = KNEE / min(slews)
     if len(forms) > 1:
         start = nodeset_text(run_dir / "rc" / "op.raw")
+    done("RC limit", started)
 
     if "window" in forms:
+        started = time.perf_counter()
         window = window_model(case, stack, result.f_sig, wef=wef, level=level, mesh=mesh)
         window.capacitance = limit.capacitance
         simulate("window", window)
+        done("windowed", started)
     if "full" in forms:
+        started = time.perf_counter()
         full = full_model(case, stack, [result.f_sig], mesh=mesh)[0]
         full.capacitance = limit.capacitance
         simulate("full", full)
+        done("full", started)
     return result
 
 
