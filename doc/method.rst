@@ -408,11 +408,23 @@ Verilog harness (fern/parasitics/spef.py): DM 001, OE_N high and INP_DIS low in 
 DM 110, OE_N low and INP_DIS high in out_pad, ENABLE_VDDIO at vccd in both, and ENABLE_VDDA_H and
 ENABLE_VSWITCH_H low. The analog buses AMUXBUS_A and AMUXBUS_B have 1 Mohm to ground so that they
 have a DC path. The supplies come from the signoff corner (vccd at vdd; vddio, vddio_q, vswitch and
-vdda at vddio). PAD takes a straight 1 ns ramp from 0 to vddio at 0.2 ns and back at 3 ns, with
-5.5 ns in all; buf_16 A takes a 100 ps ramp to vdd at 0.2 ns and back at 6 ns, with 12 ns in all,
-because the pad driver needs about 3 ns to swing PAD's 5 pF. X, Y and Q carry 5 fF. Before each
-falling edge and at the end of the run every measured node must lie within 2 % of its swing from
-its rail over the last tenth of the half period, or the run fails.
+vdda at vddio). PAD takes a straight 1 ns ramp from 0 to vddio and back, and buf_16 A a 100 ps
+ramp from 0 to vdd and back. Both rise at 0.2 ns, and the corner sets the fall and the length of
+the run (fern/paths/cellpath.py, ``TIMELINES``).
+
+======  ============  ===============  ==========  ================
+corner  PAD falls at  input run ends   A falls at  output run ends
+======  ============  ===============  ==========  ================
+tt, ff  3 ns          5.5 ns           6 ns        12 ns
+ss      3.5 ns        7 ns             8 ns        16 ns
+======  ============  ===============  ==========  ================
+
+PAD carries 5 pF, and X, Y and Q 5 fF. Before each falling edge and at the end of the run every
+measured node must lie within 2 % of its swing from its rail over the last tenth of the half
+period, or the run fails. The halves are set by the slowest line of the playback sample, m4_long
+sig0. In its RC-limit runs every node of the input paths came within 2 % of its rail 1.9 ns after
+the start of PAD's edge at tt and 2.4 ns at ss, and PAD in out_pad 4.5 and 6.2 ns after the start
+of A's edge. The tt halves leave too little room for ss, so ss has its own.
 
 Each path runs with the RC limit first. The driver pin's 10 to 90 % time of the faster edge gives
 f_sig = 0.35 / t_r, and the windowed model, and in the playback bench also the full model, are

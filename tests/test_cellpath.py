@@ -1,6 +1,8 @@
+import json
 import math
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -18,6 +20,7 @@ from fern.paths.cellpath import (AMUX_LEAK, HOLD, KNEE, LOAD_FLOOR, MAX_STEP, ST
 from fern.paths.cells import kit_cells
 from fern.paths.waveform import Figure, WaveformError
 
+ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
 NS = 1e-9
 TT = Corner("tt", 1.8, 3.3, 25.0)
@@ -489,3 +492,27 @@ def test_a_deck_with_a_nodeset_skips_the_operating_point_file(case, cells):
                        nodeset="nodeset.spice").splitlines()
     assert "write op.raw all" in first and '.include "nodeset.spice"' not in first
     assert "write op.raw all" not in second and '.include "nodeset.spice"' in second
+
+
+# whole run at ss
+
+def test_run_of_m4_long_at_ss_plays_back_both_timelines(tmp_path):
+    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output
+    # timeline. in_clk and in_dff share in_inv's timeline and would add about two minutes on two cores
+    kinds = ("in_inv", "out_pad")
+    out = tmp_path / "out"
+    command = [sys.executable, "-m", "fern", "run", "m4_long", "--corner", "ss", "--jobs", "2", "--paths",
+               ",".join(kinds), "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    assert result.returncode == 0, result.stderr
+
+    case = out / "ss" / "m4_long"
+    record = json.loads((case / "case.json").read_text())
+    assert [(path["line"], path["kind"], sorted(path["ps"])) for path in record["paths"]] == [
+        ("sig0", kind, ["rc", "window"]) for kind in kinds]
+    for kind in kinds:
+        stimulus = timeline(kind, SS)
+        for form in ("rc", "window"):
+            deck = (case / "paths" / "sig0" / kind / form / "path.sp").read_text().splitlines()
+            assert f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}" in deck
+    assert "| sig0 | in_inv | fall |" in (case / "report.md").read_text()
