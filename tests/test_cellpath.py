@@ -272,8 +272,7 @@ def test_measure_needs_every_node_to_hold_before_the_falling_edge(tmp_path):
         measure(raw, "in_inv", TT)
 
 
-# ss holds its levels over the last tenth of its own halves: the rise half from 3.17 to 3.5 ns and
-# the fall half from 6.65 to 7.0 ns
+# the ss hold checks of the input timeline run from 3.17 to 3.5 ns and from 6.65 to 7.0 ns
 SLOW_SOURCE = [(0, 0), (0.2, 0), (1.2, 3.0), (3.5, 3.0), (4.5, 0)]
 SLOW_FAR = [(0, 0), (0.8, 0), (1.2, 1.6), (4.1, 1.6), (4.5, 0)]
 SLOW_OUT = [(0, 0), (1.3, 0), (1.4, 1.6), (4.3, 1.6), (4.6, 0)]

@@ -32,8 +32,9 @@ class Stimulus:
 # PAD takes a 1 ns ramp and buf_16 A 100 ps at every corner
 STIMULUS = {"input": Stimulus(1e-9, 0.2e-9, 3.0e-9, 5.5e-9),
             "output": Stimulus(0.1e-9, 0.2e-9, 6.0e-9, 12e-9)}
-# On m4_long sig0 every node lay within HOLD of its rail 1.9 ns after the start of PAD's edge at tt
-# and 2.4 ns at ss, and PAD 4.5 and 6.2 ns after A's edge, so ss takes longer halves
+# ss needs longer halves, because on m4_long sig0 every input-path node came within HOLD of its
+# rail 1.9 ns after the start of PAD's edge at tt and 2.4 ns at ss, and PAD 4.5 and 6.2 ns after
+# the start of A's edge
 TIMELINES = {"tt": STIMULUS, "ff": STIMULUS,
              "ss": {"input": Stimulus(1e-9, 0.2e-9, 3.5e-9, 7.0e-9),
                     "output": Stimulus(0.1e-9, 0.2e-9, 8.0e-9, 16e-9)}}
