@@ -496,8 +496,8 @@ def test_a_deck_with_a_nodeset_skips_the_operating_point_file(case, cells):
 # whole run at ss
 
 def test_run_of_m4_long_at_ss_plays_back_both_timelines(tmp_path):
-    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output
-    # timeline. in_clk and in_dff share in_inv's timeline and would add about two minutes on two cores
+    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output timeline,
+    # to keep the run near five minutes on two cores. in_clk and in_dff take in_inv's timeline.
     kinds = ("in_inv", "out_pad")
     out = tmp_path / "out"
     command = [sys.executable, "-m", "fern", "run", "m4_long", "--corner", "ss", "--jobs", "2", "--paths",
