@@ -15,9 +15,7 @@ vsrc src 0 pwl(0 0 {rise_start} 0 {rise_end} {source_high} {fall_start} {source_
 {loads}
 .control
 set num_threads=1
-{operating_point}
-tran {max_step} {stop} 0 {max_step}
-write {raw} {nodes}
+{analysis}
 quit
 .endc
 .end

@@ -339,23 +339,27 @@ def test_path_run_names_and_values():
 
 @pytest.fixture
 def quiet_run(monkeypatch):
-    """run_path with no extraction and no ngspice, the driver slew per edge set by the test."""
-    import fern.netlist
+    """run_path with no extraction and no ngspice, the driver slew per edge set by the test.
+    run.decks lists the folder, run name and deck of every ngspice run."""
     import fern.parasitics.capacitance
     import fern.peec
     import fern.window
 
-    slews = {}
+    slews, decks = {}, []
     model = SimpleNamespace(nets=NETS, segments=[], capacitance=None)
     monkeypatch.setattr(fern.parasitics.capacitance, "rc_limit", lambda *args: model)
     monkeypatch.setattr(fern.window, "window_model", lambda *args, **keywords: SimpleNamespace(**vars(model)))
     monkeypatch.setattr(fern.peec, "full_model", lambda *args, **keywords: [SimpleNamespace(**vars(model))])
     monkeypatch.setattr(cellpath, "write_simulated", lambda model, form, folder: f"m4_sig3_{form}")
-    monkeypatch.setattr(cellpath, "nodeset_text", lambda raw: ".nodeset v(near)=0\n")
-    monkeypatch.setattr(fern.netlist, "subckt_name", lambda model, form: f"m4_sig3_{form}")
-    monkeypatch.setattr(fern.netlist, "write_rc", lambda model, path, subckt: Path(path).write_text("*\n"))
-    monkeypatch.setattr(cellpath, "path_deck", lambda *args, **keywords: "* deck\n")
-    monkeypatch.setattr(cellpath.ngspice, "run", lambda deck, folder, name, timeout: Path(folder) / "path.raw")
+    monkeypatch.setattr(cellpath, "nodeset_text", lambda raw: f".nodeset v(near)=0 * {Path(raw).parent.name}\n")
+    monkeypatch.setattr(cellpath, "path_deck", lambda *args, **keywords: (
+        "op" if keywords.get("operating_point") else f"tran from {keywords.get('nodeset')}"))
+
+    def ngspice_run(deck, folder, name, timeout=600):
+        decks.append((Path(folder).name, name, deck))
+        return Path(folder) / f"{name}.raw"
+
+    monkeypatch.setattr(cellpath.ngspice, "run", ngspice_run)
     monkeypatch.setattr(cellpath, "measure", lambda raw, kind, corner: {
         edge: {"driver_slew": figure(value, edge)} for edge, value in slews.items()})
 
@@ -364,7 +368,17 @@ def quiet_run(monkeypatch):
         return run_path(SimpleNamespace(name="m4_sig3"), None, "sig1", "in_clk", folder, None,
                         SimpleNamespace(segments=[]), SimpleNamespace(source="kit"), TT, forms=forms,
                         progress=progress)
+    run.decks = decks
     return run
+
+
+def test_every_model_starts_from_the_rc_limits_operating_point(tmp_path, quiet_run):
+    quiet_run(tmp_path, 100 * PS, 80 * PS, forms=("rc", "window", "full"))
+    assert quiet_run.decks == [("rc", "op", "op"), ("rc", "path", "tran from nodeset.spice"),
+                               ("window", "path", "tran from nodeset.spice"),
+                               ("full", "path", "tran from nodeset.spice")]
+    for form in ("rc", "window", "full"):
+        assert (tmp_path / form / "nodeset.spice").read_text() == ".nodeset v(near)=0 * rc\n"
 
 
 @pytest.mark.parametrize("forms, stages", [
@@ -377,7 +391,6 @@ def test_run_path_reports_each_stage_in_order(tmp_path, quiet_run, forms, stages
     result = quiet_run(tmp_path, 100 * PS, 80 * PS, forms=forms, progress=said.append)
     assert [re.fullmatch(r"m4_sig3 sig1 in_clk: (.+) in \d+\.\d s", line).group(1) for line in said] == stages
     assert list(result.figures) == list(forms)
-    assert (tmp_path / forms[-1] / "nodeset.spice").is_file() == (len(forms) > 1)
 
 
 def test_run_path_says_nothing_without_progress(tmp_path, quiet_run, capsys):
@@ -485,12 +498,23 @@ def test_nodeset_of_a_missing_operating_point_fails(tmp_path):
         nodeset_text(tmp_path / "op.raw")
 
 
-def test_a_deck_with_a_nodeset_skips_the_operating_point_file(case, cells):
-    first = path_deck(case, "sig1", "in_clk", cells, "model.sp", "model", NETS, SS).splitlines()
-    second = path_deck(case, "sig1", "in_clk", cells, "model.sp", "model", NETS, SS,
-                       nodeset="nodeset.spice").splitlines()
-    assert "write op.raw all" in first and '.include "nodeset.spice"' not in first
-    assert "write op.raw all" not in second and '.include "nodeset.spice"' in second
+def test_the_operating_point_deck_pivots_at_klus_own_threshold(case, cells):
+    found = path_deck(case, "sig1", "in_clk", cells, "model.sp", "model", NETS, SS, operating_point=True)
+    lines = found.splitlines()
+    control = lines[lines.index(".control"):lines.index(".endc") + 1]
+    assert control == [".control", "set num_threads=1", "option pivrel=1e-3", "op", "write op.raw all", "quit",
+                       ".endc"]
+    assert ngspice.sets_klu(found) and any(line.startswith(".options klu pivrel=0.1 ") for line in lines)
+    assert '.include "nodeset.spice"' not in lines
+
+
+def test_a_transient_deck_starts_from_its_nodeset(case, cells):
+    lines = path_deck(case, "sig1", "in_clk", cells, "model.sp", "model", NETS, SS,
+                      nodeset="nodeset.spice").splitlines()
+    control = lines[lines.index(".control"):lines.index(".endc") + 1]
+    assert control == [".control", "set num_threads=1", "tran 1e-11 7e-09 0 1e-11",
+                       "write path.raw v(src) v(near) v(far) v(out)", "quit", ".endc"]
+    assert '.include "nodeset.spice"' in lines
 
 
 # whole run at ss

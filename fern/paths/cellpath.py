@@ -43,6 +43,10 @@ OUT_LOAD = 5e-15
 PAD_LOAD = 5e-12
 # the analog buses need a DC path
 AMUX_LEAK = 1e6
+# The operating point is found at KLU's own pivot threshold, not the 0.1 of the transient, because
+# at 0.1 the gpiov2 at ff (m4_long sig0, every input kind tried) failed gmin and source stepping and
+# its transient operating point did not end. Every transient then starts Newton from it.
+OPERATING_POINT = "option pivrel=1e-3\nop\nwrite op.raw all"
 
 # the slew thresholds of the hd and gpiov2 Liberty files
 SLEW = (0.2, 0.8)
@@ -186,9 +190,10 @@ def nodeset_text(raw) -> str:
 
 
 def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="path.raw", title="",
-              nodeset=None) -> str:
-    """Deck of one path run. Without nodeset the run writes its operating
-    point to op.raw; with it (a file of .nodeset cards) Newton starts there."""
+              nodeset=None, operating_point=False) -> str:
+    """Deck of one path run, the transient or with operating_point only the
+    operating point (written to op.raw). nodeset, a file of .nodeset cards,
+    is where Newton starts."""
     kind = path_kind(kind)
     if cells.corner != corner.name:
         raise ValueError(f"the cells' models are of corner {cells.corner} and the supplies of corner "
@@ -197,6 +202,10 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
     pins, terminations = line_pins(case, line, nets)
     cards, loads = instances(kind.name, cells.ports)
     high = roles(kind.name, corner).source[1]
+    analysis = OPERATING_POINT
+    if not operating_point:
+        analysis = (f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}\n"
+                    f"write {raw} v(src) v(near) v(far) v(out)")
     return ngspice.fill(DECK, title=title or f"{case.name} {line} {kind.name}", driver=kind.driver, line=line,
                         case=case.name, load=kind.load, models=cells.models, cells=cells.path, model=model_file,
                         supplies="\n".join(supplies(corner)), source_high=f"{high:g}",
@@ -204,10 +213,8 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
                         rise_end=f"{stimulus.rise_start + stimulus.ramp:.12g}",
                         fall_start=f"{stimulus.fall_start:.12g}", fall_end=f"{stimulus.fall_start + stimulus.ramp:.12g}",
                         instances="\n".join(cards + [f"xline {pins} {subckt}"]), terminations="\n".join(terminations),
-                        loads="\n".join(loads), max_step=f"{MAX_STEP:.12g}", stop=f"{stimulus.stop:.12g}", raw=raw,
-                        nodes="v(src) v(near) v(far) v(out)",
-                        nodeset=f'.include "{nodeset}"' if nodeset else "",
-                        operating_point="" if nodeset else "op\nwrite op.raw all")
+                        loads="\n".join(loads), nodeset=f'.include "{nodeset}"' if nodeset else "",
+                        analysis=analysis)
 
 
 def measure(raw, kind, corner) -> dict:
@@ -280,22 +287,24 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
     run_dir = Path(run_dir)
     result = PathRun(case.name, line, kind, corner.name, cells.source)
 
-    # the gpiov2's operating point is hard to find, so the other models start
-    # Newton from the RC limit's, which has the same DC network
+    def deck(form, subckt, model, **options):
+        return path_deck(case, line, kind, cells, f"{subckt}.sp", subckt, model.nets, corner,
+                         title=f"{case.name} {line} {kind}, {form} model, corner {corner.name}", **options)
+
+    # the gpiov2's operating point is hard to find, so it is found once with the
+    # RC limit, and every model starts Newton there, as they share its DC network
     start = None
 
     def simulate(form, model):
+        nonlocal start
         folder = run_dir / form
         prepare(folder)
-        nodeset = None
-        if start is not None:
-            nodeset = "nodeset.spice"
-            (folder / nodeset).write_text(start)
         subckt = write_simulated(model, form, folder)
+        if start is None:
+            start = nodeset_text(ngspice.run(deck(form, subckt, model, operating_point=True), folder, "op"))
+        (folder / "nodeset.spice").write_text(start)
         started = time.perf_counter()
-        deck = path_deck(case, line, kind, cells, f"{subckt}.sp", subckt, model.nets, corner,
-                         title=f"{case.name} {line} {kind}, {form} model, corner {corner.name}", nodeset=nodeset)
-        raw = ngspice.run(deck, folder, "path", timeout=3600)
+        raw = ngspice.run(deck(form, subckt, model, nodeset="nodeset.spice"), folder, "path", timeout=3600)
         result.seconds[form] = time.perf_counter() - started
         result.figures[form] = named(measure(raw, kind, corner), form)
 
@@ -311,8 +320,6 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
         raise ValueError(f"run folder {run_dir / 'rc'}: the driver pin's 10 to 90 % times "
                          f"{', '.join(map(repr, slews))} s give no f_sig")
     result.f_sig = KNEE / min(slews)
-    if len(forms) > 1:
-        start = nodeset_text(run_dir / "rc" / "op.raw")
     done("RC limit", started)
 
     if "window" in forms:
