@@ -439,16 +439,23 @@ instead of 1 pA, because with KLU the windowed m5_ring_bus model, whose buses ar
 both ends, needed 18 Newton iterations a time point after the input edge instead of about 3, and
 a path run did not finish in 20 minutes. With 1 nA it took 26 s, and on m4_sig3 sig1 in_clk
 every figure moved by at most 0.03 ps. The operating point takes up to 500 iterations and 100
-steps of gmin and source stepping (``itl1``, ``gminsteps``, ``srcsteps``), and the windowed and
-full models start Newton from the RC limit's operating point, which the RC-limit run writes
-(op.raw) and which holds for them too, because the line carries no DC current. Each of their
-decks holds a ``.nodeset`` card for every node outside the line model and the devices. Without
-this, the gpiov2's operating point failed gmin and source stepping on some paths and fell back to
-a transient operating point that did not end (the output mode with the full m4_sig3 model, the
-input mode with the windowed model of m4_sig3 sig0, and at commit bee190b, whose decks put
-1 Gohm from every node to ground instead, the input mode with the full m4_sig3 model). With it
-those runs converged at once. The shunt of bee190b moved the load-pin delay from PAD of m4_sig3
-sig1 in_clk by +1.1 ps and -0.3 ps (of 1003 and 1131 ps), alike with every model.
+steps of gmin and source stepping (``itl1``, ``gminsteps``, ``srcsteps``). It is found once per
+path, in an ngspice run of its own with the RC limit (op.sp, written to op.raw), and every
+model's transient, the RC limit's included, starts Newton from it. It holds for every model,
+because the line carries no DC current. Each transient deck holds a ``.nodeset`` card for every
+node outside the line model and the devices. Without this, the gpiov2's operating point failed
+gmin and source stepping on some paths and fell back to a transient operating point that did not
+end (the output mode with the full m4_sig3 model, the input mode with the windowed model of
+m4_sig3 sig0, and at commit bee190b, whose decks put 1 Gohm from every node to ground instead,
+the input mode with the full m4_sig3 model). With it those runs converged at once. The shunt of
+bee190b moved the load-pin delay from PAD of m4_sig3 sig1 in_clk by +1.1 ps and -0.3 ps (of 1003
+and 1131 ps), alike with every model.
+
+The operating-point run pivots at KLU's default threshold of 1e-3 (``option pivrel=1e-3`` in its
+control block), while the transients keep 0.1. At ff with 0.1 the RC-limit run of m4_long sig0
+in_clk failed gmin and source stepping, and its transient operating point had not ended after
+more than 10 minutes. With 1e-3 the operating point converged at once, and the transient at 0.1
+started from it ran through in 42 s.
 
 Delays run between the 50 % points of each node's own swing (PAD 0 to vddio, IN, X, Y and the
 core nodes 0 to vdd), and slews are 20 to 80 % times, the thresholds of the hd and gpiov2 Liberty
