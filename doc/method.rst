@@ -303,13 +303,13 @@ Every committed case of more than one line is mirror-symmetric about the middle 
 the rows mirror_CASE hold each driven line's windowed far-end delay and slew to its mirror
 image's within 0.01 ps.
 
-The AC port circuits and the transient decks set KLU's pivot threshold (``pivrel``) to 0.1. At
-its default of 1e-3 the chain form of m5_bus_pair at 1 GHz (port vdd_vss) lay 1.2e-6 from a dense
-numpy solve of its own read-back matrices, and with 0.1 within 1e-11, while the K-element form
-lay within 7e-9 at either threshold. In transient the K-element form of m4_sig3 sig1 out_pad
-stopped on a time step too small at 4.5 ns with the default and ran through with 0.1, and the
-RC-limit run of that path moved by at most 0.2 ps. These are probe runs before the form was
-committed. The threshold also cures the chain form's own transient error. In probe runs of the
+The AC port circuits and the transient decks set KLU's pivot threshold (``pivrel``) to 0.1, except
+for the cell paths at ff (Cell paths). At its default of 1e-3 the chain form of m5_bus_pair at
+1 GHz (port vdd_vss) lay 1.2e-6 from a dense numpy solve of its own read-back matrices, and
+with 0.1 within 1e-11, while the K-element form lay within 7e-9 at either threshold. In
+transient the K-element form of m4_sig3 sig1 out_pad stopped on a time step too small at 4.5 ns
+with the default and ran through with 0.1, and the RC-limit run of that path moved by at most
+0.2 ps. These are probe runs before the form was committed. The threshold also cures the chain form's own transient error. In probe runs of the
 far-end deck at commit 660f9b9 (m4_sig8 at 5 GHz, sig7 driven, 100 ps) the chain form's far end
 lay 5.8 mV from the full model's at 1e-3 and 0.020 mV at 0.1, and its run took 230 s and 92 s,
 while the K-element form lay 0.021 mV from the full model at either threshold.
@@ -452,10 +452,12 @@ bee190b moved the load-pin delay from PAD of m4_sig3 sig1 in_clk by +1.1 ps and 
 and 1131 ps), alike with every model.
 
 The operating-point run pivots at KLU's default threshold of 1e-3 (``option pivrel=1e-3`` in its
-control block), while the transients keep 0.1. At ff with 0.1 the RC-limit run of m4_long sig0
-in_clk failed gmin and source stepping, and its transient operating point had not ended after
-more than 10 minutes. With 1e-3 the operating point converged at once, and the transient at 0.1
-started from it ran through in 42 s.
+control block). The transients pivot at 0.1 at tt and ss and at 1e-3 at ff. At ff with 0.1 the
+RC-limit run of m4_long sig0 in_clk failed gmin and source stepping, and its transient operating
+point had not ended after more than 10 minutes, while with 1e-3 the operating point converged at
+once. From that operating point the in_clk and in_inv transients ran through at 0.1, but the
+in_dff transient failed gmin and source stepping again and stopped on a time step too small in
+its transient operating point. At 1e-3 it ran through.
 
 Delays run between the 50 % points of each node's own swing (PAD 0 to vddio, IN, X, Y and the
 core nodes 0 to vdd), and slews are 20 to 80 % times, the thresholds of the hd and gpiov2 Liberty

@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -109,7 +110,7 @@ def test_signoff_corner_that_is_not_a_number(monkeypatch, key, value):
 def test_every_corner_of_the_limits_file_has_a_timeline():
     with open(cellpath.LIMITS, "rb") as handle:
         names = [entry["name"] for entry in tomllib.load(handle)["corner"]]
-    assert sorted(TIMELINES) == sorted(names)
+    assert sorted(TIMELINES) == sorted(names) and sorted(cellpath.PIVOT) == sorted(names)
     for name in names:
         assert set(TIMELINES[name]) == {"input", "output"}
 
@@ -506,6 +507,13 @@ def test_the_operating_point_deck_pivots_at_klus_own_threshold(case, cells):
                        ".endc"]
     assert ngspice.sets_klu(found) and any(line.startswith(".options klu pivrel=0.1 ") for line in lines)
     assert '.include "nodeset.spice"' not in lines
+
+
+@pytest.mark.parametrize("corner, pivot", [(TT, "0.1"), (SS, "0.1"), (FF, "0.001")])
+def test_the_transient_pivots_at_its_corners_threshold(case, cells, corner, pivot):
+    lines = path_deck(case, "sig1", "in_dff", replace(cells, corner=corner.name), "model.sp", "model", NETS,
+                      corner).splitlines()
+    assert [line.split()[2] for line in lines if line.startswith(".options klu ")] == [f"pivrel={pivot}"]
 
 
 def test_a_transient_deck_starts_from_its_nodeset(case, cells):

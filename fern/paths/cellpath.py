@@ -43,9 +43,8 @@ OUT_LOAD = 5e-15
 PAD_LOAD = 5e-12
 # the analog buses need a DC path
 AMUX_LEAK = 1e6
-# The operating point is found at KLU's own pivot threshold, not the 0.1 of the transient, because
-# at 0.1 the gpiov2 at ff (m4_long sig0, every input kind tried) failed gmin and source stepping and
-# its transient operating point did not end. Every transient then starts Newton from it.
+# KLU's pivot threshold of the transient per corner, and of the operating point at every corner
+PIVOT = {"tt": 0.1, "ss": 0.1, "ff": 1e-3}
 OPERATING_POINT = "option pivrel=1e-3\nop\nwrite op.raw all"
 
 # the slew thresholds of the hd and gpiov2 Liberty files
@@ -110,9 +109,9 @@ class Roles:
 
 def timeline(kind, corner) -> Stimulus:
     kind = path_kind(kind)
-    if corner.name not in TIMELINES:
+    if corner.name not in TIMELINES or corner.name not in PIVOT:
         raise ValueError(f"corner {corner.name!r} has no cell-path timeline, the corners with one are "
-                         f"{', '.join(TIMELINES)}")
+                         f"{', '.join(name for name in TIMELINES if name in PIVOT)}")
     return TIMELINES[corner.name][kind.mode]
 
 
@@ -214,7 +213,7 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
                         fall_start=f"{stimulus.fall_start:.12g}", fall_end=f"{stimulus.fall_start + stimulus.ramp:.12g}",
                         instances="\n".join(cards + [f"xline {pins} {subckt}"]), terminations="\n".join(terminations),
                         loads="\n".join(loads), nodeset=f'.include "{nodeset}"' if nodeset else "",
-                        analysis=analysis)
+                        pivot=f"{PIVOT[corner.name]:g}", analysis=analysis)
 
 
 def measure(raw, kind, corner) -> dict:
