@@ -528,8 +528,8 @@ def test_a_transient_deck_starts_from_its_nodeset(case, cells):
 # whole run at ss
 
 def test_run_of_m4_long_at_ss_plays_back_both_timelines(tmp_path):
-    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output timeline,
-    # to keep the run near five minutes on two cores. in_clk and in_dff take in_inv's timeline.
+    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output timeline.
+    # in_clk and in_dff take in_inv's timeline, and with them the run took 275 s on two cores, not 185 s.
     kinds = ("in_inv", "out_pad")
     out = tmp_path / "out"
     command = [sys.executable, "-m", "fern", "run", "m4_long", "--corner", "ss", "--jobs", "2", "--paths",
