@@ -303,13 +303,13 @@ Every committed case of more than one line is mirror-symmetric about the middle 
 the rows mirror_CASE hold each driven line's windowed far-end delay and slew to its mirror
 image's within 0.01 ps.
 
-The AC port circuits and the transient decks set KLU's pivot threshold (``pivrel``) to 0.1. At
-its default of 1e-3 the chain form of m5_bus_pair at 1 GHz (port vdd_vss) lay 1.2e-6 from a dense
-numpy solve of its own read-back matrices, and with 0.1 within 1e-11, while the K-element form
-lay within 7e-9 at either threshold. In transient the K-element form of m4_sig3 sig1 out_pad
-stopped on a time step too small at 4.5 ns with the default and ran through with 0.1, and the
-RC-limit run of that path moved by at most 0.2 ps. These are probe runs before the form was
-committed. The threshold also cures the chain form's own transient error. In probe runs of the
+The AC port circuits and the transient decks set KLU's pivot threshold (``pivrel``) to 0.1, except
+for the cell paths at ff (Cell paths). At its default of 1e-3 the chain form of m5_bus_pair at
+1 GHz (port vdd_vss) lay 1.2e-6 from a dense numpy solve of its own read-back matrices, and
+with 0.1 within 1e-11, while the K-element form lay within 7e-9 at either threshold. In
+transient the K-element form of m4_sig3 sig1 out_pad stopped on a time step too small at 4.5 ns
+with the default and ran through with 0.1, and the RC-limit run of that path moved by at most
+0.2 ps. These are probe runs before the form was committed. The threshold also cures the chain form's own transient error. In probe runs of the
 far-end deck at commit 660f9b9 (m4_sig8 at 5 GHz, sig7 driven, 100 ps) the chain form's far end
 lay 5.8 mV from the full model's at 1e-3 and 0.020 mV at 0.1, and its run took 230 s and 92 s,
 while the K-element form lay 0.021 mV from the full model at either threshold.
@@ -408,11 +408,23 @@ Verilog harness (fern/parasitics/spef.py): DM 001, OE_N high and INP_DIS low in 
 DM 110, OE_N low and INP_DIS high in out_pad, ENABLE_VDDIO at vccd in both, and ENABLE_VDDA_H and
 ENABLE_VSWITCH_H low. The analog buses AMUXBUS_A and AMUXBUS_B have 1 Mohm to ground so that they
 have a DC path. The supplies come from the signoff corner (vccd at vdd; vddio, vddio_q, vswitch and
-vdda at vddio). PAD takes a straight 1 ns ramp from 0 to vddio at 0.2 ns and back at 3 ns, with
-5.5 ns in all; buf_16 A takes a 100 ps ramp to vdd at 0.2 ns and back at 6 ns, with 12 ns in all,
-because the pad driver needs about 3 ns to swing PAD's 5 pF. X, Y and Q carry 5 fF. Before each
-falling edge and at the end of the run every measured node must lie within 2 % of its swing from
-its rail over the last tenth of the half period, or the run fails.
+vdda at vddio). PAD takes a straight 1 ns ramp from 0 to vddio and back, and buf_16 A a 100 ps
+ramp from 0 to vdd and back. Both rise at 0.2 ns, and the corner sets the fall and the length of
+the run (fern/paths/cellpath.py, ``TIMELINES``).
+
+======  ============  ===============  ==========  ================
+corner  PAD falls at  input run ends   A falls at  output run ends
+======  ============  ===============  ==========  ================
+tt, ff  3 ns          5.5 ns           6 ns        12 ns
+ss      3.5 ns        7 ns             8 ns        16 ns
+======  ============  ===============  ==========  ================
+
+PAD carries 5 pF, and X, Y and Q 5 fF. Before each falling edge and at the end of the run every
+measured node must lie within 2 % of its swing from its rail over the last tenth of the half
+period, or the run fails. The halves are set by the slowest line of the playback sample, m4_long
+sig0. In its RC-limit runs every node of the input paths came within 2 % of its rail 1.9 ns after
+the start of PAD's edge at tt and 2.4 ns at ss, and PAD in out_pad 4.5 and 6.2 ns after the start
+of A's edge. The tt halves leave too little room for ss, so ss has its own.
 
 Each path runs with the RC limit first. The driver pin's 10 to 90 % time of the faster edge gives
 f_sig = 0.35 / t_r, and the windowed model, and in the playback bench also the full model, are
@@ -427,16 +439,25 @@ instead of 1 pA, because with KLU the windowed m5_ring_bus model, whose buses ar
 both ends, needed 18 Newton iterations a time point after the input edge instead of about 3, and
 a path run did not finish in 20 minutes. With 1 nA it took 26 s, and on m4_sig3 sig1 in_clk
 every figure moved by at most 0.03 ps. The operating point takes up to 500 iterations and 100
-steps of gmin and source stepping (``itl1``, ``gminsteps``, ``srcsteps``), and the windowed and
-full models start Newton from the RC limit's operating point, which the RC-limit run writes
-(op.raw) and which holds for them too, because the line carries no DC current. Each of their
-decks holds a ``.nodeset`` card for every node outside the line model and the devices. Without
-this, the gpiov2's operating point failed gmin and source stepping on some paths and fell back to
-a transient operating point that did not end (the output mode with the full m4_sig3 model, the
-input mode with the windowed model of m4_sig3 sig0, and at commit bee190b, whose decks put
-1 Gohm from every node to ground instead, the input mode with the full m4_sig3 model). With it
-those runs converged at once. The shunt of bee190b moved the load-pin delay from PAD of m4_sig3
-sig1 in_clk by +1.1 ps and -0.3 ps (of 1003 and 1131 ps), alike with every model.
+steps of gmin and source stepping (``itl1``, ``gminsteps``, ``srcsteps``). It is found once per
+path, in an ngspice run of its own with the RC limit (op.sp, written to op.raw), and every
+model's transient, the RC limit's included, starts Newton from it. It holds for every model,
+because the line carries no DC current. Each transient deck holds a ``.nodeset`` card for every
+node outside the line model and the devices. Without this, the gpiov2's operating point failed
+gmin and source stepping on some paths and fell back to a transient operating point that did not
+end (the output mode with the full m4_sig3 model, the input mode with the windowed model of
+m4_sig3 sig0, and at commit bee190b, whose decks put 1 Gohm from every node to ground instead,
+the input mode with the full m4_sig3 model). With it those runs converged at once. The shunt of
+bee190b moved the load-pin delay from PAD of m4_sig3 sig1 in_clk by +1.1 ps and -0.3 ps (of 1003
+and 1131 ps), alike with every model.
+
+The operating-point run pivots at KLU's default threshold of 1e-3 (``option pivrel=1e-3`` in its
+control block). The transients pivot at 0.1 at tt and ss and at 1e-3 at ff. At ff with 0.1 the
+RC-limit run of m4_long sig0 in_clk failed gmin and source stepping, and its transient operating
+point had not ended after more than 10 minutes, while with 1e-3 the operating point converged at
+once. From that operating point the in_clk and in_inv transients ran through at 0.1, but the
+in_dff transient failed gmin and source stepping again and stopped on a time step too small in
+its transient operating point. At 1e-3 it ran through.
 
 Delays run between the 50 % points of each node's own swing (PAD 0 to vddio, IN, X, Y and the
 core nodes 0 to vdd), and slews are 20 to 80 % times, the thresholds of the hd and gpiov2 Liberty

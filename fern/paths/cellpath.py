@@ -29,15 +29,23 @@ class Stimulus:
     stop: float
 
 
-# PAD takes a 1 ns ramp; buf_16 A takes 100 ps, and the pad driver needs
-# about 3 ns to swing PAD_LOAD
+# PAD takes a 1 ns ramp and buf_16 A 100 ps at every corner
 STIMULUS = {"input": Stimulus(1e-9, 0.2e-9, 3.0e-9, 5.5e-9),
             "output": Stimulus(0.1e-9, 0.2e-9, 6.0e-9, 12e-9)}
+# ss needs longer halves, because on m4_long sig0 every input-path node came within HOLD of its
+# rail 1.9 ns after the start of PAD's edge at tt and 2.4 ns at ss, and PAD 4.5 and 6.2 ns after
+# the start of A's edge
+TIMELINES = {"tt": STIMULUS, "ff": STIMULUS,
+             "ss": {"input": Stimulus(1e-9, 0.2e-9, 3.5e-9, 7.0e-9),
+                    "output": Stimulus(0.1e-9, 0.2e-9, 8.0e-9, 16e-9)}}
 MAX_STEP = 10e-12
 OUT_LOAD = 5e-15
 PAD_LOAD = 5e-12
 # the analog buses need a DC path
 AMUX_LEAK = 1e6
+# KLU's pivot threshold of the transient per corner, and of the operating point at every corner
+PIVOT = {"tt": 0.1, "ss": 0.1, "ff": 1e-3}
+OPERATING_POINT = "option pivrel=1e-3\nop\nwrite op.raw all"
 
 # the slew thresholds of the hd and gpiov2 Liberty files
 SLEW = (0.2, 0.8)
@@ -97,6 +105,14 @@ class Roles:
     output: tuple
     output_node: str
     inverting: bool
+
+
+def timeline(kind, corner) -> Stimulus:
+    kind = path_kind(kind)
+    if corner.name not in TIMELINES or corner.name not in PIVOT:
+        raise ValueError(f"corner {corner.name!r} has no cell-path timeline, the corners with one are "
+                         f"{', '.join(name for name in TIMELINES if name in PIVOT)}")
+    return TIMELINES[corner.name][kind.mode]
 
 
 def roles(kind, corner) -> Roles:
@@ -173,17 +189,22 @@ def nodeset_text(raw) -> str:
 
 
 def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="path.raw", title="",
-              nodeset=None) -> str:
-    """Deck of one path run. Without nodeset the run writes its operating
-    point to op.raw; with it (a file of .nodeset cards) Newton starts there."""
+              nodeset=None, operating_point=False) -> str:
+    """Deck of one path run, the transient or with operating_point only the
+    operating point (written to op.raw). nodeset, a file of .nodeset cards,
+    is where Newton starts."""
     kind = path_kind(kind)
     if cells.corner != corner.name:
         raise ValueError(f"the cells' models are of corner {cells.corner} and the supplies of corner "
                          f"{corner.name}, both must be one corner")
-    stimulus = STIMULUS[kind.mode]
+    stimulus = timeline(kind.name, corner)
     pins, terminations = line_pins(case, line, nets)
     cards, loads = instances(kind.name, cells.ports)
     high = roles(kind.name, corner).source[1]
+    analysis = OPERATING_POINT
+    if not operating_point:
+        analysis = (f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}\n"
+                    f"write {raw} v(src) v(near) v(far) v(out)")
     return ngspice.fill(DECK, title=title or f"{case.name} {line} {kind.name}", driver=kind.driver, line=line,
                         case=case.name, load=kind.load, models=cells.models, cells=cells.path, model=model_file,
                         supplies="\n".join(supplies(corner)), source_high=f"{high:g}",
@@ -191,10 +212,8 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
                         rise_end=f"{stimulus.rise_start + stimulus.ramp:.12g}",
                         fall_start=f"{stimulus.fall_start:.12g}", fall_end=f"{stimulus.fall_start + stimulus.ramp:.12g}",
                         instances="\n".join(cards + [f"xline {pins} {subckt}"]), terminations="\n".join(terminations),
-                        loads="\n".join(loads), max_step=f"{MAX_STEP:.12g}", stop=f"{stimulus.stop:.12g}", raw=raw,
-                        nodes="v(src) v(near) v(far) v(out)",
-                        nodeset=f'.include "{nodeset}"' if nodeset else "",
-                        operating_point="" if nodeset else "op\nwrite op.raw all")
+                        loads="\n".join(loads), nodeset=f'.include "{nodeset}"' if nodeset else "",
+                        pivot=f"{PIVOT[corner.name]:g}", analysis=analysis)
 
 
 def measure(raw, kind, corner) -> dict:
@@ -203,7 +222,7 @@ def measure(raw, kind, corner) -> dict:
     from fern.paths.waveform import delay, holds, slew
 
     kind = path_kind(kind)
-    stimulus = STIMULUS[kind.mode]
+    stimulus = timeline(kind.name, corner)
     sense = roles(kind.name, corner)
     core = (0.0, corner.vdd)
     swings = {"src": sense.source, "near": core, "far": core, sense.output_node: sense.output}
@@ -251,10 +270,10 @@ class PathRun:
 
 
 def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, forms=("rc", "window"), wef=None,
-             level=None) -> PathRun:
+             level=None, progress=None) -> PathRun:
     """RC limit first, for the driver pin's rise and fall times and so f_sig,
     then the windowed and full models extracted at f_sig, each between the
-    path's cells."""
+    path's cells. progress, when given, takes a line after each model."""
     from fern.parasitics.capacitance import rc_limit
     from fern.peec import full_model
     from fern.window import window_model
@@ -267,25 +286,32 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
     run_dir = Path(run_dir)
     result = PathRun(case.name, line, kind, corner.name, cells.source)
 
-    # the gpiov2's operating point is hard to find, so the other models start
-    # Newton from the RC limit's, which has the same DC network
+    def deck(form, subckt, model, **options):
+        return path_deck(case, line, kind, cells, f"{subckt}.sp", subckt, model.nets, corner,
+                         title=f"{case.name} {line} {kind}, {form} model, corner {corner.name}", **options)
+
+    # the gpiov2's operating point is hard to find, so it is found once with the
+    # RC limit, and every model starts Newton there, as they share its DC network
     start = None
 
     def simulate(form, model):
+        nonlocal start
         folder = run_dir / form
         prepare(folder)
-        nodeset = None
-        if start is not None:
-            nodeset = "nodeset.spice"
-            (folder / nodeset).write_text(start)
         subckt = write_simulated(model, form, folder)
+        if start is None:
+            start = nodeset_text(ngspice.run(deck(form, subckt, model, operating_point=True), folder, "op"))
+        (folder / "nodeset.spice").write_text(start)
         started = time.perf_counter()
-        deck = path_deck(case, line, kind, cells, f"{subckt}.sp", subckt, model.nets, corner,
-                         title=f"{case.name} {line} {kind}, {form} model, corner {corner.name}", nodeset=nodeset)
-        raw = ngspice.run(deck, folder, "path", timeout=3600)
+        raw = ngspice.run(deck(form, subckt, model, nodeset="nodeset.spice"), folder, "path", timeout=3600)
         result.seconds[form] = time.perf_counter() - started
         result.figures[form] = named(measure(raw, kind, corner), form)
 
+    def done(stage, started):
+        if progress is not None:
+            progress(f"{result.name}: {stage} in {time.perf_counter() - started:.1f} s")
+
+    started = time.perf_counter()
     limit = rc_limit(case, stack, mesh.segments, extraction)
     simulate("rc", limit)
     slews = [result.value("rc", edge, "driver_slew") for edge in EDGES]
@@ -293,17 +319,20 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
         raise ValueError(f"run folder {run_dir / 'rc'}: the driver pin's 10 to 90 % times "
                          f"{', '.join(map(repr, slews))} s give no f_sig")
     result.f_sig = KNEE / min(slews)
-    if len(forms) > 1:
-        start = nodeset_text(run_dir / "rc" / "op.raw")
+    done("RC limit", started)
 
     if "window" in forms:
+        started = time.perf_counter()
         window = window_model(case, stack, result.f_sig, wef=wef, level=level, mesh=mesh)
         window.capacitance = limit.capacitance
         simulate("window", window)
+        done("windowed", started)
     if "full" in forms:
+        started = time.perf_counter()
         full = full_model(case, stack, [result.f_sig], mesh=mesh)[0]
         full.capacitance = limit.capacitance
         simulate("full", full)
+        done("full", started)
     return result
 
 
