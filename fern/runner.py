@@ -101,7 +101,7 @@ def cell_path(job, progress):
         mesh = build_mesh(case, stack, f_max)
         forms = ("rc", "window") if windowed else ("rc",)
         result = run_path(case, stack, line, kind, folder, extraction, mesh, cells, corner, forms=forms, wef=wef,
-                          level=level)
+                          level=level, progress=progress)
     except Exception as error:
         raise JobError(f"case {case.name}, line {line}, path {kind}: {error_text(error)}") from error
     progress(f"{case.name} {line} {kind}: cell path at f_sig {result.f_sig / 1e9:.4g} GHz in "

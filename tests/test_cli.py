@@ -748,6 +748,9 @@ def test_run_plays_back_a_cell_path(tmp_path, capsys, table):
     printed = capsys.readouterr().out.splitlines()
     assert sum(bool(re.fullmatch(r"\[ *\d+\.\d s\] single sig0 in_clk: cell path at f_sig \S+ GHz in \d+\.\d s", line))
                for line in printed) == 1
+    stage = re.compile(r"\[ *\d+\.\d s\] single sig0 in_clk: (RC limit|windowed|full) in \d+\.\d s")
+    stages = [match.group(1) for line in printed if (match := stage.fullmatch(line))]
+    assert stages == ["RC limit", "windowed"]
     link = out / "tt"
     record = json.loads((link / "single" / "case.json").read_text())
     assert [(path["line"], path["kind"], sorted(path["ps"])) for path in record["paths"]] == [
