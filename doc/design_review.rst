@@ -29,7 +29,12 @@ Gear integration, far-end resistors, the transient stop time and the SPEF) by
 one reviewer given the specification, the plan and the changes, with figures
 from its own ngspice decks, numpy ladders and Magic runs. R7-1 to R7-5 come
 from building the cell paths (probe runs and unit tests of that code), and
-they change the deck settings and checks of the paths, not the plan.
+they change the deck settings and checks of the paths, not the plan. R8-1 to
+R8-6 come from a third trial as a new user at commit 28903a1, with fourteen
+mutants drawn with seed 81220, and from runs of the cell paths at ss and ff
+after DR20's pivot threshold. They split the run's job control from the
+command line and change the path decks' timeline and solver settings, not
+the method.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -144,7 +149,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - The windowed m4_sig8 at 5 GHz holds 32,000 E terms in series chains, each with a node and a branch current of its own. A far-end transient of the chain form ran several times longer than the full model, and its far end drifted from the full model's by millivolts, while the same R and K in a K-element network stayed within 0.02 mV. This set the transient budget cuts on m4_sig8 and the disagreement of its mirror lines sig0 and sig7.
      - serious
      - The chain form stays the written reference and the form of the AC checks. Every transient simulates the K-element form of the same matrices (doc/method.rst, Windowed netlist), which is held equal to the chain form in AC. The AC port circuits and the transient decks set KLU's pivot threshold to 0.1. At the default of 1e-3 the chain form of m5_bus_pair carried 1.2e-6 of solver error in AC, the chain form of m4_sig8 drifted 5.8 mV from the full model in transient, and the K-element form of one out_pad path stopped on a time step too small; at 0.1 the chain form of m4_sig8 lay 0.020 mV from the full model and still took twice as long as the K-element form.
-     - Rows k_element_ac_CASE (every port and frequency of window_z, 1 ppm), mirror_CASE (0.01 ps) and window_tran_CASE with every line of m4_sig8 driven; path_window with every path kind through m4_sig8 sig7; tests/test_kelement.py (read-back of both forms, broken netlists, a one-segment RL step against R and L alone); reports/element_count.md (unknowns per form and one timed run of each form)
+     - Rows k_element_ac_CASE (every port and frequency of window_z, 1 ppm), mirror_CASE (0.01 ps) and window_tran_CASE (m4_sig8 with sig0 and sig7 driven in CI, every line with ``--all``, pending row todo:window_tran_m4_sig8_lines); path_window (out_pad through m4_sig8 sig7 in CI, every kind with ``--all``, pending row todo:path_window_m4_sig8_kinds); tests/test_kelement.py (read-back of both forms, broken netlists, a one-segment RL step against R and L alone); reports/element_count.md (unknowns per form and one timed run of each form)
    * - R2-1
      - If a change doubled every \*RES value in the SPEF, each net and path that then missed 10 % would be left out and listed, and sta_nets and sta_paths would judge only the rest, so neither gate could fail.
      - serious
@@ -270,3 +275,33 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - The cells carry their corner, and a deck with cells of another corner is refused.
      - tests/test_cellpath.py
+   * - R8-1
+     - A stopped run with two workers (SIGTERM or SIGINT while a path's ngspice ran in a worker) left that ngspice running under pid 1, because the worker's end signal did not reach the tools it had started.
+     - minor
+     - Every ngspice, Magic and OpenSTA process is started so that Linux sends it SIGKILL when the thread that started and waits for it ends.
+     - tests/test_cli.py (SIGTERM, SIGINT and SIGKILL to a two-worker run and SIGTERM to a one-job run while a path's ngspice runs, then no process of the run remains and a new run succeeds)
+   * - R8-2
+     - At ss (100 C, 1.6 V and 3.0 V) the input path's node near of m4_long sig0 in_inv still lay 5.94 % of its swing from 0 V at 5.25 ns, so the hold check stopped the run.
+     - serious
+     - ss takes its own timeline (input paths fall at 3.5 ns and stop at 7.0 ns, output paths at 8 and 16 ns). The hold check is as strict as before, and tt and ff keep theirs.
+     - tests/test_cellpath.py (a run of m4_long at ss with in_inv and out_pad)
+   * - R8-3
+     - With DR20's pivot threshold of 0.1, the operating point of the gpiov2 at ff (-40 C, 1.95 V and 5.5 V) failed gmin and source stepping and fell back to a transient operating point that had not ended after 25 minutes on m4_long sig0 in_inv, where the default threshold found it in 41 s.
+     - serious
+     - The operating point is found once per path in a run of its own at KLU's default threshold of 1e-3, and the transient of every model starts Newton there through ``.nodeset`` cards. At ff the transient also keeps 1e-3, because at 0.1 the path into dfxtp_1 found no operating point even from the nodeset. tt and ss keep 0.1.
+     - tests/test_cellpath.py (the operating-point deck's threshold, the transient's per corner, the nodeset of every transient)
+   * - R8-4
+     - A run of other cases dropped paths.md and paths.png though a kept case's report still listed its paths, the kept report named raw files under a deleted run folder, and the run's kit-cell folder was read as a case.
+     - minor
+     - paths.md and paths.png are written from the path records of every case in the run folder, a kept report names the new run folder, and the cell folder is not carried as a case.
+     - tests/test_results.py; tests/test_cli.py (a second run with ``--paths none``)
+   * - R8-5
+     - The command line module was imported by the image check and the gpiov2 deck code, so nine modules formed one import circle, and the run's job pool, workers, lock and records sat beside the argument parser.
+     - minor
+     - The run's orchestration is in fern/runner.py, the helpers that benches and lower modules share are in fern/common.py and fern/tech.py, and the command line imports them. The main job's case reports of m4_long and m4_sig3 were the same before and after apart from times, commit and folder names.
+     - tests/test_layout.py (no import circle, no module but the command line's own imports it)
+   * - R8-6
+     - Four mutants lived too long: the ESD study's pad supply set to 3.0 V, the 300 um table of the image range taken from other thicknesses, the windowed and full path figures swapped, and the image bench's mode check inverted (12 min 43 s before failing).
+     - minor
+     - Tests read the ESD study's decks, give loss_lines rows of unequal thicknesses in both orders, check the labels and sign of each windowed-against-full difference, and the image bench refuses a wrong mode before it loads the image check.
+     - tests/test_gpio.py; tests/test_imagecheck.py; tests/test_benches.py

@@ -236,16 +236,20 @@ EXPECTED = {"rise": {"load_delay": 0.3, "net_delay": 0.4, "total_delay": 0.65,
                      "driver_slew": 0.8 * 0.3, "load_slew": 0.6 * 0.5, "total_slew": 0.6 * 0.2}}
 
 
-def path_raw(folder, far=FAR, invert=False):
-    stimulus = STIMULUS["input"]
+def pwl_path_raw(folder, title, stimulus, source, near, far, out):
+    """A path's raw file of pwl nodes, whose source corners must be the stimulus's own."""
     edges = [stimulus.rise_start, stimulus.rise_start + stimulus.ramp, stimulus.fall_start,
              stimulus.fall_start + stimulus.ramp]
-    assert edges == pytest.approx([time * NS for time, _ in SOURCE[1:]], rel=1e-12, abs=0)
-    deck = ["FERN measure test", ".options klu", f"vsrc src 0 {pwl(SOURCE)}", f"vnear near 0 {pwl(NEAR)}",
-            f"vfar far 0 {pwl(far)}", f"vout out 0 {pwl(OUT, invert=invert)}", ".control", "set num_threads=1",
+    assert edges == pytest.approx([time * NS for time, _ in source[1:]], rel=1e-12, abs=0)
+    deck = [title, ".options klu", f"vsrc src 0 {pwl(source)}", f"vnear near 0 {pwl(near)}",
+            f"vfar far 0 {pwl(far)}", f"vout out 0 {out}", ".control", "set num_threads=1",
             f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}",
             "write path.raw v(src) v(near) v(far) v(out)", "quit", ".endc", ".end"]
     return ngspice.run("\n".join(deck) + "\n", folder, "path")
+
+
+def path_raw(folder, far=FAR, invert=False):
+    return pwl_path_raw(folder, "FERN measure test", STIMULUS["input"], SOURCE, NEAR, far, pwl(OUT, invert=invert))
 
 
 @pytest.mark.parametrize("kind, invert", [("in_clk", False), ("in_inv", True)])
@@ -280,15 +284,8 @@ SLOW_OUT = [(0, 0), (1.3, 0), (1.4, 1.6), (4.3, 1.6), (4.6, 0)]
 
 
 def slow_raw(folder, near):
-    stimulus = timeline("in_clk", SS)
-    edges = [stimulus.rise_start, stimulus.rise_start + stimulus.ramp, stimulus.fall_start,
-             stimulus.fall_start + stimulus.ramp]
-    assert edges == pytest.approx([time * NS for time, _ in SLOW_SOURCE[1:]], rel=1e-12, abs=0)
-    deck = ["FERN measure test at ss", ".options klu", f"vsrc src 0 {pwl(SLOW_SOURCE)}", f"vnear near 0 {pwl(near)}",
-            f"vfar far 0 {pwl(SLOW_FAR)}", f"vout out 0 {pwl(SLOW_OUT)}", ".control", "set num_threads=1",
-            f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}",
-            "write path.raw v(src) v(near) v(far) v(out)", "quit", ".endc", ".end"]
-    return ngspice.run("\n".join(deck) + "\n", folder, "path")
+    return pwl_path_raw(folder, "FERN measure test at ss", timeline("in_clk", SS), SLOW_SOURCE, near, SLOW_FAR,
+                        pwl(SLOW_OUT))
 
 
 def slow_near(rise_tail, fall_tail):
