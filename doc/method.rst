@@ -424,7 +424,9 @@ measured node must lie within 2 % of its swing from its rail over the last tenth
 period, or the run fails. The halves are set by the slowest line of the playback sample, m4_long
 sig0. In its RC-limit runs every node of the input paths came within 2 % of its rail 1.9 ns after
 the start of PAD's edge at tt and 2.4 ns at ss, and PAD in out_pad 4.5 and 6.2 ns after the start
-of A's edge. The tt halves leave too little room for ss, so ss has its own.
+of A's edge. The tt halves leave too little room for ss, so ss has its own. With these halves
+every node of the sample lines settled at least 0.6 ns before its check began at ss, 0.7 ns at ff
+and 0.3 ns at tt (m4_long sig0 in each).
 
 Each path runs with the RC limit first. The driver pin's 10 to 90 % time of the faster edge gives
 f_sig = 0.35 / t_r, and the windowed model, and in the playback bench also the full model, are
