@@ -178,7 +178,7 @@ def files_section(files) -> list[str]:
 def path_section(case, stack, paths, left_out, kinds_asked=None) -> list[str]:
     """Without kinds_asked, a case with signal lines and no path results is
     taken as a run that asked for no path kind."""
-    from fern.paths.cellpath import MAX_STEP, OUT_LOAD, PAD_LOAD, STIMULUS, corner_values, signal_lines
+    from fern.paths.cellpath import MAX_STEP, OUT_LOAD, PAD_LOAD, corner_values, signal_lines, timeline
     from fern.paths.pathreport import COLUMNS, corner_sentence
 
     lines = ["## Cell paths", ""]
@@ -195,17 +195,19 @@ def path_section(case, stack, paths, left_out, kinds_asked=None) -> list[str]:
     if stray:
         raise ValueError(f"case {case.name}: cell paths of corner {', '.join(stray)} given for a report of corner "
                          f"{stack.corner}")
-    given, taken = STIMULUS["input"], STIMULUS["output"]
+    corner = corner_values(stack.corner)
+    given, taken = timeline("in_clk", corner), timeline("out_pad", corner)
     lines += [f"Each path kind runs through each signal line between the kit's cells ({paths[0].cells}). PAD takes a "
-              f"{given.ramp * 1e9:g} ns ramp to vddio and back, buf_16 A a {taken.ramp * 1e12:g} ps ramp to vdd, "
-              f"PAD is loaded with {PAD_LOAD * 1e12:g} pF and X, Y and Q with {OUT_LOAD * 1e15:g} fF, and the "
+              f"{given.ramp * 1e9:g} ns ramp to vddio at {given.rise_start * 1e9:g} ns and back at "
+              f"{given.fall_start * 1e9:g} ns, buf_16 A a {taken.ramp * 1e12:g} ps ramp to vdd at "
+              f"{taken.rise_start * 1e9:g} ns and back at {taken.fall_start * 1e9:g} ns, PAD is loaded with {PAD_LOAD * 1e12:g} pF and X, Y and Q with {OUT_LOAD * 1e15:g} fF, and the "
               f"maximum step is {MAX_STEP * 1e12:g} ps. The RC limit runs first, and the driver pin's faster 10 to "
               "90 % time t_r gives f_sig = 0.35 / t_r, at which the windowed model is extracted and then simulated in "
               "its K-element form. Delays run between "
               "50 % points of each node's own swing, and slews are 20 to 80 % times, the thresholds of the hd and "
               "gpiov2 Liberty files. The load-pin delay runs from the path's source (PAD or A), the net delay from "
               "the driver pin, and the whole-path delay to X, Y or PAD (to the D pin for in_dff, whose clock is held "
-              "low).", "", corner_sentence(stack, corner_values(stack.corner)), ""]
+              "low).", "", corner_sentence(stack, corner), ""]
     rows = []
     for result in paths:
         for edge in ("rise", "fall"):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from fern.geometry import load_cases
-from fern.paths.cellpath import PathRun, corner_values
+from fern.paths.cellpath import PathRun, corner_values, timeline
 from fern.paths.pathreport import corner_sentence
 from fern.paths.waveform import Figure
 from fern.provenance import project_file
@@ -53,6 +53,14 @@ def test_cell_paths_give_the_corner():
     lines = path_section(committed("m4_long"), stack, [made_up_path("ss")], {})
     assert corner_sentence(stack, corner_values("ss")) in lines
     assert "| sig0 | in_clk | rise | 2 | net delay | 50.000 |" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_cell_paths_give_the_timeline_of_their_corner(corner):
+    given, taken = (timeline(kind, corner_values(corner)) for kind in ("in_clk", "out_pad"))
+    text = " ".join(path_section(committed("m4_long"), load_stack(corner), [made_up_path(corner)], {}))
+    assert f"ramp to vddio at 0.2 ns and back at {given.fall_start * 1e9:g} ns" in text
+    assert f"ramp to vdd at 0.2 ns and back at {taken.fall_start * 1e9:g} ns" in text
 
 
 def test_cell_paths_of_another_corner_fail():
