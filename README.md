@@ -52,7 +52,7 @@ as the options. A case whose GDS no longer matches the case table is refused unt
 rewritten it. `fern --version` prints the version and commit.
 
 A run prints a line at each stage of every job (mesh, free-space matrix, image matrix, full model,
-window groups, netlists written), and closes with the total time and the files written. It writes
+window groups, netlists written, and each cell path's RC limit, windowed and full run), and closes with the total time and the files written. It writes
 into a folder of its own, `build/run/tt.run-*`, and `build/run/tt` becomes a link to that folder
 only after every case has been written, so a failed, interrupted or terminated run leaves the
 earlier results as they were. Its own folder then stays, with its log, until the next run of that
