@@ -167,6 +167,9 @@ def build_parser():
     run.add_argument("--paths", type=path_kinds, default=PATH_KIND_NAMES, metavar="KINDS",
                      help="cell path kinds run through every signal line, comma-separated, or none "
                           f"(default: {','.join(PATH_KIND_NAMES)})")
+    run.add_argument("--cells", choices=("extracted", "plain"), default="extracted",
+                     help="netlists of the path cells: extracted from the kit's layout with Magic, once per kit "
+                          "into build/kit_cells, or the kit's plain SPICE netlists (default: extracted)")
     run.add_argument("--sigma-si", type=conductivity, default=None, metavar="S_PER_M",
                      help="substrate conductivity in S/m for every case run, in place of the table's")
     run.add_argument("--h-si", type=thickness, default=None, metavar="LENGTH",

@@ -391,7 +391,13 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
     from fern.paths.gpio import DEFAULT_SUBSTITUTE
 
     corner = corner_values(stack.corner)
-    cells = kit_cells(run.folder / CELLS, stack.corner, corner.temp, DEFAULT_SUBSTITUTE) if args.paths else None
+    cells = None
+    if args.paths:
+        if args.cells == "extracted":
+            from fern.paths.extraction import extract_kit_cells
+
+            extract_kit_cells(progress=log.stamped)
+        cells = kit_cells(run.folder / CELLS, stack.corner, corner.temp, DEFAULT_SUBSTITUTE, netlists=args.cells)
     path_jobs = [(case, stack, line, kind, run.folder / name / "paths" / line / kind, extractions[name], f_max, wef,
                   level, name not in misses and (name, line, kind) not in path_left_out, cells, corner)
                  for name, case in cases.items() for line in signal_lines(case) for kind in args.paths]

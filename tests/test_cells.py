@@ -145,9 +145,14 @@ def test_signoff_cells_and_missing_files(tmp_path):
     netlist, header = tmp_path / "cells.spice", tmp_path / "tt.header"
     netlist.write_text(HD_TEXT + GPIO_TEXT)
     header.write_text("* models\n")
-    cells = signoff_cells(netlist, header, tmp_path / "run", "wmin", "tt")
+    cells = signoff_cells(netlist, header, tmp_path / "run", "wmin", "tt", netlists="plain")
     assert cells.models == f'.include "{header}"'
     assert cells.path.read_text().count(f"{ESD_MODEL} m=0.308659617 w=17.495 l=0.6") == 1
+    assert "the gpiov2 plain" in cells.source
+
+    # the extracted gpiov2 holds the card twice, and the plain one once
+    with pytest.raises(TechError, match="appears 1 times, twice was expected"):
+        signoff_cells(netlist, header, tmp_path / "run", "wmin", "tt")
 
     with pytest.raises(TechError, match=f"signoff's cell netlist {tmp_path / 'absent.spice'} is missing"):
         signoff_cells(tmp_path / "absent.spice", header, tmp_path / "run", "wmin", "tt")

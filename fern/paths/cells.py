@@ -3,15 +3,17 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+from fern.paths.extraction import HD_CELLS, HD_NETLIST, extracted_netlist, kit_folder, read_record
 from fern.paths.gpio import LIBRARY, NETLIST, SPICEINIT, kit_path, substitute_esd
 from fern.paths.spicetext import statements, subckt_tree
 from fern.parasitics.spef import GPIO
 from fern.tech import TechError
 
-HD_NETLIST = "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-HD_CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__dfxtp_1",
-            "sky130_fd_sc_hd__buf_16")
 PATH_CELLS = HD_CELLS + (GPIO,)
+NETLISTS = ("extracted", "plain")
+# narrow ESD nfet cards of the gpiov2: one subcircuit placed twice in the kit's
+# netlist, two cards once the layout is extracted flat
+ESD_CARDS = {"plain": 1, "extracted": 2}
 
 
 @dataclass(frozen=True)
@@ -57,8 +59,10 @@ def _cell_text(text, name, where) -> str:
     return found[0]
 
 
-def _write(text, run_dir, substitute, where, models, source, corner) -> Cells:
-    text = substitute_esd(text, substitute, where)
+def _write(text, run_dir, substitute, where, models, source, corner, netlists) -> Cells:
+    if netlists not in NETLISTS:
+        raise ValueError(f"cell netlists {netlists!r} are not known, they are {' or '.join(NETLISTS)}")
+    text = substitute_esd(text, substitute, where, ESD_CARDS[netlists])
     ports = {cell: subckt_ports(text, cell, where) for cell in PATH_CELLS}
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -67,29 +71,43 @@ def _write(text, run_dir, substitute, where, models, source, corner) -> Cells:
     return Cells(path.resolve(), models, source, ports, corner)
 
 
-def kit_cells(run_dir, corner, temp, substitute, kit="sky130A", pdk_root=None) -> Cells:
-    """The kit's plain netlists of the four hd cells and the gpiov2 in one
-    file, with the combined model library's section of the corner."""
+def kit_cells(run_dir, corner, temp, substitute, kit="sky130A", pdk_root=None, netlists="plain",
+              folder=None) -> Cells:
+    """The four hd cells and the gpiov2 in one file, extracted from the kit's
+    layout or the kit's plain netlists, with the combined model library's
+    section of the corner."""
+    library = kit_path(LIBRARY, kit, pdk_root)
+    models = f'.lib "{library}" {corner}\n.temp {temp:g}'
+    if netlists == "extracted":
+        paths = [extracted_netlist(cell, kit, folder) for cell in PATH_CELLS]
+        record = read_record(kit_folder(kit, folder))
+        magic = sorted({entry["magic"] for entry in record["libraries"].values()})
+        text = "".join(path.read_text() for path in paths)
+        source = (f"the kit's cells extracted from its layout by Magic {' and '.join(magic)} with device areas "
+                  f"and perimeters and every parasitic capacitance ({paths[0].parent}) and the {corner} section "
+                  f"of {library}")
+        return _write(text, run_dir, substitute, f"the extracted cells in {paths[0].parent}", models, source,
+                      corner, netlists)
     hd_path = kit_path(HD_NETLIST, kit, pdk_root)
     hd = Path(hd_path).read_text()
     io_path = kit_path(NETLIST, kit, pdk_root)
     text = "".join(_cell_text(hd, cell, hd_path) for cell in HD_CELLS) + subckt_tree(
         Path(io_path).read_text(), GPIO, io_path)
-    models = f'.lib "{kit_path(LIBRARY, kit, pdk_root)}" {corner}\n.temp {temp:g}'
     source = (f"the kit's plain netlists ({hd_path} for the hd cells, {io_path} for the gpiov2) and the "
-              f"{corner} section of {kit_path(LIBRARY, kit, pdk_root)}")
-    return _write(text, run_dir, substitute, f"{hd_path} and {io_path}", models, source, corner)
+              f"{corner} section of {library}")
+    return _write(text, run_dir, substitute, f"{hd_path} and {io_path}", models, source, corner, netlists)
 
 
-def signoff_cells(netlist, header, run_dir, substitute, corner) -> Cells:
+def signoff_cells(netlist, header, run_dir, substitute, corner, netlists="extracted") -> Cells:
     """The cells that signoff hands a bench ($SIGNOFF_NETLIST) under the
-    model header of its corner ($SIGNOFF_HEADER), which sets the temperature."""
+    model header of its corner ($SIGNOFF_HEADER), which sets the temperature.
+    netlists says which gpiov2 the configuration gives signoff."""
     for path, what in ((netlist, "cell netlist"), (header, "model header")):
         if not Path(path).is_file():
             raise TechError(f"signoff's {what} {path} is missing")
-    source = f"the netlists that signoff gave ({netlist}) under its header {header}"
+    source = f"the netlists that signoff gave ({netlist}, the gpiov2 {netlists}) under its header {header}"
     return _write(Path(netlist).read_text(), run_dir, substitute, str(netlist), f'.include "{header}"', source,
-                  corner)
+                  corner, netlists)
 
 
 def prepare(folder, kit="sky130A", pdk_root=None):

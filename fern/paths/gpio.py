@@ -19,6 +19,7 @@ SPICEINIT = "{kit}/libs.tech/combined/spinit"
 ESD_MODEL = "sky130_fd_pr__esd_nfet_g5v0d10v5"
 ESD_WIDTH = 5.4
 ESD_WMIN = 17.495
+JUNCTION_FIELDS = ("ad", "as", "pd", "ps")
 
 
 @dataclass(frozen=True)
@@ -29,11 +30,15 @@ class Substitute:
     width: float
 
     def card(self, name, nodes, fields) -> str:
-        """Instance card in place of the drawn one, with its name and nodes."""
-        drawn = float(fields["w"]) * float(fields.get("m", "1"))
-        multiplier = drawn / self.width
+        """Instance card in place of the drawn one, with its name and nodes.
+        Junction areas and perimeters, where the card has them, are scaled
+        so that the multiplier times each keeps the drawn value."""
+        drawn_multiplier = float(fields.get("m", "1"))
+        multiplier = float(fields["w"]) * drawn_multiplier / self.width
+        junctions = "".join(f" {key}={float(fields[key]) * drawn_multiplier / multiplier:.9g}"
+                            for key in JUNCTION_FIELDS if key in fields)
         return (f"{name} {' '.join(nodes)} {self.model} m={multiplier:.9g} w={self.width:g} l={fields['l']} "
-                f"mult=1 sa=0.0 sb=0.0 sd=0.0\n")
+                f"mult=1 sa=0.0 sb=0.0 sd=0.0{junctions}\n")
 
 
 SUBSTITUTES = {substitute.name: substitute for substitute in (
@@ -62,10 +67,10 @@ def _fields(words) -> dict:
     return dict(word.lower().split("=", 1) for word in words if "=" in word)
 
 
-def substitute_esd(text, substitute, where) -> str:
-    """Text of a netlist with the one esd_nfet_g5v0d10v5 instance narrower
-    than the model's bin replaced by the substitute, whether its card is one
-    line or continued over several."""
+def substitute_esd(text, substitute, where, expected=1) -> str:
+    """Text of a netlist with each esd_nfet_g5v0d10v5 card narrower than the
+    model's bin replaced by the substitute, whether the card is one line or
+    continued over several. The netlist must hold exactly expected of them."""
     from fern.paths.spicetext import statements
 
     if substitute not in SUBSTITUTES:
@@ -84,14 +89,16 @@ def substitute_esd(text, substitute, where) -> str:
             raise TechError(f"{where}: the {ESD_MODEL} card {words[0]} has no readable w and l") from None
         if width < ESD_WMIN:
             narrow.append((first, after, words, fields))
-    if len(narrow) != 1:
+    if len(narrow) != expected:
+        said = {1: "once", 2: "twice"}.get(expected, f"{expected} times")
         raise TechError(f"{where}: the input path's ESD nfet (an {ESD_MODEL} narrower than {ESD_WMIN:g} um) "
-                        f"appears {len(narrow)} times, once was expected")
-    first, after, words, fields = narrow[0]
+                        f"appears {len(narrow)} times, {said} was expected")
     chosen = SUBSTITUTES[substitute]
     lines = text.splitlines(keepends=True)
-    replaced = f"* FERN substitute {substitute}: {chosen.text}\n" + chosen.card(words[0], words[1:5], fields)
-    return "".join(lines[:first]) + replaced + "".join(lines[after:])
+    for first, after, words, fields in reversed(narrow):
+        replaced = f"* FERN substitute {substitute}: {chosen.text}\n" + chosen.card(words[0], words[1:5], fields)
+        lines[first:after] = [replaced]
+    return "".join(lines)
 
 
 def gpio_netlist(run_dir, substitute=DEFAULT_SUBSTITUTE, kit="sky130A", pdk_root=None) -> Path:

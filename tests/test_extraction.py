@@ -1,0 +1,250 @@
+import json
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from fern.parasitics.spef import GPIO
+from fern.paths import extraction
+from fern.paths.cells import ESD_CARDS, kit_cells
+from fern.paths.extraction import (CELLS, HD_CELLS, LIBRARIES, MATCH, ExtractionError, extract_kit_cells,
+                                   extract_library, extracted_netlist, feedback_messages, library_of, lvs_verdict,
+                                   netlist_summary, read_magic_log, tree)
+from fern.paths.gpio import ESD_MODEL
+
+LOG = """\
+Magic 8.3 revision 629 - Compiled on Thu Jan  1 00:00:01 UTC 1970.
+WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues [rlim_cur=20000]
+Error while reading cell "res_small" (byte position 16802286): NODE elements not supported: skipping.
+Error while reading cell "elsewhere" (byte position 11540660): Boundary is not closed.
+fern: read kit.gds
+fern: cell top
+fern: child top middle
+fern: child middle res_small
+Extracting middle into middle.ext:
+middle: 48 errors
+top: 2 warnings
+Extracting top into top.ext:
+top: 9 errors 53 warnings
+Total of 57 errors (check feedback entries).
+cap(1): no such node middle_0/a_n433_1745#
+fern: feedback top 57
+fern: written top.lvs.spice
+fern: written top.spice
+fern: done
+"""
+
+
+# Magic's log
+
+def test_every_line_of_the_log_is_read():
+    log = read_magic_log(LOG, "log")
+    assert log.version == "8.3.629"
+    assert log.read_errors == [("res_small", "NODE elements not supported: skipping."),
+                               ("elsewhere", "Boundary is not closed.")]
+    assert log.counts == {"middle": (48, 0), "top": (9, 53)}
+    assert log.missing_nodes == {"top": [("cap", "middle_0/a_n433_1745#")]}
+    assert tree(log.children, "top") == ["top", "middle", "res_small"]
+    assert log.written == ["top.lvs.spice", "top.spice"] and log.missing_cells == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (("fern: done\n", ""), "Magic stopped before the end of the script"),
+    (("Magic 8.3 revision 629", "Magic"), "Magic printed no version line"),
+    (("fern: done\n", "Error parsing \"extract.tcl\": invalid command name\nfern: done\n"),
+     "Magic printed a line that FERN does not know: 'Error parsing"),
+    (("fern: cell top\n", ""), "ext2spice missed a node before any cell was loaded"),
+])
+def test_a_log_that_cannot_be_read_fails(change, message):
+    with pytest.raises(ExtractionError, match=message):
+        read_magic_log(LOG.replace(*change), "log")
+
+
+def test_feedback_messages_are_counted(tmp_path):
+    path = tmp_path / "top.feedback.tcl"
+    path.write_text('box 803 2414 806 2415\nfeedback add "Illegal overlap (types do not connect)" medium\n'
+                    'box 1 2 3 4\nfeedback add "Illegal overlap (types do not connect)" medium\n'
+                    'feedback add "Device has no terminals" bold\n')
+    assert feedback_messages(path) == {"Illegal overlap (types do not connect)": 2, "Device has no terminals": 1}
+    with pytest.raises(ExtractionError, match="Magic wrote no feedback file"):
+        feedback_messages(tmp_path / "absent.tcl")
+
+
+# netgen's verdict and the netlist
+
+def test_the_last_final_result_is_the_verdict():
+    assert lvs_verdict("Final result: Netlists do not match.\n...\nFinal result: Circuits match uniquely.\n",
+                       "out") == MATCH
+    assert lvs_verdict("Final result: Netlists do not match.\n", "out") == "Netlists do not match."
+    with pytest.raises(ExtractionError, match="out: netgen gave no final result"):
+        lvs_verdict("Circuit 1 contains 8 devices\n", "out")
+
+
+NETLIST = """\
+.subckt top A Y VGND VPWR
+X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.65 l=0.15
+X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.2 ps=2 w=1
++ l=0.15
+X2 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C0 A Y 0.35f
+C1 Y VGND 1.5e-15 $ **FLOATING
+.ends
+"""
+
+
+def test_netlist_summary_counts_devices_and_capacitance():
+    summary = netlist_summary(NETLIST, "top", "net")
+    assert summary["devices"] == {"sky130_fd_pr__nfet_01v8": 2, "sky130_fd_pr__pfet_01v8_hvt": 1}
+    assert summary["capacitors"] == 2
+    assert summary["capacitance_f"] == pytest.approx(1.85e-15, rel=1e-12)
+
+
+def test_a_garbled_netlist_fails():
+    with pytest.raises(ExtractionError, match="net: capacitance '0.35x' is not a number"):
+        netlist_summary(NETLIST.replace("0.35f", "0.35x"), "top", "net")
+    with pytest.raises(ExtractionError, match="net: subcircuit other holds no device"):
+        netlist_summary(NETLIST, "other", "net")
+
+
+def test_cells_outside_the_list_are_refused():
+    assert library_of(GPIO).name == "sky130_fd_io"
+    assert library_of(HD_CELLS[0]).name == "sky130_fd_sc_hd"
+    with pytest.raises(ExtractionError, match="cell nokit_cell is not one FERN extracts"):
+        library_of("nokit_cell")
+
+
+# a library run with stand-ins for Magic and netgen
+
+def fake_tools(monkeypatch, verdict, read_error=True):
+    def tool(command, cwd, timeout, what):
+        cwd = Path(cwd)
+        if command[0] == "magic":
+            cell = "sky130_fd_sc_hd__inv_4"
+            lines = ["Magic 8.3 revision 629 - Compiled", f"fern: cell {cell}", f"fern: child {cell} sub"]
+            if read_error:
+                lines.insert(1, 'Error while reading cell "sub" (byte position 1): Boundary is not closed.')
+            for name in HD_CELLS:
+                (cwd / f"{name}.spice").write_text(NETLIST.replace("top", name))
+                (cwd / f"{name}.lvs.spice").write_text(NETLIST.replace("top", name))
+                (cwd / f"{name}.feedback.tcl").write_text("")
+                lines += [f"fern: written {name}.lvs.spice", f"fern: written {name}.spice"]
+            return subprocess.CompletedProcess(command, 0, "\n".join(lines + ["fern: done", ""]))
+        (cwd / command[-1]).write_text(f"Final result: {verdict}\n")
+        return subprocess.CompletedProcess(command, 0, "Netgen 1.5.321 compiled\n")
+
+    monkeypatch.setattr(extraction, "_tool", tool)
+
+
+def test_a_library_that_passes_lvs_is_recorded(tmp_path, monkeypatch):
+    fake_tools(monkeypatch, MATCH)
+    found = extract_library(LIBRARIES["sky130_fd_sc_hd"], "gds", tmp_path, "sky130A", None)
+    inv = found["cells"]["sky130_fd_sc_hd__inv_4"]
+    assert inv["lvs"] == MATCH and inv["netgen"] == "1.5.321"
+    assert inv["read_errors"] == [["sub", "Boundary is not closed."]]
+    assert found["cells"]["sky130_fd_sc_hd__buf_16"]["read_errors"] == []
+    assert found["magic"] == "8.3.629" and found["source"] == "gds"
+
+
+def test_a_read_error_that_loses_a_device_fails(tmp_path, monkeypatch):
+    fake_tools(monkeypatch, "Netlists do not match.")
+    with pytest.raises(ExtractionError, match=r"LVS of the extracted sky130_fd_sc_hd__clkbuf_8 .* says "
+                                              r"'Netlists do not match.', so the layout read lost a device or net"):
+        extract_library(LIBRARIES["sky130_fd_sc_hd"], "gds", tmp_path / "all", "sky130A", None)
+
+    # the read error below the cell is named
+    inv_only = replace(LIBRARIES["sky130_fd_sc_hd"], cells=("sky130_fd_sc_hd__inv_4",))
+    with pytest.raises(ExtractionError, match=r"sky130_fd_sc_hd__inv_4 .* \(sub: Boundary is not closed.\)"):
+        extract_library(inv_only, "gds", tmp_path / "inv", "sky130A", None)
+
+
+def test_an_unknown_source_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="layout source 'nokit' of sky130_fd_sc_hd is not known"):
+        extract_library(LIBRARIES["sky130_fd_sc_hd"], "nokit", tmp_path, "sky130A", None)
+
+
+# the kept extraction
+
+def test_a_failed_extraction_leaves_the_kept_one(tmp_path, monkeypatch):
+    def library_run(library, source, run_dir, kit, pdk_root):
+        run_dir.mkdir(parents=True)
+        for cell in library.cells:
+            (run_dir / f"{cell}.spice").write_text(f".subckt {cell} A\n.ends\n")
+        return {"library": library.name, "magic": "8.3.629", "cells": {cell: {} for cell in library.cells}}
+
+    monkeypatch.setattr(extraction, "extract_library", library_run)
+    folder = tmp_path / "sky130A"
+    said = []
+    record = extract_kit_cells(folder=folder, progress=said.append)
+    assert sorted(path.name for path in folder.glob("*.spice")) == sorted(f"{cell}.spice" for cell in CELLS)
+    assert json.loads((folder / "record.json").read_text()) == record
+    assert extracted_netlist(GPIO, folder=folder) == folder / f"{GPIO}.spice"
+
+    # kept while its inputs stand
+    assert extract_kit_cells(folder=folder, progress=said.append) == record
+    assert said[-1].startswith("kit cells: reused the extraction in")
+
+    def broken(library, source, run_dir, kit, pdk_root):
+        raise ExtractionError("Magic stopped")
+
+    monkeypatch.setattr(extraction, "extract_library", broken)
+    (folder / "record.json").write_text(json.dumps({**record, "inputs": {}}))
+    with pytest.raises(ExtractionError, match="Magic stopped"):
+        extract_kit_cells(folder=folder)
+    assert sorted(path.name for path in folder.glob("*.spice")) == sorted(f"{cell}.spice" for cell in CELLS)
+
+
+def test_a_missing_extraction_is_named(tmp_path):
+    with pytest.raises(ExtractionError, match="no extraction of .* run python -m fern.paths.extraction first"):
+        extracted_netlist(GPIO, folder=tmp_path)
+
+
+def test_an_unknown_library_source_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="library nokit is not one FERN extracts"):
+        extract_kit_cells(folder=tmp_path / "kit", sources={"nokit": "gds"})
+
+
+def test_the_command_line_says_one_line_on_bad_input(tmp_path, capsys):
+    assert extraction.main(["--kit", "nokit", "--folder", str(tmp_path / "kit")]) == 1
+    said = capsys.readouterr().err.strip().splitlines()
+    assert len(said) == 1 and said[0].startswith("fern.paths.extraction: kit 'nokit' not found: no folder ")
+
+
+# the hd cells from the kit's layout, for real
+
+def test_hd_cells_from_the_kit_layout_pass_lvs(tmp_path):
+    found = extract_library(LIBRARIES["sky130_fd_sc_hd"], "gds", tmp_path, "sky130A", None)
+    for cell in HD_CELLS:
+        entry = found["cells"][cell]
+        assert entry["lvs"] == MATCH
+        assert entry["capacitors"] > 0 and entry["capacitance_f"] > 1e-16
+        assert entry["extraction_errors"] == {} and entry["read_errors"] == []
+    inv = (tmp_path / "sky130_fd_sc_hd__inv_4.spice").read_text()
+    assert ".subckt sky130_fd_sc_hd__inv_4 " in inv and " ad=" in inv and " ps=" in inv
+
+
+# cells for the paths
+
+def test_extracted_cells_take_both_esd_cards(tmp_path):
+    folder = tmp_path / "sky130A"
+    folder.mkdir()
+    (folder / "record.json").write_text(json.dumps({"libraries": {"io": {"magic": "8.3.629"}}}))
+    for cell in HD_CELLS:
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} A VGND VNB VPB VPWR Y\n.ends\n")
+    card = f"{ESD_MODEL} ad=3.767 pd=11.97 as=3.767 ps=11.97 w=5.57 l=0.6\n"
+    (folder / f"{GPIO}.spice").write_text(f".subckt {GPIO} PAD IN VSSD\nX1066 IN VSSD VSSD VSSD {card}"
+                                          f"X1067 PAD VSSD IN VSSD {card}.ends\n")
+    cells = kit_cells(tmp_path / "run", "tt", 25, "wmin", netlists="extracted", folder=folder)
+    text = cells.path.read_text()
+    assert text.count("* FERN substitute wmin:") == ESD_CARDS["extracted"] == 2
+    assert "Magic 8.3.629" in cells.source and "extracted from its layout" in cells.source
+    new = [line for line in text.splitlines() if line.startswith("X1067 ")][0]
+    values = dict(word.split("=") for word in new.split() if "=" in word)
+    assert float(values["m"]) * float(values["ad"]) == pytest.approx(3.767, rel=1e-8)
+    assert float(values["m"]) * float(values["w"]) == pytest.approx(5.57, rel=1e-8)
+
+    (folder / f"{GPIO}.spice").write_text(f".subckt {GPIO} PAD IN VSSD\nX1066 IN VSSD VSSD VSSD {card}.ends\n")
+    with pytest.raises(Exception, match="appears 1 times, twice was expected"):
+        kit_cells(tmp_path / "run", "tt", 25, "wmin", netlists="extracted", folder=folder)
+    with pytest.raises(ValueError, match="cell netlists 'nokit' are not known, they are extracted or plain"):
+        kit_cells(tmp_path / "run", "tt", 25, "wmin", netlists="nokit", folder=folder)
