@@ -33,10 +33,11 @@ def known_errors():
     from fern.pending import PendingError
     from fern.results import ResultsError
     from fern.tech import TechError
+    from fern.timing.liberty import LibertyError
     from fern.timing.sta import StaError
 
-    return (CapacitanceError, GeometryError, MeshError, PassivityError, PendingError, ResultsError, StaError,
-            TechError, JobError, OSError)
+    return (CapacitanceError, GeometryError, LibertyError, MeshError, PassivityError, PendingError, ResultsError,
+            StaError, TechError, JobError, OSError)
 
 
 def extract(job, progress):
