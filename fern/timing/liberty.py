@@ -1,6 +1,7 @@
 import bisect
 import functools
 import math
+import numbers
 import os
 import re
 from dataclasses import dataclass, field
@@ -96,12 +97,14 @@ class Table:
 
 
 def _finite(value, where):
-    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+    if not (isinstance(value, numbers.Real) and math.isfinite(value)):
         raise LibertyError(f"{where}: {value!r} is not allowed, every value must be a finite number")
 
 
 def _interval(index, value, what, unit):
-    if not (isinstance(value, (int, float)) and index[0] <= value <= index[-1]):
+    if not isinstance(value, numbers.Real):
+        raise LibertyError(f"{what} is not a number")
+    if not index[0] <= value <= index[-1]:
         raise LibertyError(f"{what} is outside the table, it must lie from {index[0]:g} to {index[-1]:g} {unit}")
     i = min(bisect.bisect_right(index, value) - 1, len(index) - 2)
     return i, (value - index[i]) / (index[i + 1] - index[i])
@@ -109,8 +112,8 @@ def _interval(index, value, what, unit):
 
 @dataclass(frozen=True)
 class Arc:
-    """One timing group of an output pin, for one related pin. line is the
-    group's line in its file (0 for an arc made in code)."""
+    """One timing group of a pin, for one related pin. line is the group's
+    line in its file (0 for an arc made in code)."""
 
     cell: str
     pin: str
@@ -125,6 +128,8 @@ class Arc:
         if self.when is None:
             return True
         where = f"{self.cell} pin {self.pin} from {self.related_pin}"
+        if not isinstance(self.when, str):
+            raise LibertyError(f"{where}: when {self.when!r} is not allowed, it must be a string of {WHEN_ALLOWED}")
         return _evaluate(_parse_when(self.when, where), states, where, self.when)
 
     def describe(self) -> str:
@@ -159,8 +164,6 @@ class Library:
 
 @functools.lru_cache(maxsize=1024)
 def _parse_when(text, where):
-    if not isinstance(text, str):
-        raise LibertyError(f"{where}: when {text!r} is not allowed, it must be a string of {WHEN_ALLOWED}")
     tokens, position = [], 0
     while position < len(text):
         if not text[position:].strip():
@@ -327,11 +330,11 @@ class _Reader:
             return kind, match.group(), match.start()
         return "end", "", len(self.source.text)
 
-    def expect(self, mark, context):
+    def expect(self, mark, context, at=None):
         kind, text, position = self.take()
         if (kind, text) != ("mark", mark):
             found = "the end of the file" if kind == "end" else repr(text)
-            raise self.source.error(position, f"{context}: expected {mark!r}, found {found}")
+            raise self.source.error(position if at is None else at, f"{context}: expected {mark!r}, found {found}")
 
     def statement(self, into):
         kind, name, position = self.take()
@@ -341,12 +344,11 @@ class _Reader:
         mark = self.peek()[1]
         if mark == ":":
             self.take()
-            values = []
-            while self.peek()[0] in ("word", "string"):
-                values.append(_unquote(self.take()[1]))
-            if not values:
+            kind, text, _ = self.take()
+            if kind not in ("word", "string"):
                 raise self.source.error(position, f"attribute {name} has no value")
-            self.expect(";", f"attribute {name}")
+            values = [_unquote(text)]
+            self.expect(";", f"attribute {name}", position)
             into.attributes.setdefault(name, []).append((values, position))
             return
         if mark != "(":
@@ -399,9 +401,8 @@ class _Reader:
 # interpretation
 
 class _Context:
-    def __init__(self, source, name, time_unit, capacitance_unit, templates):
+    def __init__(self, source, time_unit, capacitance_unit, templates):
         self.source = source
-        self.name = name
         self.time_unit = time_unit
         self.capacitance_unit = capacitance_unit
         self.templates = templates
@@ -525,9 +526,11 @@ def _table(context, group, where):
         if "index_1" in group.attributes or "index_2" in group.attributes:
             raise source.error(group.position, f"{what} is scalar but gives an index")
         try:
-            return Table(group.kind, (), (), values, origin)
+            Table(group.kind, (), (), values)
         except LibertyError as error:
-            raise source.error(position, str(error)) from None
+            raise source.error(position, f"{where} {error}") from None
+        return Table(group.kind, (), (), tuple(tuple(value * context.time_unit for value in row) for row in values),
+                     origin)
 
     if template not in context.templates:
         raise source.error(group.position, f"{what} names template {template!r}, which the library does not define")
@@ -558,14 +561,16 @@ def _table(context, group, where):
             raise source.error(position, f"{what}: the rows of values differ in length, each must have one per slew")
         values = tuple(zip(*values))
 
+    # checked in the file's own units, so that a message quotes its numbers
     try:
-        return Table(group.kind,
-                     tuple(slew * context.time_unit for slew in slews),
-                     tuple(load * context.capacitance_unit for load in loads),
-                     tuple(tuple(value * context.time_unit for value in row) for row in values),
-                     origin)
+        Table(group.kind, slews, loads, values)
     except LibertyError as error:
-        raise source.error(group.position, str(error)) from None
+        raise source.error(group.position, f"{where} {error}") from None
+    return Table(group.kind,
+                 tuple(slew * context.time_unit for slew in slews),
+                 tuple(load * context.capacitance_unit for load in loads),
+                 tuple(tuple(value * context.time_unit for value in row) for row in values),
+                 origin)
 
 
 def _arcs(context, cell, pin, group):
@@ -689,7 +694,7 @@ def read_library(path, cells) -> Library:
     reader.body(library, stop="cell")
     time_unit, capacitance_unit, voltage, temperature, thresholds, derate, templates = _header(source, library)
     name = library.arguments[0] if library.arguments else ""
-    context = _Context(source, name, time_unit, capacitance_unit, templates)
+    context = _Context(source, time_unit, capacitance_unit, templates)
 
     read = {}
     for cell in cells:
