@@ -87,8 +87,8 @@ def timing(body, related="A", when=None, kind="combinational"):
     return "timing () {\n" + "\n".join(lines) + "\n" + body + "\n}\n"
 
 
-def write(tmp_path, cells, cap="pf", extra="", name="small.lib"):
-    text = HEADER.replace("{cap}", cap).replace("{extra}", extra) + "".join(cells) + "}\n"
+def write(tmp_path, cells, cap="pf", extra="", name="small.lib", header=HEADER):
+    text = header.replace("{cap}", cap).replace("{extra}", extra) + "".join(cells) + "}\n"
     path = tmp_path / name
     path.write_text(text)
     return path
@@ -256,11 +256,10 @@ GARBLED_HEADERS = {
 
 
 @pytest.mark.parametrize("case", GARBLED_HEADERS)
-def test_garbled_header_fails(tmp_path, monkeypatch, case):
+def test_garbled_header_fails(tmp_path, case):
     old, new, message = GARBLED_HEADERS[case]
-    monkeypatch.setattr("test_liberty.HEADER", HEADER.replace(old, new))
     with pytest.raises(LibertyError, match=message):
-        read_library(write(tmp_path, [cell(one_table())]), ["buf_small"])
+        read_library(write(tmp_path, [cell(one_table())], header=HEADER.replace(old, new)), ["buf_small"])
 
 
 @pytest.mark.parametrize("text, message", [
