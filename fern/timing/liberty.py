@@ -577,6 +577,7 @@ def _arcs(context, cell, pin, group):
     source = context.source
     arcs = []
     for timing in group.named("timing"):
+        line = source.line(timing.position)
         where = f"cell {cell} pin {pin} timing group"
         related = _text(timing, "related_pin", source, where)
         if related is None or not related.split():
@@ -596,7 +597,6 @@ def _arcs(context, cell, pin, group):
             if table.kind in tables:
                 raise source.error(table.position, f"{where} gives {table.kind} twice")
             tables[table.kind] = _table(context, table, f"{where} from {related}")
-        line = source.line(timing.position)
         # one timing group may name several related pins, one arc each
         for name in related.split():
             arcs.append(Arc(cell, pin, name, sense, kind, when, dict(tables), line))
