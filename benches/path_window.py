@@ -66,6 +66,9 @@ def main():
     parser.add_argument("--all", action="store_true", help="also the path kinds that CI leaves out")
     parser.add_argument("--case", choices=list(SAMPLE), help="only this case's line, for a study outside CI")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--gpio", choices=("plain", "extracted"), default="plain",
+                        help="which gpiov2 netlist the configuration gives signoff: the kit's plain netlist "
+                             "(schematic) or FERN's extraction (netlist); the hd cells are signoff's extraction")
     args = parser.parse_args()
     if args.workers < 1:
         sys.exit(f"path_window: --workers {args.workers} must be 1 or more")
@@ -76,7 +79,7 @@ def main():
     corner = signoff_corner()
     run_root = Path(os.environ["SIGNOFF_DIR"]).resolve() / "runs"
     cells = signoff_cells(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], run_root,
-                          DEFAULT_SUBSTITUTE, corner.name)
+                          DEFAULT_SUBSTITUTE, corner.name, netlists=args.gpio)
     print(f"# cells: {cells.source}; ESD substitute {DEFAULT_SUBSTITUTE}: {SUBSTITUTES[DEFAULT_SUBSTITUTE].text}")
 
     jobs = []

@@ -196,7 +196,8 @@ def path_section(case, stack, paths, left_out, kinds_asked=None) -> list[str]:
         raise ValueError(f"case {case.name}: cell paths of corner {', '.join(stray)} given for a report of corner "
                          f"{stack.corner}")
     corner = corner_values(stack.corner)
-    given, taken = timeline("in_clk", corner), timeline("out_pad", corner)
+    netlists = paths[0].netlists
+    given, taken = timeline("in_clk", corner, netlists), timeline("out_pad", corner, netlists)
     lines += [f"Each path kind runs through each signal line between the kit's cells ({paths[0].cells}). PAD takes a "
               f"{given.ramp * 1e9:g} ns ramp to vddio at {given.rise_start * 1e9:g} ns and back at "
               f"{given.fall_start * 1e9:g} ns, buf_16 A a {taken.ramp * 1e12:g} ps ramp to vdd at "

@@ -446,6 +446,7 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
                   "capacitance": capacitance_record(extractions[name]),
                   "transient": [transient_record(item) for item in result["transients"]],
                   "paths_asked": list(args.paths), "path_cells": cells.source if cells else None,
+                  "path_netlists": cells.netlists if cells else None,
                   "paths": [path_record(item) for item in result["paths"]],
                   "files": [item[0] for item in result["files"]]
                            + [path.name for design in designs.get(name, []) for path in (design.verilog, design.spef)]}

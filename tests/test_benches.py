@@ -70,7 +70,7 @@ def path_run(tmp_path, monkeypatch):
     monkeypatch.setattr(cellpath, "nodeset_text", lambda raw: "")
     monkeypatch.setattr(cellpath, "measure", measure)
     return run_path(SimpleNamespace(name="m4_sig3"), None, "sig1", "in_clk", tmp_path, None,
-                    SimpleNamespace(segments=[]), SimpleNamespace(source="kit"), TT, forms=("rc", "window", "full"))
+                    SimpleNamespace(segments=[]), SimpleNamespace(source="kit", netlists="plain"), TT, forms=("rc", "window", "full"))
 
 
 def test_path_run_files_each_model_under_its_own_form(path_run):

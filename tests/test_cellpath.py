@@ -110,25 +110,40 @@ def test_signoff_corner_that_is_not_a_number(monkeypatch, key, value):
 def test_every_corner_of_the_limits_file_has_a_timeline():
     with open(cellpath.LIMITS, "rb") as handle:
         names = [entry["name"] for entry in tomllib.load(handle)["corner"]]
-    assert sorted(TIMELINES) == sorted(names) and sorted(cellpath.PIVOT) == sorted(names)
-    for name in names:
-        assert set(TIMELINES[name]) == {"input", "output"}
+    assert sorted(cellpath.NETLIST_TIMELINES) == ["extracted", "plain"]
+    for timelines in cellpath.NETLIST_TIMELINES.values():
+        assert sorted(timelines) == sorted(names) and sorted(cellpath.PIVOT) == sorted(names)
+        for name in names:
+            assert set(timelines[name]) == {"input", "output"}
 
 
-def test_ss_takes_longer_halves_with_the_same_ramps():
+@pytest.mark.parametrize("netlists", ["plain", "extracted"])
+def test_ss_takes_longer_halves_with_the_same_ramps(netlists):
     for kind in ("in_clk", "out_pad"):
-        fast, slow = timeline(kind, TT), timeline(kind, SS)
-        assert timeline(kind, FF) == fast
+        fast, slow = timeline(kind, TT, netlists), timeline(kind, SS, netlists)
+        assert timeline(kind, FF, netlists) == fast
         assert slow.ramp == fast.ramp and slow.rise_start == fast.rise_start
         assert slow.fall_start > fast.fall_start
         assert slow.stop - slow.fall_start > fast.stop - fast.fall_start
-    assert timeline("in_inv", SS) == TIMELINES["ss"]["input"]
-    assert timeline("out_pad", SS) == TIMELINES["ss"]["output"]
+    timelines = cellpath.NETLIST_TIMELINES[netlists]
+    assert timeline("in_inv", SS, netlists) == timelines["ss"]["input"]
+    assert timeline("out_pad", SS, netlists) == timelines["ss"]["output"]
 
 
-def test_a_corner_without_a_timeline_fails():
+def test_the_extracted_gpiov2_takes_longer_halves_at_every_corner():
+    for corner in (TT, SS, FF):
+        for kind in ("in_clk", "out_pad"):
+            plain, extracted = timeline(kind, corner), timeline(kind, corner, "extracted")
+            assert extracted.ramp == plain.ramp and extracted.rise_start == plain.rise_start
+            assert extracted.fall_start > plain.fall_start and extracted.stop > plain.stop
+    assert timeline("in_clk", TT) == TIMELINES["tt"]["input"]
+
+
+def test_a_corner_or_netlist_without_a_timeline_fails():
     with pytest.raises(ValueError, match="corner 'fs' has no cell-path timeline, the corners with one are tt, ff, ss"):
         timeline("in_clk", Corner("fs", 1.8, 3.3, 25.0))
+    with pytest.raises(ValueError, match="cell netlists 'nokit' have no timelines, they are plain or extracted"):
+        timeline("in_clk", TT, "nokit")
 
 
 # roles and connections
@@ -358,13 +373,13 @@ def quiet_run(monkeypatch):
         return Path(folder) / f"{name}.raw"
 
     monkeypatch.setattr(cellpath.ngspice, "run", ngspice_run)
-    monkeypatch.setattr(cellpath, "measure", lambda raw, kind, corner: {
+    monkeypatch.setattr(cellpath, "measure", lambda raw, kind, corner, netlists: {
         edge: {"driver_slew": figure(value, edge)} for edge, value in slews.items()})
 
     def run(folder, rise, fall, forms=("rc",), progress=None):
         slews.update(rise=rise, fall=fall)
         return run_path(SimpleNamespace(name="m4_sig3"), None, "sig1", "in_clk", folder, None,
-                        SimpleNamespace(segments=[]), SimpleNamespace(source="kit"), TT, forms=forms,
+                        SimpleNamespace(segments=[]), SimpleNamespace(source="kit", netlists="plain"), TT, forms=forms,
                         progress=progress)
     run.decks = decks
     return run
@@ -525,8 +540,9 @@ def test_a_transient_deck_starts_from_its_nodeset(case, cells):
 # whole run at ss
 
 def test_run_of_m4_long_at_ss_plays_back_both_timelines(tmp_path):
-    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output timeline.
-    # in_clk and in_dff take in_inv's timeline, and with them the run took 275 s on two cores, not 185 s.
+    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output timeline,
+    # on the extracted cells, the default. in_clk and in_dff take in_inv's timeline, and with them the run
+    # on the plain netlists took 275 s on two cores, not 185 s.
     kinds = ("in_inv", "out_pad")
     out = tmp_path / "out"
     command = [sys.executable, "-m", "fern", "run", "m4_long", "--corner", "ss", "--jobs", "2", "--paths",
@@ -538,8 +554,9 @@ def test_run_of_m4_long_at_ss_plays_back_both_timelines(tmp_path):
     record = json.loads((case / "case.json").read_text())
     assert [(path["line"], path["kind"], sorted(path["ps"])) for path in record["paths"]] == [
         ("sig0", kind, ["rc", "window"]) for kind in kinds]
+    assert record["path_netlists"] == "extracted" and "extracted from its layout" in record["path_cells"]
     for kind in kinds:
-        stimulus = timeline(kind, SS)
+        stimulus = timeline(kind, SS, "extracted")
         for form in ("rc", "window"):
             deck = (case / "paths" / "sig0" / kind / form / "path.sp").read_text().splitlines()
             assert f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}" in deck

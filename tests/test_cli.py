@@ -129,6 +129,7 @@ def one_line(capsys):
     ("--paths", "in_clk,in_clk", "argument --paths: path kinds 'in_clk,in_clk' name one kind twice"),
     ("--paths", "", "argument --paths: path kind '' is not known"),
     ("--corner", "nokit", "argument --corner: invalid choice: 'nokit'"),
+    ("--cells", "nokit", "argument --cells: invalid choice: 'nokit' (choose from 'extracted', 'plain')"),
     ("--out", "", "argument --out: '' is not allowed, the folder must be a path"),
     ("--out", " ", "argument --out: ' ' is not allowed"),
 ])
@@ -642,7 +643,7 @@ def path_ngspice(run, tries=1200):
 def test_a_stopped_run_leaves_no_ngspice(tmp_path, capsys, table, jobs, stop, status):
     out = tmp_path / "out"
     command = [sys.executable, "-m", "fern", "run", "--cases", str(table), "--out", str(out), "--jobs", jobs,
-               "--paths", "in_clk", "pair"]
+               "--paths", "in_clk", "--cells", "plain", "pair"]
     process = subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
                                start_new_session=True,
                                preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
@@ -762,6 +763,8 @@ def test_run_plays_back_a_cell_path(tmp_path, capsys, table):
     assert (link / "paths.png").read_bytes().startswith(b"\x89PNG")
     assert "[paths.md](paths.md)" in (link / "report.md").read_text()
     assert record["paths_asked"] == ["in_clk"]
+    # the default cells are the kit's, extracted from its layout
+    assert record["path_netlists"] == "extracted" and "extracted from its layout by Magic" in report
     first = link.resolve()
 
     # a run of another case without paths keeps single, its raw files and its paths

@@ -10,7 +10,7 @@ from fern.paths import extraction
 from fern.paths.cells import ESD_CARDS, kit_cells
 from fern.paths.extraction import (CELLS, HD_CELLS, LIBRARIES, MATCH, ExtractionError, extract_kit_cells,
                                    extract_library, extracted_netlist, feedback_messages, library_of, lvs_verdict,
-                                   netlist_summary, read_magic_log, tree)
+                                   netlist_summary, read_magic_log, simulation_netlist, tree)
 from fern.paths.gpio import ESD_MODEL
 
 LOG = """\
@@ -248,3 +248,61 @@ def test_extracted_cells_take_both_esd_cards(tmp_path):
         kit_cells(tmp_path / "run", "tt", 25, "wmin", netlists="extracted", folder=folder)
     with pytest.raises(ValueError, match="cell netlists 'nokit' are not known, they are extracted or plain"):
         kit_cells(tmp_path / "run", "tt", 25, "wmin", netlists="nokit", folder=folder)
+
+
+# the netlist that is simulated
+
+MAGIC_FLAT = """\
+* NGSPICE file created from top.ext - technology: sky130A
+
+.subckt top A Y VGND VPWR
+X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=0.65 l=0.15
+X1 VGND A Y VGND sky130_fd_pr__nfet_01v8 ad=0.3 pd=3 as=0.4 ps=4 w=0.65 l=0.15
+X2 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.2 ps=2 w=1
++ l=0.15
+X3 Y A inner VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+R0 inner VGND sky130_fd_pr__res_generic_m1 w=0.26 l=10m
+R1 A Y sky130_fd_pr__res_generic_m2 w=0.26 l=10m
+C0 A Y 0.35f
+C1 island Y 0.1f
+C2 island VGND 0
+C3 Y VGND 1.5e-15 $ **FLOATING
+.ends
+"""
+
+
+def cards(text):
+    return [line.split() for line in text.splitlines() if line[:1] in "XRC"]
+
+
+def test_the_simulated_netlist_joins_shorts_merges_fingers_and_leaks_floating_metal():
+    text, counts = simulation_netlist(MAGIC_FLAT, "top", "flat")
+    assert counts == {"metal_shorts": 1, "zero_capacitors": 1, "parallel_merged": 1, "floating_nodes": 1}
+    found = {words[0]: words for words in cards(text)}
+
+    # the short between inner and VGND is joined, the one between two pins stays
+    assert "R0" not in found and found["R1"][1:3] == ["A", "Y"]
+    assert found["X3"][1:5] == ["Y", "A", "VGND", "VGND"]
+
+    # X1 is X0 turned round: one card, drain and source areas swapped back, means taken
+    values = dict(word.split("=") for word in found["X0"] if "=" in word)
+    assert found["X0"][1:6] == ["VGND", "A", "Y", "VGND", "sky130_fd_pr__nfet_01v8"] and "X1" not in found
+    assert values["m"] == "2" and (values["w"], values["l"]) == ("0.65", "0.15")
+    assert float(values["ad"]) * 2 == pytest.approx(0.2 + 0.3) and float(values["as"]) * 2 == pytest.approx(0.1 + 0.4)
+    assert float(values["pd"]) * 2 == pytest.approx(2 + 3) and float(values["ps"]) * 2 == pytest.approx(1 + 4)
+    assert found["X2"][-2:] == ["w=1", "l=0.15"]
+
+    # the zero capacitor goes, and the island that only capacitors reach gets its leak
+    assert "C2" not in found and found["C3"][:4] == ["C3", "Y", "VGND", "1.5e-15"]
+    assert found["Rfern_leak0"] == ["Rfern_leak0", "island", "0", f"{extraction.LEAK:g}"]
+    assert text.splitlines()[0].startswith("* NGSPICE file created")
+    assert extraction.floating_nodes(cards(text), {"A", "Y", "VGND", "VPWR"}) == []
+
+
+def test_a_netlist_without_its_cell_or_with_an_unknown_card_fails():
+    with pytest.raises(ExtractionError, match="flat: no whole subcircuit other"):
+        simulation_netlist(MAGIC_FLAT, "other", "flat")
+    with pytest.raises(ExtractionError, match="flat: no whole subcircuit top"):
+        simulation_netlist(MAGIC_FLAT.replace(".ends\n", ""), "top", "flat")
+    with pytest.raises(ExtractionError, match="flat: card L0 of top is not one FERN reads"):
+        simulation_netlist(MAGIC_FLAT.replace("C0 A Y", "L0 A Y"), "top", "flat")

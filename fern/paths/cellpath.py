@@ -38,6 +38,14 @@ STIMULUS = {"input": Stimulus(1e-9, 0.2e-9, 3.0e-9, 5.5e-9),
 TIMELINES = {"tt": STIMULUS, "ff": STIMULUS,
              "ss": {"input": Stimulus(1e-9, 0.2e-9, 3.5e-9, 7.0e-9),
                     "output": Stimulus(0.1e-9, 0.2e-9, 8.0e-9, 16e-9)}}
+# the gpiov2 extracted from layout is slower: on m4_long sig0 every input-path node came within
+# HOLD of its rail 2.55 ns after the start of PAD's edge at tt, 3.29 ns at ss and 1.90 ns at ff,
+# and PAD 6.50, 9.13 and 4.13 ns after the start of A's edge
+EXTRACTED = {"input": Stimulus(1e-9, 0.2e-9, 3.5e-9, 7.0e-9), "output": Stimulus(0.1e-9, 0.2e-9, 8.0e-9, 16e-9)}
+EXTRACTED_TIMELINES = {"tt": EXTRACTED, "ff": EXTRACTED,
+                       "ss": {"input": Stimulus(1e-9, 0.2e-9, 4.5e-9, 9.0e-9),
+                              "output": Stimulus(0.1e-9, 0.2e-9, 11e-9, 22e-9)}}
+NETLIST_TIMELINES = {"plain": TIMELINES, "extracted": EXTRACTED_TIMELINES}
 MAX_STEP = 10e-12
 OUT_LOAD = 5e-15
 PAD_LOAD = 5e-12
@@ -107,12 +115,15 @@ class Roles:
     inverting: bool
 
 
-def timeline(kind, corner) -> Stimulus:
+def timeline(kind, corner, netlists="plain") -> Stimulus:
     kind = path_kind(kind)
-    if corner.name not in TIMELINES or corner.name not in PIVOT:
+    if netlists not in NETLIST_TIMELINES:
+        raise ValueError(f"cell netlists {netlists!r} have no timelines, they are {' or '.join(NETLIST_TIMELINES)}")
+    timelines = NETLIST_TIMELINES[netlists]
+    if corner.name not in timelines or corner.name not in PIVOT:
         raise ValueError(f"corner {corner.name!r} has no cell-path timeline, the corners with one are "
-                         f"{', '.join(name for name in TIMELINES if name in PIVOT)}")
-    return TIMELINES[corner.name][kind.mode]
+                         f"{', '.join(name for name in timelines if name in PIVOT)}")
+    return timelines[corner.name][kind.mode]
 
 
 def roles(kind, corner) -> Roles:
@@ -197,7 +208,7 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
     if cells.corner != corner.name:
         raise ValueError(f"the cells' models are of corner {cells.corner} and the supplies of corner "
                          f"{corner.name}, both must be one corner")
-    stimulus = timeline(kind.name, corner)
+    stimulus = timeline(kind.name, corner, cells.netlists)
     pins, terminations = line_pins(case, line, nets)
     cards, loads = instances(kind.name, cells.ports)
     high = roles(kind.name, corner).source[1]
@@ -216,13 +227,13 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
                         pivot=f"{PIVOT[corner.name]:g}", analysis=analysis)
 
 
-def measure(raw, kind, corner) -> dict:
+def measure(raw, kind, corner, netlists="plain") -> dict:
     """Figures of both edges of one path run, named by the source's edge.
     Every node must hold its level before the falling edge and at the end."""
     from fern.paths.waveform import delay, holds, slew
 
     kind = path_kind(kind)
-    stimulus = timeline(kind.name, corner)
+    stimulus = timeline(kind.name, corner, netlists)
     sense = roles(kind.name, corner)
     core = (0.0, corner.vdd)
     swings = {"src": sense.source, "near": core, "far": core, sense.output_node: sense.output}
@@ -258,6 +269,7 @@ class PathRun:
     corner: str
     cells: str
     f_sig: float = 0.0
+    netlists: str = "plain"
     figures: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
 
@@ -284,7 +296,7 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
                          f"which gives f_sig, must be among them")
     kind = path_kind(kind).name
     run_dir = Path(run_dir)
-    result = PathRun(case.name, line, kind, corner.name, cells.source)
+    result = PathRun(case.name, line, kind, corner.name, cells.source, netlists=cells.netlists)
 
     def deck(form, subckt, model, **options):
         return path_deck(case, line, kind, cells, f"{subckt}.sp", subckt, model.nets, corner,
@@ -305,7 +317,7 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
         started = time.perf_counter()
         raw = ngspice.run(deck(form, subckt, model, nodeset="nodeset.spice"), folder, "path", timeout=3600)
         result.seconds[form] = time.perf_counter() - started
-        result.figures[form] = named(measure(raw, kind, corner), form)
+        result.figures[form] = named(measure(raw, kind, corner, cells.netlists), form)
 
     def done(stage, started):
         if progress is not None:

@@ -26,6 +26,7 @@ class Cells:
     source: str
     ports: dict
     corner: str
+    netlists: str = "plain"
 
 
 def subckt_ports(text, name, where) -> list[str]:
@@ -68,7 +69,7 @@ def _write(text, run_dir, substitute, where, models, source, corner, netlists) -
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / "cells.spice"
     path.write_text(text)
-    return Cells(path.resolve(), models, source, ports, corner)
+    return Cells(path.resolve(), models, source, ports, corner, netlists)
 
 
 def kit_cells(run_dir, corner, temp, substitute, kit="sky130A", pdk_root=None, netlists="plain",

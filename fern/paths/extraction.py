@@ -71,6 +71,11 @@ HARMLESS = (re.compile(r"^WARNING: RLIMIT_NOFILE is above"),
             re.compile(r"^Mask-hint property number of values is not divisible by four"))
 FINAL = re.compile(r"^Final result:\s*(?P<verdict>.*)$", re.MULTILINE)
 MATCH = "Circuits match uniquely."
+# with at most a few pF on a node this keeps time constants above a millisecond
+LEAK = 1e12
+METAL_SHORT = re.compile(r"sky130_fd_pr__res_generic_m\d")
+JUNCTIONS = ("ad", "pd", "as", "ps")
+PARALLEL_FIELDS = JUNCTIONS + ("w", "l")
 
 
 class ExtractionError(TechError):
@@ -231,6 +236,129 @@ def netlist_summary(text, cell, where) -> dict:
     return {"devices": dict(sorted(devices.items())), "capacitors": capacitors, "capacitance_f": farads}
 
 
+def _nodes(words) -> list[int]:
+    """Positions of the node fields of a card."""
+    if words[0][0].lower() == "x":
+        return [index for index, word in enumerate(words) if "=" not in word][1:-1]
+    return [1, 2]
+
+
+def floating_nodes(cards, ports) -> list[str]:
+    """Nodes that only capacitors reach: metal that no device, resistor or
+    port joins, which has no DC path."""
+    reached = {}
+    for words in cards:
+        kind = "c" if words[0][0].lower() == "c" else "other"
+        for index in _nodes(words):
+            reached.setdefault(words[index], set()).add(kind)
+    return sorted(node for node, kinds in reached.items() if kinds == {"c"} and node not in ports)
+
+
+def _join_metal_shorts(cards, ports) -> tuple[list, int]:
+    parent = {}
+
+    def root(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    kept, joined = [], 0
+    for words in cards:
+        if words[0][0].lower() != "r" or len(words) < 4 or not METAL_SHORT.fullmatch(words[3]):
+            kept.append(words)
+            continue
+        first, second = root(words[1]), root(words[2])
+        if first in ports and second in ports and first != second:
+            kept.append(words)
+            continue
+        if second in ports or (first not in ports and second < first):
+            first, second = second, first
+        if first != second:
+            parent[second] = first
+        joined += 1
+    for words in kept:
+        for index in _nodes(words):
+            words[index] = root(words[index])
+    return kept, joined
+
+
+def _merge_parallel(cards) -> tuple[list, int]:
+    groups, order = {}, []
+    for position, words in enumerate(cards):
+        fields = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = _nodes(words)
+        if words[0][0].lower() != "x" or len(nodes) != 4 or set(fields) != set(PARALLEL_FIELDS):
+            order.append(position)
+            continue
+        drain, gate, source, body = (words[index] for index in nodes)
+        if source < drain:
+            drain, source = source, drain
+            fields["ad"], fields["as"] = fields["as"], fields["ad"]
+            fields["pd"], fields["ps"] = fields["ps"], fields["pd"]
+        key = (words[nodes[-1] + 1], drain, gate, source, body, fields["w"], fields["l"])
+        if key not in groups:
+            order.append(key)
+        groups.setdefault(key, []).append((words, fields))
+    merged, count = [], 0
+    for item in order:
+        if not isinstance(item, tuple):
+            merged.append(cards[item])
+            continue
+        members = groups[item]
+        model, drain, gate, source, body, width, length = item
+        if len(members) == 1:
+            merged.append(members[0][0])
+            continue
+        count += len(members) - 1
+        means = {key: sum(float(fields[key]) for _, fields in members) / len(members) for key in JUNCTIONS}
+        merged.append([members[0][0][0], drain, gate, source, body, model]
+                      + [f"{key}={means[key]:.9g}" for key in JUNCTIONS]
+                      + [f"w={width}", f"l={length}", f"m={len(members)}"])
+    return merged, count
+
+
+def simulation_netlist(text, cell, where) -> tuple[str, dict]:
+    """The flat netlist of cell as it is simulated. The kit's metal shorts,
+    which Magic writes as res_generic_m devices of a few milliohms, are joined,
+    because they stop the operating point's Newton steps. Zero capacitors are
+    left out, parallel fingers of one device become one card with a
+    multiplier, and each floating node gets a leak to ground."""
+    head, ports, cards, inside, ended = [], None, [], False, False
+    for _, _, joined in statements(text):
+        words = joined.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif keyword == ".ends" and inside:
+            inside, ended = False, True
+        elif inside and keyword[0] in "xcrmd":
+            cards.append(words)
+        elif inside and not keyword.startswith("*"):
+            raise ExtractionError(f"{where}: card {words[0]} of {cell} is not one FERN reads")
+        elif not inside and ports is None:
+            head.append(joined)
+    if ports is None or not ended:
+        raise ExtractionError(f"{where}: no whole subcircuit {cell}")
+    ports_set = set(ports)
+    cards, joined = _join_metal_shorts(cards, ports_set)
+    capacitors = [words[0][0].lower() == "c" and len(words) >= 4 and _farads(words[3], where) == 0
+                  for words in cards]
+    zero = sum(capacitors)
+    cards, merged = _merge_parallel([words for words, empty in zip(cards, capacitors) if not empty])
+    floating = floating_nodes(cards, ports_set)
+    lines = head + [f"* FERN: prepared for simulation from Magic's flat netlist: {joined} metal shorts joined, "
+                    f"{zero} zero capacitors left out, {merged} parallel fingers merged, {LEAK:g} ohm to "
+                    f"ground from each of {len(floating)} nodes that only capacitors reach",
+                    f".subckt {cell} {' '.join(ports)}"]
+    lines += [" ".join(words) for words in cards]
+    lines += [f"Rfern_leak{index} {node} 0 {LEAK:g}" for index, node in enumerate(floating)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n", {"metal_shorts": joined, "zero_capacitors": zero,
+                                       "parallel_merged": merged, "floating_nodes": len(floating)}
+
+
 def _farads(text, where) -> float:
     scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnu]?)", text)
@@ -379,7 +507,10 @@ def extract_kit_cells(kit="sky130A", pdk_root=None, folder=None, sources=None, p
             libraries = {name: job.result() for name, job in jobs.items()}
         for library in libraries.values():
             for cell in library["cells"]:
-                shutil.copyfile(building / "runs" / library["library"] / f"{cell}.spice", building / f"{cell}.spice")
+                source = building / "runs" / library["library"] / f"{cell}.spice"
+                text, counts = simulation_netlist(source.read_text(), cell, str(source))
+                library["cells"][cell].update(counts)
+                (building / f"{cell}.spice").write_text(text)
         record = {"inputs": inputs, "seconds": round(time.perf_counter() - started, 1), "libraries": libraries}
         (building / RECORD).write_text(json.dumps(record, indent=1) + "\n")
         shutil.rmtree(folder, ignore_errors=True)
@@ -414,17 +545,20 @@ def report_lines(record, command, failed=None) -> list[str]:
              "capacitors is what the cell paths simulate. A second netlist of the same extraction, written as "
              "the kit's LVS flow writes it, is compared by netgen with the kit's schematic netlist and the "
              "kit's netgen set-up, and the cell is kept only on a unique match, so that no read or extraction "
-             f"error below it lost a device or a net. The whole extraction took {record['seconds']:.0f} s with "
-             "the libraries run side by side.", ""]
+             f"error below it lost a device or a net. Metal that only capacitors reach (floating nodes) gets "
+             f"{LEAK:g} ohm to ground, so that the operating point has a DC path. The whole extraction took "
+             f"{record['seconds']:.0f} s with the libraries run side by side. Magic's feedback entries below "
+             "are its errors and warnings together.", ""]
     rows = []
     for library in libraries:
         for cell, found in library["cells"].items():
             rows.append((cell, f"{library['source']}", f"{library['seconds']:.0f}", found["lvs"],
                          sum(found["devices"].values()), found["capacitors"],
                          f"{found['capacitance_f'] * 1e12:.4g}", len(found["read_errors"]),
-                         sum(found["extraction_errors"].values()), len(found["missing_nodes"])))
+                         sum(found["extraction_errors"].values()), len(found["missing_nodes"]),
+                         found.get("floating_nodes", "not counted")))
     lines += table(("cell", "layout", "Magic (s)", "LVS", "devices", "capacitors", "total C (pF)", "read errors",
-                    "extraction errors", "nodes ext2spice missed"), rows) + [""]
+                    "extraction errors", "nodes ext2spice missed", "floating nodes"), rows) + [""]
     for library in libraries:
         lines.append(f"- {library['library']}: {library['layout']} ({library['why']}). Magic's command: "
                      f"`{library['command']}`. {library['read_errors_outside']} read errors fell in cells that no "
