@@ -34,7 +34,9 @@ R8-6 come from a third trial as a new user at commit 28903a1, with fourteen
 mutants drawn with seed 81220, and from runs of the cell paths at ss and ff
 after DR20's pivot threshold. They split the run's job control from the
 command line and change the path decks' timeline and solver settings, not
-the method.
+the method. R9-1 to R9-3 come from comparing the simulated kit cells with
+the kit's Liberty and from extracting the cells from the kit's layout. They
+change which netlists the cell paths simulate.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -305,3 +307,18 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - Tests read the ESD study's decks, give loss_lines rows of unequal thicknesses in both orders, check the labels and sign of each windowed-against-full difference, and the image bench refuses a wrong mode before it loads the image check.
      - tests/test_gpio.py; tests/test_imagecheck.py; tests/test_benches.py
+   * - R9-1
+     - The kit's plain gpiov2 netlist carries no AD, AS, PD or PS and no wiring capacitance, so its PAD-to-IN arc ran 26.5 % (rise) and 28.2 % (fall) faster than its own Liberty at tt, 600 ps and 5 fF, and the plain buf_16 drove m4_long 44 % faster than its table. The gpiov2 arc is most of every input path.
+     - serious
+     - Magic extracts the four hd cells and the gpiov2 from the kit's layout with areas, perimeters and every capacitance, netgen's LVS against the kit's netlist keeps each, and fern run simulates them by default. Each kit arc is simulated alone against its own table on both netlists, and an arc whose extraction still misses by more than 10 % stands in the pending list by name.
+     - python -m fern.paths.arcs (reports/cell_arcs.md); tests/test_extraction.py; tests/test_cli.py (a run on the default cells)
+   * - R9-2
+     - Magic's reading of the fd_io GDS with the kit's technology lost devices of the gpiov2 (606 of 686 nfet_g5v0d10v5 and 583 of 686 pfet_g5v0d10v5, after 396 extraction errors), with no error that named a lost device.
+     - serious
+     - The gpiov2 is read from the kit's Magic views, and every extracted cell must match the kit's netlist in netgen's LVS, so a read that loses a device or net fails the extraction.
+     - tests/test_extraction.py (a read error below a cell that fails LVS); reports/kit_cells.md
+   * - R9-3
+     - Magic writes the kit's metal shorts as res_generic_m devices of a few milliohms, and with them the extracted gpiov2's operating point failed gmin and source stepping, and a path's transient took 216 s instead of 69 s. Metal that only capacitors reach left the matrix singular.
+     - minor
+     - The metal shorts' nodes are joined, and each floating node gets 1e12 ohm to ground, before the netlist is simulated or given to signoff.
+     - tests/test_extraction.py (the simulated netlist)

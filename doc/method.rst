@@ -481,12 +481,55 @@ total_delay, total_slew   source to the end of the whole path, and the slew ther
 Cells
 ~~~~~
 
-``fern run`` simulates the kit's plain netlists, the four hd cells from the hd SPICE library and
-the gpiov2's own subcircuit tree from the fd_io SPICE netlist, under the combined library's
-section of the corner. The playback bench takes its cells from signoff: the hd cells as the kit's
-layout extracted with C (``parasitics = "c"``, the netlists from which the kit's tables were
-made) and the gpiov2 from the fd_io SPICE netlist, because signoff extracts no layout of it. In
-both, the gpiov2's ESD nfet is replaced as described in the section before.
+``fern run`` simulates the path cells as extracted from the kit's layout, because the kit's plain
+SPICE netlists carry no junction areas (AD, AS, PD, PS) and no wiring capacitance. Magic extracts
+each cell once per kit into ``build/kit_cells/KIT`` (``python -m fern.paths.extraction``, or the
+first ``fern run`` that needs it) with the kit's technology file and start-up script, writing
+device areas and perimeters and every capacitance to ground and between nets, and no resistance
+(``magic/extract_cells.tcl``). The hd cells are read from the kit's GDS and the gpiov2 from the
+kit's Magic views, because Magic's reading of the fd_io GDS with the same technology drops devices:
+in a trial the extracted gpiov2 held 606 of the 686 nfet_g5v0d10v5 of its netlist. A second netlist
+of the same extraction, written as the kit's LVS flow writes it, is compared by netgen with the
+kit's own netlist and netgen set-up, and a cell is kept only on a unique match. Every line of
+Magic's log is read: read errors, extraction errors and nodes that ext2spice did not find are
+recorded by cell, an unknown message fails the extraction, and LVS decides whether any of them lost
+a device or a net. ``build/kit_cells/KIT/record.json`` holds the Magic and netgen versions, the
+commands, the times and these counts, and reports/kit_cells.md summarises one extraction.
+
+The flat netlist is then prepared for simulation. Magic writes the kit's metal shorts (the
+``rmetal`` regions that separate net names in the layout) as res_generic_m devices 10 nm long, a
+few milliohms each. With them the gpiov2's operating point failed gmin and source stepping and fell
+back to a transient operating point, and the transient of one RC-limit path (m4_long sig0 in_clk
+at tt) took 216 s of ngspice. Their two nodes are therefore joined, and the same transient took
+69 s, its operating point converging at once. Each node that only capacitors reach (floating metal)
+gets 1e12 ohm to ground, so that the operating point has a DC path. Zero capacitors are left out,
+and parallel fingers of one device (same nets, width and length) become one card with a multiplier
+and the mean areas and perimeters. These two steps cut the same transient to 66 s and moved its
+load-pin and whole-path delays by at most 0.1 ps. ``fern run --cells plain`` simulates the kit's plain netlists instead, the four
+hd cells from the hd SPICE library and the gpiov2's subcircuit tree from the fd_io netlist. Both
+run under the combined library's section of the corner, and the case report and case.json
+(``path_netlists``) say which.
+
+The extracted gpiov2 is slower than the plain one, so its paths have longer halves. On m4_long
+sig0 every input-path node came within 2 % of its rail 2.55 ns after the start of PAD's edge at
+tt, 3.29 ns at ss and 1.90 ns at ff, and PAD in out_pad 6.50, 9.13 and 4.13 ns after the start of
+A's edge.
+
+============================  ============  ===============  ==========  ================
+cells, corner                 PAD falls at  input run ends   A falls at  output run ends
+============================  ============  ===============  ==========  ================
+extracted, tt and ff          3.5 ns        7 ns             8 ns        16 ns
+extracted, ss                 4.5 ns        9 ns             11 ns       22 ns
+============================  ============  ===============  ==========  ================
+
+The playback bench takes its cells from signoff: the hd cells as the kit's layout extracted with C
+(``parasitics = "c"``, the netlists from which the kit's tables were made) and the gpiov2 from the
+fd_io SPICE netlist (``schematic``). FERN's extracted gpiov2 can be given to signoff's ``[[cell]]``
+entry as ``netlist = "build/kit_cells/sky130A/sky130_fd_io__top_gpiov2.spice"``, with the bench
+run as ``benches/path_window.py --gpio extracted``, but CI keeps the plain gpiov2 for the budget
+(pending list). In every netlist the gpiov2's narrow ESD nfet is replaced as described in the
+section before: the plain netlist holds its card once, the flat extraction twice, and the
+substitute keeps the drawn width, areas and perimeters through its multiplier.
 
 Playback
 ~~~~~~~~

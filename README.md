@@ -17,9 +17,9 @@ Two commands, each of which sets up a Python 3.11 virtual environment in `.venv`
 | job | command |
 |---|---|
 | main job: extract every committed case at tt and write its netlists and reports under `build/run/tt/` | `bash scripts/main` |
-| tests: pytest, then `signoff run signoff/fern.toml` | `bash scripts/test` |
+| tests: the kit cells extracted beside pytest, then `signoff run signoff/fern.toml` | `bash scripts/test` |
 
-The machine must provide Python 3.11, ngspice, Magic (`magic`), OpenSTA (`sta`), `$PDK_ROOT` with
+The machine must provide Python 3.11, ngspice, Magic (`magic`), netgen, OpenSTA (`sta`), `$PDK_ROOT` with
 the sky130A kit, and `signoff`. `scripts/setup`, which both commands call, looks for each of them
 before it builds the environment and stops with one line naming the first that is missing.
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
@@ -45,6 +45,7 @@ working folder unless `--out` names another.
 | `--out` | folder for the results of every corner, a non-empty path | `build/run` |
 | `--jobs` | worker processes, each running one case at one frequency | one per core that the CPU affinity allows |
 | `--paths` | cell path kinds run through every signal line, comma-separated from in_clk, in_inv, in_dff and out_pad, or `none` | every kind |
+| `--cells` | netlists of the path cells: `extracted` from the kit's layout with Magic, once per kit into `build/kit_cells`, or the kit's `plain` SPICE netlists | `extracted` |
 | `--debug` | print the traceback of an error | off |
 
 Every value is checked before anything is written. The case table obeys the same substrate limits
@@ -218,8 +219,15 @@ nfet lies below the combined library's bin, so every netlist of the gpiov2 carri
 `reports/esd_substitute.md`.
 
 `fern run` runs every path kind through every signal line with the RC limit and the windowed
-model (folder `CASE/paths/LINE/KIND/`), on the kit's plain netlists, one thread per ngspice run and
-`--jobs` workers. Each case's `report.md` gives the figures of every path and edge with their
+model (folder `CASE/paths/LINE/KIND/`), one thread per ngspice run and `--jobs` workers. Its cells
+are extracted from the kit's layout, because the kit's plain netlists carry no junction areas and
+no wiring capacitance. `python -m fern.paths.extraction` runs Magic on the four hd cells and the
+gpiov2 once per kit into `build/kit_cells/KIT` (about 4 minutes, most of it the gpiov2), keeps
+each cell only when netgen's LVS matches it with the kit's netlist, and records the tool versions,
+commands, times and every read or extraction error in `record.json` there; a later run reuses it
+while the kit, the script and the tools stand. `--report reports/kit_cells.md` writes the summary.
+`fern run --cells plain` takes the plain netlists instead. The extracted gpiov2 runs about twice as
+long in ngspice and has its own, longer timeline (doc/method.rst, Cells). Each case's `report.md` gives the figures of every path and edge with their
 methods and raw files, and `paths.md` beside the index gives the RLC-versus-RC table, the bin
 counts and the histogram `paths.png`, rebuilt by every run from the path records of every case in
 the folder, carried cases included. `paths_asked` in case.json lists the kinds that `--paths` asked
@@ -233,7 +241,10 @@ commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin
 | path_window_total | the same sample, delay from the path's source to X, Y or PAD (the D pin for in_dff) | 10 % |
 
 The bench takes its cells from signoff: the hd cells extracted with C from the kit's layout, as
-the kit's tables were made, and the gpiov2 from its SPICE netlist. In CI it plays back out_pad
+the kit's tables were made, and the gpiov2 from its SPICE netlist. FERN's extracted gpiov2 can take
+its place (`netlist = "build/kit_cells/sky130A/sky130_fd_io__top_gpiov2.spice"` in its `[[cell]]`
+entry and `--gpio extracted` on the bench), but CI keeps the plain one for the budget
+(`todo:path_bench_extracted_gpiov2`). In CI it plays back out_pad
 alone through m4_sig8, the kind of the largest difference of the four there, for the same budget;
 `signoff/pending` lists the cut with the figures of all four. A path listed as `miss:path:CASE/LINE/KIND` in `signoff/pending` gets no windowed model from
 `fern run`.
