@@ -154,7 +154,8 @@ def test_a_read_error_that_loses_a_device_fails(tmp_path, monkeypatch):
 
     # the read error below the cell is named
     inv_only = replace(LIBRARIES["sky130_fd_sc_hd"], cells=("sky130_fd_sc_hd__inv_4",))
-    with pytest.raises(ExtractionError, match=r"sky130_fd_sc_hd__inv_4 .* \(sub: Boundary is not closed.\)"):
+    with pytest.raises(ExtractionError, match=r"sky130_fd_sc_hd__inv_4 .* \(read errors below it: sub: Boundary is not "
+                                              r"closed. \(1 time\)\)"):
         extract_library(inv_only, "gds", tmp_path / "inv", "sky130A", None)
 
 

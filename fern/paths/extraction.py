@@ -443,11 +443,14 @@ def extract_library(library, source, run_dir, kit, pdk_root) -> dict:
         errors = {name: counts for name, counts in log.counts.items() if name in below and counts[0]}
         read_errors = [(name, message) for name, message in log.read_errors if name in below]
         if verdict != MATCH:
-            said = "; ".join(f"{name}: {message}" for name, message in read_errors[:3]) or "; ".join(
-                f"{name}: {count[0]} extraction errors" for name, count in list(errors.items())[:3])
+            said = [f"{name}: {message} ({count} time{'s' if count > 1 else ''})" for (name, message), count in
+                    Counter(read_errors).most_common(2)]
+            if errors:
+                said.append(f"{sum(counts[0] for counts in errors.values())} extraction errors in "
+                            f"{len(errors)} cells below it")
             raise ExtractionError(f"netgen's LVS of the extracted {cell} against the kit's netlist says "
                                   f"{verdict!r}, so the layout read lost a device or net, run folder {run_dir}"
-                                  + (f" ({said})" if said else ""))
+                                  + (f" (read errors below it: {'; '.join(said)})" if said else ""))
         cells[cell] = {
             "lvs": verdict,
             "netgen": version.group(1) if version else "",
