@@ -541,7 +541,8 @@ def report_lines(record, command, failed=None) -> list[str]:
 
     libraries = record["libraries"].values()
     lines = ["# Kit cells extracted from layout", "",
-             f"Made by `{command}` at commit {fern_commit()}. Magic "
+             f"Made by `{command}` at commit {fern_commit()}"
+             f"{', with the last paragraph as TEXT' if failed else ''}. Magic "
              f"{' and '.join(sorted({library['magic'] for library in libraries}))} extracts each path cell with "
              "the kit's technology file and start-up script, writing device areas and perimeters and every "
              "parasitic capacitance to ground and between nets, without resistance. The flat netlist with its "
@@ -600,7 +601,9 @@ def main(argv=None) -> int:
                   f"{found['capacitors']} capacitors, {len(found['read_errors'])} read errors, "
                   f"{sum(found['extraction_errors'].values())} extraction errors")
     if args.report:
-        command = "python -m fern.paths.extraction " + " ".join(argv if argv is not None else sys.argv[1:])
+        words = [word for word in (argv if argv is not None else sys.argv[1:]) if word != args.tried]
+        command = "python -m fern.paths.extraction " + " ".join(words)
+        command = command.replace("--tried", "--tried TEXT")
         args.report.parent.mkdir(parents=True, exist_ok=True)
         args.report.write_text("\n".join(report_lines(record, command.strip(), args.tried)) + "\n")
     return 0
