@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -59,9 +58,7 @@ def main():
     from fern.parasitics.capacitance import extract
     from fern.paths.cellpath import (KINDS, LOAD_FIGURES, TOTAL_FIGURES, differences, load_bound, signoff_corner,
                                      total_bound, worst)
-    from fern.parasitics.spef import GPIO
     from fern.paths.cells import signoff_cells
-    from fern.paths.extraction import extracted_netlist
     from fern.paths.gpio import DEFAULT_SUBSTITUTE, SUBSTITUTES
     from fern.pending import path_misses
 
@@ -81,19 +78,8 @@ def main():
 
     corner = signoff_corner()
     run_root = Path(os.environ["SIGNOFF_DIR"]).resolve() / "runs"
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if args.gpio == "extracted" and netlist.is_file() and not re.search(
-            rf"^\.subckt\s+{GPIO}\s", netlist.read_text(), re.MULTILINE | re.IGNORECASE):
-        # signoff leaves a cell given as netlist = ... out of $SIGNOFF_NETLIST (pending row
-        # todo:signoff_gpio_netlist), so FERN's own extraction is added to signoff's hd cells
-        gpio = extracted_netlist(GPIO)
-        print(f"# signoff's netlist holds no {GPIO}, so FERN's extraction {gpio} is added to it")
-        run_root.mkdir(parents=True, exist_ok=True)
-        joined = run_root / "signoff_and_extracted.spice"
-        joined.write_text(netlist.read_text() + gpio.read_text())
-        netlist = joined
-    cells = signoff_cells(netlist, os.environ["SIGNOFF_HEADER"], run_root, DEFAULT_SUBSTITUTE, corner.name,
-                          netlists=args.gpio)
+    cells = signoff_cells(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], run_root,
+                          DEFAULT_SUBSTITUTE, corner.name, netlists=args.gpio)
     print(f"# cells: {cells.source}; ESD substitute {DEFAULT_SUBSTITUTE}: {SUBSTITUTES[DEFAULT_SUBSTITUTE].text}")
 
     jobs = []

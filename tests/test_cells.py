@@ -165,3 +165,22 @@ def test_prepare_copies_the_kit_start_up_file(tmp_path):
     assert (tmp_path / "rc" / ".spiceinit").read_text() == Path(kit_path(SPICEINIT)).read_text()
     with pytest.raises(TechError, match="kit 'nokit' not found"):
         prepare(tmp_path / "other", kit="nokit")
+
+
+def test_signoff_cells_write_an_included_netlist_in_place(tmp_path):
+    # signoff includes a cell given as netlist = ... by reference
+    gpio = tmp_path / "gpio.spice"
+    card = f"{ESD_MODEL} ad=3.767 pd=11.97 as=3.767 ps=11.97 w=5.57 l=0.6\n"
+    gpio.write_text(f".subckt {GPIO} PAD IN VSSD\nX1066 IN VSSD VSSD VSSD {card}X1067 PAD VSSD IN VSSD {card}.ends")
+    netlist, header = tmp_path / "cells.spice", tmp_path / "tt.header"
+    netlist.write_text(f'* cells\n.include "{gpio}"\n' + HD_TEXT)
+    header.write_text("* models\n")
+    cells = signoff_cells(netlist, header, tmp_path / "run", "wmin", "tt")
+    text = cells.path.read_text()
+    assert ".include" not in text.replace(f'* .include "{gpio}", written in place by FERN', "")
+    assert text.count("* FERN substitute wmin:") == 2 and cells.netlists == "extracted"
+    assert cells.ports[GPIO] == ["PAD", "IN", "VSSD"]
+
+    netlist.write_text(f".include {tmp_path / 'absent.spice'}\n" + HD_TEXT)
+    with pytest.raises(TechError, match=f"the included file {tmp_path / 'absent.spice'} is missing"):
+        signoff_cells(netlist, header, tmp_path / "run", "wmin", "tt")

@@ -11,6 +11,7 @@ from fern.tech import TechError
 
 PATH_CELLS = HD_CELLS + (GPIO,)
 NETLISTS = ("extracted", "plain")
+INCLUDE = re.compile(r"""^\.include\s+["']?([^"'\s]+)["']?\s*$""", re.IGNORECASE)
 # narrow ESD nfet cards of the gpiov2: one subcircuit placed twice in the kit's
 # netlist, two cards once the layout is extracted flat
 ESD_CARDS = {"plain": 1, "extracted": 2}
@@ -107,8 +108,27 @@ def signoff_cells(netlist, header, run_dir, substitute, corner, netlists="extrac
         if not Path(path).is_file():
             raise TechError(f"signoff's {what} {path} is missing")
     source = f"the netlists that signoff gave ({netlist}, the gpiov2 {netlists}) under its header {header}"
-    return _write(Path(netlist).read_text(), run_dir, substitute, str(netlist), f'.include "{header}"', source,
+    return _write(included(Path(netlist)), run_dir, substitute, str(netlist), f'.include "{header}"', source,
                   corner, netlists)
+
+
+def included(path) -> str:
+    """Text of a netlist with each file that it includes written in its place,
+    because signoff includes a cell given as netlist = ... by reference and the
+    ESD substitute must reach its cards."""
+    lines = []
+    for line in Path(path).read_text().splitlines(keepends=True):
+        named = INCLUDE.match(line)
+        if not named:
+            lines.append(line)
+            continue
+        target = Path(named.group(1))
+        target = target if target.is_absolute() else Path(path).parent / target
+        if not target.is_file():
+            raise TechError(f"{path}: the included file {target} is missing")
+        text = target.read_text()
+        lines.append(f"* {line.strip()}, written in place by FERN\n" + text + ("" if text.endswith("\n") else "\n"))
+    return "".join(lines)
 
 
 def prepare(folder, kit="sky130A", pdk_root=None):
