@@ -344,6 +344,18 @@ def test_delay_to_an_inverted_far_end_on_its_own_swing(tmp_path):
         delay(raw, "pad", "out", "rise", 0.0, 3.3, far_swing=(0.0, 1.8))
 
 
+def test_delay_to_a_far_end_threshold_of_its_own(tmp_path):
+    # the source crosses 30 % (0.54 V) at 115 ps, the far end 70 % (1.26 V) at 200 + 0.7 * 50 = 235 ps
+    raw = pwl_raw(tmp_path, {"src": RISING_SOURCE, "far": [(0, 0), (200 * PS, 0), (250 * PS, 1.8)]})
+    figure = delay(raw, "src", "far", "rise", fraction=0.3, far_fraction=0.7)
+    assert figure.value == pytest.approx(120 * PS, rel=1e-6, abs=0)
+    assert figure.thresholds == (0.3, 0.7) and "first 70 % crossing of far end" in figure.method
+    swapped = delay(raw, "src", "far", "rise", fraction=0.7, far_fraction=0.3)
+    assert swapped.value == pytest.approx((215 - 135) * PS, rel=1e-6, abs=0)
+    with pytest.raises(WaveformError, match="threshold 1 must be a fraction"):
+        delay(raw, "src", "far", "rise", far_fraction=1.0)
+
+
 def test_delay_of_the_second_edge_of_a_run(tmp_path):
     up_down = [(0, 0), (100 * PS, 0), (150 * PS, 1.8), (400 * PS, 1.8), (450 * PS, 0)]
     late = [(0, 0), (200 * PS, 0), (250 * PS, 1.8), (520 * PS, 1.8), (570 * PS, 0)]

@@ -171,30 +171,38 @@ def _check_start(raw, volts, node, edge, low, high):
 
 
 def delay(raw, source, far, edge="rise", low=0.0, high=1.8, fraction=0.5, far_swing=None, far_edge=None,
-          after=None, until=None) -> Figure:
+          after=None, until=None, far_fraction=None) -> Figure:
     """Time from the source's crossing of fraction of its swing to the far
-    end's crossing of fraction of its own. The far end makes the same edge
-    as the source unless far_edge says otherwise (an inverting path), and
-    swings from low to high unless far_swing gives its own (low, high).
-    With after, only crossings from that time on count, for the second edge
-    of a run, and with until only those up to that time, for the first."""
+    end's crossing of fraction of its own, or of far_fraction where given.
+    The far end makes the same edge as the source unless far_edge says
+    otherwise (an inverting path), and swings from low to high unless
+    far_swing gives its own (low, high). With after, only crossings from
+    that time on count, for the second edge of a run, and with until only
+    those up to that time, for the first."""
     far_low, far_high = (low, high) if far_swing is None else far_swing
     far_edge = edge if far_edge is None else far_edge
+    far_fraction = fraction if far_fraction is None else far_fraction
     _check_swing(raw, edge, low, high)
     _check_swing(raw, far_edge, far_low, far_high)
-    _check_fractions(raw, [fraction])
+    _check_fractions(raw, [fraction, far_fraction])
     time, (source_volts, far_volts) = read_traces(raw, [source, far])
     time, source_volts, far_volts = _from(raw, after, until, time, source_volts, far_volts)
     _check_start(raw, source_volts, source, edge, low, high)
     _check_start(raw, far_volts, far, far_edge, far_low, far_high)
     start, source_again = _first_crossing(raw, time, source_volts, source, edge, low, high, fraction)
-    end, far_again = _first_crossing(raw, time, far_volts, far, far_edge, far_low, far_high, fraction)
+    end, far_again = _first_crossing(raw, time, far_volts, far, far_edge, far_low, far_high, far_fraction)
     reference, measured = ENDS.get((source, far), ("source", "far end"))
-    method = f"first {100 * fraction:g} % crossing of {reference} and {measured}, {INTERPOLATION}"
+    if far_fraction == fraction:
+        method = f"first {100 * fraction:g} % crossing of {reference} and {measured}, {INTERPOLATION}"
+        thresholds = (fraction,)
+    else:
+        method = (f"first {100 * fraction:g} % crossing of {reference} and first {100 * far_fraction:g} % "
+                  f"crossing of {measured}, {INTERPOLATION}")
+        thresholds = (fraction, far_fraction)
     if far_swing is not None:
         method += f", {measured} on its own swing of {far_low:g} to {far_high:g} V"
     method += _span(after, until)
-    return Figure("delay", end - start, method, (fraction,), (low, high), far, Path(raw), far_edge,
+    return Figure("delay", end - start, method, thresholds, (low, high), far, Path(raw), far_edge,
                   source_again or far_again, reference=source)
 
 
