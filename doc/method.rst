@@ -516,3 +516,51 @@ model lies within -0.83 and +1.16 ps of the RC limit's and the load-pin slew wit
 ps. The largest differences are on m4_long driven by buf_16 (out_pad, falling): +1.16 ps of
 27.5 ps in net delay and -7.0 ps of 68.3 ps (-10.3 %) in load-pin slew. Through the gpiov2's
 input path the load-pin delay from PAD changes by -1.2 to +0.06 ps of about 1.0 to 1.4 ns.
+
+Cell arcs
+~~~~~~~~~
+
+Each cell arc on the paths is also simulated alone against its own table in the kit's Liberty of
+the corner (``python -m fern.paths.arcs``, fern/paths/arcs.py, deck ``decks/cell_arc.sp``), so
+that the error of a path can be told apart from that of its cells. The Liberty files are read by
+fern/timing/liberty.py, and each arc's table is the one whose ``when`` holds for the pin states
+of its path (the gpiov2 ties above).
+
+==============  ==================  ===================  =========================================
+arc             between slew        between load         where the paths operate the arc
+==============  ==================  ===================  =========================================
+gpiov2 PAD-IN   600 ps              100 fF               PAD's 1 ns ramp, IN into a line
+gpiov2 OUT-PAD  100 ps              6 pF                 PAD's 5 pF and its own capacitance
+clkbuf_8 A-X    150 ps              5 fF                 A from IN through a line, X into 5 fF
+inv_4 A-Y       150 ps              5 fF                 A from IN through a line, Y into 5 fF
+buf_16 A-X      60 ps               100 fF               X into a line and the gpiov2 OUT
+==============  ==================  ===================  =========================================
+
+Every arc runs at three points of its table: the between point, which must lie strictly between
+grid points in both slew and load, and the two grid points at the lower and upper corners of the
+table cell that holds it, taken from each corner's own grid. The input is a straight ramp,
+because the Liberty names no driver waveform. Its 0 to 100 % time is the table slew times
+``slew_derate_from_library`` over the span between the slew thresholds, so that its
+threshold-to-threshold time divided by the derating is the table's input transition. One run
+holds a rising and a falling edge, and delays and transitions are measured with the thresholds
+of the Liberty file on each pin's own swing, the transitions divided by the derating. The output
+carries the table load as a capacitor, except on PAD. The gpiov2's PAD tables count PAD's own
+capacitance in their load (their first load is the Liberty PAD capacitance plus 10 fF, at every
+corner) while the netlist carries that capacitance itself, so PAD is loaded by the table load
+less the Liberty PAD capacitance.
+
+Each edge gets its ramp and then four times the table's delay and transition plus 0.2 ns. The
+input and output must hold their levels within 2 % of the swing before the first edge and over
+the last tenth of each edge's span, or the run fails. The maximum step is the shorter of 10 ps
+and a twentieth of the shortest expected output transition. The gpiov2 runs find their operating
+point first and start the transient from it, and every deck pivots as the cell paths do.
+
+The pins that load a line (clkbuf_8 A, inv_4 A, dfxtp_1 D with CLK low, buf_16 A and the gpiov2
+OUT in the output mode) are ramped up and down by a voltage source. The capacitance over an edge
+is the charge that the source delivers, the integral of its current over the edge's span, divided
+by the swing. The current over the last tenth of the span, kept up over the whole span, must add
+less than 2 % to that charge. The outputs carry 5 fF, and PAD 5 pF, as on the paths.
+
+The report gives each figure with Liberty's value and the error in percent, the worst error per
+arc, corner and netlist set, and, for each arc whose extracted netlist misses one of its figures
+by more than 10 %, its pending row ``miss:arc:CELL/FROM_TO/CORNER``.

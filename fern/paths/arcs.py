@@ -4,7 +4,7 @@ import json
 import math
 import sys
 import time
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from fern import ngspice
@@ -39,6 +39,12 @@ TAIL = 0.1
 PIN_SETTLE = {"hd": 1e-9, GPIO: 10e-9}
 
 HIGH_NETS = ("vccd", "vddio", "vdda")
+
+# The operating point is found with the source behind 100 ohm, because at ff with the source right
+# on the gpiov2's OUT gmin and source stepping failed and the transient operating point had not
+# ended after 7 minutes. No DC current flows into the input, so the point is the same.
+SOURCE_NODE = "in_source"
+SOURCE_OHMS = 100.0
 
 
 class ArcError(ValueError):
@@ -292,8 +298,10 @@ class Timeline:
 
 
 def timeline(ramps, settles, shortest) -> Timeline:
-    """Rising then falling edge, each ramp followed by its settle time; the
-    maximum step resolves the shortest ramp or expected transition."""
+    """Rising then falling edge, each ramp followed by its settle time. The
+    maximum step resolves shortest, the quickest edge that is not a ramp of
+    the source, whose corners are breakpoints and whose samples lie on a
+    straight line."""
     rise_start = START
     fall_start = rise_start + ramps["rise"] + settles["rise"]
     stop = fall_start + ramps["fall"] + settles["fall"]
@@ -327,13 +335,15 @@ def fill_deck(cells, corner, title, description, source, cards, saved, line, nod
         raise ArcError(f"the cells' models are of corner {cells.corner} and the supplies of corner "
                        f"{corner.name}, both must be one corner")
     analysis = OPERATING_POINT
+    card = f"vin {SOURCE_NODE} 0 {source}\nr{SOURCE_NODE} {SOURCE_NODE} in {SOURCE_OHMS:g}"
     if not operating_point:
         analysis = (f"tran {line.step:.12g} {line.stop:.12g} 0 {line.step:.12g}\n"
                     f"write {raw} {' '.join(saved)}")
+        card = f"vin in 0 {source}"
     return ngspice.fill(DECK, title=title, description=description, models=cells.models, cells=cells.path,
                         nodeset=f'.include "{nodeset}"' if nodeset else "", pivot=f"{PIVOT[corner.name]:g}",
-                        supplies="\n".join(supplies(corner)), source=f"vin in 0 {source}",
-                        instances="\n".join(cards), analysis=analysis)
+                        supplies="\n".join(supplies(corner)), source=card, instances="\n".join(cards),
+                        analysis=analysis)
 
 
 @dataclass(frozen=True)
@@ -367,7 +377,7 @@ class ArcJob:
             settles[edge] = SETTLE_FACTOR * (delay + transition) + SETTLE_FLOOR
             transitions.append(transition * self.thresholds.derate
                                * (self.thresholds.upper[out] - self.thresholds.lower[out]))
-        return timeline(ramps, settles, min(list(ramps.values()) + transitions))
+        return timeline(ramps, settles, min(transitions))
 
     def deck(self, nodeset=None, operating_point=False) -> str:
         arc = self.arc
@@ -438,13 +448,21 @@ def run_arc(job) -> dict:
     return result
 
 
+def start_cards(raw) -> str:
+    """.nodeset cards of an operating point for the transient, which has no
+    source node."""
+    cards = [card for card in nodeset_text(raw).splitlines()
+             if not card.lower().startswith(f".nodeset v({SOURCE_NODE})=")]
+    return "\n".join(cards) + "\n"
+
+
 def _run(job) -> Path:
     folder = Path(job.folder)
     prepare(folder)
     nodeset = None
     if needs_operating_point(job_cell(job)):
         operating_point = ngspice.run(job.deck(operating_point=True), folder, "op")
-        (folder / "nodeset.spice").write_text(nodeset_text(operating_point))
+        (folder / "nodeset.spice").write_text(start_cards(operating_point))
         nodeset = "nodeset.spice"
     return ngspice.run(job.deck(nodeset=nodeset), folder, "arc", timeout=3600)
 
@@ -947,7 +965,7 @@ PLACES = {
 def json_record(command, commit, corners, netlists, arcs, pins, worst, misses) -> dict:
     return {"command": command, "commit": commit, "corners": list(corners), "netlists": list(netlists),
             "units": {"time": "s", "capacitance": "F", "error": "percent"},
-            "arcs": [{key: value for key, value in record.items()} for record in arcs],
+            "arcs": arcs,
             "pins": pins,
             "worst": [{"arc": arc, "corner": corner, "netlist": netlist,
                        "error": None if found is None else found[0], "where": None if found is None else found[1]}

@@ -217,6 +217,22 @@ nfet lies below the combined library's bin, so every netlist of the gpiov2 carri
 `python -m fern.paths.gpio esd` runs the whole cell with each choice and writes
 `reports/esd_substitute.md`.
 
+Each cell arc on these paths is also simulated alone against its own table in the kit's Liberty:
+gpiov2 PAD to IN and OUT to PAD, clkbuf_8 A to X, inv_4 A to Y and buf_16 A to X, at two grid
+points and one point between grid points near where the paths operate, with the Liberty file's
+thresholds and a straight input ramp. The same study measures the capacitance of every pin that
+loads a line. `python -m fern.paths.arcs` runs it (deck `decks/cell_arc.sp`) and writes
+`reports/cell_arcs.md` and `reports/cell_arcs.json`, and an arc whose extracted netlist misses a
+figure by more than 10 % is given there as a `miss:arc:CELL/FROM_TO/CORNER` row.
+
+| option | value | default |
+|---|---|---|
+| `--corners` | comma-separated from tt, ss and ff | all three |
+| `--netlists` | comma-separated from plain and extracted | both |
+| `--out` | the report, a `.md` file, with the `.json` beside it | `reports/cell_arcs.md` |
+| `--runs` | folder of the run folders, one per ngspice run | `build/cell_arcs` |
+| `--workers` | worker processes, one ngspice thread each | 4 |
+
 `fern run` runs every path kind through every signal line with the RC limit and the windowed
 model (folder `CASE/paths/LINE/KIND/`), on the kit's plain netlists, one thread per ngspice run and
 `--jobs` workers. Each case's `report.md` gives the figures of every path and edge with their
