@@ -708,7 +708,7 @@ def arc_records(jobs, results, context) -> list[dict]:
         setting = next(entry for entry in context[job.corner.name]["settings"] if entry.arc == job.arc)
         record = {"arc": job.arc.name, "corner": job.corner.name, "netlist": job.netlist, "point": job.point.label,
                   "slew": job.point.slew, "load": job.point.load, "capacitor": job.capacitor,
-                  "when": setting.liberty.when, "sense": setting.liberty.timing_sense,
+                  "when": when_text(setting.liberty.when), "sense": setting.liberty.timing_sense,
                   "seconds": result["seconds"], "error": result["error"], "figures": {}}
         if result["error"] is None:
             for kind in FIGURES:
@@ -778,12 +778,16 @@ def miss_rows(worst, corners, netlists) -> list[str]:
 
 # report
 
+def when_text(when) -> str:
+    return " ".join(when.split()) if when else "none"
+
+
 def _ps(value) -> str:
     return f"{value * 1e12:.4g}"
 
 
 def _ff(value) -> str:
-    return f"{value * 1e15:.4g}"
+    return f"{value * 1e15:.5g}"
 
 
 def _error(value) -> str:
@@ -838,14 +842,16 @@ def report_lines(command, commit, corners, netlists, context, arcs, pins, worst,
               f"{SETTLE_FACTOR:g} times the table's delay and transition plus {SETTLE_FLOOR * 1e12:g} ps, and "
               f"the input and output must hold their levels within {100 * HOLD:g} % of the swing before the "
               f"first edge and over the last tenth of each edge's span, or the run fails. The maximum step is "
-              f"the shorter of {MAX_STEP * 1e12:g} ps and a {STEPS_PER_EDGE}th of the shortest ramp or expected "
-              f"transition. The gpiov2 runs find the operating point first at KLU's pivot threshold 1e-3, and "
-              f"the transient starts Newton there, as the cell paths do. Every deck pivots as the cell paths "
-              f"do at its corner (0.1 at tt and ss, 1e-3 at ff). The gpiov2's pins are tied as on the paths "
+              f"the shorter of {MAX_STEP * 1e12:g} ps and a {STEPS_PER_EDGE}th of the shortest expected output "
+              f"transition. The gpiov2 runs find the operating point first at KLU's pivot threshold 1e-3, with "
+              f"the source behind {SOURCE_OHMS:g} ohm (at ff the operating point with the source right on OUT "
+              f"was not found), and the transient starts Newton there with the source on the pin, as the cell "
+              f"paths do. Every deck pivots as the cell paths do at its corner (0.1 at tt and ss, 1e-3 at ff). "
+              f"The gpiov2's pins are tied as on the paths "
               f"(input mode DM 001, INP_DIS 0, OE_N 1, OUT 0; output mode DM 110, INP_DIS 1, OE_N 0; ENABLE_H, "
               f"ENABLE_INP_H, HLD_H_N and ENABLE_VDDIO high, IB_MODE_SEL, VTRIP_SEL, SLOW, HLD_OVR, the analog "
               f"controls, ENABLE_VDDA_H and ENABLE_VSWITCH_H low), its ESD substitute is "
-              f"`{DEFAULT_SUBSTITUTE}`, and each analog bus leaks {AMUX_LEAK:g} ohm to ground.", ""]
+              f"`{DEFAULT_SUBSTITUTE}`, and each analog bus leaks {AMUX_LEAK / 1e6:g} Mohm to ground.", ""]
     lines += ["Each arc's table is the one whose `when` holds for those pin states. Its points are the "
               "between point, near where the paths operate the arc, and the grid points at the corners of "
               "the table cell that holds it. The between point is the same at every corner, and the grid "
@@ -853,7 +859,7 @@ def report_lines(command, commit, corners, netlists, context, arcs, pins, worst,
     rows = []
     for arc in ARCS:
         setting = next(entry for entry in context[corners[0]]["settings"] if entry.arc == arc)
-        rows.append((arc.name, setting.liberty.when or "none", setting.liberty.timing_sense,
+        rows.append((arc.name, when_text(setting.liberty.when), setting.liberty.timing_sense,
                      f"{arc.slew * 1e12:g}", f"{arc.load * 1e15:g}", PLACES[arc.name]))
     lines += table(("arc", "Liberty when", "sense", "between slew (ps)", "between load (fF)", "where the paths operate"),
                    rows) + [""]
@@ -912,7 +918,8 @@ def report_lines(command, commit, corners, netlists, context, arcs, pins, worst,
               f"{PAD_LOAD * 1e12:g} pF, and dfxtp_1's clock is held low. Each span is the ramp and "
               f"{PIN_SETTLE['hd'] * 1e9:g} ns (hd) or {PIN_SETTLE[GPIO] * 1e9:g} ns (gpiov2), and the current "
               f"over its last tenth, kept up over the whole span, must add under {100 * HOLD:g} % to the charge. "
-              f"Liberty gives rise_capacitance and fall_capacitance for each of these pins.", ""]
+              f"Liberty's figure is the pin's rise_capacitance or fall_capacitance, or its capacitance where it "
+              f"gives no edge of its own.", ""]
     rows = []
     for record in pins:
         if record["error"]:
@@ -948,7 +955,8 @@ def report_lines(command, commit, corners, netlists, context, arcs, pins, worst,
     if skipped:
         not_run.append(f"The {' and '.join(skipped)} netlists.")
     not_run += ["Arcs of other pins and cells, and the gpiov2's other modes and `when` states.",
-                "Constraint, power and three-state tables."]
+                "Constraint, power and three-state tables.",
+                "The capacitance of PAD itself in the netlists, which the PAD loads above take to be Liberty's."]
     lines += [f"- {text}" for text in not_run] + [""]
     return lines
 
