@@ -139,6 +139,9 @@ def test_a_table_too_small_for_a_point_between_fails():
 def test_error_in_percent_of_liberty():
     assert error_percent(90 * PS, 100 * PS) == pytest.approx(-10.0)
     assert error_percent(110 * PS, 100 * PS) == pytest.approx(10.0)
+    # a negative table delay: ngspice 2 ps above Liberty's -4 ps is +50 %
+    assert error_percent(-2 * PS, -4 * PS) == pytest.approx(50.0)
+    assert error_percent(-6 * PS, -4 * PS) == pytest.approx(-50.0)
 
 
 @pytest.mark.parametrize("simulated, liberty", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.inf)])
@@ -165,7 +168,8 @@ def test_worst_of_nothing_fails():
 
 def record(arc, netlist, errors, failed=None):
     return {"arc": arc, "corner": "tt", "netlist": netlist, "point": "between", "slew": 150 * PS, "load": 5 * FF,
-            "error": failed, "figures": {kind: {"error": error} for kind, error in zip(arcs.FIGURES, errors)}}
+            "error": failed, "figures": {kind: {"error": error, "difference": error * 0.1 * PS}
+                                         for kind, error in zip(arcs.FIGURES, errors)}}
 
 
 def test_worst_per_arc_corner_and_netlists_and_a_failed_run():
@@ -173,7 +177,7 @@ def test_worst_per_arc_corner_and_netlists_and_a_failed_run():
                           record("inv_4/A_Y", "extracted", [1, 2, 3, 11.5]),
                           record("buf_16/A_X", "plain", [1, 2, 3, 4]),
                           record("buf_16/A_X", "plain", [], failed="ngspice exited with 1")])
-    assert found[("inv_4/A_Y", "tt", "plain")] == (-9, "cell_fall at the between point, 150 ps and 5 fF")
+    assert found[("inv_4/A_Y", "tt", "plain")] == (-9, "cell_fall at the between point, 150 ps and 5 fF, -0.9 ps")
     assert found[("inv_4/A_Y", "tt", "extracted")][0] == 11.5
     assert found[("buf_16/A_X", "tt", "plain")] is None
 

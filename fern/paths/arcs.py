@@ -246,10 +246,12 @@ def table_points(table, slew, load) -> tuple[Point, Point, Point]:
 # errors and worst
 
 def error_percent(simulated, liberty) -> float:
+    """ngspice above Liberty in percent of Liberty's size, positive when
+    ngspice is the larger, also where a table's delay is negative."""
     if not (math.isfinite(simulated) and math.isfinite(liberty)) or liberty == 0:
         raise ArcError(f"ngspice {simulated!r} against Liberty {liberty!r} gives no error, both must be finite "
                        f"and Liberty's not 0")
-    return 100.0 * (simulated - liberty) / liberty
+    return 100.0 * (simulated - liberty) / abs(liberty)
 
 
 def worst_of(entries):
@@ -714,6 +716,7 @@ def arc_records(jobs, results, context) -> list[dict]:
             for kind in FIGURES:
                 value = result["figures"][kind]
                 record["figures"][kind] = {"liberty": job.expected[kind], "ngspice": value,
+                                           "difference": value - job.expected[kind],
                                            "error": error_percent(value, job.expected[kind])}
         records.append(record)
     return records
@@ -737,8 +740,10 @@ def pin_records(jobs, results, context) -> list[dict]:
 
 
 def point_text(record, kind) -> str:
-    return (f"{kind} at the {record['point']} point, {record['slew'] * 1e12:.4g} ps and "
+    text = (f"{kind} at the {record['point']} point, {record['slew'] * 1e12:.4g} ps and "
             f"{record['load'] * 1e15:.4g} fF")
+    difference = record["figures"].get(kind, {}).get("difference")
+    return text if difference is None else f"{text}, {difference * 1e12:+.3g} ps"
 
 
 def worst_errors(records) -> dict:
@@ -872,8 +877,10 @@ def report_lines(command, commit, corners, netlists, context, arcs, pins, worst,
     lines += table(("arc", "corner", "lower grid (ps, fF)", "upper grid (ps, fF)"), rows) + [""]
 
     lines += ["## Arcs", "",
-              "Figures in ps, load the table's total output load, error ngspice against Liberty. For PAD the "
-              "capacitor placed is given in parentheses.", ""]
+              "Figures in ps, load the table's total output load, error ngspice less Liberty in percent of "
+              "Liberty. For PAD the capacitor placed is given in parentheses. Where Liberty's delay is only a "
+              "few ps, as when a slow input ramp and a fast output cross their 50 % points at nearly the same "
+              "time, a small difference is a large percentage, so the difference is also given in ps.", ""]
     for arc in ARCS:
         lines += [f"### {arc.name}", ""]
         rows = []
@@ -883,14 +890,15 @@ def report_lines(command, commit, corners, netlists, context, arcs, pins, worst,
                 load += f" ({_ff(record['capacitor'])})"
             if record["error"]:
                 rows.append((record["corner"], record["netlist"], record["point"], _ps(record["slew"]), load,
-                             "run failed", "", "", ""))
+                             "run failed", "", "", "", ""))
                 continue
             for kind in FIGURES:
                 entry = record["figures"][kind]
                 rows.append((record["corner"], record["netlist"], record["point"], _ps(record["slew"]), load, kind,
-                             _ps(entry["liberty"]), _ps(entry["ngspice"]), _error(entry["error"])))
+                             _ps(entry["liberty"]), _ps(entry["ngspice"]), f"{entry['difference'] * 1e12:+.3g}",
+                             _error(entry["error"])))
         lines += table(("corner", "netlists", "point", "slew (ps)", "load (fF)", "figure", "Liberty", "ngspice",
-                        "error (%)"), rows) + [""]
+                        "difference", "error (%)"), rows) + [""]
 
     lines += ["## Worst error", "", "The figure of each arc, corner and netlist set that lies furthest from its "
               "Liberty value, over the three points and four figures.", ""]
