@@ -301,9 +301,9 @@ class Timeline:
 
 def timeline(ramps, settles, shortest) -> Timeline:
     """Rising then falling edge, each ramp followed by its settle time. The
-    maximum step resolves shortest, the quickest edge that is not a ramp of
-    the source, whose corners are breakpoints and whose samples lie on a
-    straight line."""
+    maximum step resolves shortest, the quickest edge to be measured; an arc
+    leaves out its source's ramps, whose corners are breakpoints and whose
+    samples lie on a straight line."""
     rise_start = START
     fall_start = rise_start + ramps["rise"] + settles["rise"]
     stop = fall_start + ramps["fall"] + settles["fall"]
