@@ -417,12 +417,31 @@ def test_bad_options_give_one_line(capsys, argv, message):
     assert error.count("\n") == 1 and message in error and "Traceback" not in error
 
 
-def test_extracted_netlists_need_kit_cells_to_give_them(tmp_path, monkeypatch):
-    def plain_only(run_dir, corner, temp, substitute, kit="sky130A", pdk_root=None):
-        raise AssertionError("not to be called")
+def test_each_netlist_kind_reaches_kit_cells(tmp_path, monkeypatch):
+    asked = []
 
-    monkeypatch.setattr(arcs, "kit_cells", plain_only)
-    with pytest.raises(ArcError, match="the extracted netlists are not in this checkout's kit_cells"):
-        arcs.netlist_cells(tmp_path, TT, "extracted")
+    def cells(run_dir, corner, temp, substitute, netlists="plain"):
+        asked.append((corner, temp, substitute, netlists))
+        return netlists
+
+    monkeypatch.setattr(arcs, "kit_cells", cells)
+    assert [arcs.netlist_cells(tmp_path, TT, netlists) for netlists in ("plain", "extracted")] == ["plain", "extracted"]
+    assert asked == [("tt", 25.0, "wmin", "plain"), ("tt", 25.0, "wmin", "extracted")]
     with pytest.raises(ArcError, match="netlists 'routed' are not known"):
         arcs.netlist_cells(tmp_path, TT, "routed")
+
+
+# the committed study and the pending list
+
+def test_the_pending_list_holds_exactly_the_arc_misses_of_the_committed_study():
+    import json
+
+    from fern.pending import read_rows
+    from fern.provenance import PENDING_FILE, project_file
+
+    study = json.loads(project_file("reports/cell_arcs.json").read_text())
+    assert study["corners"] == list(arcs.CORNERS) and study["netlists"] == list(arcs.NETLISTS)
+    assert all(record["error"] is None for record in study["arcs"] + study["pins"])
+    listed = sorted((key, reason) for key, reason in read_rows(PENDING_FILE) if key.startswith("miss:arc:"))
+    found = sorted(tuple(row.split("  ", 1)) for row in study["misses"])
+    assert listed == found

@@ -1,5 +1,4 @@
 import argparse
-import inspect
 import json
 import math
 import sys
@@ -581,11 +580,6 @@ def netlist_cells(run_dir, corner, netlist):
     """The path cells of one corner from the plain or extracted netlists."""
     if netlist not in NETLISTS:
         raise ArcError(f"netlists {netlist!r} are not known, the netlists are {', '.join(NETLISTS)}")
-    if netlist == "plain":
-        return kit_cells(run_dir, corner.name, corner.temp, DEFAULT_SUBSTITUTE)
-    if "netlists" not in inspect.signature(kit_cells).parameters:
-        raise ArcError(f"the {netlist} netlists are not in this checkout's kit_cells, which gives only the plain "
-                       f"netlists")
     return kit_cells(run_dir, corner.name, corner.temp, DEFAULT_SUBSTITUTE, netlists=netlist)
 
 
