@@ -528,9 +528,9 @@ fd_io SPICE netlist (``schematic``). FERN's extracted gpiov2 can be given to sig
 entry as ``netlist = "build/kit_cells/sky130A/sky130_fd_io__top_gpiov2.spice"``, with the bench
 run as ``benches/path_window.py --gpio extracted``, but CI keeps the plain gpiov2 for the budget
 (pending list). In every netlist the gpiov2's narrow ESD nfet is replaced as described in the
-section before: the plain netlist holds its card once (5.4 um wide), the flat extraction twice
-(5.57 um wide each, as Magic measures the layout, one of them the second ESD device of the same
-subcircuit placed again), and the substitute keeps each drawn width, and the extracted areas and
+section before. The plain netlist holds the card once (5.4 um wide), in a subcircuit that the
+gpiov2 places twice, and the flat extraction holds one card for each placement (5.57 um wide, as
+Magic measures the layout). The substitute keeps each drawn width, and the extracted areas and
 perimeters, through its multiplier.
 
 Playback
