@@ -34,8 +34,9 @@ SETTLE_FLOOR = 0.2e-9
 MAX_STEP = 10e-12
 STEPS_PER_EDGE = 20
 TAIL = 0.1
-# the pin capacitance runs hold each level this long after the ramp
-PIN_SETTLE = {"hd": 1e-9, GPIO: 10e-9}
+# the pin capacitance runs hold each level this long after the ramp; the extracted gpiov2's OUT at ss
+# still drew 2.5 % of its charge 10 ns after the ramp, while PAD and its 5 pF were still moving
+PIN_SETTLE = {"hd": 1e-9, GPIO: 20e-9}
 
 HIGH_NETS = ("vccd", "vddio", "vdda")
 
