@@ -540,13 +540,14 @@ def test_a_transient_deck_starts_from_its_nodeset(case, cells):
 # whole run at ss
 
 def test_run_of_m4_long_at_ss_plays_back_both_timelines(tmp_path):
-    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output timeline,
-    # on the extracted cells, the default. in_clk and in_dff take in_inv's timeline, and with them the run
-    # on the plain netlists took 275 s on two cores, not 185 s.
+    # in_inv, whose fall outran the tt halves at ss, and out_pad, the one kind on the output timeline.
+    # in_clk and in_dff take in_inv's timeline, and with them the run took 275 s on two cores, not 185 s.
+    # The run takes the plain netlists for the budget, because on the extracted cells, the default, it
+    # took 302 s of the suite's 645 s on two cores at commit ce88090.
     kinds = ("in_inv", "out_pad")
     out = tmp_path / "out"
     command = [sys.executable, "-m", "fern", "run", "m4_long", "--corner", "ss", "--jobs", "2", "--paths",
-               ",".join(kinds), "--out", str(out)]
+               ",".join(kinds), "--cells", "plain", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     assert result.returncode == 0, result.stderr
 
@@ -554,9 +555,9 @@ def test_run_of_m4_long_at_ss_plays_back_both_timelines(tmp_path):
     record = json.loads((case / "case.json").read_text())
     assert [(path["line"], path["kind"], sorted(path["ps"])) for path in record["paths"]] == [
         ("sig0", kind, ["rc", "window"]) for kind in kinds]
-    assert record["path_netlists"] == "extracted" and "extracted from its layout" in record["path_cells"]
+    assert record["path_netlists"] == "plain" and "plain netlists" in record["path_cells"]
     for kind in kinds:
-        stimulus = timeline(kind, SS, "extracted")
+        stimulus = timeline(kind, SS)
         for form in ("rc", "window"):
             deck = (case / "paths" / "sig0" / kind / form / "path.sp").read_text().splitlines()
             assert f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}" in deck
