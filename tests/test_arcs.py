@@ -441,7 +441,20 @@ def test_the_pending_list_holds_exactly_the_arc_misses_of_the_committed_study():
 
     study = json.loads(project_file("reports/cell_arcs.json").read_text())
     assert study["corners"] == list(arcs.CORNERS) and study["netlists"] == list(arcs.NETLISTS)
-    assert all(record["error"] is None for record in study["arcs"] + study["pins"])
-    listed = sorted((key, reason) for key, reason in read_rows(PENDING_FILE) if key.startswith("miss:arc:"))
-    found = sorted(tuple(row.split("  ", 1)) for row in study["misses"])
-    assert listed == found
+    listed = sorted((key, reason) for key, reason in read_rows(PENDING_FILE)
+                    if key.startswith(("miss:arc:", "miss:pin:")))
+    rows = study["misses"] + arcs.failed_rows(study["arcs"], study["pins"])
+    assert listed == sorted(tuple(row.split("  ", 1)) for row in rows)
+
+
+def test_a_run_that_gave_no_figure_stands_by_name():
+    arc = {"arc": "gpiov2/PAD_IN", "corner": "ss", "netlist": "extracted", "point": "upper grid",
+           "error": "node out does not hold 0 V\n from 2 ns"}
+    pin = {"pin": "gpiov2/OUT", "corner": "ff", "netlist": "plain", "error": "the current has not died down"}
+    passed = dict(pin, error=None)
+    assert arcs.failed_rows([arc], [pin, passed]) == [
+        "miss:arc:gpiov2/PAD_IN/ss/extracted/upper_grid  the study's run on the extracted netlists at ss gave no "
+        "figure: node out does not hold 0 V from 2 ns",
+        "miss:pin:gpiov2/OUT/ff/plain  the study's run on the plain netlists at ff gave no figure: the current has "
+        "not died down"]
+    assert arcs.failed_rows([], [passed]) == []

@@ -757,6 +757,22 @@ def worst_errors(records) -> dict:
     return found
 
 
+def failed_rows(arc_records, pin_records) -> list[str]:
+    """Pending rows of the runs that gave no figure, so that each stands on
+    the list by name with what stopped it."""
+    rows = []
+    for record in arc_records + pin_records:
+        if record["error"] is None:
+            continue
+        if "pin" in record:
+            key = f"miss:pin:{record['pin']}/{record['corner']}/{record['netlist']}"
+        else:
+            key = f"miss:arc:{record['arc']}/{record['corner']}/{record['netlist']}/{record['point'].replace(' ', '_')}"
+        rows.append(f"{key}  the study's run on the {record['netlist']} netlists at {record['corner']} gave no "
+                    f"figure: {' '.join(str(record['error']).split())}")
+    return rows
+
+
 def miss_rows(worst, corners, netlists) -> list[str]:
     rows = []
     if "extracted" not in netlists:
