@@ -493,7 +493,10 @@ of the same extraction, written as the kit's LVS flow writes it, is compared by 
 kit's own netlist and netgen set-up, and a cell is kept only on a unique match. Every line of
 Magic's log is read: read errors, extraction errors and nodes that ext2spice did not find are
 recorded by cell, an unknown message fails the extraction, and LVS decides whether any of them lost
-a device or a net. ``build/kit_cells/KIT/record.json`` holds the Magic and netgen versions, the
+a device or a net. A match with property errors (a device of another width or length) is no match.
+ext2spice's lines on a node it did not find (16 on the gpiov2) each drop a parasitic capacitor that
+LVS cannot see; they are counted, not bounded. A kept extraction is reused while the kit files, the
+Magic script, this preparation code and the Magic and netgen programs are as they were. ``build/kit_cells/KIT/record.json`` holds the Magic and netgen versions, the
 commands, the times and these counts, and reports/kit_cells.md summarises one extraction.
 
 The flat netlist is then prepared for simulation. Magic writes the kit's metal shorts (the
@@ -503,9 +506,16 @@ back to a transient operating point, and the transient of one RC-limit path (m4_
 at tt) took 216 s of ngspice. Their two nodes are therefore joined, and the same transient took
 69 s, its operating point converging at once. Each node that only capacitors reach (floating metal)
 gets 1e12 ohm to ground, so that the operating point has a DC path. Zero capacitors are left out,
-and parallel fingers of one device (same nets, width and length) become one card with a multiplier
-and the mean areas and perimeters. These two steps cut the same transient to 66 s and moved its
-load-pin and whole-path delays by at most 0.1 ps. ``fern run --cells plain`` simulates the kit's plain netlists instead, the four
+and parallel fingers of one device (same nets, width and length) become one card with the instance
+multiplier ``m``, the mean drain and source areas, and perimeters whose part beyond the width is the
+mean sidewall. The kit's BSIM4 cards count the gate edge in a perimeter and take a finger's sidewall
+as its perimeter less its width, never below zero, and Magic gives a shared diffusion's whole area
+and perimeter to one finger, so a mean perimeter would lose sidewall. The merge must keep, per device
+model, the totals of m w, of the junction areas and of the sidewall, or the preparation fails. These
+two steps cut the same transient to 66 s and moved its load-pin and whole-path delays by at most
+0.1 ps. Against mean perimeters (commit ce88090, which the cell-arc study used) the whole out_pad
+path of m4_long sig0 at tt is 1.0 ps slower rising and 1.2 ps falling, of 4.58 and 4.73 ns, and
+in_clk moved by under 0.001 ps. ``fern run --cells plain`` simulates the kit's plain netlists instead, the four
 hd cells from the hd SPICE library and the gpiov2's subcircuit tree from the fd_io netlist. Both
 run under the combined library's section of the corner, and the case report and case.json
 (``path_netlists``) say which.

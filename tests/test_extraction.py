@@ -307,3 +307,63 @@ def test_a_netlist_without_its_cell_or_with_an_unknown_card_fails():
         simulation_netlist(MAGIC_FLAT.replace(".ends\n", ""), "top", "flat")
     with pytest.raises(ExtractionError, match="flat: card L0 of top is not one FERN reads"):
         simulation_netlist(MAGIC_FLAT.replace("C0 A Y", "L0 A Y"), "top", "flat")
+
+
+def test_merged_fingers_keep_every_sidewall():
+    # Magic gives a shared diffusion's whole perimeter to one finger, and the kit's cards take
+    # max(pd - w, 0) as a finger's sidewall
+    cards = [["X0", "d", "g", "s", "b", "sky130_fd_pr__nfet_g5v0d10v5", "ad=20", "pd=116.97", "as=5", "ps=0",
+              "w=7", "l=0.5"]]
+    cards += [[f"X{index}", "d", "g", "s", "b", "sky130_fd_pr__nfet_g5v0d10v5", "ad=0", "pd=0", "as=5", "ps=12",
+               "w=7", "l=0.5"] for index in (1, 2, 3)]
+    merged, count = extraction._merge_parallel(cards)
+    assert count == 3 and len(merged) == 1
+    values = dict(word.split("=") for word in merged[0] if "=" in word)
+    assert values["m"] == "4"
+    assert 4 * (float(values["pd"]) - 7) == pytest.approx(109.97, rel=1e-9)
+    assert 4 * (float(values["ps"]) - 7) == pytest.approx(3 * 5, rel=1e-9)
+    assert 4 * float(values["ad"]) == pytest.approx(20) and 4 * float(values["as"]) == pytest.approx(20)
+    # a mean perimeter would have left 4 * (116.97 / 4 - 7) = 88.97 um of sidewall
+    before, after = extraction.junction_totals(cards), extraction.junction_totals(merged)
+    assert list(after) == list(before) == ["sky130_fd_pr__nfet_g5v0d10v5"]
+    assert after["sky130_fd_pr__nfet_g5v0d10v5"] == pytest.approx(before["sky130_fd_pr__nfet_g5v0d10v5"], rel=1e-12)
+    assert before["sky130_fd_pr__nfet_g5v0d10v5"] == pytest.approx((28, 40, 109.97 + 15), rel=1e-12)
+
+
+def test_a_merge_that_changes_a_total_fails(monkeypatch):
+    cards = [["X0", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8", "ad=1", "pd=4", "as=1", "ps=4", "w=1", "l=0.15"],
+             ["X1", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8", "ad=1", "pd=0.2", "as=1", "ps=4", "w=1", "l=0.15"]]
+
+    def mean_perimeter(members, width):
+        return {key: sum(float(fields[key]) for _, fields in members) / len(members) for key in extraction.JUNCTIONS}
+
+    monkeypatch.setattr(extraction, "merged_junctions", mean_perimeter)
+    with pytest.raises(ExtractionError, match="merging the fingers of sky130_fd_pr__nfet_01v8 changed its totals of m w, junction "
+                                              "area and sidewall"):
+        extraction._merge_parallel(cards)
+
+
+def test_property_errors_are_no_match():
+    text = "Final result: Circuits match uniquely.\nProperty errors were found.\n"
+    assert lvs_verdict(text, "out") == "Circuits match uniquely. Property errors were found."
+    assert lvs_verdict(text, "out") != MATCH
+
+
+def test_a_changed_script_or_preparation_extracts_again(tmp_path, monkeypatch):
+    def library_run(library, source, run_dir, kit, pdk_root):
+        run_dir.mkdir(parents=True)
+        for cell in library.cells:
+            (run_dir / f"{cell}.spice").write_text(f".subckt {cell} A\n.ends\n")
+        return {"library": library.name, "magic": "8.3.629", "cells": {cell: {} for cell in library.cells}}
+
+    monkeypatch.setattr(extraction, "extract_library", library_run)
+    folder = tmp_path / "sky130A"
+    said = []
+    extract_kit_cells(folder=folder, progress=said.append)
+    script = tmp_path / "extract_cells.tcl"
+    script.write_text(extraction.SCRIPT.read_text() + "# another step\n")
+    monkeypatch.setattr(extraction, "SCRIPT", script)
+    extract_kit_cells(folder=folder, progress=said.append)
+    assert [line.split(":")[1].split()[0] for line in said] == ["extracted", "extracted"]
+    extract_kit_cells(folder=folder, progress=said.append)
+    assert said[-1].startswith("kit cells: reused")

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -491,3 +492,54 @@ def test_lookup_of_a_value_that_is_not_a_number_fails(table):
 def test_when_that_is_not_a_string_fails():
     with pytest.raises(LibertyError, match="must be a string"):
         arc(["A"]).holds({"A": True})
+
+
+# a second calculation: OpenSTA's own lookup in the kit's tables
+
+STA_SCRIPT = """\
+read_liberty {liberty}
+read_verilog top.v
+link_design top
+set_input_transition {slew_ns} [get_ports a]
+set_load {load_pf} [get_ports y]
+report_dcalc -from u1/A -to u1/{pin} -digits 6
+"""
+
+
+def sta_tables(tmp_path, liberty, cell, pin, slew, load) -> dict:
+    """OpenSTA's table values (delay, then slew) per output edge, in seconds."""
+    import shutil
+    import subprocess
+
+    program = shutil.which("sta")
+    assert program, "OpenSTA (sta) is not on PATH"
+    (tmp_path / "top.v").write_text(f"module top (a, y);\n  input a;\n  output y;\n  {cell} u1 (.A(a), .{pin}(y));\n"
+                                    "endmodule\n")
+    (tmp_path / "run.tcl").write_text(STA_SCRIPT.format(liberty=liberty, slew_ns=slew * 1e9, load_pf=load * 1e12,
+                                                        pin=pin))
+    result = subprocess.run([program, "-no_init", "-no_splash", "-threads", "1", "-exit", "run.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found, edge = {}, None
+    for line in result.stdout.splitlines():
+        heading = re.match(rf"A [\^v] -> {pin} ([\^v])$", line.strip())
+        if heading:
+            edge = "rise" if heading.group(1) == "^" else "fall"
+            found[edge] = []
+        value = re.match(r"Table value = (\S+)$", line.strip())
+        if value and edge:
+            found[edge].append(float(value.group(1)) * 1e-9)
+    assert sorted(found) == ["fall", "rise"] and all(len(values) == 2 for values in found.values()), result.stdout
+    return found
+
+
+@pytest.mark.parametrize("cell, pin, slew, load", [("sky130_fd_sc_hd__inv_4", "Y", 150e-12, 5e-15),
+                                                   ("sky130_fd_sc_hd__buf_16", "X", 60e-12, 100e-15)])
+def test_the_lookup_agrees_with_openstas_at_a_point_between_the_grid(tmp_path, cell, pin, slew, load):
+    hd, _ = corner_liberty("tt")
+    arc = find_arc(read_library(hd, [cell]), cell, pin, "A")
+    sta = sta_tables(tmp_path, hd, cell, pin, slew, load)
+    for edge in ("rise", "fall"):
+        delay, transition = sta[edge]
+        assert arc.tables[f"cell_{edge}"].lookup(slew, load) == pytest.approx(delay, rel=2e-5, abs=1e-15)
+        assert arc.tables[f"{edge}_transition"].lookup(slew, load) == pytest.approx(transition, rel=2e-5, abs=1e-15)

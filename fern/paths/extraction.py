@@ -71,6 +71,7 @@ HARMLESS = (re.compile(r"^WARNING: RLIMIT_NOFILE is above"),
             re.compile(r"^Mask-hint property number of values is not divisible by four"))
 FINAL = re.compile(r"^Final result:\s*(?P<verdict>.*)$", re.MULTILINE)
 MATCH = "Circuits match uniquely."
+PROPERTY_ERRORS = re.compile(r"^Property errors were found", re.MULTILINE | re.IGNORECASE)
 # with at most a few pF on a node this keeps time constants above a millisecond
 LEAK = 1e12
 METAL_SHORT = re.compile(r"sky130_fd_pr__res_generic_m\d")
@@ -123,8 +124,10 @@ def _inputs(kit, pdk_root, sources) -> dict:
     for library in LIBRARIES.values():
         files += [_layout(root, library, sources[library.name], kit),
                   _kit_file(root, library.schematic.format(kit=kit))]
+    tools = [shutil.which(tool) or tool for tool in ("magic", "netgen")]
     return {"kit": kit, "root": str(root), "sources": sources, "script": SCRIPT.read_text(),
-            "files": _fingerprint(files)}
+            "files": _fingerprint(files), "tools": _fingerprint([tool for tool in tools if Path(tool).exists()]),
+            "preparation": hashlib.sha256(Path(__file__).read_bytes()).hexdigest()}
 
 
 @dataclass(frozen=True)
@@ -206,11 +209,16 @@ def feedback_messages(path) -> Counter:
 
 
 def lvs_verdict(text, where) -> str:
-    """Netgen's final verdict on the top cell, which must be a unique match."""
+    """Netgen's final verdict on the top cell, which must be a unique match,
+    and a device of another size is no match, so netgen's word on property
+    errors goes with it."""
     verdicts = FINAL.findall(text)
     if not verdicts:
         raise ExtractionError(f"{where}: netgen gave no final result")
-    return verdicts[-1].strip()
+    verdict = verdicts[-1].strip()
+    if PROPERTY_ERRORS.search(text):
+        verdict += " Property errors were found."
+    return verdict
 
 
 def netlist_summary(text, cell, where) -> dict:
@@ -310,11 +318,52 @@ def _merge_parallel(cards) -> tuple[list, int]:
             merged.append(members[0][0])
             continue
         count += len(members) - 1
-        means = {key: sum(float(fields[key]) for _, fields in members) / len(members) for key in JUNCTIONS}
         merged.append([members[0][0][0], drain, gate, source, body, model]
-                      + [f"{key}={means[key]:.9g}" for key in JUNCTIONS]
+                      + [f"{key}={value:.9g}" for key, value in merged_junctions(members, float(width)).items()]
                       + [f"w={width}", f"l={length}", f"m={len(members)}"])
+    # the merged cards carry nine significant digits
+    before, after = junction_totals(cards), junction_totals(merged)
+    for model in sorted(set(before) | set(after)):
+        first, second = before.get(model, (0.0,) * 3), after.get(model, (0.0,) * 3)
+        if any(abs(one - two) > 1e-7 * max(abs(one), 1.0) for one, two in zip(first, second)):
+            raise ExtractionError(f"merging the fingers of {model} changed its totals of m w, junction area and "
+                                  f"sidewall from {first} to {second}")
     return merged, count
+
+
+def merged_junctions(members, width) -> dict:
+    """Areas and perimeters of one card standing for parallel fingers with a
+    multiplier: the mean area, and a perimeter whose part beyond the gate
+    width is the mean sidewall. The kit's BSIM4 cards count the gate edge in
+    the perimeter (perMod 1) and take a finger's sidewall as its perimeter
+    less its width, never below zero, and Magic gives a shared diffusion's
+    whole area and perimeter to one finger, so a mean perimeter would lose
+    sidewall."""
+    count = len(members)
+    values = {key: sum(float(fields[key]) for _, fields in members) / count for key in ("ad", "as")}
+    for key in ("pd", "ps"):
+        values[key] = width + sum(max(float(fields[key]) - width, 0.0) for _, fields in members) / count
+    return {key: values[key] for key in JUNCTIONS}
+
+
+def junction_totals(cards) -> dict:
+    """Per device model of the four-terminal cards with areas and perimeters:
+    the sums of m w, of m (ad + as) and of the sidewall m (max(pd - w, 0) +
+    max(ps - w, 0)), which turning a finger round leaves as they are."""
+    totals = {}
+    for words in cards:
+        fields = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = _nodes(words)
+        if words[0][0].lower() != "x" or len(nodes) != 4 or not set(PARALLEL_FIELDS) <= set(fields):
+            continue
+        multiplier = float(fields.get("m", "1"))
+        width = float(fields["w"])
+        values = (width, float(fields["ad"]) + float(fields["as"]),
+                  max(float(fields["pd"]) - width, 0.0) + max(float(fields["ps"]) - width, 0.0))
+        model = words[nodes[-1] + 1]
+        totals[model] = tuple(total + multiplier * value
+                              for total, value in zip(totals.get(model, (0.0,) * 3), values))
+    return totals
 
 
 def simulation_netlist(text, cell, where) -> tuple[str, dict]:
