@@ -36,7 +36,10 @@ after DR20's pivot threshold. They split the run's job control from the
 command line and change the path decks' timeline and solver settings, not
 the method. R9-1 to R9-3 come from comparing the simulated kit cells with
 the kit's Liberty and from extracting the cells from the kit's layout. They
-change which netlists the cell paths simulate.
+change which netlists the cell paths simulate. R9-4 to R9-10 come from a
+review of that change by one fresh reviewer given the specification, the
+architecture and the changed sections Cells and Cell arcs of the method,
+with figures from its own Magic, netgen, ngspice and OpenSTA probes.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -322,3 +325,38 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - The metal shorts' nodes are joined, and each floating node gets 1e12 ohm to ground, before the netlist is simulated or given to signoff.
      - tests/test_extraction.py (the simulated netlist)
+   * - R9-4
+     - CI plays the paths back on the kit's plain gpiov2, which misses its own tables by 25 to 38 % (OUT to PAD at 100 ps and 6 pF: 2.841 against 4.001 ns rising), so a whole path through it cannot meet 10 % against OpenSTA and the kit's Liberty.
+     - serious
+     - None here. The playback bench judges windowed against full wire models between the same cells, which a cell's own error does not enter, and keeps the plain gpiov2 for the budget (pending list). The timing comparison judges whole paths through the gpiov2 only at corners where its arcs meet 10 % on the netlist that the paths simulate, and lists each gpiov2 arc that misses.
+     - python -m fern.paths.arcs (reports/cell_arcs.md); pending row todo:path_bench_extracted_gpiov2
+   * - R9-5
+     - netgen prints a unique match and then "Property errors were found." for a device 20 % too wide, so reading the match alone keeps a wrong device. LVS sees no capacitor, so a parasitic capacitor that ext2spice drops is not caught.
+     - serious
+     - Property errors are no match. ext2spice's missing-node lines are counted per cell in the record and the extraction report; their values are not known from the log, so no bound is set, and no second extraction of the capacitance is compared.
+     - tests/test_extraction.py (property errors are no match); reports/kit_cells.md
+   * - R9-6
+     - Merged fingers took the mean perimeter, but the kit's cards take each finger's sidewall as its perimeter less its width, never below zero, so a group whose shared diffusion Magic gave to one finger lost sidewall (110.0 to 89.0 um on one group, 1.9 % of the cell), and nothing compared the netlist after its preparation.
+     - serious
+     - The merged card keeps each finger's sidewall and the instance multiplier m, and the merge fails unless m w, the junction areas and the sidewall per model are what they were. The whole out_pad path of m4_long moved by 1.0 and 1.2 ps of 4.6 ns.
+     - tests/test_extraction.py (the four-finger group; a merge that changes a total fails)
+   * - R9-7
+     - The arc study repeats what signoff's arcs and reference checks do, and a miss never fails anything.
+     - serious
+     - None. signoff's checks judge a Liberty that a project writes, every cell of its library, and FERN writes no Liberty; the kit's cells against the kit's tables is FERN's own study. A miss on the extracted netlists stands in the pending list by name with both errors, and the timing comparison prints the errors beside each path.
+     - tests/test_arcs.py (the pending list holds exactly the study's misses and failed runs)
+   * - R9-8
+     - A kept extraction was reused when the preparation code or the Magic or netgen program changed.
+     - minor
+     - The inputs of a kept extraction include a digest of the preparation code and the stamps of both programs, beside the kit files and the Magic script.
+     - tests/test_extraction.py (a changed script extracts again)
+   * - R9-9
+     - The path runs have fixed half-periods, so a slower line or corner would measure the second edge from a node that has not settled.
+     - minor
+     - None. Every measured node must hold within 2 % of its rail over the last tenth of each half, or the path run fails, and the extracted gpiov2's half-periods were set from its own settling times.
+     - tests/test_cellpath.py (a node that does not hold fails the run)
+   * - R9-10
+     - The Liberty lookup that gives the study's Liberty column had no second calculation.
+     - minor
+     - The lookup is tested off the grid in both axes and in the last interval of a table whose corners all differ, and compared with OpenSTA's own table values (report_dcalc) between grid points for inv_4 and buf_16.
+     - tests/test_liberty.py
