@@ -224,7 +224,11 @@ points and one point between grid points near where the paths operate, with the 
 thresholds and a straight input ramp. The same study measures the capacitance of every pin that
 loads a line. `python -m fern.paths.arcs` runs it (deck `decks/cell_arc.sp`) and writes
 `reports/cell_arcs.md` and `reports/cell_arcs.json`, and an arc whose extracted netlist misses a
-figure by more than 10 % is given there as a `miss:arc:CELL/FROM_TO/CORNER` row.
+figure by more than 10 % is given there as a `miss:arc:CELL/FROM_TO/CORNER` row, which
+`signoff/pending` must hold, as it must a run that gave no figure. In that report (commit ce88090)
+the plain gpiov2 runs 25 to 26 % faster than its tables from PAD to IN and 29 to 30 % from OUT to PAD
+at the between points at tt, and the extracted one 10 to 13 % and 8 to 9 % slower; at ss the
+extracted arcs lie within 4 % of their delays there.
 
 | option | value | default |
 |---|---|---|
