@@ -227,8 +227,8 @@ loads a line. `python -m fern.paths.arcs` runs it (deck `decks/cell_arc.sp`) and
 figure by more than 10 % is given there as a `miss:arc:CELL/FROM_TO/CORNER` row, which
 `signoff/pending` must hold, as it must a run that gave no figure. In that report (commit ce88090)
 the plain gpiov2 runs 25 to 26 % faster than its tables from PAD to IN and 29 to 30 % from OUT to PAD
-at the between points at tt, and the extracted one 10 to 13 % and 8 to 9 % slower; at ss the
-extracted arcs lie within 4 % of their delays there.
+at the between points at tt, and the extracted one 9.8 to 13.4 % and 8.4 to 9.3 % slower; at ss the
+extracted delays of both lie within 4.1 % of their tables at the between points.
 
 | option | value | default |
 |---|---|---|
