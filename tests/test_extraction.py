@@ -166,13 +166,15 @@ def test_an_unknown_source_fails(tmp_path):
 
 # the kept extraction
 
-def test_a_failed_extraction_leaves_the_kept_one(tmp_path, monkeypatch):
-    def library_run(library, source, run_dir, kit, pdk_root):
-        run_dir.mkdir(parents=True)
-        for cell in library.cells:
-            (run_dir / f"{cell}.spice").write_text(f".subckt {cell} A\n.ends\n")
-        return {"library": library.name, "magic": "8.3.629", "cells": {cell: {} for cell in library.cells}}
+def library_run(library, source, run_dir, kit, pdk_root):
+    """A stand-in for one library's Magic run and LVS."""
+    run_dir.mkdir(parents=True)
+    for cell in library.cells:
+        (run_dir / f"{cell}.spice").write_text(f".subckt {cell} A\n.ends\n")
+    return {"library": library.name, "magic": "8.3.629", "cells": {cell: {} for cell in library.cells}}
 
+
+def test_a_failed_extraction_leaves_the_kept_one(tmp_path, monkeypatch):
     monkeypatch.setattr(extraction, "extract_library", library_run)
     folder = tmp_path / "sky130A"
     said = []
@@ -350,12 +352,6 @@ def test_property_errors_are_no_match():
 
 
 def test_a_changed_script_or_preparation_extracts_again(tmp_path, monkeypatch):
-    def library_run(library, source, run_dir, kit, pdk_root):
-        run_dir.mkdir(parents=True)
-        for cell in library.cells:
-            (run_dir / f"{cell}.spice").write_text(f".subckt {cell} A\n.ends\n")
-        return {"library": library.name, "magic": "8.3.629", "cells": {cell: {} for cell in library.cells}}
-
     monkeypatch.setattr(extraction, "extract_library", library_run)
     folder = tmp_path / "sky130A"
     said = []
