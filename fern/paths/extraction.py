@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fern.common import tool_start
+from fern.parasitics.capacitance import farads
 from fern.parasitics.spef import GPIO
 from fern.paths.gpio import NETLIST, kit_path
 from fern.paths.spicetext import statements, subckt_tree
@@ -409,11 +410,10 @@ def simulation_netlist(text, cell, where) -> tuple[str, dict]:
 
 
 def _farads(text, where) -> float:
-    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnu]?)", text)
-    if not match:
-        raise ExtractionError(f"{where}: capacitance {text!r} is not a number")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return farads(text)
+    except ValueError:
+        raise ExtractionError(f"{where}: capacitance {text!r} is not a number") from None
 
 
 def _schematic(library, cell, kit, pdk_root) -> str:
