@@ -2,7 +2,7 @@ import argparse
 import math
 import signal
 import sys
-from contextlib import contextmanager
+from contextlib import contextmanager, redirect_stdout
 from pathlib import Path
 
 from fern import runner
@@ -11,6 +11,7 @@ from fern.provenance import CASES_FILE, PENDING_FILE
 from fern.runner import Terminated, known_errors, stopped
 
 LENGTH_UNITS = {"um": 1e-6, "mm": 1e-3}
+CORNER_NAMES = ("tt", "ss", "ff")
 
 
 # command line values
@@ -120,6 +121,20 @@ def path_kinds(text):
     return tuple(kinds)
 
 
+def corner_names(text):
+    """Comma-separated corners, or nothing."""
+    if not text:
+        return ()
+    corners = text.split(",")
+    for corner in corners:
+        if corner not in CORNER_NAMES:
+            raise argparse.ArgumentTypeError(f"corner {corner!r} is not known, the corners are "
+                                             f"{', '.join(CORNER_NAMES)}")
+    if len(set(corners)) != len(corners):
+        raise argparse.ArgumentTypeError(f"corners {text!r} name one corner twice")
+    return tuple(corners)
+
+
 class Version(argparse.Action):
     def __init__(self, option_strings, dest, **kwargs):
         super().__init__(option_strings, dest, nargs=0, default=argparse.SUPPRESS,
@@ -130,6 +145,40 @@ class Version(argparse.Action):
 
         print(f"fern {fern_version()}, commit {fern_commit()}")
         parser.exit()
+
+
+def add_run_options(parser):
+    parser.add_argument("cases", nargs="*", metavar="case",
+                        help="case names from the case table (default: every case)")
+    parser.add_argument("--corner", default="tt", choices=CORNER_NAMES,
+                        help="corner of the stack: resistor setting and temperature (default: tt)")
+    parser.add_argument("--cases", dest="table", type=Path, default=CASES_FILE, metavar="TABLE",
+                        help=f"case table; each case's GDS lies beside it (default: {CASES_FILE})")
+    parser.add_argument("--pending", type=Path, default=PENDING_FILE, metavar="LIST",
+                        help="pending list; a case it names as miss:window_z_CASE gets no windowed model "
+                             f"(default: {PENDING_FILE})")
+    parser.add_argument("--out", type=folder, default=Path("build/run"),
+                        help="folder that holds the results of each corner (default: build/run in the "
+                             "working folder)")
+    parser.add_argument("--jobs", type=worker_count, default=None, metavar="N",
+                        help="worker processes, one case and frequency each (default: one per core that "
+                             "this process may run on)")
+    parser.add_argument("--paths", type=path_kinds, default=PATH_KIND_NAMES, metavar="KINDS",
+                        help="cell path kinds run through every signal line, comma-separated, or none "
+                             f"(default: {','.join(PATH_KIND_NAMES)})")
+    parser.add_argument("--cells", choices=("extracted", "plain"), default="extracted",
+                        help="netlists of the path cells: extracted from the kit's layout with Magic, once per kit "
+                             "into build/kit_cells, or the kit's plain SPICE netlists (default: extracted)")
+    parser.add_argument("--sigma-si", type=conductivity, default=None, metavar="S_PER_M",
+                        help="substrate conductivity in S/m for every case run, in place of the table's")
+    parser.add_argument("--h-si", type=thickness, default=None, metavar="LENGTH",
+                        help="substrate thickness for every case run, in um as in the case table "
+                             "(300, 300um or 0.3mm), in place of the table's")
+    parser.add_argument("--wef", type=extension_factor, default=None, metavar="X",
+                        help="window extension factor, above 0 (default: 0.5)")
+    parser.add_argument("--level", type=shielding_level, default=None, metavar="K",
+                        help="conductor shielding level of the groups, 1 or more (default: 2)")
+    parser.add_argument("--debug", action="store_true", help="print the traceback of an error")
 
 
 def build_parser():
@@ -149,37 +198,21 @@ def build_parser():
                     "OUT/CORNER only when every case has been written, so a failed or interrupted run leaves "
                     "the earlier results as they were. Cases that the run does not name keep their "
                     "earlier results.")
-    run.add_argument("cases", nargs="*", metavar="case",
-                     help="case names from the case table (default: every case)")
-    run.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"),
-                     help="corner of the stack: resistor setting and temperature (default: tt)")
-    run.add_argument("--cases", dest="table", type=Path, default=CASES_FILE, metavar="TABLE",
-                     help=f"case table; each case's GDS lies beside it (default: {CASES_FILE})")
-    run.add_argument("--pending", type=Path, default=PENDING_FILE, metavar="LIST",
-                     help="pending list; a case it names as miss:window_z_CASE gets no windowed model "
-                          f"(default: {PENDING_FILE})")
-    run.add_argument("--out", type=folder, default=Path("build/run"),
-                     help="folder that holds the results of each corner (default: build/run in the "
-                          "working folder)")
-    run.add_argument("--jobs", type=worker_count, default=None, metavar="N",
-                     help="worker processes, one case and frequency each (default: one per core that "
-                          "this process may run on)")
-    run.add_argument("--paths", type=path_kinds, default=PATH_KIND_NAMES, metavar="KINDS",
-                     help="cell path kinds run through every signal line, comma-separated, or none "
-                          f"(default: {','.join(PATH_KIND_NAMES)})")
-    run.add_argument("--cells", choices=("extracted", "plain"), default="extracted",
-                     help="netlists of the path cells: extracted from the kit's layout with Magic, once per kit "
-                          "into build/kit_cells, or the kit's plain SPICE netlists (default: extracted)")
-    run.add_argument("--sigma-si", type=conductivity, default=None, metavar="S_PER_M",
-                     help="substrate conductivity in S/m for every case run, in place of the table's")
-    run.add_argument("--h-si", type=thickness, default=None, metavar="LENGTH",
-                     help="substrate thickness for every case run, in um as in the case table "
-                          "(300, 300um or 0.3mm), in place of the table's")
-    run.add_argument("--wef", type=extension_factor, default=None, metavar="X",
-                     help="window extension factor, above 0 (default: 0.5)")
-    run.add_argument("--level", type=shielding_level, default=None, metavar="K",
-                     help="conductor shielding level of the groups, 1 or more (default: 2)")
-    run.add_argument("--debug", action="store_true", help="print the traceback of an error")
+    add_run_options(run)
+
+    corners = commands.add_parser(
+        "corners", help="write the index of every corner's results",
+        description="Write OUT/report.md, the index of the results of corners tt, ss and ff, with the run folder, "
+                    "commit and finish time of each corner's latest run. The arguments after -- are those that "
+                    "the main job (scripts/main) gives fern run at every corner, and their --out gives OUT. "
+                    "The main job runs every corner, so --corner is refused among them.")
+    corners.add_argument("arguments", nargs="*", metavar="argument",
+                         help="arguments of fern run after --, without --corner")
+    corners.add_argument("--failed", type=corner_names, default=(), metavar="CORNERS",
+                         help="corners whose run failed in this call of the main job, comma-separated")
+    corners.add_argument("--check", action="store_true",
+                         help="only check the arguments of fern run and print OUT, writing nothing")
+    corners.add_argument("--debug", action="store_true", help="print the traceback of an error")
 
     cases = commands.add_parser("cases", help="write the GDS of every case in the case table",
                                 description="Write one GDS file per case of the case table.")
@@ -202,6 +235,8 @@ def main(argv=None):
         with answering_terminate():
             if args.command == "cases":
                 return command_cases(args)
+            if args.command == "corners":
+                return command_corners(args)
             return command_run(args, argv)
     except UsageError as error:
         print(error, file=sys.stderr)
@@ -248,6 +283,29 @@ def chosen_cases(args):
         if names.count(name) > 1:
             raise UsageError(f"fern run: case {name} is named more than once")
     return names
+
+
+def command_corners(args):
+    from fern.report import write_corner_index
+
+    run = Parser(prog="fern run")
+    add_run_options(run)
+
+    # the main job reads OUT from stdout, so a help text asked for goes to stderr; argparse leaves
+    # the default out of a namespace that holds corner already, so a --corner given shows
+    with redirect_stdout(sys.stderr):
+        given = run.parse_args(args.arguments, namespace=argparse.Namespace(corner=None))
+    if given.corner is not None:
+        raise UsageError(f"scripts/main: --corner {given.corner} is not allowed, the main job runs tt, ss and ff "
+                         f"in turn, and fern run --corner {given.corner} runs one corner")
+    if args.check:
+        chosen_cases(given)
+        print(given.out)
+        return 0
+
+    index = write_corner_index(given.out, args.failed)
+    print(f"corner index: {index}")
+    return 0
 
 
 def command_run(args, argv):

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 from fern.markdown import table
@@ -266,3 +267,46 @@ def write_index(path, corner, records, latest) -> None:
                     "netlists"), rows)
     lines += ["", latest, ""]
     Path(path).write_text("\n".join(lines))
+
+
+def write_corner_index(out, failed=()) -> Path:
+    """OUT/report.md from what lies on disk: the link of each corner and the
+    case records of the run folder it points at."""
+    from fern.results import RECORD, ResultsError, RunFolder, read_records
+    from fern.tech import CORNERS
+
+    out = Path(out)
+    rows = []
+    for corner in CORNERS:
+        folder = RunFolder(out, corner).current()
+        records = read_records(folder) if folder is not None else []
+        for record in records:
+            if not all(isinstance(record[key], str) for key in ("commit", "finished")):
+                raise ResultsError(f"{folder / record['case'] / RECORD}: its commit and finish time are not text")
+
+        link = out / corner
+        if records:
+            latest = max(records, key=lambda record: record["finished"])
+            where = os.readlink(link) if link.is_symlink() else f"{corner}, a folder of an earlier FERN"
+            row = [corner, f"[{corner}/report.md]({corner}/report.md)", f"`{where}`", latest["commit"],
+                   latest["finished"]]
+        else:
+            row = [corner, "none yet", "", "", ""]
+
+        note = ""
+        if corner in failed:
+            log = f"log [{corner}.log]({corner}.log)" if (out / f"{corner}.log").is_file() else "no log"
+            note = f"failed, {log}, the earlier results stand" if records else f"failed, {log}"
+        rows.append(row + [note])
+
+    lines = ["# FERN results, every corner", "",
+             "The main job (`scripts/main`) runs fern run at tt, ss and ff in turn, each corner in a process of "
+             "its own, and then writes this index. Each corner's folder is a link to the run folder that holds "
+             "its results, and its report.md lists the cases and the run that made each. Commit and finish time "
+             "are those of the corner's latest run. A corner whose run failed in the latest main job is marked, "
+             "and its earlier results, if any, stand.", ""]
+    lines += table(("corner", "results", "run folder", "commit", "finished", "latest main job"), rows)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "report.md"
+    path.write_text("\n".join(lines + [""]))
+    return path
