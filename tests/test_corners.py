@@ -1,9 +1,14 @@
 import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from fern.cli import main
 from fern.results import RECORD_KEYS, write_record
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def published(out, corner, commit="abc1234", finished="2026-01-02 03:04 UTC"):
@@ -84,3 +89,54 @@ def test_corner_is_refused_in_one_line(tmp_path, capsys, arguments):
 def test_check_prints_the_folder_of_the_results(capsys):
     assert main(["corners", "--check", "--", "m4_long", "--paths", "none", "--jobs", "2"]) == 0
     assert capsys.readouterr().out == "build/run\n"
+
+
+STAND_IN = """#!{python}
+import os
+import sys
+
+sys.path.insert(0, {root!r})
+from fern.cli import build_parser, main
+from fern.results import RECORD_KEYS, RunFolder, write_record
+
+if sys.argv[1] != "run":
+    sys.exit(main())
+args = build_parser().parse_args(sys.argv[1:])
+with open(os.environ["CALLS"], "a") as calls:
+    calls.write(" ".join(sys.argv[1:]) + "\\n")
+if args.corner == os.environ["FAIL"]:
+    print("fern run: the stand-in fails at", args.corner, file=sys.stderr)
+    sys.exit(1)
+with RunFolder(args.out, args.corner) as run:
+    (run.folder / "pair").mkdir()
+    write_record(run.folder / "pair", {{key: "" for key in RECORD_KEYS}} | {{"case": "pair", "files": []}})
+    run.publish()
+"""
+
+
+def main_job(tmp_path, *arguments, fail="none"):
+    stand_in = tmp_path / "fern"
+    stand_in.write_text(STAND_IN.format(python=sys.executable, root=str(ROOT)))
+    stand_in.chmod(0o755)
+    environment = os.environ | {"FERN_COMMAND": str(stand_in), "CALLS": str(tmp_path / "calls"), "FAIL": fail}
+    return subprocess.run(["bash", str(ROOT / "scripts" / "main"), *arguments], env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_main_job_runs_every_corner_and_names_a_failed_one(tmp_path):
+    out = tmp_path / "out"
+    ended = main_job(tmp_path, "m4_long", "--out", str(out), "--paths", "none", fail="ss")
+    assert ended.returncode == 1
+    assert ended.stderr == f"main: corner ss failed, log {out}/ss.log\n"
+    assert (tmp_path / "calls").read_text().splitlines() == [
+        f"run --corner {corner} m4_long --out {out} --paths none" for corner in ("tt", "ss", "ff")]
+    assert (out / "ss.log").read_text() == "fern run: the stand-in fails at ss\n"
+    assert (out / "tt").is_symlink() and (out / "ff").is_symlink() and not (out / "ss").exists()
+    assert index_rows(out)["ss"][-1] == "failed, log [ss.log](ss.log)"
+
+
+def test_main_job_refuses_a_corner_before_running_any(tmp_path):
+    ended = main_job(tmp_path, "--corner", "ss", "--out", str(tmp_path / "out"))
+    assert ended.returncode == 2
+    assert ended.stderr.startswith("scripts/main: --corner ss is not allowed") and ended.stderr.count("\n") == 1
+    assert not (tmp_path / "calls").exists() and not (tmp_path / "out").exists()

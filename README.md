@@ -16,7 +16,7 @@ Two commands, each of which sets up a Python 3.11 virtual environment in `.venv`
 
 | job | command |
 |---|---|
-| main job: extract every committed case at tt and write its netlists and reports under `build/run/tt/` | `bash scripts/main` |
+| main job: extract every committed case at tt, ss and ff, each corner in a run of its own, and write the netlists and reports under `build/run/tt/`, `build/run/ss/` and `build/run/ff/` with the corner index `build/run/report.md` | `bash scripts/main` |
 | tests: the kit cells extracted beside pytest, then `signoff run signoff/fern.toml` | `bash scripts/test` |
 
 The machine must provide Python 3.11, ngspice, Magic (`magic`), netgen, OpenSTA (`sta`), `$PDK_ROOT` with
@@ -94,6 +94,19 @@ h_si, WEF, level and FERN's commit.
 | 2 | a wrong command line: an unknown case or option, or a value out of range |
 | 130 | interrupted (SIGINT) |
 | 143 | terminated (SIGTERM) |
+
+The main job runs `fern run --corner C` at tt, ss and ff in turn, each corner in a process of its
+own, and gives every corner the arguments it was called with
+(`bash scripts/main m4_long --paths none`). The corners do not run at once, because the workers of
+one run already take every core it may run on, and a `--jobs` given applies to each corner in turn. `--corner` is refused, and a wrong
+argument is refused once, before any corner runs. Each corner's output goes to the terminal and to
+`build/run/tt.log`, `ss.log` or `ff.log`. A corner that fails leaves its earlier results as they
+were, and the corners after it still run. When the last has ended, `fern corners` writes the corner
+index `build/run/report.md`, which gives each corner's `report.md`, the run folder its link points
+at, and the commit and finish time of its latest run, and marks each corner that failed in that
+call. The main job then ends with status 1 and one line per failed corner naming its log. An
+interrupted or terminated corner stops the main job with status 130 or 143, and the corners after
+it are not run.
 
 ## Checked range
 
