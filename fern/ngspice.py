@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import shutil
@@ -53,8 +54,49 @@ def fill(template_path, **values) -> str:
     return text.format_map(_Values(values, template))
 
 
-def run(deck_text: str, run_dir, name: str = "run", timeout: int = 600) -> Path:
-    """Run the deck in batch mode and return <name>.raw, which the deck must write."""
+# .include FILE and .lib FILE SECTION, quoted or not; a .lib card of one word opens a section
+INCLUDED = re.compile(r'^([ \t]*\.(?:include|inc)[ \t]+|[ \t]*\.lib[ \t]+(?=\S+[ \t]+\S))("[^"]+"|\S+)',
+                      re.IGNORECASE | re.MULTILINE)
+_TEXTS = {}
+
+
+def _digest(text, folder, chain=()) -> str:
+    """Digest of a netlist text with the path of every file it includes
+    replaced by that file's own digest, so that neither the folder of a run
+    nor a file's name but only what ngspice reads goes into it."""
+    def content(match):
+        name = match.group(2).strip('"')
+        path = Path(name) if Path(name).is_absolute() else Path(folder) / name
+        try:
+            stat = path.stat()
+            key = (str(path.resolve()), stat.st_size, stat.st_mtime_ns)
+            if key[0] in chain:
+                raise NgspiceError(f"{path} includes itself")
+            if key not in _TEXTS:
+                _TEXTS[key] = path.read_text(errors="replace")
+        except OSError as error:
+            raise NgspiceError(f"{path}, which a deck includes, cannot be read ({error.strerror})") from None
+        return f"{match.group(1)}{_digest(_TEXTS[key], path.parent, chain + (key[0],))}"
+
+    # comment cards change nothing that ngspice does, and carry the commit and run folder
+    cards = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+    return hashlib.sha256(INCLUDED.sub(content, cards).encode()).hexdigest()
+
+
+def memo_key(deck_text, run_dir, program) -> str:
+    """Digest of a deck and of every file that it includes, at any depth,
+    and of the ngspice program and the start-up file of the run folder."""
+    stat = Path(program).stat()
+    start_up = Path(run_dir) / ".spiceinit"
+    start_text = start_up.read_text() if start_up.is_file() else ""
+    text = f"{program} {stat.st_size} {stat.st_mtime_ns}\n{start_text}\n{_digest(deck_text, run_dir)}"
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def run(deck_text: str, run_dir, name: str = "run", timeout: int = 600, memo=None) -> Path:
+    """Run the deck in batch mode and return <name>.raw, which the deck must write.
+    With memo, a folder, a run of the same deck text and included files
+    is taken from there, and a new run is kept there."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / f"{name}.sp"
@@ -68,6 +110,13 @@ def run(deck_text: str, run_dir, name: str = "run", timeout: int = 600) -> Path:
     program = shutil.which("ngspice", path=environment.get("PATH", ""))
     if program is None:
         raise NgspiceError(f"ngspice is not on PATH, run folder {run_dir}")
+    kept = None
+    if memo is not None:
+        kept = Path(memo) / f"{memo_key(deck_text, run_dir, program)}.raw"
+        if kept.is_file():
+            shutil.copyfile(kept, raw)
+            log.write_text(f"fern: the raw file is that of an earlier run of the same deck and files, {kept}\n")
+            return raw
 
     try:
         result = subprocess.run([program, "-b", deck.name], cwd=run_dir, env=environment,
@@ -91,6 +140,11 @@ def run(deck_text: str, run_dir, name: str = "run", timeout: int = 600) -> Path:
         raise NgspiceError(f"ngspice reported '{faults[0]}', run folder {run_dir}, see {log.name}")
     if not raw.is_file():
         raise NgspiceError(f"ngspice wrote no {raw.name}, run folder {run_dir}, see {log.name}")
+    if kept is not None:
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        partial = kept.with_name(f".{kept.name}.{os.getpid()}")
+        shutil.copyfile(raw, partial)
+        os.replace(partial, kept)
     return raw
 
 
