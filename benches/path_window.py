@@ -16,25 +16,37 @@ single_thread_blas()
 # one named line of each case that has a signal line
 SAMPLE = {"m4_sig3": "sig1", "m5_pg_sig": "sig0", "m4_sig8": "sig7", "m4_long": "sig0", "m5_ring_bus": "sig0"}
 
-# path kinds left out of CI where running all four would break its budget
+# at ss and ff, for the budget, m4_long sig0 alone is played back and the other lines are only timed
+# against OpenSTA, with the RC limit; m4_sig8 is left out there
+PLAYBACK = ("rc", "window", "full")
+CORNER_SAMPLE = {"m4_sig3": ("sig1", ("rc",)), "m5_pg_sig": ("sig0", ("rc",)), "m4_long": ("sig0", PLAYBACK),
+                 "m5_ring_bus": ("sig0", ("rc",))}
+
+# path kinds that CI runs with the RC limit alone, for OpenSTA, where playing them back would break its budget
 LEFT_OUT = {
     "m4_sig8": (("in_clk", "in_inv", "in_dff"),
                 "with every path kind played back .ci/run took 3162 s on two cores at commit c5c0c8e, over its 40 "
                 "minutes, so CI plays back out_pad, the kind of the largest difference there; python "
-                "benches/path_window.py --all under signoff sim runs the rest"),
+                "benches/path_window.py --all under signoff sim plays back the rest"),
 }
 
 
 def one_path(job):
+    """The path's ngspice runs, and the harness and SPEF of the RC limit that
+    it ran, for OpenSTA."""
     from fern.mesh import build_mesh
+    from fern.parasitics.capacitance import rc_limit
+    from fern.parasitics.spef import write_design
     from fern.paths.cellpath import run_path
 
-    name, line, kind, extraction, cells, corner, run_root = job
+    name, line, kind, extraction, cells, corner, run_root, forms, memo = job
     stack = signoff_stack()
     case = committed_case(name)
     mesh = build_mesh(case, stack, AC_FREQUENCIES[-1])
-    return run_path(case, stack, line, kind, run_root / name / line / kind, extraction, mesh, cells, corner,
-                    forms=("rc", "window", "full"))
+    folder = run_root / name / line / kind
+    run = run_path(case, stack, line, kind, folder, extraction, mesh, cells, corner, forms=forms, memo=memo)
+    write_design(case, rc_limit(case, stack, mesh.segments, extraction), kind, folder / "sta")
+    return run
 
 
 def run_lines(run) -> list[str]:
@@ -78,34 +90,45 @@ def main():
 
     corner = signoff_corner()
     run_root = Path(os.environ["SIGNOFF_DIR"]).resolve() / "runs"
+    # ngspice's runs are kept by deck and files, so that a planted fault that leaves a deck as it was
+    # reuses its run; the folder lives in the clone's build folder, never in the repository
+    memo = Path.cwd() / "build" / "memo" / "ngspice"
+    sample = {name: (line, PLAYBACK) for name, line in SAMPLE.items()} if corner.name == "tt" else CORNER_SAMPLE
     cells = signoff_cells(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], run_root,
                           DEFAULT_SUBSTITUTE, corner.name, netlists=args.gpio)
     print(f"# cells: {cells.source}; ESD substitute {DEFAULT_SUBSTITUTE}: {SUBSTITUTES[DEFAULT_SUBSTITUTE].text}")
 
     jobs = []
-    for name, line in SAMPLE.items():
+    for name, (line, forms) in sample.items():
         if args.case and name != args.case:
             continue
         case = committed_case(name)
-        kinds = list(KINDS)
-        if name in LEFT_OUT and not args.all:
+        left = ()
+        if name in LEFT_OUT and not args.all and len(forms) > 1:
             left, reason = LEFT_OUT[name]
-            kinds = [kind for kind in kinds if kind not in left]
-            print(f"# {name} {line}: played back {', '.join(kinds)}; not {', '.join(left)}, because {reason}")
+            print(f"# {name} {line}: played back {', '.join(kind for kind in KINDS if kind not in left)}; "
+                  f"{', '.join(left)} with the RC limit alone, because {reason}")
         extraction = extract(case, CASES_FILE.parent / f"{name}.gds", run_root / name / "magic")
-        jobs += [(name, line, kind, extraction, cells, corner, run_root) for kind in kinds]
+        jobs += [(name, line, kind, extraction, cells, corner, run_root, ("rc",) if kind in left else forms, memo)
+                 for kind in KINDS]
+    if not jobs:
+        sys.exit(f"path_window: case {args.case} is not in the sample at {corner.name}, its cases are "
+                 f"{', '.join(sample)}")
     # the largest case first, so that it does not finish last
-    jobs.sort(key=lambda job: job[0] != "m4_sig8")
+    jobs.sort(key=lambda job: (job[0] != "m4_sig8", -len(job[7])))
 
     with ProcessPoolExecutor(max_workers=min(args.workers, len(jobs))) as pool:
         runs = list(pool.map(one_path, jobs))
 
-    listed = path_misses(PENDING_FILE)
     for run in runs:
         print("\n".join(run_lines(run)))
+    timing(runs, corner, run_root, args.gpio)
 
-    judged = [run for run in runs if (run.case, run.line, run.kind) not in listed]
-    excused = [run for run in runs if (run.case, run.line, run.kind) in listed]
+    listed = path_misses(PENDING_FILE)
+
+    played = [run for run in runs if "full" in run.figures]
+    judged = [run for run in played if (run.case, run.line, run.kind) not in listed]
+    excused = [run for run in played if (run.case, run.line, run.kind) in listed]
     if not judged:
         sys.exit("path_window: every path of the sample stands on the pending list, so none was judged")
     load = differences(judged, LOAD_FIGURES, load_bound)
@@ -127,6 +150,78 @@ def main():
     print(f"paths = {len(judged)}")
     print(f"bound_share_pct = {100 * worst(load).share:.6g}")
     print(f"total_error_pct = {100 * max(abs(item.window - item.full) / abs(item.full) for item in total):.6g}")
+
+
+def timing(runs, corner, run_root, gpio):
+    """OpenSTA on the SPEF of each path's RC limit against its ngspice run:
+    the sta_nets and sta_paths figures and the worst-net report."""
+    from fern.paths.cellpath import PAD_LOAD, OUT_LOAD, SLEW, timeline
+    from fern.parasitics.spef import path_kind
+    from fern.pending import spec_rows, sta_misses
+    from fern.report import timing_sections
+    from fern.timing.arrivals import time_paths, timed_path
+    from fern.timing.compare import (MARGIN_PCT, NET_FIGURES, PATH_FIGURES, SPAN_FIGURES, arc_errors, compare,
+                                     exclusion_row, gpio_arcs_meet, judge, slews, unlisted_misses)
+
+    timed = {}
+    for run in runs:
+        kind = path_kind(run.kind)
+        ramp = (SLEW[1] - SLEW[0]) * timeline(run.kind, corner, run.netlists).ramp
+        sink = PAD_LOAD if kind.mode == "output" else (0.0 if kind.clock else OUT_LOAD)
+        timed[run.name] = timed_path(committed_case(run.case), run.line, run.kind,
+                                     run_root / run.case / run.line / run.kind / "sta", {"rise": ramp, "fall": ramp},
+                                     {edge: run.value("rc", edge, "near_slew") for edge in ("rise", "fall")}, sink)
+    version, timings = time_paths(list(timed.values()), corner.name, run_root / "sta")
+    compared, slew_table = [], {}
+    for run in runs:
+        path = timed[run.name]
+        compared += compare(run, timings[path.name], path)
+        slew_table[path.name] = slews(run, timings[path.name], path)
+    rlc = {timed[run.name].name: {edge: (run.value("rc", edge, "net_delay"), run.value("window", edge, "net_delay"))
+                                  for edge in ("rise", "fall")} for run in runs if "window" in run.figures}
+
+    listed = {scope: rows.get(corner.name, {}) for scope, rows in sta_misses(PENDING_FILE).items()}
+    nets = judge("sta_nets", compared, NET_FIGURES, listed["net"], corner.name)
+    spans = judge("sta_paths", compared, SPAN_FIGURES, listed["path"], corner.name)
+    errors = arc_errors(corner.name, {"gpiov2": gpio, "clkbuf_8": "extracted", "inv_4": "extracted",
+                                      "buf_16": "extracted", "dfxtp_1": "extracted"})
+    meets, reasons = gpio_arcs_meet(errors)
+    whole_reason = None if meets else "; ".join(reasons)
+
+    report = timing_sections(corner.name, compared, slew_table, errors, {scope: set(rows) for scope, rows
+                                                                          in listed.items()}, whole_reason, rlc)
+    report_file = Path(os.environ["SIGNOFF_DIR"]) / "timing.md"
+    report_file.write_text("\n".join([f"# OpenSTA {version} against the ngspice RC limit", ""] + report))
+    print(f"# OpenSTA {version} at {corner.name} on {len(runs)} paths, with Magic's nominal capacitance at every "
+          f"corner; the report is {report_file}")
+    for line in report:
+        if line.startswith("- "):
+            print(f"# worst {line[2:]}")
+    for scope, figures in (("net", NET_FIGURES), ("path", SPAN_FIGURES)):
+        for worst in unlisted_misses(compared, figures, listed[scope], corner.name):
+            print(f"# not on the exclusion list: {exclusion_row(scope, worst, errors)}")
+    for judged in (nets, spans):
+        worst = judged.worst
+        print(f"# {judged.row}: {judged.judged} paths judged, worst {worst.path} {worst.edge} {worst.figure} "
+              f"{worst.error_pct:+.3f} % (OpenSTA {worst.sta * 1e12:.4f} ps, ngspice {worst.spice * 1e12:.4f} ps)")
+        for item in judged.excused:
+            print(f"# {judged.row}: listed miss {item.path}, now {item.edge} {item.figure} {item.error_pct:+.3f} %")
+        for item in judged.moved:
+            print(f"# {judged.row}: listed miss {item.path} {item.figure} has moved to {item.edge} "
+                  f"{item.error_pct:+.3f} %, more than {MARGIN_PCT:g} points from its row, so it is judged")
+    whole = [item for item in compared if item.figure in PATH_FIGURES]
+    if meets:
+        # a figure that no row judges would let the whole paths go unjudged
+        if "sta_paths_pad" not in spec_rows(Path("signoff") / "fern.toml"):
+            sys.exit(f"path_window: the gpiov2 arcs meet their Liberty at {corner.name}, so the whole paths are "
+                     "judged, but signoff/fern.toml has no row sta_paths_pad")
+        worst = max(whole, key=lambda item: abs(item.error_pct))
+        print(f"# whole paths judged: worst {worst.path} {worst.edge} {worst.error_pct:+.3f} %")
+        print(f"sta_paths_pad_pct = {abs(worst.error_pct):.6g}")
+    else:
+        print(f"# whole paths reported and not judged at {corner.name}: {whole_reason}")
+    print(f"sta_nets_pct = {nets.figure_pct:.6g}")
+    print(f"sta_paths_pct = {spans.figure_pct:.6g}")
 
 
 if __name__ == "__main__":

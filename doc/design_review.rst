@@ -39,7 +39,10 @@ the kit's Liberty and from extracting the cells from the kit's layout. They
 change which netlists the cell paths simulate. R9-4 to R9-10 come from a
 review of that change by one fresh reviewer given the specification, the
 architecture and the changed sections Cells and Cell arcs of the method,
-with figures from its own Magic, netgen, ngspice and OpenSTA probes.
+with figures from its own Magic, netgen, ngspice and OpenSTA probes. R10-1
+to R10-6 come from a review of the timing comparison (doc/method.rst, Static
+timing) by one fresh reviewer given the specification, the architecture and
+that section, with figures from its own OpenSTA and ngspice probes.
 
 A finding is serious when it lets a wrong model pass or stops a check from
 running, and minor when it only blurs a figure. The last column names a test
@@ -79,7 +82,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - clkbuf_8 at tt with 122.5 ps input slew gives 131.6 ps in the kit's Liberty and 107.5 ps in ngspice on the kit's netlist (-18 %), so in_clk fails whatever FERN writes. Doubling the SPEF resistance moves that path by 0.4 %.
      - serious
      - Two figures are gated against the ngspice RC limit at 10 % each. The net figure isolates the wire, and the whole path is simulated on the kit's extracted cell netlists with each cell arc's error beside it. m4_long adds a net of tens of ps whose Elmore delay is compared once with a hand calculation.
-     - todo:sta_harness, todo:sta_nets, todo:sta_paths, todo:elmore_m4_long
+     - Rows sta_nets and sta_paths at tt, ss and ff (benches/path_window.py, doc/method.rst, Static timing), each judging every net or span not on its exclusion list, with the cell-arc errors of reports/cell_arcs.md beside each listed one; row elmore_m4_long. The in_clk, in_inv and in_dff nets meet 10 % at every corner; the out_pad nets miss by 24 to 76 %, where OpenSTA drives them with buf_16's Liberty into the gpiov2 OUT pin's Liberty capacitance, and stand on the exclusion list; the whole paths are reported and not judged (pending rows miss:sta_paths_pad)
    * - DR6
      - m4_sig3 as a ten-section ladder driven by a 20 ps ramp through 50 ohm moves its far-end delay by 1.66 ps and slew by 1.87 ps when L doubles, both under the 2 ps floor.
      - serious
@@ -114,7 +117,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - m4_sig3 has an Elmore delay of about 0.8 ps, so 10 % is 0.08 ps, below OpenSTA's default 0.01 ns reporting and ngspice's default step noise.
      - minor
      - The STA template prints six digits, transient decks use a 0.1 ps maximum step and reltol 1e-4, and m4_long gives a net whose delay is well resolved.
-     - m4_long: written with the committed cases (tests/test_geometry.py). Template: todo:sta_harness. Step and reltol: decks/tran_line.sp and decks/rc_step.sp (tests/test_decks.py); the RC step gives 0.693 RC and 2.197 RC within 1e-6 (tests/test_waveform.py), and the first moment of m4_long's RC limit meets its Elmore sum within 1e-4 % (row elmore_m4_long)
+     - m4_long: written with the committed cases (tests/test_geometry.py). Template: sta/arrivals.tcl reports with six digits in ps, read by fern/timing/arrivals.py (tests/test_timing.py). Step and reltol: decks/tran_line.sp and decks/rc_step.sp (tests/test_decks.py); the RC step gives 0.693 RC and 2.197 RC within 1e-6 (tests/test_waveform.py), and the first moment of m4_long's RC limit meets its Elmore sum within 1e-4 % (row elmore_m4_long)
    * - DR13
      - From dI/dt = K V, branch i needs the gain -K_ij/K_ii on the whole inductive voltage of branch j. The caption of Fig. 3(b) in the paper prints K_ij/K_jj, which agrees only when K_ii = K_jj, and m5_pg_sig (2 um signal between 10 um buses) has very unequal self terms.
      - serious
@@ -159,7 +162,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - If a change doubled every \*RES value in the SPEF, each net and path that then missed 10 % would be left out and listed, and sta_nets and sta_paths would judge only the rest, so neither gate could fail.
      - serious
      - Exclusions are a fixed committed list with measured errors. Every other net and path is judged, and an unlisted miss or an empty judged set fails.
-     - todo:sta_nets, todo:sta_paths
+     - Rows sta_nets and sta_paths with the miss:sta_net and miss:sta_path rows of signoff/pending; fault spef_double_res (every \*RES doubled) fails sta_nets; tests/test_timing.py (a listed figure that meets the bound or moves from its measured error, a stale row and an empty judged set each fail)
    * - R2-2
      - m4_long has 40 segments and a reach of about 610 um at 10 S/m, so the window drops about 47 % of its axial pairs, more than on any checked case, and no row compares it windowed against full.
      - serious
@@ -360,3 +363,34 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - The lookup is tested off the grid in both axes and in the last interval of a table whose corners all differ, and compared with OpenSTA's own table values (report_dcalc) between grid points for inv_4 and buf_16.
      - tests/test_liberty.py
+   * - R10-1
+     - The load-pin slew of sta_nets was taken from the pass with the driver pin's slew assigned, which OpenSTA carries to the load pin unchanged, so it compared ngspice's driver-pin slew with ngspice's load-pin slew and never saw the SPEF: on m4_long sig0 in_clk at ff it stayed 127.413 ps with the SPEF's resistance times 1, 2 or 5.
+     - serious
+     - The load-pin slew of OpenSTA is the ngspice run's driver-pin slew plus the degradation that OpenSTA gives the wire with its own slews (load-pin less driver-pin slew of the first pass). The second pass serves the spans of the input paths alone.
+     - fern/timing/compare.py; tests/test_timing.py (the slew against a hand calculation from OpenSTA's printed slews)
+   * - R10-2
+     - A listed path was excused whatever its error and for both figures and edges, so a fault that touched only the out_pad nets, which stand on the list at every corner, passed: a listed error of +23.5 % moved to +900 % left sta_nets at 8.96 %.
+     - serious
+     - A row names one figure of one path and corner (miss:sta_net:CASE/LINE/KIND/CORNER/FIGURE) and gives its measured error. The path's other figure is judged, and a listed figure whose error has moved more than 2 percentage points from its row's is judged again, so the row fails.
+     - fern/timing/compare.py, fern/pending.py; tests/test_timing.py (errors just inside and just past the margin, in both senses)
+   * - R10-3
+     - The ngspice memo hashed only the files a deck includes in quotes, not the kit's model files that signoff's header includes without quotes, so a changed nested file served the old run (0.5 V kept where 0.75 V was right).
+     - serious
+     - The digest follows every .include and .lib card at any depth, quoted or not, with each path replaced by the digest of its file, and leaves out comment cards, which carry the commit and the run folder. The memo lives in the clone's build folder, so each CI run starts it empty.
+     - fern/ngspice.py; tests/test_ngspice.py (a file changed two levels down is a new run, comment cards and run folders give the same key)
+   * - R10-4
+     - Where both gpiov2 arcs met 10 % (the extracted gpiov2's OUT to PAD arc meets at ss), the bench printed sta_paths_pad_pct, which no row judged.
+     - serious
+     - The bench fails when it judges whole paths and signoff/fern.toml has no row sta_paths_pad. CI simulates the plain gpiov2, whose arcs miss at every corner, so the row is not written.
+     - benches/path_window.py; pending rows miss:sta_paths_pad (tests/test_timing.py holds them to the study)
+   * - R10-5
+     - The 10 ps maximum step of the path runs blurs sub-picosecond net delays: m4_sig3 sig1 in_inv at ff gave 0.6226 ps at 10 ps and 0.6083 ps at 1 ps (2.3 %), moving its error against OpenSTA by up to 2.3 points of the 10 % bound.
+     - minor
+     - None. A 1 ps step costs about four times the run time, which CI's budget does not hold; the blur is stated in doc/method.rst, Static timing.
+     - The reviewer's rerun of that deck at a 1 ps step
+   * - R10-6
+     - sta_paths mostly measures the hd cells' tables against their extracted netlists, not FERN's SPEF: on m4_long in_clk at ff the span misses by -11.8 %, of which clkbuf_8 A to X is -13.0 % and the wire 13.67 against 13.71 ps; on m4_sig3 the wire is 0.5 ps of an 81 ps span.
+     - minor
+     - The spans that miss stand on the exclusion list with their cell-arc errors, and the row's description and the README say that sta_nets alone judges the SPEF.
+     - Pending rows miss:sta_path; README, Cell paths
+

@@ -619,3 +619,75 @@ less than 2 % to that charge. The outputs carry 5 fF, and PAD 5 pF, as on the pa
 The report gives each figure with Liberty's value and the error in percent, the worst error per
 arc, corner and netlist set, and, for each arc whose extracted netlist misses one of its figures
 by more than 10 %, its pending row ``miss:arc:CELL/FROM_TO/CORNER``.
+
+Static timing
+-------------
+
+OpenSTA reads the corner's hd and gpiov2 Liberty, the Verilog harness of a case and path kind and
+the SPEF of its RC limit, and times the path of one line from the harness's source port to its end
+(the output port, or the D pin of dfxtp_1) through the template ``sta/arrivals.tcl``. Arrivals and
+slews are reported by ``report_checks`` with six digits in ps, and every line of the output is
+read: an unknown line, a missing pin, a path that OpenSTA did not find, or any warning or error
+after the Liberty fails the comparison. The same RC limit, written by the same code, is simulated
+between the same cells in the ngspice run of the path (Cell paths), and the harness and SPEF are
+written from that model.
+
+The source ports get the ngspice run's ramps as input transitions: the source is a straight ramp
+from rail to rail, and its 20 to 80 % time (600 ps for the 1 ns PAD ramp, 60 ps for the 100 ps ramp
+at buf_16 A) is the transition, because both libraries measure slews from 20 to 80 % with no
+derating. Delays are between 50 % points in both tools. The output port carries the ngspice run's
+load (5 fF on X and Y, 5 pF on PAD). Capacitance is Magic's nominal extraction at every corner,
+and the resistance follows the corner.
+
+The kit's netlists miss their own transition tables (the plain gpiov2 by up to 48 %, buf_16 by up
+to 47 %), so a slew that OpenSTA takes from the Liberty differs from the ngspice run's for the
+cell's reason alone. Each path is therefore timed twice. The first pass takes every slew from the
+Liberty. The second sets the driver pin's slew (the gpiov2 IN pin, or buf_16 X) to the ngspice
+run's 20 to 80 % slew with ``set_assigned_transition``. OpenSTA carries an assigned slew to the
+load pins unchanged, so the second pass serves only the spans of the input paths. The load-pin
+slew of OpenSTA is the ngspice run's driver-pin slew plus the degradation that OpenSTA gives the
+wire in the first pass (its load-pin less its driver-pin slew). The wire delay is the same in both
+passes.
+
+============  ==================================================  ===========  ===========
+figure        OpenSTA                                             pass         ngspice
+============  ==================================================  ===========  ===========
+net delay     driver pin to load pin                              first        net_delay
+net slew      ngspice driver-pin slew plus the wire's             first        load_slew
+              degradation
+span delay    IN to X, Y or D; buf_16 A to the gpiov2 OUT pin     second (in)  span_delay
+                                                                  first (out)
+whole path    source port to the path's end                       first        total_delay
+============  ==================================================  ===========  ===========
+
+Errors are OpenSTA against ngspice in percent of ngspice. Row sta_nets judges the net delay and net
+slew and row sta_paths the span delay, both edges, at 10 % over every path of the bench's sample.
+A figure of a path may stand on the exclusion list: a pending row
+``miss:sta_net:CASE/LINE/KIND/CORNER/FIGURE`` (net_delay or net_slew) or
+``miss:sta_path:CASE/LINE/KIND/CORNER/span_delay`` with its measured error and the cell-arc errors
+of the kit-cell study beside it. A listed figure must still miss, and the path's other figures are
+judged. A listed figure whose error has moved more than 2 percentage points from its row's is
+judged again, so that a fault which makes a listed net worse fails the row. A listed figure that
+meets the bound, a row that the bench did not compare, and an empty judged set each fail the bench.
+``fern run`` writes no harness and SPEF of a case and path kind at a corner where a line of it
+stands on that list.
+
+The path runs step at most 10 ps, which blurs net delays below a picosecond: on m4_sig3 sig1
+in_inv at ff the RC limit's net delay was 0.6226 ps at a 10 ps step and 0.6083 ps at 1 ps, a
+2.3 % change that moves its error against OpenSTA by as much (a rerun of that deck at a 1 ps step
+in the review of this section, R10-5). A 1 ps step costs about four times the run time.
+
+The whole path through the gpiov2 is judged only where both gpiov2 arcs meet 10 % against their
+Liberty in the kit-cell study on the netlist that the paths simulate. On the plain gpiov2 that CI
+simulates, they miss at every corner, so whole paths are reported and not judged, and pending
+rows ``miss:sta_paths_pad:ARC/CORNER`` name each missing arc.
+
+The worst-net report (``timing.md`` in the bench's folder, and beside the index of a ``fern run``
+corner) gives per net and path both tools' figures in ps, the difference and the error, OpenSTA's
+slews from the Liberty beside the ngspice slews, the RLC-against-RC difference of the net delay
+where the windowed model was run, the cell-arc errors, and the largest magnitude of each column
+with its name; magnitudes equal to rounding are all named.
+
+The bench keeps each ngspice run by a digest of its deck, of every file the deck includes and of
+the ngspice program, under ``build/memo/ngspice`` of the clone, and a run of the same deck and
+files takes the kept raw file. A planted fault that changes no deck therefore reruns OpenSTA only.

@@ -50,6 +50,29 @@ def path_misses(path="signoff/pending") -> dict[tuple[str, str, str], str]:
     return found
 
 
+STA_ROWS = {"net": "miss:sta_net:", "path": "miss:sta_path:"}
+STA_FIGURES = {"net": ("net_delay", "net_slew"), "path": ("span_delay",)}
+
+
+def sta_misses(path="signoff/pending") -> dict[str, dict[str, dict[str, dict[str, str]]]]:
+    """Figures of nets and spans that miss OpenSTA against ngspice and stand
+    on the exclusion list, keyed miss:sta_net:CASE/LINE/KIND/CORNER/FIGURE
+    and miss:sta_path:CASE/LINE/KIND/CORNER/span_delay, by scope, corner,
+    path and figure."""
+    found = {scope: {} for scope in STA_ROWS}
+    for key, reason in read_rows(path):
+        for scope, prefix in STA_ROWS.items():
+            if not key.startswith(prefix):
+                continue
+            parts = key[len(prefix):].split("/")
+            if len(parts) != 5 or not all(parts) or parts[4] not in STA_FIGURES[scope]:
+                raise PendingError(f"{path}: row {key} must name a path, corner and figure as "
+                                   f"{prefix}CASE/LINE/KIND/CORNER/FIGURE, the figure one of "
+                                   f"{', '.join(STA_FIGURES[scope])}")
+            found[scope].setdefault(parts[3], {}).setdefault("/".join(parts[:3]), {})[parts[4]] = reason
+    return found
+
+
 def spec_rows(config) -> list[str]:
     config = Path(config)
     if not config.is_file():

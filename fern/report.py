@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -110,9 +111,16 @@ def capacitance_section(extraction) -> list[str]:
     return lines + table(("net", "ground (fF)", "coupling (fF)", "total (fF)"), rows) + [""]
 
 
-def sta_section(designs, reading) -> list[str]:
+def sta_section(designs, reading, withheld=None) -> list[str]:
     lines = ["## SPEF and OpenSTA", ""]
+    withheld = withheld or {}
+    if withheld:
+        lines += [f"No harness or SPEF of path kind {kind} was written at this corner, because "
+                  f"{' and '.join(f'`{key}`' for key in keys)} of the pending list stand on the exclusion list of "
+                  "OpenSTA against ngspice." for kind, keys in withheld.items()] + [""]
     if not designs:
+        if withheld:
+            return lines
         return lines + ["The case has no signal line, so it has no harness and no SPEF. Power buses are no nets "
                         "to OpenSTA.", ""]
     lines += [f"Each path kind has a Verilog harness and a SPEF of the signal lines with R_DC at the corner. "
@@ -246,7 +254,7 @@ def write_case_report(path, stack, result, record, miss=None, path_left_out=None
     lines += model_section(result)
     lines += window_section(result, miss)
     lines += capacitance_section(result["extraction"])
-    lines += sta_section(result["designs"], result["reading"])
+    lines += sta_section(result["designs"], result["reading"], result.get("withheld"))
     lines += transient_section(result["transients"])
     lines += path_section(case, stack, result.get("paths", []), path_left_out or {}, kinds_asked)
     lines += files_section(result["files"])
@@ -310,3 +318,113 @@ def write_corner_index(out, failed=()) -> Path:
     path = out / "report.md"
     path.write_text("\n".join(lines + [""]))
     return path
+
+
+# worst-net report of OpenSTA against the ngspice RC limit
+
+def worst_entries(values) -> list[tuple[str, float]]:
+    """Every (name, value) whose magnitude is the largest, so that equal
+    magnitudes of opposite sign are all named."""
+    values = list(values)
+    if not values:
+        raise ValueError("no value was given, so there is no worst")
+    for name, value in values:
+        if not isinstance(value, (int, float)) or value != value or value in (float("inf"), float("-inf")):
+            raise ValueError(f"{name}: {value!r} is not a finite number")
+    # magnitudes equal to rounding, as +12.5 % and -12.5 % come out of a subtraction, are both named
+    largest = max(abs(value) for _, value in values)
+    return [(name, value) for name, value in values if math.isclose(abs(value), largest, rel_tol=1e-9, abs_tol=0)]
+
+
+def _worst_text(values, unit="%") -> str:
+    return " and ".join(f"{name} ({value:+.3f} {unit})" for name, value in worst_entries(values))
+
+
+def _ps(value) -> str:
+    return f"{value * 1e12:.3f}"
+
+
+def timing_sections(corner, compared, slews, arcs, listed, whole_reason=None, rlc=None) -> list[str]:
+    """Markdown sections of one corner: nets, spans and whole paths, OpenSTA
+    against the ngspice RC limit, the cell arcs of the kit-cell study, and
+    the worst of each column by magnitude with its name."""
+    from fern.timing.compare import BOUND_PCT, KIND_ARCS
+
+    by_key = {(item.path, item.edge, item.figure): item for item in compared if item.corner == corner}
+    paths = list(dict.fromkeys(item.path for item in compared if item.corner == corner))
+    if not paths:
+        raise ValueError(f"no path was compared at corner {corner}")
+    rlc = rlc or {}
+    lines = [f"## Corner {corner}", "",
+             f"Capacitance is Magic's nominal extraction at every corner; the resistance follows corner {corner}. "
+             f"Errors are OpenSTA against ngspice in percent of ngspice; {BOUND_PCT:g} % is the bound of nets and "
+             "spans.", ""]
+
+    # nets
+    rows = []
+    worst = {"net delay": [], "load-pin slew": [], "RLC against RC limit, net delay": []}
+    for path in paths:
+        for edge in ("rise", "fall"):
+            delay, slew = by_key[path, edge, "net_delay"], by_key[path, edge, "net_slew"]
+            own = slews[path][edge]
+            mark = "listed" if path in listed.get("net", ()) else ""
+            change = ""
+            if path in rlc:
+                rc_value, rlc_value = rlc[path][edge]
+                percent = 100 * (rlc_value - rc_value) / rc_value
+                change = f"{(rlc_value - rc_value) * 1e12:+.3f} ({percent:+.2f} %)"
+                worst["RLC against RC limit, net delay"].append((f"{path} {edge}", percent))
+            rows.append((path, edge, _ps(delay.sta), _ps(delay.spice), f"{delay.difference * 1e12:+.3f}",
+                         f"{delay.error_pct:+.2f}", _ps(slew.sta), _ps(slew.spice),
+                         f"{slew.difference * 1e12:+.3f}", f"{slew.error_pct:+.2f}", _ps(own["load_sta"]),
+                         change or "not run", mark))
+            worst["net delay"].append((f"{path} {edge}", delay.error_pct))
+            worst["load-pin slew"].append((f"{path} {edge}", slew.error_pct))
+    lines += ["### Nets", "",
+              "Driver output pin to load input pin. The load-pin slew of OpenSTA is taken with the driver pin's "
+              "slew set to the ngspice run's; its own slew from the driver's Liberty is given beside it.", ""]
+    lines += table(("path", "edge", "OpenSTA delay (ps)", "ngspice delay (ps)", "difference (ps)", "error (%)",
+                    "OpenSTA slew (ps)", "ngspice slew (ps)", "difference (ps)", "error (%)",
+                    "OpenSTA slew from Liberty (ps)", "RLC less RC limit, delay (ps)", "exclusion list"), rows)
+    lines.append("")
+
+    # spans and whole paths
+    rows = []
+    worst.update({"span delay": [], "whole-path delay": []})
+    for path in paths:
+        for edge in ("rise", "fall"):
+            span, whole = by_key[path, edge, "span_delay"], by_key[path, edge, "path_delay"]
+            own = slews[path][edge]
+            mark = "listed" if path in listed.get("path", ()) else ""
+            rows.append((path, edge, _ps(span.sta), _ps(span.spice), f"{span.error_pct:+.2f}", _ps(own["driver_sta"]),
+                         _ps(own["driver_spice"]), _ps(whole.sta), _ps(whole.spice), f"{whole.error_pct:+.2f}", mark))
+            worst["span delay"].append((f"{path} {edge}", span.error_pct))
+            worst["whole-path delay"].append((f"{path} {edge}", whole.error_pct))
+    lines += ["### Spans and whole paths", "",
+              "The span is what the hd Liberty and the SPEF time: from the gpiov2 IN pin to X, Y or the D pin, with "
+              "the IN pin's slew set to the ngspice run's, and from buf_16 A to the gpiov2 OUT pin. The whole path "
+              "runs from PAD or A to the path's end with OpenSTA's own slews.", ""]
+    if whole_reason:
+        lines += [f"Whole paths are reported and not judged at {corner}: {whole_reason}.", ""]
+    lines += table(("path", "edge", "OpenSTA span (ps)", "ngspice span (ps)", "error (%)",
+                    "driver pin slew, Liberty (ps)", "driver pin slew, ngspice (ps)", "OpenSTA whole path (ps)",
+                    "ngspice whole path (ps)", "error (%)", "exclusion list"), rows)
+    lines.append("")
+
+    # cell arcs
+    rows = []
+    worst["cell arc"] = []
+    shown = list(dict.fromkeys(name for path in paths for name in KIND_ARCS[path.split("/")[2]][0]))
+    for arc in shown:
+        entry = arcs[arc]
+        error = "no figure" if entry["error"] is None else f"{entry['error']:+.1f}"
+        rows.append((arc, entry["netlist"], error, entry["where"], entry["failed"] or ""))
+        if entry["error"] is not None:
+            worst["cell arc"].append((arc, entry["error"]))
+    lines += ["### Cell arcs", "",
+              f"The worst error of each arc against its table at {corner} in the kit-cell study, on the netlists that "
+              "these paths simulate.", ""]
+    lines += table(("arc", "netlist", "worst error (%)", "where", "runs without a figure"), rows)
+    lines += ["", "### Worst by magnitude", ""]
+    lines += [f"- {what}: {_worst_text(values)}" for what, values in worst.items() if values]
+    return lines + [""]

@@ -11,6 +11,8 @@ RECORD = "case.json"
 
 # folder of the kit's cells that a run with cell paths writes beside its cases
 CELLS = "cells"
+# OpenSTA's run folder of the timing comparison, rebuilt by every run that has paths
+TIMING = "timing"
 
 # keys of a case record that the index of a corner reads
 RECORD_KEYS = ("case", "command", "commit", "finished", "sigma_si", "h_si_um", "windowed", "wef", "level", "files")
@@ -89,7 +91,7 @@ class RunFolder:
         if current is None:
             return carried, dropped
         for folder in sorted(path for path in current.iterdir() if path.is_dir()):
-            if folder.name in redone or folder.name == CELLS:
+            if folder.name in redone or folder.name in (CELLS, TIMING):
                 continue
             try:
                 read_record(folder)

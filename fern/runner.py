@@ -34,10 +34,11 @@ def known_errors():
     from fern.results import ResultsError
     from fern.tech import TechError
     from fern.timing.liberty import LibertyError
+    from fern.timing.compare import TimingError
     from fern.timing.sta import StaError
 
     return (CapacitanceError, GeometryError, LibertyError, MeshError, PassivityError, PendingError, ResultsError,
-            StaError, TechError, JobError, OSError)
+            StaError, TechError, TimingError, JobError, OSError)
 
 
 def extract(job, progress):
@@ -199,10 +200,66 @@ class RunLog:
         self.handle.close()
 
 
+def path_timing(folder, stack, cases, designs, paths, corner, cells, log) -> str | None:
+    """timing.md of the run: OpenSTA on the written SPEF of every path run
+    against the path's ngspice RC-limit run. None where no SPEF of a run
+    path was written."""
+    from fern.parasitics.spef import path_kind
+    from fern.paths.cellpath import OUT_LOAD, PAD_LOAD, SLEW, timeline
+    from fern.provenance import fern_commit, fern_version
+    from fern.report import timing_sections
+    from fern.results import TIMING
+    from fern.timing.arrivals import time_paths, timed_path
+    from fern.timing.compare import BOUND_PCT, NET_FIGURES, SPAN_FIGURES, arc_errors, compare, gpio_arcs_meet, slews
+
+    timed = []
+    for name, runs in paths.items():
+        written = {design.design for design in designs.get(name, [])}
+        for result in runs:
+            kind = path_kind(result.kind)
+            if f"{name}_{kind.name}" not in written:
+                continue
+            ramp = (SLEW[1] - SLEW[0]) * timeline(kind.name, corner, result.netlists).ramp
+            sink = PAD_LOAD if kind.mode == "output" else (0.0 if kind.clock else OUT_LOAD)
+            timed.append((result, timed_path(cases[name], result.line, kind.name, folder / name,
+                                             {"rise": ramp, "fall": ramp},
+                                             {edge: result.value("rc", edge, "near_slew") for edge in ("rise", "fall")},
+                                             sink)))
+    if not timed:
+        return None
+    version, timings = time_paths([path for _, path in timed], stack.corner, folder / TIMING)
+    compared, slew_table, rlc = [], {}, {}
+    for result, path in timed:
+        compared += compare(result, timings[path.name], path)
+        slew_table[path.name] = slews(result, timings[path.name], path)
+        if "window" in result.figures:
+            rlc[path.name] = {edge: (result.value("rc", edge, "net_delay"), result.value("window", edge, "net_delay"))
+                              for edge in ("rise", "fall")}
+    hd = "extracted" if cells.netlists == "extracted" else "plain"
+    errors = arc_errors(stack.corner, {"gpiov2": cells.netlists, "clkbuf_8": hd, "inv_4": hd, "buf_16": hd,
+                                       "dfxtp_1": hd})
+    meets, reasons = gpio_arcs_meet(errors)
+    missing = sorted({f"{item.path} ({item.edge} {item.figure} {item.error_pct:+.2f} %)" for item in compared
+                      if item.figure in NET_FIGURES + SPAN_FIGURES and abs(item.error_pct) > BOUND_PCT})
+    log.stamped(f"OpenSTA {version} timed {len(timed)} paths against their RC-limit runs, "
+                f"{len(missing)} nets or spans past {BOUND_PCT:g} %")
+    lines = [f"# FERN timing, corner {stack.corner}", "",
+             f"Made by FERN {fern_version()} at commit {fern_commit()}. OpenSTA {version} read the corner's hd and "
+             "gpiov2 Liberty, each written harness and its SPEF, and timed every path of this run's cases whose "
+             "SPEF was written, with each path's source ramp and output load as in its ngspice run. The cell-arc "
+             "errors come from the kit-cell study (reports/cell_arcs.md) on the netlists that the paths simulate.",
+             ""]
+    if missing:
+        lines += [f"These nets and spans miss {BOUND_PCT:g} % here: {'; '.join(missing)}.", ""]
+    lines += timing_sections(stack.corner, compared, slew_table, errors, {}, None if meets else "; ".join(reasons),
+                             rlc)
+    return "\n".join(lines)
+
+
 def run_corner(args, names, command):
     """One corner of fern run, of the cases named, into a run folder that
     becomes the corner's results only when every case has been written."""
-    from fern.pending import path_misses, window_misses
+    from fern.pending import STA_ROWS, path_misses, sta_misses, window_misses
     from fern.results import RunFolder
     from fern.tech import load_stack
 
@@ -210,12 +267,18 @@ def run_corner(args, names, command):
     stack = load_stack(args.corner)
     misses = window_misses(args.pending)
     path_left_out = path_misses(args.pending)
+    sta_left = {}
+    for scope, prefix in STA_ROWS.items():
+        for path, figures in sta_misses(args.pending)[scope].get(args.corner, {}).items():
+            name, line, kind = path.split("/")
+            sta_left.setdefault((name, kind), []).extend(f"{prefix}{path}/{args.corner}/{figure}"
+                                                         for figure in figures)
     cases = {name: committed_case(name, args.table, args.sigma_si, args.h_si) for name in names}
 
     with RunFolder(args.out, args.corner) as run:
         log = RunLog(run.folder / "fern.log")
         try:
-            status = _run(args, run, log, stack, cases, misses, path_left_out, command)
+            status = _run(args, run, log, stack, cases, misses, path_left_out, sta_left, command)
         except (KeyboardInterrupt, Terminated) as stop:
             word, status = stopped(stop)
             log.say(f"{word} after {log.elapsed():.1f} s", quiet=True)
@@ -293,7 +356,7 @@ def write_paths(folder, stack, command, order, carried=()) -> bool:
     return True
 
 
-def _run(args, run, log, stack, cases, misses, path_left_out, command):
+def _run(args, run, log, stack, cases, misses, path_left_out, sta_left, command):
     from fern.geometry import load_cases
     from fern.netlist import (FORMS, check_written_windowed, rc_model, subckt_name, write_full, write_rc,
                               write_windowed)
@@ -362,17 +425,24 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
         for (case, _, line, *_), result in finished:
             transients[case.name][line] = result
 
-    # RC limit, and the harness and SPEF of every path kind for OpenSTA
-    limits, designs = {}, {}
+    # RC limit, and the harness and SPEF of every path kind for OpenSTA but those the exclusion list withholds
+    limits, designs, withheld = {}, {}, {}
     for name, case in cases.items():
         full = done[name, AC_FREQUENCIES[0]]["full"][0]
         limit = rc_model(case, stack, full.segments, full.capacitance)
         file_name = f"{subckt_name(limit, 'rc')}.sp"
         limits[name] = (limit, write_rc(limit, run.folder / name / file_name), file_name)
         if any(line.kind == "signal" for line in case.lines):
-            designs[name] = [write_design(case, limit, kind, run.folder / name) for kind in PATH_KINDS]
+            withheld[name] = {kind: keys for kind in PATH_KINDS
+                              if (keys := sta_left.get((name, kind), []))}
+            designs[name] = [write_design(case, limit, kind, run.folder / name) for kind in PATH_KINDS
+                             if kind not in withheld[name]]
+            for kind, keys in withheld[name].items():
+                log.say(f"{name}: no harness or SPEF of {kind}, withheld by {', '.join(keys)}")
     readings = {}
     for name, harnesses in designs.items():
+        if not harnesses:
+            continue
         reading = check(harnesses, stack.corner, run.folder / name / "sta")
         readings[name] = reading
         log.stamped(f"{name}: OpenSTA {reading.version} read {len(harnesses)} harnesses and their SPEF with "
@@ -414,6 +484,8 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
         for name in paths:
             paths[name].sort(key=lambda result: order[result.line, result.kind])
 
+    timing_text = path_timing(run.folder, stack, cases, designs, paths, corner, cells, log) if path_jobs else None
+
     finished_at = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     results = {}
     for name, case in cases.items():
@@ -428,6 +500,7 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
                   "extraction": extractions[name],
                   "limit": limit,
                   "designs": designs.get(name, []),
+                  "withheld": withheld.get(name, {}),
                   "reading": readings.get(name),
                   "paths": paths[name],
                   "transients": [transients[name][line] for line in sorted(
@@ -466,6 +539,10 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
     if write_paths(run.folder, stack, command, list(load_cases(args.table)), carried):
         latest += (" The cell paths of every case here, RLC against the RC limit, are in [paths.md](paths.md) with "
                    "the histogram paths.png.")
+    if timing_text:
+        (run.folder / "timing.md").write_text(timing_text)
+        latest += (" OpenSTA against the ngspice RC limit on the paths of this run, with the worst net and path, "
+                   "is in [timing.md](timing.md).")
     write_index(run.folder / "report.md", stack.corner, read_records(run.folder), latest)
 
     netlists = sum(len(result["files"]) for result in results.values())
@@ -483,6 +560,8 @@ def _run(args, run, log, stack, cases, misses, path_left_out, command):
         log.say(f"  kept from earlier runs: {', '.join(carried)}")
     if (run.folder / "paths.md").is_file():
         log.say(f"  {run.link / 'paths.md'} and paths.png")
+    if timing_text:
+        log.say(f"  {run.link / 'timing.md'}")
     log.say(f"  {run.link / 'report.md'}")
     log.say(f"  {run.link / 'fern.log'}")
     run.publish()

@@ -66,7 +66,8 @@ def path_run(tmp_path, monkeypatch):
     monkeypatch.setattr(fern.peec, "full_model", lambda *args, **keywords: [model("full")])
     monkeypatch.setattr(cellpath, "write_simulated", write)
     monkeypatch.setattr(cellpath, "path_deck", lambda *args, **keywords: "* deck\n")
-    monkeypatch.setattr(cellpath.ngspice, "run", lambda deck, folder, name, timeout=None: Path(folder) / f"{name}.raw")
+    monkeypatch.setattr(cellpath.ngspice, "run",
+                        lambda deck, folder, name, timeout=None, memo=None: Path(folder) / f"{name}.raw")
     monkeypatch.setattr(cellpath, "nodeset_text", lambda raw: "")
     monkeypatch.setattr(cellpath, "measure", measure)
     return run_path(SimpleNamespace(name="m4_sig3"), None, "sig1", "in_clk", tmp_path, None,

@@ -245,10 +245,12 @@ FAR = [(0, 0), (0.8, 0), (1.2, 1.8), (3.7, 1.8), (4.2, 0)]
 OUT = [(0, 0), (1.3, 0), (1.4, 1.8), (4.3, 1.8), (4.5, 0)]
 
 # 50 % points in ns: src 0.7 and 3.5, near 0.6 and 3.65, far 1.0 and 3.95, out 1.35 and 4.4
-EXPECTED = {"rise": {"load_delay": 0.3, "net_delay": 0.4, "total_delay": 0.65,
-                     "driver_slew": 0.8 * 0.2, "load_slew": 0.6 * 0.4, "total_slew": 0.6 * 0.1},
-            "fall": {"load_delay": 0.45, "net_delay": 0.3, "total_delay": 0.9,
-                     "driver_slew": 0.8 * 0.3, "load_slew": 0.6 * 0.5, "total_slew": 0.6 * 0.2}}
+EXPECTED = {"rise": {"load_delay": 0.3, "net_delay": 0.4, "total_delay": 0.65, "span_delay": 0.75,
+                     "driver_slew": 0.8 * 0.2, "load_slew": 0.6 * 0.4, "total_slew": 0.6 * 0.1,
+                     "near_slew": 0.6 * 0.2},
+            "fall": {"load_delay": 0.45, "net_delay": 0.3, "total_delay": 0.9, "span_delay": 0.75,
+                     "driver_slew": 0.8 * 0.3, "load_slew": 0.6 * 0.5, "total_slew": 0.6 * 0.2,
+                     "near_slew": 0.6 * 0.3}}
 
 
 def pwl_path_raw(folder, title, stimulus, source, near, far, out):
@@ -276,6 +278,25 @@ def test_measure_gives_the_pwl_corners(tmp_path, kind, invert):
     assert figures["rise"]["total_slew"].edge == ("fall" if invert else "rise")
     assert figures["fall"]["total_delay"].edge == ("rise" if invert else "fall")
     assert "from 3000 ps on" in figures["fall"]["load_delay"].method
+    assert figures["rise"]["span_delay"].edge == ("fall" if invert else "rise")
+    assert "driver output pin and load output pin" in figures["rise"]["span_delay"].method
+
+
+def test_an_output_path_span_runs_from_the_source_to_the_load_input_pin(tmp_path):
+    # the source swings over the core supply, the output over the pad supply
+    source = [(0, 0), (0.2, 0), (0.3, 1.8), (6.0, 1.8), (6.1, 0)]
+    near = [(0, 0), (0.3, 0), (0.4, 1.8), (6.1, 1.8), (6.2, 0)]
+    far = [(0, 0), (0.35, 0), (0.55, 1.8), (6.2, 1.8), (6.3, 0)]
+    out = [(0, 0), (1.0, 0), (2.0, 3.3), (7.0, 3.3), (8.0, 0)]
+    raw = pwl_path_raw(tmp_path, "FERN measure test, output path", STIMULUS["output"], source, near, far,
+                       pwl(out, high=3.3))
+    figures = measure(raw, "out_pad", TT)
+
+    # 50 % points in ns: src 0.25 and 6.05, far 0.45 and 6.25; 20 to 80 % of near 0.06
+    for edge in ("rise", "fall"):
+        assert figures[edge]["span_delay"].value == pytest.approx(0.2 * NS, abs=1e-15)
+        assert figures[edge]["near_slew"].value == pytest.approx(0.06 * NS, abs=1e-15)
+        assert figures[edge]["span_delay"].value == figures[edge]["load_delay"].value
 
 
 def test_measure_needs_every_node_to_hold_before_the_falling_edge(tmp_path):
@@ -368,7 +389,7 @@ def quiet_run(monkeypatch):
     monkeypatch.setattr(cellpath, "path_deck", lambda *args, **keywords: (
         "op" if keywords.get("operating_point") else f"tran from {keywords.get('nodeset')}"))
 
-    def ngspice_run(deck, folder, name, timeout=600):
+    def ngspice_run(deck, folder, name, timeout=600, memo=None):
         decks.append((Path(folder).name, name, deck))
         return Path(folder) / f"{name}.raw"
 
@@ -521,9 +542,11 @@ def test_the_operating_point_deck_pivots_at_klus_own_threshold(case, cells):
     assert '.include "nodeset.spice"' not in lines
 
 
-@pytest.mark.parametrize("corner, pivot", [(TT, "0.1"), (SS, "0.1"), (FF, "0.001")])
-def test_the_transient_pivots_at_its_corners_threshold(case, cells, corner, pivot):
-    lines = path_deck(case, "sig1", "in_dff", replace(cells, corner=corner.name), "model.sp", "model", NETS,
+@pytest.mark.parametrize("corner, kind, pivot", [(TT, "in_dff", "0.1"), (SS, "in_dff", "0.1"),
+                                                 (FF, "in_dff", "0.001"), (FF, "in_clk", "0.001"),
+                                                 (FF, "out_pad", "0.1"), (TT, "out_pad", "0.1")])
+def test_the_transient_pivots_at_its_corners_threshold(case, cells, corner, kind, pivot):
+    lines = path_deck(case, "sig1", kind, replace(cells, corner=corner.name), "model.sp", "model", NETS,
                       corner).splitlines()
     assert [line.split()[2] for line in lines if line.startswith(".options klu ")] == [f"pivrel={pivot}"]
 

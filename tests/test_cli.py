@@ -765,6 +765,12 @@ def test_run_plays_back_a_cell_path(tmp_path, capsys, table):
     assert record["paths_asked"] == ["in_clk"]
     # the default cells are the kit's, extracted from its layout
     assert record["path_netlists"] == "extracted" and "extracted from its layout by Magic" in report
+    # OpenSTA on the written SPEF against the path's RC-limit run
+    timing = (link / "timing.md").read_text()
+    assert "| single/sig0/in_clk | rise |" in timing and "### Worst by magnitude" in timing
+    assert "[timing.md](timing.md)" in (link / "report.md").read_text()
+    assert any(re.fullmatch(r"\[ *\d+\.\d s\] OpenSTA \S+ timed 1 paths against their RC-limit runs, \d+ nets or "
+                            r"spans past 10 %", line) for line in printed)
     first = link.resolve()
 
     # a run of another case without paths keeps single, its raw files and its paths

@@ -53,6 +53,9 @@ PAD_LOAD = 5e-12
 AMUX_LEAK = 1e6
 # KLU's pivot threshold of the transient per corner, and of the operating point at every corner
 PIVOT = {"tt": 0.1, "ss": 0.1, "ff": 1e-3}
+# the output paths at ff pivot at 0.1, because at 1e-3 the windowed model of m4_long sig0 out_pad on the
+# plain gpiov2 stopped on a time step too small at 2.0 ns, in the gpiov2's control logic
+OUTPUT_PIVOT = {"ff": 0.1}
 OPERATING_POINT = "option pivrel=1e-3\nop\nwrite op.raw all"
 
 # the slew thresholds of the hd and gpiov2 Liberty files
@@ -212,6 +215,7 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
     pins, terminations = line_pins(case, line, nets)
     cards, loads = instances(kind.name, cells.ports)
     high = roles(kind.name, corner).source[1]
+    pivot = OUTPUT_PIVOT.get(corner.name, PIVOT[corner.name]) if kind.mode == "output" else PIVOT[corner.name]
     analysis = OPERATING_POINT
     if not operating_point:
         analysis = (f"tran {MAX_STEP:.12g} {stimulus.stop:.12g} 0 {MAX_STEP:.12g}\n"
@@ -224,7 +228,7 @@ def path_deck(case, line, kind, cells, model_file, subckt, nets, corner, raw="pa
                         fall_start=f"{stimulus.fall_start:.12g}", fall_end=f"{stimulus.fall_start + stimulus.ramp:.12g}",
                         instances="\n".join(cards + [f"xline {pins} {subckt}"]), terminations="\n".join(terminations),
                         loads="\n".join(loads), nodeset=f'.include "{nodeset}"' if nodeset else "",
-                        pivot=f"{PIVOT[corner.name]:g}", analysis=analysis)
+                        pivot=f"{pivot:g}", analysis=analysis)
 
 
 def measure(raw, kind, corner, netlists="plain") -> dict:
@@ -244,9 +248,12 @@ def measure(raw, kind, corner, netlists="plain") -> dict:
             output_low = (edge == "rise") == (sense.inverting and node == sense.output_node)
             holds(raw, node, low if output_low else high, low, high, settle, end, HOLD)
 
+    # the span that the hd Liberty and the SPEF time starts at the gpiov2 IN pin or at buf_16 A
+    start, start_swing = ("src", sense.source) if kind.mode == "output" else ("near", core)
     figures = {}
     for edge, span in (("rise", {"until": stimulus.fall_start}), ("fall", {"after": stimulus.fall_start})):
         output_edge = ("fall" if edge == "rise" else "rise") if sense.inverting else edge
+        span_end = ("far", core, edge) if kind.mode == "output" else (sense.output_node, sense.output, output_edge)
         figures[edge] = {
             "load_delay": delay(raw, "src", "far", edge, *sense.source, far_swing=core, **span),
             "load_slew": slew(raw, "far", edge, *core, thresholds=SLEW, **span),
@@ -255,6 +262,9 @@ def measure(raw, kind, corner, netlists="plain") -> dict:
             "total_delay": delay(raw, "src", sense.output_node, edge, *sense.source, far_swing=sense.output,
                                  far_edge=output_edge, **span),
             "total_slew": slew(raw, sense.output_node, output_edge, *sense.output, thresholds=SLEW, **span),
+            "near_slew": slew(raw, "near", edge, *core, thresholds=SLEW, **span),
+            "span_delay": delay(raw, start, span_end[0], edge, *start_swing, far_swing=span_end[1],
+                                far_edge=span_end[2], **span),
         }
     return figures
 
@@ -282,10 +292,11 @@ class PathRun:
 
 
 def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, forms=("rc", "window"), wef=None,
-             level=None, progress=None) -> PathRun:
+             level=None, progress=None, memo=None) -> PathRun:
     """RC limit first, for the driver pin's rise and fall times and so f_sig,
     then the windowed and full models extracted at f_sig, each between the
-    path's cells. progress, when given, takes a line after each model."""
+    path's cells. progress, when given, takes a line after each model;
+    memo, a folder, keeps ngspice's runs for the same decks and files."""
     from fern.parasitics.capacitance import rc_limit
     from fern.peec import full_model
     from fern.window import window_model
@@ -312,10 +323,12 @@ def run_path(case, stack, line, kind, run_dir, extraction, mesh, cells, corner, 
         prepare(folder)
         subckt = write_simulated(model, form, folder)
         if start is None:
-            start = nodeset_text(ngspice.run(deck(form, subckt, model, operating_point=True), folder, "op"))
+            start = nodeset_text(ngspice.run(deck(form, subckt, model, operating_point=True), folder, "op",
+                                             memo=memo))
         (folder / "nodeset.spice").write_text(start)
         started = time.perf_counter()
-        raw = ngspice.run(deck(form, subckt, model, nodeset="nodeset.spice"), folder, "path", timeout=3600)
+        raw = ngspice.run(deck(form, subckt, model, nodeset="nodeset.spice"), folder, "path", timeout=3600,
+                          memo=memo)
         result.seconds[form] = time.perf_counter() - started
         result.figures[form] = named(measure(raw, kind, corner, cells.netlists), form)
 

@@ -13,7 +13,8 @@ INTERPOLATION = "linear interpolation between the two raw samples that bracket t
 
 # the path deck's line runs from node near to node far, and in every other
 # deck delay runs from a source to a far end
-ENDS = {("near", "far"): ("driver output pin", "load input pin")}
+ENDS = {("near", "far"): ("driver output pin", "load input pin"),
+        ("near", "out"): ("driver output pin", "load output pin")}
 
 
 class WaveformError(Exception):

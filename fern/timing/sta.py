@@ -129,11 +129,21 @@ def run(liberty, harnesses, run_dir, timeout=STA_TIMEOUT) -> ReadCheck:
             raise ValueError(f"harness {harness.design} gives drivers of {', '.join(harness.drivers) or 'no net'} "
                              f"and capacitance of {', '.join(harness.capacitance) or 'no net'}, "
                              "both must name the same line nets")
+    text = execute(script(liberty, harnesses), run_dir, "read_spef", timeout)
+    try:
+        return parse(text, harnesses)
+    except StaError as error:
+        raise StaError(f"{error}, run folder {run_dir}, see sta.log") from None
+
+
+def execute(text, run_dir, name, timeout=STA_TIMEOUT) -> str:
+    """OpenSTA in batch in run_dir on one thread, running the script text
+    written to NAME.tcl; its output goes to NAME.log and is returned."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    command_file = run_dir / "read_spef.tcl"
-    log = run_dir / "sta.log"
-    command_file.write_text(script(liberty, harnesses))
+    command_file = run_dir / f"{name}.tcl"
+    log = run_dir / ("sta.log" if name == "read_spef" else f"{name}.log")
+    command_file.write_text(text)
 
     program = shutil.which("sta")
     if program is None:
@@ -153,10 +163,7 @@ def run(liberty, harnesses, run_dir, timeout=STA_TIMEOUT) -> ReadCheck:
         last = [line for line in result.stdout.splitlines() if line.strip()][-1:]
         said = f": {last[0]}" if last else ""
         raise StaError(f"OpenSTA exited with {result.returncode}, run folder {run_dir}, see {log.name}{said}")
-    try:
-        return parse(result.stdout, harnesses)
-    except StaError as error:
-        raise StaError(f"{error}, run folder {run_dir}, see {log.name}") from None
+    return result.stdout
 
 
 def check(harnesses, corner, run_dir, kit="sky130A", pdk_root=None, timeout=STA_TIMEOUT) -> ReadCheck:
@@ -173,15 +180,15 @@ def _marked(line):
     return line[len(MARK):] if line.startswith(MARK) else None
 
 
-def parse(text, harnesses) -> ReadCheck:
-    """Split OpenSTA's output at the end of the Liberty: warnings before it
-    belong to the kit, every warning or error after it to a harness."""
+def liberty_section(text) -> tuple[str, list, list, int]:
+    """OpenSTA's version, the warnings printed while the Liberty was read
+    (Liberty file and line), the output's non-blank lines and the position
+    of the first line after the Liberty."""
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines or not (_marked(lines[0][1]) or "").startswith("version "):
         raise StaError("OpenSTA output does not start with its version")
     version = _marked(lines[0][1]).split(" ", 1)[1].strip()
 
-    # liberty
     liberty = None
     liberty_warnings = []
     position = 1
@@ -192,7 +199,7 @@ def parse(text, harnesses) -> ReadCheck:
         position += 1
         mark = _marked(line)
         if mark == "liberty read":
-            break
+            return version, liberty_warnings, lines, position
         if mark is not None and mark.startswith("liberty "):
             liberty = mark.split(" ", 1)[1]
         elif WARNING.match(line) and liberty is not None:
@@ -202,6 +209,12 @@ def parse(text, harnesses) -> ReadCheck:
             raise StaError(f"OpenSTA reported an error while the Liberty was read: {line}")
         else:
             _fail(number, line, "while the Liberty was read")
+
+
+def parse(text, harnesses) -> ReadCheck:
+    """Split OpenSTA's output at the end of the Liberty: warnings before it
+    belong to the kit, every warning or error after it to a harness."""
+    version, liberty_warnings, lines, position = liberty_section(text)
 
     # harnesses
     checks = []

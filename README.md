@@ -132,7 +132,7 @@ Both studies are in `reports/`. Values that no silicon die has are refused: h_si
 | `fern/` | stack reader, cases and GDS, mesh, inductance, image, full model, window, netlists, ngspice runner, command line and run folders |
 | `fern/parasitics/` | capacitance from Magic and its split over segments, Verilog harness and SPEF |
 | `fern/paths/` | far-end transient, cell paths between kit cells, the ESD substitute, delay and slew from raw files and their own checks, the RLC-versus-RC table and histogram |
-| `fern/timing/` | OpenSTA runner and its read check |
+| `fern/timing/` | Liberty reader, OpenSTA runner, its read check, arrivals and the comparison with ngspice |
 | `sta/` | OpenSTA Tcl templates |
 | `decks/` | ngspice deck templates |
 | `benches/` | sign-off benches that rebuild their models from source and print figures, and the scale study `scale.py`, which CI does not run |
@@ -270,8 +270,10 @@ commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin
 
 | row | figure | bound |
 |---|---|---|
-| path_window | windowed against full load-pin delay and 20 to 80 % slew between the kit's cells, both edges, four path kinds through one named line of each case with a signal line, at tt; the figure is the worst difference as a share of its bound | 100 % of the larger of 5 % and 2 ps |
+| path_window | windowed against full load-pin delay and 20 to 80 % slew between the kit's cells, both edges, four path kinds through one named line of each case with a signal line at tt, and through m4_long sig0 at ss and ff; the figure is the worst difference as a share of its bound | 100 % of the larger of 5 % and 2 ps |
 | path_window_total | the same sample, delay from the path's source to X, Y or PAD (the D pin for in_dff) | 10 % |
+| sta_nets | OpenSTA reading the corner's Liberty, the harness and FERN's SPEF against the ngspice RC limit between the same cells, per net from driver pin to load pin: wire delay, and load-pin slew; four path kinds through one named line of each case at tt, and of every case but m4_sig8 at ss and ff | 10 % at every corner |
+| sta_paths | the same paths over the span that the hd Liberty and the SPEF time (gpiov2 IN to X, Y or D, and buf_16 A to the gpiov2 OUT pin) | 10 % at every corner |
 
 The bench takes its cells from signoff: the hd cells extracted with C from the kit's layout, as
 the kit's tables were made, and the gpiov2 from its SPICE netlist. FERN's extracted gpiov2 can take
@@ -281,6 +283,23 @@ entry and `--gpio extracted` on the bench), but CI keeps the plain one for the b
 alone through m4_sig8, the kind of the largest difference of the four there, for the same budget;
 `signoff/pending` lists the cut with the figures of all four. A path listed as `miss:path:CASE/LINE/KIND` in `signoff/pending` gets no windowed model from
 `fern run`.
+
+The same bench times each of these paths in OpenSTA (template `sta/arrivals.tcl`) on the harness
+and SPEF of the very RC limit that ngspice simulated, and compares it with that run
+(doc/method.rst, Static timing). sta_nets judges FERN's wire. sta_paths mostly judges the hd cells'
+tables against their extracted netlists, and its spans on short lines hold less than a picosecond of
+wire. Each row judges every figure not on its exclusion list: `miss:sta_net:CASE/LINE/KIND/CORNER/FIGURE`
+and `miss:sta_path:CASE/LINE/KIND/CORNER/span_delay` rows of `signoff/pending`, each with its
+measured error and the errors of its cells in the kit-cell study. A listed figure whose error
+moves more than 2 percentage points from its row's is judged again;
+`fern run` writes no harness and SPEF of a case and path kind at a corner where one of its lines
+stands on that list. The whole paths through the gpiov2 (PAD to X, Y or D, and A to PAD) are
+reported and not judged, because the plain gpiov2 misses both of its arcs by more than 10 % at
+every corner (`miss:sta_paths_pad:` rows). The planted fault spef_double_res, a SPEF writer that
+doubles every `*RES`, must fail sta_nets. The bench writes its worst-net report to `timing.md` in
+its signoff folder, and `fern run` writes one for its own paths beside the corner's index. The
+bench keeps each ngspice run under `build/memo/ngspice`, found again by a digest of its deck and
+of every file the deck reads, so that a planted fault that changes no deck reruns OpenSTA alone.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
