@@ -16,11 +16,13 @@ single_thread_blas()
 # one named line of each case that has a signal line
 SAMPLE = {"m4_sig3": "sig1", "m5_pg_sig": "sig0", "m4_sig8": "sig7", "m4_long": "sig0", "m5_ring_bus": "sig0"}
 
-# at ss and ff, for the budget, m4_long sig0 alone is played back and the other lines are only timed
-# against OpenSTA, with the RC limit; m4_sig8 is left out there
+# at ss and ff CI plays back m4_long sig0 alone, for the budget; --all also times the other lines
+# of the sample but m4_sig8 against OpenSTA there, with the RC limit
 PLAYBACK = ("rc", "window", "full")
-CORNER_SAMPLE = {"m4_sig3": ("sig1", ("rc",)), "m5_pg_sig": ("sig0", ("rc",)), "m4_long": ("sig0", PLAYBACK),
-                 "m5_ring_bus": ("sig0", ("rc",))}
+CORNER_SAMPLE = {"m4_long": ("sig0", PLAYBACK)}
+CORNER_MORE = {"m4_sig3": ("sig1", ("rc",)), "m5_pg_sig": ("sig0", ("rc",)), "m5_ring_bus": ("sig0", ("rc",))}
+CORNER_LEFT_OUT = ("with every line of the sample timed at ss and ff as well, .ci/run took about 54 minutes on two "
+                   "cores at commit e88516d")
 
 # path kinds that CI runs with the RC limit alone, for OpenSTA, where playing them back would break its budget
 LEFT_OUT = {
@@ -75,7 +77,7 @@ def main():
     from fern.pending import path_misses
 
     parser = argparse.ArgumentParser(prog="path_window.py")
-    parser.add_argument("--all", action="store_true", help="also the path kinds that CI leaves out")
+    parser.add_argument("--all", action="store_true", help="also the path kinds and lines that CI leaves out")
     parser.add_argument("--case", choices=list(SAMPLE), help="only this case's line, for a study outside CI")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--gpio", choices=("plain", "extracted"), default="plain",
@@ -93,7 +95,16 @@ def main():
     # ngspice's runs are kept by deck and files, so that a planted fault that leaves a deck as it was
     # reuses its run; the folder lives in the clone's build folder, never in the repository
     memo = Path.cwd() / "build" / "memo" / "ngspice"
-    sample = {name: (line, PLAYBACK) for name, line in SAMPLE.items()} if corner.name == "tt" else CORNER_SAMPLE
+    if corner.name == "tt":
+        sample, more = {name: (line, PLAYBACK) for name, line in SAMPLE.items()}, {}
+    else:
+        sample, more = dict(CORNER_SAMPLE), CORNER_MORE
+        if args.all:
+            sample.update(more)
+        else:
+            print(f"# {corner.name}: timed {', '.join(f'{name} {line}' for name, (line, _) in sample.items())}; not "
+                  f"{', '.join(f'{name} {line}' for name, (line, _) in more.items())}, because {CORNER_LEFT_OUT}; "
+                  "--all times them")
     cells = signoff_cells(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], run_root,
                           DEFAULT_SUBSTITUTE, corner.name, netlists=args.gpio)
     print(f"# cells: {cells.source}; ESD substitute {DEFAULT_SUBSTITUTE}: {SUBSTITUTES[DEFAULT_SUBSTITUTE].text}")
@@ -122,7 +133,8 @@ def main():
 
     for run in runs:
         print("\n".join(run_lines(run)))
-    timing(runs, corner, run_root, args.gpio)
+    left_out = set() if args.all else {f"{name}/{line}/{kind}" for name, (line, _) in more.items() for kind in KINDS}
+    timing(runs, corner, run_root, args.gpio, left_out)
 
     listed = path_misses(PENDING_FILE)
 
@@ -152,16 +164,18 @@ def main():
     print(f"total_error_pct = {100 * max(abs(item.window - item.full) / abs(item.full) for item in total):.6g}")
 
 
-def timing(runs, corner, run_root, gpio):
+def timing(runs, corner, run_root, gpio, left_out=()):
     """OpenSTA on the SPEF of each path's RC limit against its ngspice run:
-    the sta_nets and sta_paths figures and the worst-net report."""
+    the sta_nets and sta_paths figures and the worst-net report. Exclusion
+    rows of the paths in left_out, which this call does not run, are not
+    checked."""
     from fern.paths.cellpath import PAD_LOAD, OUT_LOAD, SLEW, timeline
     from fern.parasitics.spef import path_kind
     from fern.pending import spec_rows, sta_misses
     from fern.report import timing_sections
     from fern.timing.arrivals import time_paths, timed_path
     from fern.timing.compare import (MARGIN_PCT, NET_FIGURES, PATH_FIGURES, SPAN_FIGURES, arc_errors, compare,
-                                     exclusion_row, gpio_arcs_meet, judge, slews, unlisted_misses)
+                                     exclusion_row, judge, slews, unjudged_kinds, unlisted_misses)
 
     timed = {}
     for run in runs:
@@ -180,16 +194,20 @@ def timing(runs, corner, run_root, gpio):
     rlc = {timed[run.name].name: {edge: (run.value("rc", edge, "net_delay"), run.value("window", edge, "net_delay"))
                                   for edge in ("rise", "fall")} for run in runs if "window" in run.figures}
 
-    listed = {scope: rows.get(corner.name, {}) for scope, rows in sta_misses(PENDING_FILE).items()}
+    listed = {}
+    for scope, rows in sta_misses(PENDING_FILE).items():
+        rows = rows.get(corner.name, {})
+        listed[scope] = {name: figures for name, figures in rows.items() if name not in left_out}
+        for name in sorted(set(rows) - set(listed[scope])):
+            print(f"# exclusion rows of {name} at {corner.name} not checked, because this call does not run it "
+                  "(--all does)")
     nets = judge("sta_nets", compared, NET_FIGURES, listed["net"], corner.name)
     spans = judge("sta_paths", compared, SPAN_FIGURES, listed["path"], corner.name)
     errors = arc_errors(corner.name, {"gpiov2": gpio, "clkbuf_8": "extracted", "inv_4": "extracted",
                                       "buf_16": "extracted", "dfxtp_1": "extracted"})
-    meets, reasons = gpio_arcs_meet(errors)
-    whole_reason = None if meets else "; ".join(reasons)
-
+    unjudged = unjudged_kinds(errors)
     report = timing_sections(corner.name, compared, slew_table, errors, {scope: set(rows) for scope, rows
-                                                                          in listed.items()}, whole_reason, rlc)
+                                                                          in listed.items()}, unjudged, rlc)
     report_file = Path(os.environ["SIGNOFF_DIR"]) / "timing.md"
     report_file.write_text("\n".join([f"# OpenSTA {version} against the ngspice RC limit", ""] + report))
     print(f"# OpenSTA {version} at {corner.name} on {len(runs)} paths, with Magic's nominal capacitance at every "
@@ -209,17 +227,17 @@ def timing(runs, corner, run_root, gpio):
         for item in judged.moved:
             print(f"# {judged.row}: listed miss {item.path} {item.figure} has moved to {item.edge} "
                   f"{item.error_pct:+.3f} %, more than {MARGIN_PCT:g} points from its row, so it is judged")
-    whole = [item for item in compared if item.figure in PATH_FIGURES]
-    if meets:
+    whole = [item for item in compared if item.figure in PATH_FIGURES and item.path.split("/")[2] not in unjudged]
+    for kind, reason in unjudged.items():
+        print(f"# whole {kind} paths reported and not judged at {corner.name}: {reason}")
+    if whole:
         # a figure that no row judges would let the whole paths go unjudged
         if "sta_paths_pad" not in spec_rows(Path("signoff") / "fern.toml"):
-            sys.exit(f"path_window: the gpiov2 arcs meet their Liberty at {corner.name}, so the whole paths are "
-                     "judged, but signoff/fern.toml has no row sta_paths_pad")
+            sys.exit(f"path_window: a gpiov2 arc meets its Liberty at {corner.name}, so the whole paths through it "
+                     "are judged, but signoff/fern.toml has no row sta_paths_pad")
         worst = max(whole, key=lambda item: abs(item.error_pct))
         print(f"# whole paths judged: worst {worst.path} {worst.edge} {worst.error_pct:+.3f} %")
         print(f"sta_paths_pad_pct = {abs(worst.error_pct):.6g}")
-    else:
-        print(f"# whole paths reported and not judged at {corner.name}: {whole_reason}")
     print(f"sta_nets_pct = {nets.figure_pct:.6g}")
     print(f"sta_paths_pct = {spans.figure_pct:.6g}")
 

@@ -379,9 +379,9 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - The digest follows every .include and .lib card at any depth, quoted or not, with each path replaced by the digest of its file, and leaves out comment cards, which carry the commit and the run folder. The memo lives in the clone's build folder, so each CI run starts it empty.
      - fern/ngspice.py; tests/test_ngspice.py (a file changed two levels down is a new run, comment cards and run folders give the same key)
    * - R10-4
-     - Where both gpiov2 arcs met 10 % (the extracted gpiov2's OUT to PAD arc meets at ss), the bench printed sta_paths_pad_pct, which no row judged.
+     - Where the gpiov2 arcs met 10 % (the extracted gpiov2's OUT to PAD arc meets at ss), the bench printed sta_paths_pad_pct, which no row judged.
      - serious
-     - The bench fails when it judges whole paths and signoff/fern.toml has no row sta_paths_pad. CI simulates the plain gpiov2, whose arcs miss at every corner, so the row is not written.
+     - The whole paths through a gpiov2 arc are judged where that arc meets, and the bench fails when it judges whole paths and signoff/fern.toml has no row sta_paths_pad. CI simulates the plain gpiov2, whose arcs miss at every corner, so the row is not written.
      - benches/path_window.py; pending rows miss:sta_paths_pad (tests/test_timing.py holds them to the study)
    * - R10-5
      - The 10 ps maximum step of the path runs blurs sub-picosecond net delays: m4_sig3 sig1 in_inv at ff gave 0.6226 ps at 10 ps and 0.6083 ps at 1 ps (2.3 %), moving its error against OpenSTA by up to 2.3 points of the 10 % bound.

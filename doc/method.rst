@@ -677,10 +677,12 @@ in_inv at ff the RC limit's net delay was 0.6226 ps at a 10 ps step and 0.6083 p
 2.3 % change that moves its error against OpenSTA by as much (a rerun of that deck at a 1 ps step
 in the review of this section, R10-5). A 1 ps step costs about four times the run time.
 
-The whole path through the gpiov2 is judged only where both gpiov2 arcs meet 10 % against their
-Liberty in the kit-cell study on the netlist that the paths simulate. On the plain gpiov2 that CI
-simulates, they miss at every corner, so whole paths are reported and not judged, and pending
-rows ``miss:sta_paths_pad:ARC/CORNER`` name each missing arc.
+The whole paths through a gpiov2 arc (PAD to IN for the input paths, OUT to PAD for out_pad) are
+judged only where that arc meets 10 % against its Liberty on every figure of the kit-cell study, on
+the netlist that the paths simulate, with no study run that failed. On the plain gpiov2 that CI
+simulates, both arcs miss at every corner, so whole paths are reported and not judged, and pending
+rows ``miss:sta_paths_pad:ARC/CORNER`` name each missing arc. Where an arc meets, the bench prints
+the worst whole-path error and fails unless a row sta_paths_pad judges it.
 
 The worst-net report (``timing.md`` in the bench's folder, and beside the index of a ``fern run``
 corner) gives per net and path both tools' figures in ps, the difference and the error, OpenSTA's

@@ -155,8 +155,9 @@ def add_run_options(parser):
     parser.add_argument("--cases", dest="table", type=Path, default=CASES_FILE, metavar="TABLE",
                         help=f"case table; each case's GDS lies beside it (default: {CASES_FILE})")
     parser.add_argument("--pending", type=Path, default=PENDING_FILE, metavar="LIST",
-                        help="pending list; a case it names as miss:window_z_CASE gets no windowed model "
-                             f"(default: {PENDING_FILE})")
+                        help="pending list; a case it names as miss:window_z_CASE gets no windowed model, and "
+                             "a case and path kind with a line on its miss:sta_net or miss:sta_path rows of the "
+                             f"corner no harness and SPEF (default: {PENDING_FILE})")
     parser.add_argument("--out", type=folder, default=Path("build/run"),
                         help="folder that holds the results of each corner (default: build/run in the "
                              "working folder)")

@@ -344,7 +344,7 @@ def _ps(value) -> str:
     return f"{value * 1e12:.3f}"
 
 
-def timing_sections(corner, compared, slews, arcs, listed, whole_reason=None, rlc=None) -> list[str]:
+def timing_sections(corner, compared, slews, arcs, listed, unjudged=None, rlc=None) -> list[str]:
     """Markdown sections of one corner: nets, spans and whole paths, OpenSTA
     against the ngspice RC limit, the cell arcs of the kit-cell study, and
     the worst of each column by magnitude with its name."""
@@ -404,8 +404,10 @@ def timing_sections(corner, compared, slews, arcs, listed, whole_reason=None, rl
               "The span is what the hd Liberty and the SPEF time: from the gpiov2 IN pin to X, Y or the D pin, with "
               "the IN pin's slew set to the ngspice run's, and from buf_16 A to the gpiov2 OUT pin. The whole path "
               "runs from PAD or A to the path's end with OpenSTA's own slews.", ""]
-    if whole_reason:
-        lines += [f"Whole paths are reported and not judged at {corner}: {whole_reason}.", ""]
+    unjudged = unjudged or {}
+    for reason in dict.fromkeys(unjudged.values()):
+        kinds = ", ".join(kind for kind, said in unjudged.items() if said == reason)
+        lines += [f"The whole {kinds} paths are reported and not judged at {corner}: {reason}.", ""]
     lines += table(("path", "edge", "OpenSTA span (ps)", "ngspice span (ps)", "error (%)",
                     "driver pin slew, Liberty (ps)", "driver pin slew, ngspice (ps)", "OpenSTA whole path (ps)",
                     "ngspice whole path (ps)", "error (%)", "exclusion list"), rows)

@@ -210,7 +210,7 @@ def path_timing(folder, stack, cases, designs, paths, corner, cells, log) -> str
     from fern.report import timing_sections
     from fern.results import TIMING
     from fern.timing.arrivals import time_paths, timed_path
-    from fern.timing.compare import BOUND_PCT, NET_FIGURES, SPAN_FIGURES, arc_errors, compare, gpio_arcs_meet, slews
+    from fern.timing.compare import BOUND_PCT, NET_FIGURES, SPAN_FIGURES, arc_errors, compare, slews, unjudged_kinds
 
     timed = []
     for name, runs in paths.items():
@@ -238,7 +238,6 @@ def path_timing(folder, stack, cases, designs, paths, corner, cells, log) -> str
     hd = "extracted" if cells.netlists == "extracted" else "plain"
     errors = arc_errors(stack.corner, {"gpiov2": cells.netlists, "clkbuf_8": hd, "inv_4": hd, "buf_16": hd,
                                        "dfxtp_1": hd})
-    meets, reasons = gpio_arcs_meet(errors)
     missing = sorted({f"{item.path} ({item.edge} {item.figure} {item.error_pct:+.2f} %)" for item in compared
                       if item.figure in NET_FIGURES + SPAN_FIGURES and abs(item.error_pct) > BOUND_PCT})
     log.stamped(f"OpenSTA {version} timed {len(timed)} paths against their RC-limit runs, "
@@ -251,8 +250,7 @@ def path_timing(folder, stack, cases, designs, paths, corner, cells, log) -> str
              ""]
     if missing:
         lines += [f"These nets and spans miss {BOUND_PCT:g} % here: {'; '.join(missing)}.", ""]
-    lines += timing_sections(stack.corner, compared, slew_table, errors, {}, None if meets else "; ".join(reasons),
-                             rlc)
+    lines += timing_sections(stack.corner, compared, slew_table, errors, {}, unjudged_kinds(errors), rlc)
     return "\n".join(lines)
 
 

@@ -8,7 +8,7 @@ from fern.paths.cellpath import PathRun
 from fern.pending import PendingError, sta_misses
 from fern.report import timing_sections, worst_entries
 from fern.timing.arrivals import Point, TimedPath, Timing, parse, script
-from fern.timing.compare import (Compared, TimingError, arc_errors, compare, gpio_arcs_meet, judge, listed_error,
+from fern.timing.compare import (Compared, TimingError, arc_errors, compare, judge, listed_error, unjudged_kinds,
                                  worst_share)
 from fern.timing.sta import StaError
 
@@ -204,8 +204,16 @@ def test_a_listed_figure_must_keep_its_measured_error(measured, now, fails):
     assert (judged.figure_pct > 10) is fails
 
 
+def test_a_listed_figure_that_a_fault_moves_inside_the_bound_is_judged():
+    # a planted fault can bring a listed miss of -11.8 % to +7.1 %, which must not stop the bench
+    items = [item("a/s/in_clk", 30.0), item("c/s/in_clk", 7.1)]
+    judged = judge("sta_nets", items, ("net_delay",), {"c/s/in_clk": {"net_delay": reason(-11.8)}}, "tt")
+    assert [entry.path for entry in judged.moved] == ["c/s/in_clk"] and judged.worst.path == "a/s/in_clk"
+
+
 @pytest.mark.parametrize("listed, message", [
     ({"b/s/in_clk": {"net_delay": reason(-9.999)}}, "meets 10 %"),
+    ({"b/s/in_clk": {"net_delay": reason(-11.9)}}, "meets 10 %"),
     ({"d/s/in_clk": {"net_delay": reason(12.0)}}, "were not compared here"),
     ({"c/s/in_clk": {"net_slew": reason(40.0)}}, "were not compared here"),
     ({"c/s/in_clk": {"net_delay": "forty per cent"}}, "gives no measured error"),
@@ -262,16 +270,18 @@ NETLISTS = {"gpiov2": "plain", "clkbuf_8": "extracted", "inv_4": "extracted", "b
 
 
 @pytest.mark.parametrize("error, meets", [(-10.0, True), (10.0, True), (-10.001, False), (10.001, False)])
-def test_whole_paths_are_judged_only_where_the_gpiov2_arcs_meet(tmp_path, error, meets):
+def test_whole_paths_are_judged_only_where_their_gpiov2_arc_meets(tmp_path, error, meets):
     found = arc_errors("tt", NETLISTS, study(tmp_path, gpio_error=error))
-    assert gpio_arcs_meet(found)[0] is meets
+    unjudged = unjudged_kinds(found)
+    # PAD to IN carries the input paths, and OUT to PAD (+9.0 %) the output path
+    assert sorted(unjudged) == ([] if meets else ["in_clk", "in_dff", "in_inv"])
     assert found["buf_16/A_X"]["error"] == -43.1
 
 
 def test_a_failed_study_run_or_a_garbled_study_stops_the_judging(tmp_path):
     found = arc_errors("tt", NETLISTS, study(tmp_path, gpio_error=1.0, failed=True))
-    meets, reasons = gpio_arcs_meet(found)
-    assert not meets and "study run without a figure" in reasons[0]
+    unjudged = unjudged_kinds(found)
+    assert list(unjudged) == ["out_pad"] and "study run without a figure" in unjudged["out_pad"]
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{")
     with pytest.raises(TimingError, match="cannot be read"):

@@ -133,10 +133,10 @@ def worst_share(items) -> Compared:
 
 def judge(row, items, figures, listed, corner) -> Judged:
     """Every figure of every path not listed for the corner is judged. A
-    listed figure must still miss and must be among those compared; one
-    that has moved more than MARGIN_PCT from its measured error is judged
-    too. listed maps a path to the figures excused, each with its row's
-    reason."""
+    listed figure that has moved more than MARGIN_PCT from its measured
+    error is judged too, whether it now misses or meets; one that has not
+    must still miss. Every listed figure must be among those compared.
+    listed maps a path to the figures excused, each with its row's reason."""
     chosen = [item for item in items if item.figure in figures and item.corner == corner]
     if not chosen:
         raise TimingError(f"{row}: no path was compared at {corner}, so none was judged")
@@ -150,10 +150,13 @@ def judge(row, items, figures, listed, corner) -> Judged:
     for name in sorted(listed):
         for figure, reason in sorted(listed[name].items()):
             own = worst_share(item for item in chosen if item.path == name and item.figure == figure)
-            if abs(own.error_pct) <= BOUND_PCT:
+            if abs(own.error_pct - listed_error(reason)) > MARGIN_PCT:
+                moved.append(own)
+            elif abs(own.error_pct) <= BOUND_PCT:
                 raise TimingError(f"{row}: {name} {FIGURE_WORDS[figure]} stands on the exclusion list at {corner} but "
                                   f"meets {BOUND_PCT:g} % ({own.edge} {own.error_pct:+.3f} %), so its row must go")
-            (moved if abs(own.error_pct - listed_error(reason)) > MARGIN_PCT else excused).append(own)
+            else:
+                excused.append(own)
     left_out = {(item.path, item.figure) for item in excused}
     judged = [item for item in chosen if (item.path, item.figure) not in left_out]
     if not judged:
@@ -207,19 +210,26 @@ def arc_errors(corner, netlists, study=ARC_STUDY) -> dict:
     return found
 
 
-def gpio_arcs_meet(errors) -> tuple[bool, list[str]]:
-    """Whether both gpiov2 arcs meet the bound on every figure the study
-    decided, and no run of theirs failed; the reasons where not."""
-    reasons = []
+def gpio_arc_misses(errors) -> dict[str, str]:
+    """The reason of each gpiov2 arc that misses the bound on some figure
+    the study decided, or has a study run that failed."""
+    reasons = {}
     for arc in GPIO_ARCS:
         entry = errors[arc]
         if entry["error"] is not None and abs(entry["error"]) > BOUND_PCT:
-            reasons.append(f"{arc} misses its Liberty by {entry['error']:+.1f} % on the {entry['netlist']} "
-                           f"netlist ({entry['where']})")
+            reasons[arc] = (f"{arc} misses its Liberty by {entry['error']:+.1f} % on the {entry['netlist']} netlist "
+                            f"({entry['where']})")
         elif entry["failed"]:
-            reasons.append(f"{arc} has {entry['failed']} study run{'s' if entry['failed'] > 1 else ''} without a "
-                           f"figure on the {entry['netlist']} netlist")
-    return not reasons, reasons
+            reasons[arc] = (f"{arc} has {entry['failed']} study run{'s' if entry['failed'] > 1 else ''} without a "
+                            f"figure on the {entry['netlist']} netlist")
+    return reasons
+
+
+def unjudged_kinds(errors) -> dict[str, str]:
+    """Path kinds whose whole paths run through a gpiov2 arc that misses,
+    each with that arc's reason; the whole paths of the other kinds are judged."""
+    misses = gpio_arc_misses(errors)
+    return {kind: misses[arc] for kind, (arcs, _) in KIND_ARCS.items() for arc in arcs if arc in misses}
 
 
 def whole_path_rows(netlist, corners=("tt", "ss", "ff"), study=ARC_STUDY) -> list[str]:

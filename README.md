@@ -41,7 +41,7 @@ working folder unless `--out` names another.
 | `--wef` | window extension factor, finite and above 0 | 0.5 |
 | `--level` | conductor shielding level, a whole number of 1 or more | 2 |
 | `--cases` | case table, with each case's GDS beside it | the project's `tests/cases/cases.toml` |
-| `--pending` | pending list, whose `miss:window_z_CASE` rows withhold a windowed model | the project's `signoff/pending` |
+| `--pending` | pending list, whose `miss:window_z_CASE` rows withhold a windowed model, and whose `miss:sta_net` and `miss:sta_path` rows withhold the harness and SPEF of a case and path kind at their corner | the project's `signoff/pending` |
 | `--out` | folder for the results of every corner, a non-empty path | `build/run` |
 | `--jobs` | worker processes, each running one case at one frequency | one per core that the CPU affinity allows |
 | `--paths` | cell path kinds run through every signal line, comma-separated from in_clk, in_inv, in_dff and out_pad, or `none` | every kind |
@@ -272,7 +272,7 @@ commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin
 |---|---|---|
 | path_window | windowed against full load-pin delay and 20 to 80 % slew between the kit's cells, both edges, four path kinds through one named line of each case with a signal line at tt, and through m4_long sig0 at ss and ff; the figure is the worst difference as a share of its bound | 100 % of the larger of 5 % and 2 ps |
 | path_window_total | the same sample, delay from the path's source to X, Y or PAD (the D pin for in_dff) | 10 % |
-| sta_nets | OpenSTA reading the corner's Liberty, the harness and FERN's SPEF against the ngspice RC limit between the same cells, per net from driver pin to load pin: wire delay, and load-pin slew; four path kinds through one named line of each case at tt, and of every case but m4_sig8 at ss and ff | 10 % at every corner |
+| sta_nets | OpenSTA reading the corner's Liberty, the harness and FERN's SPEF against the ngspice RC limit between the same cells, per net from driver pin to load pin: wire delay, and load-pin slew; four path kinds through one named line of each case at tt, and through m4_long sig0 at ss and ff | 10 % at every corner |
 | sta_paths | the same paths over the span that the hd Liberty and the SPEF time (gpiov2 IN to X, Y or D, and buf_16 A to the gpiov2 OUT pin) | 10 % at every corner |
 
 The bench takes its cells from signoff: the hd cells extracted with C from the kit's layout, as
@@ -295,11 +295,19 @@ moves more than 2 percentage points from its row's is judged again;
 `fern run` writes no harness and SPEF of a case and path kind at a corner where one of its lines
 stands on that list. The whole paths through the gpiov2 (PAD to X, Y or D, and A to PAD) are
 reported and not judged, because the plain gpiov2 misses both of its arcs by more than 10 % at
-every corner (`miss:sta_paths_pad:` rows). The planted fault spef_double_res, a SPEF writer that
-doubles every `*RES`, must fail sta_nets. The bench writes its worst-net report to `timing.md` in
+every corner (`miss:sta_paths_pad:` rows). On the extracted gpiov2, `fern run m4_long --corner ss --pending EMPTY`
+(an empty pending list, so that every SPEF was written) at commit e88516d, with local changes to the
+report alone, gave whole paths within
++0.8 to +5.5 % of ngspice for the input kinds and +1.1 and +4.1 % for out_pad, whose OUT to PAD arc
+meets 10 % at ss; the out_pad net missed by -13.3 % on its rising edge. The planted fault
+spef_double_res, a SPEF writer that doubles every `*RES`, must fail sta_nets. The bench writes its worst-net report to `timing.md` in
 its signoff folder, and `fern run` writes one for its own paths beside the corner's index. The
 bench keeps each ngspice run under `build/memo/ngspice`, found again by a digest of its deck and
 of every file the deck reads, so that a planted fault that changes no deck reruns OpenSTA alone.
+
+With every bench in place, `.ci/run` on a clean clone took 3255 s on two cores at commit e88516d
+(pytest 433 s, spec rows 2525 s, faults 259 s), with every line of the sample timed at ss and ff as
+well. CI now times m4_long sig0 alone at ss and ff (`todo:sta_corner_sample`), which costs less.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
