@@ -82,7 +82,7 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - clkbuf_8 at tt with 122.5 ps input slew gives 131.6 ps in the kit's Liberty and 107.5 ps in ngspice on the kit's netlist (-18 %), so in_clk fails whatever FERN writes. Doubling the SPEF resistance moves that path by 0.4 %.
      - serious
      - Two figures are gated against the ngspice RC limit at 10 % each. The net figure isolates the wire, and the whole path is simulated on the kit's extracted cell netlists with each cell arc's error beside it. m4_long adds a net of tens of ps whose Elmore delay is compared once with a hand calculation.
-     - Rows sta_nets and sta_paths at tt, ss and ff (benches/path_window.py, doc/method.rst, Static timing), each judging every net or span not on its exclusion list, with the cell-arc errors of reports/cell_arcs.md beside each listed one; row elmore_m4_long. The in_clk, in_inv and in_dff nets meet 10 % at every corner; the out_pad nets miss by 24 to 76 %, where OpenSTA drives them with buf_16's Liberty into the gpiov2 OUT pin's Liberty capacitance, and stand on the exclusion list; the whole paths are reported and not judged (pending rows miss:sta_paths_pad)
+     - Rows sta_nets and sta_paths at tt, ss and ff (benches/path_window.py, doc/method.rst, Static timing), each judging every net or span not on its exclusion list, with the cell-arc errors of reports/cell_arcs.md beside each listed one; row elmore_m4_long. The in_clk, in_inv and in_dff nets meet 10 % at every corner; the out_pad nets miss by 24 to 76 %, where OpenSTA drives them with buf_16's Liberty into the gpiov2 OUT pin's Liberty capacitance, and stand on the exclusion list; the whole paths are reported and not judged (pending rows miss:sta_paths_pad). In CI at commit 0b03b8a sta_nets read 8.40, 4.85 and 5.63 % and sta_paths 5.75, 4.85 and 3.20 % at tt, ss and ff, and the fault spef_double_res took sta_nets to 251.9, 140.6 and 139.1 %
    * - DR6
      - m4_sig3 as a ten-section ladder driven by a 20 ps ramp through 50 ohm moves its far-end delay by 1.66 ps and slew by 1.87 ps when L doubles, both under the 2 ps floor.
      - serious

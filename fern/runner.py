@@ -240,7 +240,8 @@ def path_timing(folder, stack, cases, designs, paths, corner, cells, log) -> str
                                        "dfxtp_1": hd})
     missing = sorted({f"{item.path} ({item.edge} {item.figure} {item.error_pct:+.2f} %)" for item in compared
                       if item.figure in NET_FIGURES + SPAN_FIGURES and abs(item.error_pct) > BOUND_PCT})
-    log.stamped(f"OpenSTA {version} timed {len(timed)} paths against their RC-limit runs, "
+    paths_word = "path" if len(timed) == 1 else "paths"
+    log.stamped(f"OpenSTA {version} timed {len(timed)} {paths_word} against their RC-limit runs, "
                 f"{len(missing)} nets or spans past {BOUND_PCT:g} %")
     lines = [f"# FERN timing, corner {stack.corner}", "",
              f"Made by FERN {fern_version()} at commit {fern_commit()}. OpenSTA {version} read the corner's hd and "

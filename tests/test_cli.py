@@ -769,7 +769,7 @@ def test_run_plays_back_a_cell_path(tmp_path, capsys, table):
     timing = (link / "timing.md").read_text()
     assert "| single/sig0/in_clk | rise |" in timing and "### Worst by magnitude" in timing
     assert "[timing.md](timing.md)" in (link / "report.md").read_text()
-    assert any(re.fullmatch(r"\[ *\d+\.\d s\] OpenSTA \S+ timed 1 paths against their RC-limit runs, \d+ nets or "
+    assert any(re.fullmatch(r"\[ *\d+\.\d s\] OpenSTA \S+ timed 1 path against their RC-limit runs, \d+ nets or "
                             r"spans past 10 %", line) for line in printed)
     first = link.resolve()
 

@@ -305,9 +305,9 @@ its signoff folder, and `fern run` writes one for its own paths beside the corne
 bench keeps each ngspice run under `build/memo/ngspice`, found again by a digest of its deck and
 of every file the deck reads, so that a planted fault that changes no deck reruns OpenSTA alone.
 
-With every bench in place, `.ci/run` on a clean clone took 3255 s on two cores at commit e88516d
-(pytest 433 s, spec rows 2525 s, faults 259 s), with every line of the sample timed at ss and ff as
-well. CI now times m4_long sig0 alone at ss and ff (`todo:sta_corner_sample`), which costs less.
+With every bench in place, `.ci/run` on a clean clone took 2430 s on two cores at commit 0b03b8a
+(pytest 429 s, spec rows 1770 s, faults 188 s), with SIGNOFF PASS. With every line of the sample
+timed at ss and ff as well (`todo:sta_corner_sample`) it took 3255 s at commit e88516d.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
