@@ -169,22 +169,14 @@ def timing(runs, corner, run_root, gpio, left_out=()):
     the sta_nets and sta_paths figures and the worst-net report. Exclusion
     rows of the paths in left_out, which this call does not run, are not
     checked."""
-    from fern.paths.cellpath import PAD_LOAD, OUT_LOAD, SLEW, timeline
-    from fern.parasitics.spef import path_kind
     from fern.pending import spec_rows, sta_misses
     from fern.report import timing_sections
-    from fern.timing.arrivals import time_paths, timed_path
+    from fern.timing.arrivals import time_paths, timed_run
     from fern.timing.compare import (MARGIN_PCT, NET_FIGURES, PATH_FIGURES, SPAN_FIGURES, arc_errors, compare,
-                                     exclusion_row, judge, slews, unjudged_kinds, unlisted_misses)
+                                     exclusion_row, judge, slews, unjudged_kinds, unlisted_misses, worst_share)
 
-    timed = {}
-    for run in runs:
-        kind = path_kind(run.kind)
-        ramp = (SLEW[1] - SLEW[0]) * timeline(run.kind, corner, run.netlists).ramp
-        sink = PAD_LOAD if kind.mode == "output" else (0.0 if kind.clock else OUT_LOAD)
-        timed[run.name] = timed_path(committed_case(run.case), run.line, run.kind,
-                                     run_root / run.case / run.line / run.kind / "sta", {"rise": ramp, "fall": ramp},
-                                     {edge: run.value("rc", edge, "near_slew") for edge in ("rise", "fall")}, sink)
+    timed = {run.name: timed_run(run, committed_case(run.case), run_root / run.case / run.line / run.kind / "sta",
+                                 corner) for run in runs}
     version, timings = time_paths(list(timed.values()), corner.name, run_root / "sta")
     compared, slew_table = [], {}
     for run in runs:
@@ -235,7 +227,7 @@ def timing(runs, corner, run_root, gpio, left_out=()):
         if "sta_paths_pad" not in spec_rows(Path("signoff") / "fern.toml"):
             sys.exit(f"path_window: a gpiov2 arc meets its Liberty at {corner.name}, so the whole paths through it "
                      "are judged, but signoff/fern.toml has no row sta_paths_pad")
-        worst = max(whole, key=lambda item: abs(item.error_pct))
+        worst = worst_share(whole)
         print(f"# whole paths judged: worst {worst.path} {worst.edge} {worst.error_pct:+.3f} %")
         print(f"sta_paths_pad_pct = {abs(worst.error_pct):.6g}")
     print(f"sta_nets_pct = {nets.figure_pct:.6g}")

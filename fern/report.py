@@ -381,8 +381,9 @@ def timing_sections(corner, compared, slews, arcs, listed, unjudged=None, rlc=No
             worst["net delay"].append((f"{path} {edge}", delay.error_pct))
             worst["load-pin slew"].append((f"{path} {edge}", slew.error_pct))
     lines += ["### Nets", "",
-              "Driver output pin to load input pin. The load-pin slew of OpenSTA is taken with the driver pin's "
-              "slew set to the ngspice run's; its own slew from the driver's Liberty is given beside it.", ""]
+              "Driver output pin to load input pin. The load-pin slew of OpenSTA is the ngspice run's driver-pin "
+              "slew plus the degradation that OpenSTA gives the wire with the Liberty's slews; OpenSTA's own "
+              "load-pin slew from the driver's Liberty is given beside it.", ""]
     lines += table(("path", "edge", "OpenSTA delay (ps)", "ngspice delay (ps)", "difference (ps)", "error (%)",
                     "OpenSTA slew (ps)", "ngspice slew (ps)", "difference (ps)", "error (%)",
                     "OpenSTA slew from Liberty (ps)", "RLC less RC limit, delay (ps)", "exclusion list"), rows)

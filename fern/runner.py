@@ -204,27 +204,19 @@ def path_timing(folder, stack, cases, designs, paths, corner, cells, log) -> str
     """timing.md of the run: OpenSTA on the written SPEF of every path run
     against the path's ngspice RC-limit run. None where no SPEF of a run
     path was written."""
-    from fern.parasitics.spef import path_kind
-    from fern.paths.cellpath import OUT_LOAD, PAD_LOAD, SLEW, timeline
+    from fern.parasitics.spef import design_name
     from fern.provenance import fern_commit, fern_version
     from fern.report import timing_sections
     from fern.results import TIMING
-    from fern.timing.arrivals import time_paths, timed_path
+    from fern.timing.arrivals import time_paths, timed_run
     from fern.timing.compare import BOUND_PCT, NET_FIGURES, SPAN_FIGURES, arc_errors, compare, slews, unjudged_kinds
 
     timed = []
     for name, runs in paths.items():
         written = {design.design for design in designs.get(name, [])}
         for result in runs:
-            kind = path_kind(result.kind)
-            if f"{name}_{kind.name}" not in written:
-                continue
-            ramp = (SLEW[1] - SLEW[0]) * timeline(kind.name, corner, result.netlists).ramp
-            sink = PAD_LOAD if kind.mode == "output" else (0.0 if kind.clock else OUT_LOAD)
-            timed.append((result, timed_path(cases[name], result.line, kind.name, folder / name,
-                                             {"rise": ramp, "fall": ramp},
-                                             {edge: result.value("rc", edge, "near_slew") for edge in ("rise", "fall")},
-                                             sink)))
+            if design_name(cases[name], result.kind) in written:
+                timed.append((result, timed_run(result, cases[name], folder / name, corner)))
     if not timed:
         return None
     version, timings = time_paths([path for _, path in timed], stack.corner, folder / TIMING)

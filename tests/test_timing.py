@@ -364,3 +364,17 @@ def test_an_unlisted_miss_gets_its_row_with_the_cell_errors(tmp_path):
     assert listed_error(row.split("  ", 1)[1]) == -24.0
     assert "fall net delay -24.0 % (OpenSTA 76 ps, ngspice 100 ps)" in row
     assert "buf_16/A_X -43.1 % (extracted), gpiov2/OUT_PAD +9.0 % (plain), gpiov2/OUT capacitance +2.0 / -1.0 %" in row
+
+
+@pytest.mark.parametrize("kind, source, sink", [("in_clk", 600, 5e-15), ("in_dff", 600, 0.0), ("out_pad", 60, 5e-12)])
+def test_a_path_run_is_timed_with_its_own_ramp_load_and_driver_slew(tmp_path, kind, source, sink):
+    from fern.common import committed_case
+    from fern.paths.cellpath import corner_values
+    from fern.timing.arrivals import timed_run
+
+    run = spice_run(kind=kind)
+    path = timed_run(run, committed_case("m4_long"), tmp_path, corner_values("tt"))
+    # 20 to 80 % of the 1 ns PAD ramp and of the 100 ps ramp at buf_16 A
+    assert path.source_slew == pytest.approx({"rise": source * PS, "fall": source * PS})
+    assert path.driver_slew == pytest.approx({"rise": 162.05 * PS, "fall": 139.02 * PS})
+    assert path.sink_load == sink and path.name == f"m4_long/sig0/{kind}"

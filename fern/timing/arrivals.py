@@ -90,6 +90,18 @@ def timed_path(case, line, kind, design_folder, source_slew, driver_slew, sink_l
                      f"{load}/{kind.load_pin}", dict(source_slew), dict(driver_slew), sink_load)
 
 
+def timed_run(run, case, folder, corner) -> TimedPath:
+    """The timed path of an ngspice path run: its source ramp's 20 to 80 %
+    time, its output load, and the run's 20 to 80 % slew at the driver pin."""
+    from fern.paths.cellpath import OUT_LOAD, PAD_LOAD, SLEW, timeline
+
+    kind = path_kind(run.kind)
+    ramp = (SLEW[1] - SLEW[0]) * timeline(kind.name, corner, run.netlists).ramp
+    sink = PAD_LOAD if kind.mode == "output" else (0.0 if kind.clock else OUT_LOAD)
+    return timed_path(case, run.line, kind.name, folder, {"rise": ramp, "fall": ramp},
+                      {edge: run.value("rc", edge, "near_slew") for edge in EDGES}, sink)
+
+
 def _ps(value) -> str:
     return f"{value * 1e12:.6f}"
 
