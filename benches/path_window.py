@@ -17,10 +17,11 @@ single_thread_blas()
 SAMPLE = {"m4_sig3": "sig1", "m5_pg_sig": "sig0", "m4_sig8": "sig7", "m4_long": "sig0", "m5_ring_bus": "sig0"}
 
 # at ss and ff CI plays back m4_long sig0 alone, for the budget; --all also times the other lines
-# of the sample but m4_sig8 against OpenSTA there, with the RC limit
+# of the sample against OpenSTA there, with the RC limit
 PLAYBACK = ("rc", "window", "full")
 CORNER_SAMPLE = {"m4_long": ("sig0", PLAYBACK)}
-CORNER_MORE = {"m4_sig3": ("sig1", ("rc",)), "m5_pg_sig": ("sig0", ("rc",)), "m5_ring_bus": ("sig0", ("rc",))}
+CORNER_MORE = {"m4_sig3": ("sig1", ("rc",)), "m5_pg_sig": ("sig0", ("rc",)), "m4_sig8": ("sig7", ("rc",)),
+               "m5_ring_bus": ("sig0", ("rc",))}
 CORNER_LEFT_OUT = ("with every line of the sample timed at ss and ff as well, .ci/run took about 54 minutes on two "
                    "cores at commit e88516d")
 
