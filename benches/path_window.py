@@ -22,8 +22,8 @@ PLAYBACK = ("rc", "window", "full")
 CORNER_SAMPLE = {"m4_long": ("sig0", PLAYBACK)}
 CORNER_MORE = {"m4_sig3": ("sig1", ("rc",)), "m5_pg_sig": ("sig0", ("rc",)), "m4_sig8": ("sig7", ("rc",)),
                "m5_ring_bus": ("sig0", ("rc",))}
-CORNER_LEFT_OUT = ("with every line of the sample timed at ss and ff as well, .ci/run took about 54 minutes on two "
-                   "cores at commit e88516d")
+CORNER_LEFT_OUT = ("with the other lines of the sample but m4_sig8 sig7 timed at ss and ff as well, .ci/run took "
+                   "about 54 minutes on two cores at commit e88516d")
 
 # path kinds that CI runs with the RC limit alone, for OpenSTA, where playing them back would break its budget
 LEFT_OUT = {

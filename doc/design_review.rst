@@ -393,4 +393,8 @@ pending list (key ``todo:``) that stands for the part until it is built.
      - minor
      - The spans that miss stand on the exclusion list with their cell-arc errors, and the row's description and the README say that sta_nets alone judges the SPEF.
      - Pending rows miss:sta_path; README, Cell paths
-
+   * - R11-1
+     - m4_sig8 sig7 was timed at tt alone, so its ss and ff misses stood on no exclusion row and fern run shipped those harnesses and SPEFs.
+     - serious
+     - ``--all`` times it at ss and ff, and its misses are listed.
+     - benches/path_window.py --all

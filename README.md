@@ -272,7 +272,7 @@ commit bee190b: the RLC model moves a net delay by at most 1.2 ps and a load-pin
 |---|---|---|
 | path_window | windowed against full load-pin delay and 20 to 80 % slew between the kit's cells, both edges, four path kinds through one named line of each case with a signal line at tt, and through m4_long sig0 at ss and ff; the figure is the worst difference as a share of its bound | 100 % of the larger of 5 % and 2 ps |
 | path_window_total | the same sample, delay from the path's source to X, Y or PAD (the D pin for in_dff) | 10 % |
-| sta_nets | OpenSTA reading the corner's Liberty, the harness and FERN's SPEF against the ngspice RC limit between the same cells, per net from driver pin to load pin: wire delay, and load-pin slew; four path kinds through one named line of each case at tt, and through m4_long sig0 at ss and ff | 10 % at every corner |
+| sta_nets | OpenSTA reading the corner's Liberty, the harness and FERN's SPEF against the ngspice RC limit between the same cells, per net from driver pin to load pin: wire delay, and load-pin slew; four path kinds through one named line of each case at tt, and through m4_long sig0 at ss and ff (`--all` adds m4_sig3 sig1, m5_pg_sig sig0, m4_sig8 sig7 and m5_ring_bus sig0 there, `todo:sta_corner_sample`) | 10 % at every corner |
 | sta_paths | the same paths over the span that the hd Liberty and the SPEF time (gpiov2 IN to X, Y or D, and buf_16 A to the gpiov2 OUT pin) | 10 % at every corner |
 
 The bench takes its cells from signoff: the hd cells extracted with C from the kit's layout, as
@@ -306,8 +306,9 @@ bench keeps each ngspice run under `build/memo/ngspice`, found again by a digest
 of every file the deck reads, so that a planted fault that changes no deck reruns OpenSTA alone.
 
 With every bench in place, `.ci/run` on a clean clone took 2430 s on two cores at commit 0b03b8a
-(pytest 429 s, spec rows 1770 s, faults 188 s), with SIGNOFF PASS. With every line of the sample
-timed at ss and ff as well (`todo:sta_corner_sample`) it took 3255 s at commit e88516d.
+(pytest 429 s, spec rows 1770 s, faults 188 s), with SIGNOFF PASS. With the other lines of the
+sample but m4_sig8 sig7 timed at ss and ff as well (`todo:sta_corner_sample`) it took 3255 s at
+commit e88516d.
 
 Everything else that the specification asks for stands in `signoff/pending` under `todo:` keys,
 and unmet figures under `miss:` keys. CI prints that list and fails when it names an accuracy row.
